@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Main function at transistor level: null hv_afe through its DAC from pins, then heat xqa by 2 C."""
+import sys
+
+import hvbench as hb
+
+STROBE_AT = 4e-6
+STEP_C = 2.0
+
+
+def decision(corner, sign, magnitude):
+    """One comparator decision: a strobe after the bias has settled, cmp read 300 ns later."""
+    body = hb.afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT)
+    body += f"""
+.control
+set num_threads=1
+tran 5n {STROBE_AT * 1e6 + 0.4}u
+meas tran cmp_level find v(cmp) at={STROBE_AT * 1e6 + 0.3}u
+echo "cmp_level = $&cmp_level"
+.endc"""
+    name = f"func_s{sign}_m{magnitude}"
+    figures = hb.run_deck(corner, name, body, ["cmp_level"])
+    return hb.logic_level(figures["cmp_level"], corner.vdig)
+
+
+def main():
+    corner = hb.Corner()
+    sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m))
+
+    sens, vout_null = hb.sensitivity(corner, (sign, magnitude, 1), name="func_step", step=STEP_C)
+    print(f"null_code = {(-1 if sign else 1) * magnitude}")
+    print(f"null_offset_mv = {1000 * (vout_null - corner.vdd / 2):.4g}")
+    print(f"step_mv_per_c = {sens:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except hb.BenchError as error:
+        print(f"func bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,39 @@
+* hv_afe: every analog block of the sensor, with estimated wire loads
+.subckt hv_afe vdda vdig vss vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout
+
+xbias vdda vss vbp vbn vbd hv_bias
+xcore vdda vss vbp vbd sign_h mag4_h mag3_h mag2_h mag1_h mag0_h half_h vo hv_core
+xcomp vdda vss vbn strobe_h vo vmid cmp_h hv_comp
+xosw vdda vss done_h vo vout hv_outsw
+
+* up shifters, one per bit
+xls_strobe vdig vdda vss strobe strobe_h hv_lsup
+xls_sign vdig vdda vss sign sign_h hv_lsup
+xls_mag4 vdig vdda vss mag4 mag4_h hv_lsup
+xls_mag3 vdig vdda vss mag3 mag3_h hv_lsup
+xls_mag2 vdig vdda vss mag2 mag2_h hv_lsup
+xls_mag1 vdig vdda vss mag1 mag1_h hv_lsup
+xls_mag0 vdig vdda vss mag0 mag0_h hv_lsup
+xls_half vdig vdda vss half half_h hv_lsup
+xls_done vdig vdda vss done done_h hv_lsup
+
+* down shifter
+xls_cmp vdda vdig vss cmp_h cmp hv_lsdn
+
+* wire loads between blocks, estimated from a 300 um x 200 um floorplan
+cw_vo vo vss 20f
+cw_vbp vbp vss 30f
+cw_vbn vbn vss 20f
+cw_vbd vbd vss 30f
+cw_strobe strobe_h vss 15f
+cw_sign sign_h vss 10f
+cw_mag4 mag4_h vss 10f
+cw_mag3 mag3_h vss 10f
+cw_mag2 mag2_h vss 10f
+cw_mag1 mag1_h vss 10f
+cw_mag0 mag0_h vss 10f
+cw_half half_h vss 10f
+cw_done done_h vss 10f
+cw_cmp cmp_h vss 10f
+
+.ends hv_afe

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The kit PNP at 5 uA falls by 1.78 mV/C, not 2.2, so a gain of 38.6 leaves the sensitivity under 60 mV/C at the slow cold corner.
+     - serious
+     - OTA gain of about 48, DAC step of gm1 x 0.445 mV, noise budget of 35.6 uV.
+     - Transducer test (exists). Gain bench at every corner (exists).
+   * - 2
+     - The gain formula left out the divider's Thevenin resistance and the output devices' own resistance.
+     - moderate
+     - G = B gm1 (R_L + R_div/4), output devices long enough for ten times that resistance.
+     - Gain bench at every corner (exists).
+   * - 3
+     - A bare StrongARM on vout kicks it by about 20 mV per strobe and has about 9 mV of offset, so the residual reaches 0.44 C.
+     - serious
+     - NMOS-input preamp ahead of the latch, strobe stopped after done.
+     - Calib bench at every corner and in the mismatch run (exists). Model comparator block run (not built yet).
+   * - 4
+     - A latch strobed by the clock's rising edge decides on the trial before the one just set.
+     - moderate
+     - Strobe high only while the clock is low during a search.
+     - SAR smoke test (exists). Logic bench (not built yet). Calib bench (exists).
+   * - 5
+     - A DAC step mirrored from the beta multiplier follows n UT, so the range falls short of 8 C when cold.
+     - serious
+     - Temperature-flat DAC reference in hv_bias.
+     - Gain bench prints dac_step_c and dac_range_c at every corner (exists). Crossings run (not built yet).
+   * - 6
+     - A held code drifts when the correction follows the bias, and the drift row has no mismatch.
+     - serious
+     - The flat DAC reference of row 5.
+     - Drift bench on 16 mismatch samples, row ambient_drift_mismatch (exists).
+   * - 7
+     - A search that starts before the bias is up nulls with the wrong sign or code.
+     - serious
+     - cal_req held through the wait, rst_n released once the supplies are final, bias settled within the wait.
+     - Startup bench at every corner (exists). Bias bench at both ramps (exists). Logic bench (not built yet).
+   * - 8
+     - An alter of dtemp followed by resume leaves VEB unchanged, so a heated state reads no step.
+     - serious
+     - The heated state is a new analysis, and every heating bench checks the move of VEB.
+     - Func, gain and noise benches, transducer test (exist).
+   * - 9
+     - At full-scale code the output devices of the two paths see very different VDS, so the gains differ by 6.6 %.
+     - moderate
+     - Long output devices.
+     - Gain bench, asym_pos and asym_neg at every corner (exists).
+   * - 10
+     - The noise budget left out PNP flicker and the NMOS loads.
+     - moderate
+     - Pair of 200 um2 a device, loads of 128 um2.
+     - Noise bench at tt (exists). With the kit's combined models res_high_po does make 4kTR noise in .noise, so the noise bench checks that on one resistor first and adds nothing by hand.
+   * - 11
+     - About 40 whole-circuit co-simulations, not 33.
+     - minor
+     - Each whole-circuit run stays within 2 minutes on one thread.
+     - CI prints its own run time (exists).
+   * - 12
+     - Any real load on vout slows the output during the search. With 1 pF added, a 3.5 C offset ends with a residual of 0.6 C.
+     - serious
+     - hv_outsw, a transmission gate that connects the core output to the vout pin only once done is high. The largest external load is 2 pF, and every whole-circuit bench applies it.
+     - Calib, startup, idd and drift benches with 2 pF on vout (exist).
+   * - 13
+     - The start-up and calibration rows pass when the search runs before the bias and vbd have settled, because done is counted, not earned.
+     - serious
+     - Every calibration starts from a supply ramp with rst_n released when the supplies are final. The bias bench settles on I_D as well as on the beta-multiplier current. The startup bench fails when the residual after done exceeds 0.3 C.
+     - Calib (1 us ramp), startup (10 us ramp) and bias benches (exist).
+   * - 14
+     - The drift bench holds a code near zero, so it never tests whether the DAC step tracks a large offset over temperature.
+     - serious
+     - The flat DAC reference of row 5. The drift bench also runs on 16 fixed-seed mismatch samples, which include samples 6 and 16 with codes of +8 and -7, and the project's row ambient_drift_mismatch holds the worst to 0.02 C/C.
+     - Drift bench on 16 samples, in signoff run and as make drift-mismatch (exists). Worst 0.0027 C/C at tt.
+   * - 15
+     - A trim_load taken as a pulse lets the next search overwrite the code, and trim_code has no bit for the half step.
+     - moderate
+     - trim_load is a level that blocks any search and applies trim_code and the new trim_half pin. The drift bench checks the applied code and half against the calibrated ones.
+     - Drift bench (exists). SAR smoke test (exists).
+   * - 16
+     - A cal_req held until done starts a second, unwanted calibration.
+     - moderate
+     - cal_req is synchronised and one search starts per rising edge, accepted only while calibrated and after it was seen low. Its minimum width is two clock periods, and requests during a search are ignored.
+     - SAR smoke test, held cal_req case (exists). Logic bench (not built yet).

@@ -1,0 +1,114 @@
+`timescale 1ns/1ps
+
+// Offset search and sequencer for the Hunvelt sensor. After reset it waits four
+// clock cycles for the analog side to settle, takes the sign at code 0, then
+// resolves the five magnitude bits MSB first and applies the final code with the
+// half-step unit on. The comparator is strobed in the clock-low half of each
+// search cycle, and the search can be restarted by cal_req or overridden from pins
+// by trim_load.
+module hv_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_req,
+    input  logic       cmp,
+    input  logic       trim_load,
+    input  logic [5:0] trim_code,
+    input  logic       trim_half,
+    output logic [5:0] code,
+    output logic       half,
+    output logic       strobe,
+    output logic       done
+);
+
+    localparam logic [3:0] SIGN_CYCLE = 4'd5;
+    localparam logic [3:0] LAST_CYCLE = 4'd11;
+
+    // The reset synchroniser uses up the first two edges after rst_n rises, so
+    // the cycle count leaves reset at 2 and the next edge starts cycle 3.
+    localparam logic [3:0] RESET_CYCLE = 4'd2;
+
+    logic [1:0] reset_sync;
+    logic       core_rst_n;
+    logic [1:0] request_sync;
+    logic       request_seen;
+    logic [1:0] trim_sync;
+    logic       trimming;
+    logic [3:0] cycle;
+    logic       searching;
+    logic [4:0] trial;
+    logic       keep;
+    logic       request_edge;
+
+    // reset release
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+
+    assign core_rst_n = reset_sync[1];
+
+    // pin synchronisers
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            request_sync <= 2'b00;
+            request_seen <= 1'b0;
+            trim_sync    <= 2'b00;
+        end else begin
+            request_sync <= {request_sync[0], cal_req};
+            request_seen <= request_sync[1];
+            trim_sync    <= {trim_sync[0], trim_load};
+        end
+
+    assign trimming     = trim_sync[1];
+    assign request_edge = request_sync[1] && !request_seen;
+    assign keep         = (cmp == code[5]);
+
+    // sequence and search
+    always_ff @(posedge clk or negedge core_rst_n)
+        if (!core_rst_n) begin
+            cycle     <= RESET_CYCLE;
+            searching <= 1'b0;
+            trial     <= 5'b0;
+            code      <= 6'b0;
+            half      <= 1'b0;
+            done      <= 1'b0;
+        end else if (trimming) begin
+            cycle     <= LAST_CYCLE;
+            searching <= 1'b0;
+            trial     <= 5'b0;
+            code      <= trim_code;
+            half      <= trim_half;
+            done      <= 1'b1;
+        end else if (cycle < SIGN_CYCLE - 4'd1) begin
+            cycle <= cycle + 4'd1;
+        end else if (cycle == SIGN_CYCLE - 4'd1) begin
+            cycle     <= SIGN_CYCLE;
+            searching <= 1'b1;
+        end else if (searching) begin
+            cycle <= cycle + 4'd1;
+            if (cycle == SIGN_CYCLE) begin
+                code  <= {cmp, 5'b10000};
+                trial <= 5'b10000;
+            end else begin
+                code[4:0] <= (keep ? code[4:0] : code[4:0] & ~trial) | (trial >> 1);
+                trial     <= trial >> 1;
+                if (trial[0]) begin
+                    searching <= 1'b0;
+                    half      <= 1'b1;
+                    done      <= 1'b1;
+                end
+            end
+        end else if (request_edge) begin
+            cycle     <= SIGN_CYCLE;
+            searching <= 1'b1;
+            code      <= 6'b0;
+            half      <= 1'b0;
+            done      <= 1'b0;
+        end
+
+    // The search flag only changes just after a rising edge, while ~clk is
+    // already low, so the product cannot glitch.
+    assign strobe = searching & ~clk;
+
+endmodule

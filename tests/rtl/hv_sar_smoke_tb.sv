@@ -1,0 +1,142 @@
+`timescale 1ns/1ps
+
+module hv_sar_smoke_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       cal_req = 1'b0;
+    logic       cmp = 1'b0;
+    logic       trim_load = 1'b0;
+    logic [5:0] trim_code = 6'b0;
+    logic       trim_half = 1'b0;
+    logic [5:0] code;
+    logic       half;
+    logic       strobe;
+    logic       done;
+
+    hv_sar dut (.*);
+
+    always #500 clk = ~clk;
+
+    // ideal comparator, offset in LSB, decision held from the strobe
+    real offset = 0.0;
+    real level;
+    always @(posedge strobe) begin
+        level = (code[5] ? 1.0 : -1.0) * (code[4:0] + (half ? 0.5 : 0.0));
+        cmp <= (offset - level > 0.0);
+    end
+
+    // edge count since the last reset release, and the cycles that strobed
+    int edges = 0;
+    int strobes = 0;
+    int first_strobe = 0;
+    int last_strobe = 0;
+    int done_cycle = 0;
+    int strobe_errors = 0;
+
+    always @(posedge clk) begin
+        if (rst_n) edges <= edges + 1;
+        #1 if (strobe) strobe_errors++;
+        if (done && done_cycle == 0) done_cycle = edges;
+    end
+
+    always @(negedge clk) #1 if (strobe) begin
+        if (strobes == 0) first_strobe = edges;
+        last_strobe = edges;
+        strobes++;
+    end
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic report(input string name, input bit ok, input string detail);
+        if (ok) passed++; else failed++;
+        $display("%s %s: %s", ok ? "PASS" : "FAIL", name, detail);
+    endtask
+
+    task automatic clear_counts();
+        strobes = 0;
+        first_strobe = 0;
+        last_strobe = 0;
+        done_cycle = 0;
+        strobe_errors = 0;
+    endtask
+
+    function automatic logic [5:0] expected(input real value);
+        int magnitude;
+        magnitude = $rtoi(value > 0.0 ? value : -value);
+        if (magnitude > 31) magnitude = 31;
+        return {value > 0.0, magnitude[4:0]};
+    endfunction
+
+    task automatic restart_from_reset();
+        rst_n = 1'b0;
+        edges = 0;
+        clear_counts();
+        #2200 rst_n = 1'b1;
+    endtask
+
+    task automatic power_up_case(input real value);
+        string detail;
+        offset = value;
+        restart_from_reset();
+        repeat (14) @(posedge clk);
+        #10;
+        detail = $sformatf("offset %0.2f code %b half %b done at %0d strobes %0d in cycles %0d-%0d",
+                           value, code, half, done_cycle, strobes, first_strobe, last_strobe);
+        report($sformatf("search %0.2f", value),
+               code === expected(value) && half === 1'b1 && done_cycle == 11 &&
+               strobes == 6 && first_strobe == 5 && last_strobe == 10 && strobe_errors == 0,
+               detail);
+    endtask
+
+    real offsets [6] = '{3.6, -0.2, 7.9, -8.3, 31.7, -0.6};
+
+    initial begin
+        rst_n = 1'b0;
+        #1 report("reset state", {code, half, strobe, done} === 9'b0, $sformatf("%b %b %b %b", code, half, strobe, done));
+
+        foreach (offsets[i]) power_up_case(offsets[i]);
+
+        // cal_req held high for many cycles starts exactly one search
+        offset = -5.4;
+        clear_counts();
+        @(posedge clk) #200 cal_req = 1'b1;
+        repeat (30) @(posedge clk);
+        #10;
+        report("held cal_req", strobes == 6 && code === expected(offset) && half && done && strobe_errors == 0,
+               $sformatf("strobes %0d code %b half %b done %b", strobes, code, half, done));
+        cal_req = 1'b0;
+        repeat (4) @(posedge clk);
+
+        // trim_load overrides the code and blocks the search
+        clear_counts();
+        trim_code = 6'b101010;
+        trim_half = 1'b0;
+        trim_load = 1'b1;
+        repeat (4) @(posedge clk);
+        #10;
+        report("trim load", code === trim_code && half === 1'b0 && done === 1'b1,
+               $sformatf("code %b half %b done %b", code, half, done));
+        trim_load = 1'b0;
+        cal_req = 1'b0;
+        repeat (12) @(posedge clk);
+        #10;
+        report("trim kept", code === 6'b101010 && done === 1'b1 && strobes == 0,
+               $sformatf("code %b done %b strobes %0d", code, done, strobes));
+
+        // trim_load high at reset release: no power-up search
+        trim_load = 1'b1;
+        trim_code = 6'b000111;
+        trim_half = 1'b1;
+        restart_from_reset();
+        repeat (14) @(posedge clk);
+        #10;
+        report("trim at reset", strobes == 0 && code === 6'b000111 && half === 1'b1 && done === 1'b1,
+               $sformatf("strobes %0d code %b half %b done %b", strobes, code, half, done));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

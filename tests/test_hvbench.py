@@ -1,0 +1,139 @@
+import math
+import sys
+import pathlib
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import hvbench as hb  # noqa: E402
+
+
+def test_parse_figures_reads_names_and_numbers():
+    text = "Circuit: x\nsens_mv_per_c = 84.2\nv(vout) = 1.65\nnote = 3e-3\n"
+    assert hb.parse_figures(text) == {"sens_mv_per_c": 84.2, "note": 3e-3}
+
+
+def test_parse_figures_refuses_garbled_number():
+    with pytest.raises(hb.BenchError):
+        hb.parse_figures("sens_mv_per_c = 84.2.1\n")
+
+
+def test_heating_at_kit_slope_passes():
+    assert hb.check_heating(-3.56, 2.0) == pytest.approx(-1.78)
+
+
+@pytest.mark.parametrize("moved", [0.0, -1.78, 3.56, -7.12, float("nan")])
+def test_heating_that_missed_fails(moved):
+    # no move, half the move, wrong sign, twice the move, unparsed
+    with pytest.raises(hb.BenchError):
+        hb.check_heating(moved, 2.0)
+
+
+def test_asymmetry_in_both_orders():
+    assert hb.asymmetry_pct(90.0, 100.0) == pytest.approx(100 * 10 / 95)
+    assert hb.asymmetry_pct(100.0, 90.0) == pytest.approx(100 * 10 / 95)
+
+
+def test_asymmetry_refuses_opposite_signs():
+    with pytest.raises(hb.BenchError):
+        hb.asymmetry_pct(-80.0, -82.0)
+
+
+def test_worst_drift_picks_largest_in_either_order():
+    cold_worst = {27.0: 0.10, -40.0: 0.10 + 0.67 * 2, 125.0: 0.10 - 0.98}
+    hot_worst = {27.0: 0.10, -40.0: 0.10 - 0.67, 125.0: 0.10 + 0.98 * 3}
+    assert hb.worst_drift(cold_worst) == pytest.approx(0.02)
+    assert hb.worst_drift(hot_worst) == pytest.approx(0.03)
+
+
+def test_worst_drift_needs_reference_and_another_point():
+    with pytest.raises(hb.BenchError):
+        hb.worst_drift({-40.0: 0.1, 125.0: 0.2})
+    with pytest.raises(hb.BenchError):
+        hb.worst_drift({27.0: 0.1})
+
+
+def test_logic_level():
+    assert hb.logic_level(0.05, 1.8) == 0
+    assert hb.logic_level(1.75, 1.8) == 1
+    with pytest.raises(hb.BenchError):
+        hb.logic_level(0.9, 1.8)
+
+
+def ideal_comparator(offset_steps):
+    """cmp for a sensor whose untrimmed output sits offset_steps DAC steps above vmid."""
+    def decide(sign, magnitude):
+        correction = -magnitude if sign else magnitude
+        return int(offset_steps + correction > 0)
+    return decide
+
+
+@pytest.mark.parametrize("offset, code", [(3.6, (1, 3)), (-0.2, (0, 0)), (-17.3, (0, 17)),
+                                          (31.9, (1, 31)), (-5.5, (0, 5))])
+def test_sar_code_brackets_offset(offset, code):
+    sign, magnitude = hb.sar_code(ideal_comparator(offset))
+    assert (sign, magnitude) == code
+    half = -0.5 if sign else 0.5
+    correction = (-magnitude if sign else magnitude) + half
+    assert abs(offset + correction) <= 0.5
+
+
+def test_code_sources_sets_each_magnitude_bit():
+    levels = hb.code_sources(1, 0b10110, 1, 1.8)
+    assert levels == {"sign": 1.8, "half": 1.8, "mag4": 1.8, "mag3": 0.0,
+                      "mag2": 1.8, "mag1": 1.8, "mag0": 0.0}
+
+
+def test_heater_names_inner_bjt():
+    assert hb.heater("xafe.xcore.xqa") == \
+        "@q.xafe.xcore.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
+
+
+def test_corner_needs_signoff_environment():
+    with pytest.raises(hb.BenchError):
+        hb.Corner({"SIGNOFF_HEADER": "h"})
+
+
+def pin_volts(code5, magnitude, half, done, supply=1.8):
+    volts = {"code5_pin": code5 * supply, "half_pin": half * supply, "done_pin": done * supply}
+    volts.update({f"code{bit}_pin": ((magnitude >> bit) & 1) * supply for bit in range(5)})
+    return volts
+
+
+def test_read_code_from_pins():
+    assert hb.read_code(pin_volts(1, 0b01101, 1, 1), 1.8, "_pin") == (1, 13, 1, 1)
+    assert hb.read_code(pin_volts(0, 0b10000, 0, 0), 1.8, "_pin") == (0, 16, 0, 0)
+
+
+def test_read_code_refuses_a_pin_between_levels():
+    volts = pin_volts(0, 3, 1, 1)
+    volts["code1_pin"] = 0.85
+    with pytest.raises(hb.BenchError):
+        hb.read_code(volts, 1.8, "_pin")
+
+
+def test_read_code_refuses_a_missing_pin():
+    volts = pin_volts(0, 3, 1, 1)
+    del volts["done_pin"]
+    with pytest.raises(KeyError):
+        hb.read_code(volts, 1.8, "_pin")
+
+
+def test_cycles_to_done():
+    # done a few ns after the 11th edge, which comes 10.5 us after the supplies were final
+    assert hb.cycles_to_done(11.504e-6, 1e-6) == 11
+    assert hb.cycles_to_done(20.504e-6, 10e-6) == 11
+    assert hb.cycles_to_done(17.6e-6, 1e-6) == 17
+
+
+@pytest.mark.parametrize("t_done", [0.5e-6, float("nan"), float("inf")])
+def test_cycles_to_done_refuses_done_before_supply_or_never(t_done):
+    with pytest.raises(hb.BenchError):
+        hb.cycles_to_done(t_done, 1e-6)
+
+
+def test_analysis_temperatures():
+    log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+           "junk\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
+    assert hb.analysis_temperatures(log) == [-40.0, 125.0]
+    assert hb.analysis_temperatures("no analysis here") == []

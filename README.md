@@ -1,0 +1,100 @@
+# Hunvelt
+
+Hunvelt is a self-calibrating differential temperature sensor IP on SKY130. Two diode-connected `pnp_05v5` transducers sit at the two points of a die whose temperature difference we want, and a symmetrical three-current-mirror OTA turns the difference of their emitter-base voltages into a single-ended output around mid-supply, at about 83 mV per °C. The analog side runs on 3.0 to 3.6 V and the logic on 1.6 to 1.95 V.
+
+Offset is cancelled by injecting a binary-weighted current into the diode load of one OTA branch or the other, never by trimming a transducer or one half of the input pair. Each transducer and each pair device keeps its own bias, so the gain to either transducer stays the same at every code. A SAR written in SystemVerilog sets the sign-magnitude code at power-up and again on `cal_req`, comparing the output with a mid-supply reference through a preamp and a StrongARM latch. The technique follows *Automatic DC Offset Cancellation in Built-in Differential Temperature Sensors* (M. Mashayekhi, Universitat Politècnica de Catalunya, 2012), Sections 5.2 and 5.3, on the OTA of *Differential Temperature Sensors in 0.35 µm CMOS Technology* (E. Aldrete-Vidrio, D. Mateo, J. Altet, THERMINIC 2005), Section 3.
+
+## Block diagram
+
+```
+ vdig domain                         |  vdda domain
+                                     |
+ clk -----> hv_sar ---strobe, sign, -----> 9x hv_lsup --strobe-------------> hv_comp
+ rst_n ---> (Icarus   mag4..0, half,  |              --sign, mag, half----> hv_core
+ cal_req -> through   done            |                                      xqa, xqb
+ trim_* --> d_cosim)                  |                                      OTA, DAC
+              ^                       |              --done---> hv_outsw <-- vo
+              +------- hv_lsdn <---------- hv_comp <---- vo        |
+                                      |        ^ vmid              +-----> vout pin
+                                      |  hv_bias --vbp, vbd--> hv_core
+                                      |          --vbn-------> hv_comp
+```
+
+| block | file | contents |
+|---|---|---|
+| hv_bias | cells/hv_bias.spice | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd` |
+| hv_core | cells/hv_core.spice | transducers with 5 µA feeds, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step |
+| hv_comp | cells/hv_comp.spice | NMOS preamp (gain about 7), StrongARM latch, SR latch |
+| hv_lsup, hv_lsdn | cells/hv_lsup.spice, cells/hv_lsdn.spice | level shifters, one instance per bit |
+| hv_outsw | cells/hv_outsw.spice | output switch, closed once `done` is high |
+| hv_afe, hunvelt | cells/hv_afe.spice, cells/hunvelt.spice | levels above: every analog block, then hv_afe with the SAR |
+| hv_sar | rtl/hv_sar.sv | sequencer and search |
+
+## Pins of hunvelt
+
+| pin | direction | meaning |
+|---|---|---|
+| vdda, vdig, vss | supply | 3.0 to 3.6 V analog, 1.6 to 1.95 V logic, ground |
+| clk | in | 1 MHz clock, running through reset |
+| rst_n | in | low until both supplies are final |
+| cal_req | in | a rising edge while calibrated starts a new search; at least two clock periods wide, ignored during a search |
+| trim_load | in | level: while high, the code comes from `trim_code[5:0]` and `trim_half`, no search runs and `done` is high |
+| trim_code5..0, trim_half | in | sign, magnitude and half step used while `trim_load` is high |
+| vmid | in | mid-supply reference for the comparator |
+| vout | out | sensor output, connected only while `done` is high; at most 2 pF of external load |
+| done, code5..0, half | out | calibration finished, and the code applied |
+
+The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB first, and asserts `done` at cycle 11 with the half step on.
+
+## Results
+
+All figures below come from the schematic (transistor netlists with junction areas and estimated wire loads, SAR in Icarus where the bench needs it). Each was printed by `signoff sim signoff/hunvelt.toml BENCH --corner CORNER` at the commit that added this table; the mismatch figures by the same command at tt with its fixed-seed samples (30 for calib, 16 for drift). The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| sensitivity (mV/°C) | 60 to 120 | 82.96 | 78.89 | 87.95 | gain |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.00 | 0.00 | 0.02 | gain |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.85 | 0.56 | 2.87 | gain |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.67 | 0.67 | 1.12 | gain |
+| DAC step (°C), printed | | 0.241 | 0.247 | 0.233 | gain |
+| DAC range (°C), printed | | 7.57 | 7.77 | 7.30 | gain |
+| residual offset (°C) | ≤ 0.3 | 0.093 | 0.031 | 0.113 | calib |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.142 | | | calib |
+| offset before trim (°C), printed | | -0.028 | -0.094 | 0.005 | calib |
+| offset before trim, 30 samples, 3σ (°C), printed | | 2.52 | | | calib |
+| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00021 | 0.00024 | 0.00009 | drift |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0027 | | | drift |
+| calibration cycles | ≤ 16 | 11 | 11 | 11 | startup |
+| noise, 1 Hz to 10 kHz (°C rms) | ≤ 0.02 | 0.0059 | | | noise |
+| analog supply current (µA) | ≤ 170 | 99.5 | | | idd |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.98 | 78.92 | 87.96 | func |
+| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 1.66 / 0 | 1.74 / 0 | 1.76 / 0 | bias |
+
+The DAC range falls short of ±8 °C by design of a step that is flat in volts: 31.5 steps of 0.233 °C at 125 °C make 7.3 °C. This is listed in `signoff/pending`.
+
+## Running it
+
+The whole circuit at typical, printing the calibration (code, residual, offset before trim) and the 2 °C step on one transducer:
+
+    make sim
+
+The tests and the sign-off, as CI runs them:
+
+    make test
+
+Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain --corner ss_cold`. The block benches `comp` (hv_comp offset, delay and kickback) and `shift` (level shifter delays and idle currents) are run the same way; no locked row uses them. `make drift-mismatch` runs the drift bench on its 16 mismatch samples alone.
+
+`make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`. `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+The project also needs ngspice 45 with XSPICE `d_cosim` and Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, and Python 3 with pytest. `.ci/run` installs the Python packages and Debian's `make` and `patch`, and stops with an error if a tool that no registry serves is missing.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block |
+| rtl/ | hv_sar.sv |
+| benches/ | ngspice decks and the Python command benches, with their shared `hvbench.py` |
+| signoff/ | hunvelt.limits.toml (copy of the locked limits), hunvelt.toml, pending |
+| tests/ | unit tests, the SAR smoke test (`tests/rtl`), fault patches (`tests/faults`) and project-written inputs (`tests/cases`) |
+| doc/ | design_review.rst, design_notes.rst |
