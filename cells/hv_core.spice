@@ -26,8 +26,9 @@ xm5c pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
 xm5d pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
 
 * third mirror, 1:1
-xm7 pm pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41
-xm8 vout pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=10 as=10 pd=41 ps=41
+* W=40 keeps xm8 saturated with vout 0.75 V above vmid at ff_hot, where W=20 has 0.9 V of vdsat at 27 uA
+xm7 pm pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=20 as=20 pd=81 ps=81
+xm8 vout pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=20 as=20 pd=81 ps=81
 
 * db path, B = 4 copies straight to the output
 xm6a vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17

@@ -58,3 +58,11 @@ A NAND SR latch loaded the two latch outputs differently depending on what it he
 Level shifter leakage at ff_hot
 -------------------------------
 The 1.8 V input inverters at L=0.15 leaked 245 nA at ff_hot. At L=0.5 they leak 3.4 nA or less with the same delay.
+
+DAC range short of 8 C
+----------------------
+With 64 reference units on vbd the step was 0.241 C at tt and 0.233 C at ff_hot, so 31.5 steps reached only 7.57 C and 7.30 C against the specification's 8 C. Note that a step of exactly 0.25 C reaches only 7.875 C, so the range sets the step. The vbd diode now has 57 units, which raises every DAC current by 12 % and keeps the temperature balance of I_D. The gain bench gives steps of 0.271, 0.278 and 0.262 C and ranges of 8.52, 8.76 and 8.23 C at tt, ss_cold and ff_hot.
+
+Gain compressed at full positive code
+-------------------------------------
+The larger DAC current put vout 0.75 V above vmid at full positive code, and asym_pos rose from 2.9 % to 6.2 % at ff_hot. The third-mirror output xm8 (W=20, L=8) carries 27 uA there, with 0.9 V of vdsat against 1.09 V of drain-source voltage, so its output conductance rose fourfold. xm7 and xm8 are now W=40, and asym_pos is 0.80 % at ff_hot.
