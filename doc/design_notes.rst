@@ -9,7 +9,7 @@ The first core bench gave 37.5 mV/C at tt. It measured vout against the divider 
 
 DAC step of 0.42 C with a wide reference diode
 ----------------------------------------------
-A bench stand-in for vbd used one W=16 L=20 diode for sixteen W=1 L=20 units. The kit's narrow-width terms made each W=1 copy carry far more than a sixteenth, and the step came out at 0.42 C. Every ratio in the DAC and its reference is now made of repeated unit instances, and the step is 0.24 C at tt.
+A bench stand-in for vbd used one W=16 L=20 diode for sixteen W=1 L=20 units. The kit's narrow-width terms made each W=1 copy carry far more than a sixteenth, and the step came out at 0.42 C. Every ratio in the DAC and its reference is now made of repeated unit instances, and the step came out at 0.24 C at tt (raised later for the range, below).
 
 vbd settled too slowly
 ----------------------

@@ -48,29 +48,29 @@ The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB 
 
 ## Results
 
-All figures below come from the schematic (transistor netlists with junction areas and estimated wire loads, SAR in Icarus where the bench needs it). Each was printed by `signoff sim signoff/hunvelt.toml BENCH --corner CORNER` at the commit that added this table; the mismatch figures by the same command at tt with its fixed-seed samples (30 for calib, 16 for drift). The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+All figures below come from the schematic (transistor netlists with junction areas and estimated wire loads, SAR in Icarus where the bench needs it). They were printed by `signoff run signoff/hunvelt.toml` in the CI run (`.ci/run` on a clean clone) of commit e7c2cdc, and are read from its `build/signoff/hunvelt/spec` report; the mismatch figures come from the same run at tt with its fixed-seed samples (30 for calib, 16 for drift). The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| sensitivity (mV/°C) | 60 to 120 | 82.96 | 78.89 | 87.95 | gain |
-| gain asymmetry, calibrated code (%) | ≤ 5 | 0.00 | 0.00 | 0.02 | gain |
-| gain asymmetry, code +31 (%) | ≤ 5 | 0.85 | 0.56 | 2.87 | gain |
-| gain asymmetry, code -31 (%) | ≤ 5 | 0.67 | 0.67 | 1.12 | gain |
-| DAC step (°C), printed | | 0.241 | 0.247 | 0.233 | gain |
-| DAC range (°C), printed | | 7.57 | 7.77 | 7.30 | gain |
-| residual offset (°C) | ≤ 0.3 | 0.093 | 0.031 | 0.113 | calib |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.142 | | | calib |
-| offset before trim (°C), printed | | -0.028 | -0.094 | 0.005 | calib |
-| offset before trim, 30 samples, 3σ (°C), printed | | 2.52 | | | calib |
-| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00021 | 0.00024 | 0.00009 | drift |
-| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0027 | | | drift |
+| sensitivity (mV/°C) | 60 to 120 | 82.37 | 78.21 | 87.49 | gain |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.01 | 0.03 | 0.02 | gain |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.41 | 0.36 | 0.80 | gain |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.97 | 0.99 | 1.57 | gain |
+| DAC step (°C), printed | | 0.271 | 0.278 | 0.262 | gain |
+| DAC range (°C) | ≥ 8 | 8.52 | 8.76 | 8.23 | gain |
+| residual offset (°C) | ≤ 0.3 | 0.067 | 0.114 | 0.011 | calib |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.172 | | | calib |
+| offset before trim (°C), printed | | 0.071 | -0.027 | 0.142 | calib |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.32 / 2.62 | | | calib |
+| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00028 | 0.00013 | 0.00019 | drift |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0016 | | | drift |
 | calibration cycles | ≤ 16 | 11 | 11 | 11 | startup |
 | noise, 1 Hz to 10 kHz (°C rms) | ≤ 0.02 | 0.0059 | | | noise |
-| analog supply current (µA) | ≤ 170 | 99.5 | | | idd |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.98 | 78.92 | 87.96 | func |
-| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 1.66 / 0 | 1.74 / 0 | 1.76 / 0 | bias |
+| analog supply current (µA) | ≤ 170 | 99.6 | | | idd |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.39 | 78.23 | 87.52 | func |
+| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 1.65 / 0 | 1.73 / 0 | 1.76 / 0 | bias |
 
-The DAC range falls short of ±8 °C by design of a step that is flat in volts: 31.5 steps of 0.233 °C at 125 °C make 7.3 °C. This is listed in `signoff/pending`.
+The DAC step is about 0.27 °C rather than 0.25 °C, because 31.5 steps of 0.25 °C reach only 7.875 °C and the range must cover ±8 °C at every corner. The range limit is the specification's and has no locked row, so the gain bench prints it and the table above holds it.
 
 ## Running it
 
