@@ -19,7 +19,7 @@ sim: rtl
 	signoff sim signoff/hunvelt.toml calib --corner tt --samples 0
 	signoff sim signoff/hunvelt.toml func --corner tt
 
-# held-code drift on 16 mismatch samples, codes from -5 to +3 (also a row of signoff run)
+# held-code drift on 16 mismatch samples, each printing its cal_code (also a row of signoff run)
 drift-mismatch: rtl
 	signoff sim signoff/hunvelt.toml drift --corner tt -j 4
 

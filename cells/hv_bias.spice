@@ -49,7 +49,7 @@ XNPTAT vbd vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12.8 ad=0.29 as=0.29 p
 * I_D alone slews the 3 pF on vbd down from vdda in about 3 us after the loop starts.
 * The boost pulls vbd down while a copy of the vbd diode carries less than a fixed share
 * of I_B, and lets go when vbd is within about 25 mV of its final value.
-XPVBDSENSE1 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 DAC units, I_D/8
+XPVBDSENSE1 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 DAC units, 8/57 of I_D
 XPVBDSENSE2 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPVBDSENSE3 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPVBDSENSE4 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
