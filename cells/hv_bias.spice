@@ -49,7 +49,7 @@ XNPTAT vbd vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12.8 ad=0.29 as=0.29 p
 * I_D alone slews the 3 pF on vbd down from vdda in about 3 us after the loop starts.
 * The boost pulls vbd down while a copy of the vbd diode carries less than a fixed share
 * of I_B, and lets go when vbd is within about 25 mV of its final value.
-XPVBDSENSE1 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 DAC units, 8/57 of I_D
+XPVBDSENSE1 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 8 DAC units, 8/51 of I_D
 XPVBDSENSE2 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPVBDSENSE3 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPVBDSENSE4 boost vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,8 +61,9 @@ XNVBDSENSE1 boost vbn sink vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.121
 XNVBDSENSE2 sink vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPBOOST vss boost vbd vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* vbd diode, 57 units of the DAC sub-device
-* 57 and not 64, so a step of about 0.26 C at 125 C still reaches 8 C at 31.5 steps
+* vbd diode, 51 units of the DAC sub-device
+* 51, so the step is still 0.264 C at 125 C on slow devices and 31.5 steps reach 8 C;
+* it is then 0.33 C at -40 C on fast devices, which the residual budget holds
 XPDAC1 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDAC2 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDAC3 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,11 +115,5 @@ XPDAC48 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 
 XPDAC49 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDAC50 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDAC51 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC52 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC53 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC54 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC55 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC56 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDAC57 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends hv_bias

@@ -16,25 +16,28 @@ xm1 da ea tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps
 xm2 db eb tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
 
 * diode loads, also the injection nodes
-xm3 da da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm4 db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
+* W=16 L=8 rather than W=8 L=16: same area for flicker and matching, half the vdsat,
+* so xm6 stays saturated with vout 0.78 V below vmid at 3.0 V and 125 C
+xm3 da da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm4 db db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 
 * da path, B = 4 copies of the load into the third mirror
-xm5a pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm5b pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm5c pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm5d pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
+xm5a pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm5b pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm5c pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm5d pm da vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 
 * third mirror, 1:1
-* W=40 keeps xm8 saturated with vout 0.75 V above vmid at ff_hot, where W=20 has 0.9 V of vdsat at 27 uA
-xm7 pm pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=20 as=20 pd=81 ps=81
-xm8 vout pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=20 as=20 pd=81 ps=81
+* W=80 keeps xm8 saturated with vout 0.78 V above vmid at 3.0 V and 125 C (fast),
+* where W=40 had 0.62 V of vdsat against 0.83 V of drain-source voltage
+xm7 pm pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 ad=40 as=40 pd=161 ps=161
+xm8 vout pm vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 ad=40 as=40 pd=161 ps=161
 
 * db path, B = 4 copies straight to the output
-xm6a vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm6b vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm6c vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
-xm6d vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
+xm6a vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm6b vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm6c vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm6d vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 
 * load resistor and vdda/2 divider, all 1.41 um res_high_po
 xrl vout vref vss sky130_fd_pr__res_high_po w=1.41 l=290
@@ -147,6 +150,6 @@ xssa da sign inj vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 
 xssb db sign_b inj vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * dump held near the load-diode voltage, so the sources never see a big step
-xmd dump dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=4 as=4 pd=17 ps=17
+xmd dump dump vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 
 .ends hv_core
