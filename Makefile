@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test unit signoff drift-mismatch lock clean
+.PHONY: all rtl layout sim test unit signoff drift-mismatch drift-fullscale lock clean
 
 all: rtl
 
@@ -14,19 +14,46 @@ build/rtl/hv_sar.vvp: rtl/hv_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# drawn hv_core, from the Magic script to build/layout/hv_core.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/hv_core.gds
+
+# Magic carries on after a Tcl error, so the size line that the script prints last is the check
+build/layout/hv_core.gds: layout/hv_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hv_core.tcl > build/layout/hv_core.log 2>&1
+	@grep -q "^hv_core size" build/layout/hv_core.log || (tail -20 build/layout/hv_core.log; rm -f $@; exit 1)
+
 # whole circuit at typical: the calibration, then the 2 C step from pins
 sim: rtl
 	signoff sim signoff/hunvelt.toml calib --corner tt --samples 0
 	signoff sim signoff/hunvelt.toml func --corner tt
 
-# held-code drift on 16 mismatch samples, each printing its cal_code (also a row of signoff run)
+# held-code drift on 16 mismatch samples, each printing its cal_steps (also a row of signoff run)
 drift-mismatch: rtl
 	signoff sim signoff/hunvelt.toml drift --corner tt -j 4
+
+# held-code drift at large codes, outside CI: the drift bench plants an input offset of
+# +FULLSCALE_C and then -FULLSCALE_C on xm1 of the nominal circuit, both runs in parallel
+FULLSCALE_C ?= 8
+FULLSCALE := build/drift-fullscale
+
+drift-fullscale: rtl
+	mkdir -p $(FULLSCALE)
+	@status=0; \
+	HUNVELT_PLANTED_OFFSET_C=+$(FULLSCALE_C) signoff sim signoff/hunvelt.toml drift --corner tt \
+		--samples 0 --out $(FULLSCALE)/plus > $(FULLSCALE)/plus.log 2>&1 & plus=$$!; \
+	HUNVELT_PLANTED_OFFSET_C=-$(FULLSCALE_C) signoff sim signoff/hunvelt.toml drift --corner tt \
+		--samples 0 --out $(FULLSCALE)/minus > $(FULLSCALE)/minus.log 2>&1 & minus=$$!; \
+	wait $$plus || status=1; wait $$minus || status=1; \
+	cat $(FULLSCALE)/plus.log $(FULLSCALE)/minus.log; exit $$status
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(SIGNED); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -38,3 +65,52 @@ lock:
 
 clean:
 	rm -rf build
+
+# crossings of the specification's ranges, outside CI: each block's shortest bench, and the
+# whole circuit where it matters; one line per run, the printed figures in build/crossings
+CROSSINGS := build/crossings
+CROSSING_JOBS ?= 3
+
+CROSSING_ss_cold := --corner ss_cold
+CROSSING_ss_cold_3v6 := --corner ss_cold --at vdd=3.6
+CROSSING_ff_hot_3v0 := --corner ff_hot --at vdd=3.0
+CROSSING_tt_cold := --corner tt --at temp=-40
+CROSSING_tt_hot := --corner tt --at temp=125
+CROSSING_ss_cold_rc_low := --corner ss_cold_rc_low
+CROSSING_ff_hot_rc_high := --corner ff_hot_rc_high
+CROSSING_ss_hot := --corner ss_cold --at temp=125
+CROSSING_ff_cold := --corner ff_hot --at temp=-40
+
+BLOCK_CROSSINGS := ss_cold ss_cold_3v6 ff_hot_3v0 tt_cold tt_hot ss_cold_rc_low ff_hot_rc_high
+
+# longest runs first
+CROSSING_RUNS := $(BLOCK_CROSSINGS:%=%.comp) \
+	$(addsuffix .calib,ss_cold_3v6 ff_hot_3v0 ss_hot ff_cold) \
+	$(addsuffix .startup,ss_cold_3v6 ff_hot_3v0) \
+	$(addsuffix .gain,$(BLOCK_CROSSINGS) ss_hot ff_cold) \
+	$(BLOCK_CROSSINGS:%=%.bias) $(BLOCK_CROSSINGS:%=%.shift)
+
+.PHONY: crossings crossing-runs crossing-force
+
+crossings: rtl
+	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	@git rev-parse --short HEAD > $(CROSSINGS)/tree.txt
+	@git --no-optional-locks status --short >> $(CROSSINGS)/tree.txt
+	@$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	@failed=0; for run in $(CROSSING_RUNS); do \
+		grep -qx 0 $(CROSSINGS)/$$run.status 2>/dev/null || failed=$$((failed + 1)); \
+	done; \
+	echo "crossings: $(words $(CROSSING_RUNS)) runs, $$failed failed"; test $$failed -eq 0
+
+crossing-runs: $(CROSSING_RUNS:%=$(CROSSINGS)/%.status)
+
+# Each run gets its own --out folder, because signoff sim empties its folder first and two
+# runs of one bench would otherwise share build/signoff/crossings.sim.BENCH.
+$(CROSSINGS)/%.status: crossing-force
+	@signoff sim benches/crossings.toml $(subst .,,$(suffix $*)) $(CROSSING_$(basename $*)) \
+		--samples 0 -j 1 --out $(CROSSINGS)/$* > $(CROSSINGS)/$*.log 2>&1; \
+	status=$$?; echo $$status > $@; \
+	if [ $$status -eq 0 ]; then echo "ran     $*"; \
+	else echo "FAILED  $* (signoff sim exit $$status, $(CROSSINGS)/$*.log)"; fi
+
+crossing-force:

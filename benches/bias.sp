@@ -37,6 +37,8 @@ XDACREST5 vdda vbd dac_dump bias_dac8
 XDACREST6 vdda vbd dac_dump bias_dac8
 XDACREST7 vdda vbd dac_dump bias_dac8
 XDACREST8 vdda vbd dac_dump bias_dac6
+* vbd wiring inside the drawn hv_core, from its extraction (854 fF, 747 fF of it to vdda)
+CWIRE_VBD vbd vdda 0.85p
 VDACSTEP dac_step 0 PWL(0 0 {ramp} 1.0)
 VDACDUMP dac_dump 0 PWL(0 0 {ramp} 1.0)
 

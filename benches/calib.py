@@ -10,10 +10,9 @@ RAMP = 1e-6
 def main():
     corner = hb.Corner()
     run, code = hb.calibrate(corner, RAMP, "calib_cosim", offset_cycle=5)
-    sign, magnitude, _ = code
     sens, _ = hb.sensitivity(corner, code)
 
-    print(f"cal_code = {(-1 if sign else 1) * magnitude}")
+    print(f"cal_steps = {hb.steps_text(code)}")
     print(f"cal_cycles_seen = {hb.cycles_to_done(run['t_done'], RAMP)}")
     print(f"vout_after_done_mv = {1000 * run['residual_v']:.4g}")
     print(f"sens_mv_per_c = {sens:.5g}")

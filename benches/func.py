@@ -28,7 +28,7 @@ def main():
     sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m))
 
     sens, vout_null = hb.sensitivity(corner, (sign, magnitude, 1), name="func_step", step=STEP_C)
-    print(f"null_code = {(-1 if sign else 1) * magnitude}")
+    print(f"null_steps = {hb.steps_text((sign, magnitude, 1))}")
     print(f"null_offset_mv = {1000 * (vout_null - corner.vdd / 2):.4g}")
     print(f"step_mv_per_c = {sens:.5g}")
 

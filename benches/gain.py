@@ -43,17 +43,20 @@ def table_deck(corner):
 
 
 def heating_deck(corner, codes):
-    qa = hb.heater("xcore.xqa")
-    qb = hb.heater("xcore.xqb")
+    netlist = hb.netlist_text(corner)
+    qa = hb.transducer_heater(netlist, "xcore", "ea")
+    qb = hb.transducer_heater(netlist, "xcore", "eb")
     lines = [CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), ".control", "set num_threads=1"]
     for label, (sign, magnitude, half) in codes.items():
         lines += [set_code(sign, magnitude, half, corner.vdd),
-                  "op", "let v0 = v(vo)", "let e0 = v(xcore.ea)",
+                  "op", "let v0 = v(vo)", "let e0 = v(xcore.ea)", "let f0 = v(xcore.eb)",
                   f'echo "{label}_base = $&v0"', f'echo "{label}_ea0 = $&e0"',
+                  f'echo "{label}_eb0 = $&f0"',
                   f"alter {qa} = 1", "op", "let v1 = v(vo)", "let e1 = v(xcore.ea)",
                   f'echo "{label}_a = $&v1"', f'echo "{label}_ea1 = $&e1"',
                   f"alter {qa} = 0", f"alter {qb} = 1", "op", "let v2 = v(vo)",
-                  f'echo "{label}_b = $&v2"', f"alter {qb} = 0"]
+                  "let f2 = v(xcore.eb)",
+                  f'echo "{label}_b = $&v2"', f'echo "{label}_eb2 = $&f2"', f"alter {qb} = 0"]
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -66,12 +69,13 @@ def main():
 
     sign, magnitude = hb.sar_code(lambda s, m: int(table[f"vo_{s}_{m}_0"] > 0))
     codes = {"cal": (sign, magnitude, 1), "pos": (0, 31, 0), "neg": (1, 31, 0)}
-    expect = [f"{c}_{k}" for c in codes for k in ("base", "a", "b", "ea0", "ea1")]
+    expect = [f"{c}_{k}" for c in codes for k in ("base", "a", "b", "ea0", "ea1", "eb0", "eb2")]
     heat = hb.run_deck(corner, "gain_heat", heating_deck(corner, codes), expect, cells=())
 
     figures = {}
     for label in codes:
         hb.check_heating(1000 * (heat[f"{label}_ea1"] - heat[f"{label}_ea0"]), 1.0)
+        hb.check_heating(1000 * (heat[f"{label}_eb2"] - heat[f"{label}_eb0"]), 1.0)
         gain_a = 1000 * (heat[f"{label}_a"] - heat[f"{label}_base"])
         gain_b = 1000 * (heat[f"{label}_base"] - heat[f"{label}_b"])
         figures[f"asym_{label}_pct"] = hb.asymmetry_pct(gain_a, gain_b)
@@ -85,10 +89,10 @@ def main():
     reach_up = table["vo_0_31_1"] - table["vo_0_0_0"]
     reach_down = table["vo_1_0_0"] - table["vo_1_31_1"]
     figures["dac_range_c"] = 1000 * min(reach_up, reach_down) / sens
-    figures["cal_code"] = (-1 if sign else 1) * magnitude
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cal_steps = {hb.steps_text(codes['cal'])}")
 
 
 if __name__ == "__main__":

@@ -50,6 +50,158 @@ def heater(instance):
     return "@q." + ".".join(path) + "." + "q" + PNP + "[dtemp]"
 
 
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+PARAMETER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=[^=]+$")
+
+
+def logical_lines(text):
+    """Netlist statements with continuation lines joined and comments dropped."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = re.sub(r"(;|\s\$\s|//).*$", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise BenchError(f"netlist line {number}: continuation with nothing before it")
+            statements[-1] = (statements[-1][0], statements[-1][1] + " " + line[1:].strip())
+        else:
+            statements.append((number, line))
+    return statements
+
+
+def element(number, line):
+    """Name, nodes and model or value of one element line."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    line = re.sub(r"\{[^{}]*\}", lambda brace: re.sub(r"\s+", "", brace.group()), line)
+    tokens = line.split()
+    if line.count("{") != line.count("}") or line.count("(") != line.count(")"):
+        raise BenchError(f"netlist line {number}: unbalanced brackets in {line!r}")
+    positional = []
+    parameters = False
+    for token in tokens:
+        if "=" in token:
+            if not PARAMETER.match(token):
+                raise BenchError(f"netlist line {number}: bad parameter {token!r}")
+            parameters = True
+        elif parameters:
+            raise BenchError(f"netlist line {number}: {token!r} after the parameters")
+        else:
+            positional.append(token)
+    if len(positional) < 3 or not re.match(r"^[A-Za-z]", positional[0]):
+        raise BenchError(f"netlist line {number}: not an element: {line!r}")
+    return positional[0].lower(), [node.lower() for node in positional[1:-1]], positional[-1].lower()
+
+
+def subckt_elements(text, subckt="hv_core"):
+    """Every element of one subckt as (name, nodes, model), failing on a garbled line."""
+    elements = result = None
+    found = 0
+    for number, line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if len(words) < 2:
+                raise BenchError(f"netlist line {number}: .subckt with no name")
+            if elements is not None:
+                raise BenchError(f"netlist line {number}: .subckt inside {subckt}")
+            if words[1] == subckt:
+                found += 1
+                elements = []
+        elif words[0] == ".ends" and elements is not None:
+            if len(words) > 1 and words[1] != subckt:
+                raise BenchError(f"netlist line {number}: {subckt} closed by {line!r}")
+            result = elements
+            elements = None
+        elif elements is not None and not line.startswith("."):
+            elements.append(element(number, line))
+    if elements is not None:
+        raise BenchError(f"{subckt} has no .ends")
+    if found != 1:
+        raise BenchError(f"{found} definitions of .subckt {subckt} in the netlist")
+    return result
+
+
+def find_instances(text, model, terminal, net, subckt="hv_core"):
+    """Instances in the subckt of this model (or subcircuit) whose terminal-th node is net."""
+    matches = []
+    for name, nodes, device in subckt_elements(text, subckt):
+        if device != model.lower():
+            continue
+        if not name.startswith("x") or terminal >= len(nodes):
+            raise BenchError(f"{name} is not a {model} instance with {terminal + 1} nodes")
+        if nodes[terminal] == net.lower():
+            matches.append(name)
+    return matches
+
+
+def transducer_heater(text, prefix, emitter):
+    """heater() for the transducer whose emitter is this net, under the hv_core instance prefix."""
+    found = find_instances(text, PNP, 2, emitter)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} transducers with emitter {emitter} in hv_core")
+    return heater(f"{prefix}.{found[0]}")
+
+
+def gate_devices(text, prefix, gate, parameter, model=PFET):
+    """The inner MOS parameter of every device of this model whose gate is the net."""
+    found = find_instances(text, model, 1, gate)
+    if not found:
+        raise BenchError(f"no {model} with gate {gate} in hv_core")
+    return [f"@m.{prefix.lower()}.{name}.m{model.lower()}[{parameter}]" for name in found]
+
+
+def netlist_text(corner):
+    try:
+        return pathlib.Path(corner.netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+
+
+class InputOffset:
+    """A test stimulus: delvto of the input device on ea moved as if xqa ran celsius hotter.
+
+    A pfet's delvto adds to its gate drive like a gate lowered by the same voltage,
+    and heating xqa lowers ea by the kit slope, so +1 C is +1.78 mV of delvto. The
+    kit's own delvto (corner and mismatch) is read in the deck and the shift added.
+    """
+
+    def __init__(self, netlist, celsius, gate="ea"):
+        if not math.isfinite(celsius):
+            raise BenchError(f"planted offset {celsius} C")
+        self.celsius = celsius
+        self.volts = -celsius * VEB_SLOPE_MV / 1000
+        self.netlist = netlist
+        self.gate = gate
+
+    def lines(self, prefix):
+        """.control lines for one deck, before its first analysis."""
+        lines = []
+        for index, path in enumerate(gate_devices(self.netlist, prefix, self.gate, "delvto")):
+            lines += [f"let delvto_base_{index} = {path}",
+                      f"let delvto_want_{index} = delvto_base_{index} + {self.volts:.6e}",
+                      f"alter {path} = $&delvto_want_{index}",
+                      f"let delvto_set_{index} = {path}",
+                      f'echo "delvto_base_{index} = $&delvto_base_{index}"',
+                      f'echo "delvto_set_{index} = $&delvto_set_{index}"']
+        return lines
+
+    def expect(self, prefix):
+        count = len(gate_devices(self.netlist, prefix, self.gate, "delvto"))
+        return [f"delvto_{kind}_{index}" for index in range(count) for kind in ("base", "set")]
+
+    def check(self, figures, name):
+        """Every device must read back its own delvto plus the shift, or the alter missed."""
+        index = 0
+        while f"delvto_set_{index}" in figures:
+            moved = figures[f"delvto_set_{index}"] - figures[f"delvto_base_{index}"]
+            if abs(moved - self.volts) > 1e-6:
+                raise BenchError(f"{name}: delvto moved by {moved:.6g} V, not {self.volts:.6g} V")
+            index += 1
+        if not index:
+            raise BenchError(f"{name}: no planted delvto read back")
+        return index
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
@@ -135,6 +287,18 @@ def sar_code(decide):
         if decide(sign, trial) == sign:
             magnitude = trial
     return sign, magnitude
+
+
+def signed_steps(sign, magnitude, half):
+    """A code's correction in DAC steps, so sign 1 with magnitude 0 and the half step is -0.5."""
+    if sign not in (0, 1) or half not in (0, 1) or magnitude not in range(32):
+        raise BenchError(f"no such code: sign {sign}, magnitude {magnitude}, half {half}")
+    steps = magnitude + 0.5 * half
+    return -steps if sign else steps
+
+
+def steps_text(code):
+    return f"{signed_steps(*code):+.1f}"
 
 
 def code_sources(sign, magnitude, half, level):
@@ -244,14 +408,15 @@ def cycles_to_done(t_done, t_final, period=CLOCK_PERIOD):
     return math.ceil((t_done - t_final) / period - 1e-6)
 
 
-def sensitivity(corner, code, temp=None, name="sens", step=1.0):
+def sensitivity(corner, code, temp=None, name="sens", step=1.0, offset=None):
     """Output step for heating xqa at a code held from pins, mV/C, from two operating points."""
     sign, magnitude, half = code
-    heater_path = heater("xafe.xcore.xqa")
+    heater_path = transducer_heater(netlist_text(corner), "xafe.xcore", "ea")
+    setup = "\n".join(["set num_threads=1"] + (offset.lines("xafe.xcore") if offset else []))
     body = afe_circuit(corner, sign, magnitude, half, 1)
     body += f"""
 .control
-set num_threads=1
+{setup}
 op
 let v0 = v(vout)
 let e0 = v(xafe.xcore.ea)
@@ -264,7 +429,10 @@ let e1 = v(xafe.xcore.ea)
 echo "vout_heated = $&v1"
 echo "ea_heated = $&e1"
 .endc"""
-    figures = run_here(corner, temp, name, body, ["vout_base", "vout_heated", "ea_base", "ea_heated"])
+    expect = ["vout_base", "vout_heated", "ea_base", "ea_heated"]
+    figures = run_here(corner, temp, name, body, expect + (offset.expect("xafe.xcore") if offset else []))
+    if offset:
+        offset.check(figures, name)
     check_heating(1000 * (figures["ea_heated"] - figures["ea_base"]), step)
     sens = 1000 * (figures["vout_heated"] - figures["vout_base"]) / step
     if sens <= 0:
@@ -272,7 +440,7 @@ echo "ea_heated = $&e1"
     return sens, figures["vout_base"]
 
 
-def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None):
+def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None, offset=None):
     """hunvelt from a supply ramp through its power-up search.
 
     Returns the ngspice figures (t_done, residual_v read after done, the code pins
@@ -280,15 +448,17 @@ def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None)
     (sign, magnitude, half), failing unless done and half are high.
     """
     t_read = ramp + 10.5e-6 + read_after
-    lines = [".control", "set num_threads=1",
-             "save v(done) v(vout) v(vmid) v(xdut.xafe.vo) " + " ".join(f"v({p})" for p in CODE_PINS),
-             f"tran 10n {t_read + 0.5e-6}",
-             f"meas tran t_done when v(done)={corner.vdig / 2} rise=1",
-             'echo "t_done = $&t_done"',
-             "let residual = v(vout) - v(vmid)",
-             f"meas tran residual_v find residual at={t_read}",
-             'echo "residual_v = $&residual_v"']
+    lines = [".control", "set num_threads=1"]
+    lines += offset.lines("xdut.xafe.xcore") if offset else []
+    lines += ["save v(done) v(vout) v(vmid) v(xdut.xafe.vo) " + " ".join(f"v({p})" for p in CODE_PINS),
+              f"tran 10n {t_read + 0.5e-6}",
+              f"meas tran t_done when v(done)={corner.vdig / 2} rise=1",
+              'echo "t_done = $&t_done"',
+              "let residual = v(vout) - v(vmid)",
+              f"meas tran residual_v find residual at={t_read}",
+              'echo "residual_v = $&residual_v"']
     expect = ["t_done", "residual_v"] + [p + "_pin" for p in CODE_PINS]
+    expect += offset.expect("xdut.xafe.xcore") if offset else []
     if offset_cycle is not None:
         # the core output, in the given cycle just before its strobe
         t_offset = ramp + (offset_cycle - 0.1) * CLOCK_PERIOD
@@ -299,6 +469,8 @@ def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None)
     lines += pin_prints(t_read, "_pin") + [".endc"]
     body = hunvelt_circuit(corner, ramp) + "\n" + "\n".join(lines)
     run = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
+    if offset:
+        offset.check(run, name)
     sign, magnitude, half, done = read_code(run, corner.vdig, "_pin")
     if not done or not half:
         raise BenchError(f"after the search done={done} and half={half}")

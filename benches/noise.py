@@ -1,12 +1,60 @@
 #!/usr/bin/env python3
 """Input-referred noise of hv_afe from 1 Hz to 10 kHz, from .noise at a mid code."""
 import math
+import re
 import sys
 
 import hvbench as hb
 
 MID_CODE = (0, 16, 1)
 BOLTZMANN = 1.380649e-23
+TOTAL = "onoise_total"
+NEGATIVE_LIMIT_PCT = 1.0
+SUMMARY = re.compile(r"^(onoise_total\S*)\s*=\s*(\S+)$")
+
+
+def device_noise(log_text):
+    """Integrated output noise power of each device, and the total, from a sqrnoise summary.
+
+    ngspice prints each device and then each of its generators under the device's
+    name plus a suffix, so an entry whose name extends another's is not counted twice.
+    """
+    values = {}
+    for line in log_text.splitlines():
+        match = SUMMARY.match(line.strip())
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise hb.BenchError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise hb.BenchError(f"{name} = {text}")
+        values[name] = value
+    if TOTAL not in values:
+        raise hb.BenchError(f"no {TOTAL} in the noise summary")
+    total = values.pop(TOTAL)
+
+    devices = {}
+    for name, value in values.items():
+        cuts = [index for index, char in enumerate(name) if char in "._" and index > len(TOTAL)]
+        if not any(name[:index] in values for index in cuts):
+            devices[name[len(TOTAL) + 1:]] = value
+    if not devices:
+        raise hb.BenchError("no device in the noise summary")
+    summed = sum(devices.values())
+    if not math.isclose(summed, total, rel_tol=1e-3):
+        raise hb.BenchError(f"devices sum to {summed:.4e} V^2 and the total is {total:.4e} V^2")
+    return devices, total
+
+
+def negative_share(devices, total):
+    """Percent of the total noise power that negative devices take away, and those devices, worst first."""
+    if total <= 0:
+        raise hb.BenchError(f"total output noise power {total:.4e} V^2")
+    negative = {name: value for name, value in devices.items() if value < 0}
+    return 100 * abs(sum(negative.values())) / total, sorted(negative, key=negative.get)
 
 
 def resistor_check(corner):
@@ -36,23 +84,36 @@ def main():
     if not 0.8 < ratio < 1.25:
         raise hb.BenchError(f"res_high_po makes {ratio:.2f} of its 4kTR noise in .noise")
 
+    # sqrnoise keeps a device's negative power as a number, where the rms form gives nan
     body = hb.afe_circuit(corner, *MID_CODE, 1)
     body += """
 .control
 set num_threads=1
+set sqrnoise
 op
-noise v(xafe.vo) vmid_source dec 20 1 10k
+noise v(xafe.vo) vmid_source dec 20 1 10k 1
 setplot noise2
-let nn = onoise_total
+let nn = sqrt(onoise_total)
 echo "onoise_v = $&nn"
+print all
 .endc"""
     figures = hb.run_deck(corner, "noise_afe", body, ["onoise_v"])
     if not math.isfinite(figures["onoise_v"]) or figures["onoise_v"] <= 0:
         raise hb.BenchError(f"output noise reads {figures['onoise_v']}")
+    devices, total = device_noise((corner.dir / "noise_afe.log").read_text())
+    if not math.isclose(math.sqrt(total), figures["onoise_v"], rel_tol=1e-6):
+        raise hb.BenchError(f"summary total {total:.4e} V^2 against onoise_v {figures['onoise_v']:.4e} V")
+    negative_pct, worst = negative_share(devices, total)
+
     sens, _ = hb.sensitivity(corner, MID_CODE, name="noise_sens")
     print(f"sens_mv_per_c = {sens:.5g}")
     print(f"onoise_uv_rms = {1e6 * figures['onoise_v']:.5g}")
     print(f"noise_c_rms = {1000 * figures['onoise_v'] / sens:.5g}")
+    print(f"noise_negative_pct = {negative_pct:.4g}")
+    if negative_pct > NEGATIVE_LIMIT_PCT:
+        shares = ", ".join(f"{name} {100 * devices[name] / total:.3g} %" for name in worst[:8])
+        raise hb.BenchError(f"negative device noise takes {negative_pct:.3g} % of the total "
+                            f"(limit {NEGATIVE_LIMIT_PCT} %): {shares}")
 
 
 if __name__ == "__main__":

@@ -66,3 +66,259 @@ With 64 reference units on vbd the step was 0.241 C at tt and 0.233 C at ff_hot,
 Gain compressed at full positive code
 -------------------------------------
 The larger DAC current put vout 0.75 V above vmid at full positive code, and asym_pos rose from 2.9 % to 6.2 % at ff_hot. The third-mirror output xm8 (W=20, L=8) carries 27 uA there, with 0.9 V of vdsat against 1.09 V of drain-source voltage, so its output conductance rose fourfold. xm7 and xm8 are now W=40, and asym_pos is 0.80 % at ff_hot.
+
+Full-scale asymmetry at fast, hot and 3.0 V
+-------------------------------------------
+The gain bench at ff_hot with vdd at 3.0 V gave asym_pos 5.55 % and asym_neg 7.11 %. The corners never reach this case, because ff_hot runs at 3.6 V. At code -31 vout sat at 0.84 V, where each xm6 unit (W=8 L=16) had 0.58 V of vdsat, and at code +31 xm8 (W=40 L=8) had 0.62 V of vdsat against 0.83 V of drain-source voltage. The output mirror's gain then depends on vout, so heating either transducer moves vout by a different amount. Every NMOS load and mirror unit is now W=16 L=8, which keeps the area for flicker noise and matching and halves vdsat, and xm7 and xm8 are W=80. The same case now gives 3.02 % and 2.55 % (with the larger DAC step below), and the noise at tt went from 0.0059 to 0.0065 C rms. The three asymmetry figures at ff_hot and 3.0 V are rows of the project's configuration.
+
+DAC range short of 8 C at 125 C
+-------------------------------
+With 57 reference units the gain bench at tt and 125 C gave a step of 0.2475 C and a range of 7.77 C, and slow devices at 125 C gave 7.84 C. The step in C follows the transducer slope, which is steepest when hot, while the correction is flat in volts, as held-code drift needs. The vbd diode now has 51 units, so the range is 8.28 C on slow devices at 125 C, the worst point found. The step is then largest on fast devices at -40 C, at 0.331 C, where half a step is 0.165 C of the 0.3 C residual budget. The range is a row at every corner, at 125 C on typical and slow devices, and at 3.0 V on fast devices.
+
+Crossings run
+-------------
+The three corners never reach the crossings of the specification's ranges, such as slow devices at 3.6 V or fast devices with high resistors. We run each block's shortest bench once at each of those crossings, and the whole circuit (calib and startup) where the calibration is most at risk. The run is ``make crossings``, outside CI, which starts 36 runs of ``signoff sim`` three at a time, each with ``--samples 0`` and its own output folder. Each run's printed figures go to ``build/crossings/RUN.log``, and the target prints one line per run, ran or failed by the exit status of ``signoff sim``. It judges no figure itself.
+
+The supply and temperature crossings are a locked corner with ``--at vdd=`` or ``--at temp=``. The passive crossings need corners of their own, because ``signoff sim`` takes ``--at res=low`` as a deck parameter and stops when the deck never uses it. ``benches/crossings.toml`` includes the project's configuration and adds ``ss_cold_rc_low`` and ``ff_hot_rc_high``, and both ``signoff validate`` and ``signoff sim`` accept it. It is kept out of ``signoff/`` because CI runs every configuration there whole. The logic supply follows each corner (1.6 V slow, 1.8 V typical, 1.95 V fast).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 8 8 8 10 28
+
+   * - Crossing
+     - Corner and setting
+     - Process
+     - vdda (V)
+     - Temp (C)
+     - res, cap
+     - Benches
+   * - ss_cold
+     - ss_cold
+     - ss
+     - 3.0
+     - -40
+     - high
+     - bias, gain, comp, shift
+   * - ss_cold_3v6
+     - ss_cold, ``vdd=3.6``
+     - ss
+     - 3.6
+     - -40
+     - high
+     - bias, gain, comp, shift, calib, startup
+   * - ff_hot_3v0
+     - ff_hot, ``vdd=3.0``
+     - ff
+     - 3.0
+     - 125
+     - low
+     - bias, gain, comp, shift, calib, startup
+   * - tt_cold
+     - tt, ``temp=-40``
+     - tt
+     - 3.3
+     - -40
+     - typical
+     - bias, gain, comp, shift
+   * - tt_hot
+     - tt, ``temp=125``
+     - tt
+     - 3.3
+     - 125
+     - typical
+     - bias, gain, comp, shift
+   * - ss_cold_rc_low
+     - ss_cold_rc_low
+     - ss
+     - 3.0
+     - -40
+     - low
+     - bias, gain, comp, shift
+   * - ff_hot_rc_high
+     - ff_hot_rc_high
+     - ff
+     - 3.6
+     - 125
+     - high
+     - bias, gain, comp, shift
+   * - ss_hot
+     - ss_cold, ``temp=125``
+     - ss
+     - 3.0
+     - 125
+     - high
+     - gain, calib
+   * - ff_cold
+     - ff_hot, ``temp=-40``
+     - ff
+     - 3.6
+     - -40
+     - low
+     - gain, calib
+
+The figures below are from the schematic, printed by ``make crossings`` on the working tree of commit ddbc48c, which held uncommitted edits to the gain, calib and drift benches and their shared module. All 36 runs ran and none failed, in 12.6 minutes.
+
+.. list-table:: Gain bench
+   :header-rows: 1
+   :widths: 20 16 28 16 16
+
+   * - Crossing
+     - Sensitivity (mV/C)
+     - Asymmetry cal, +31, -31 (%)
+     - DAC step (C)
+     - DAC range (C)
+   * - ss_cold
+     - 77.95
+     - 0.03, 0.34, 0.75
+     - 0.310
+     - 9.75
+   * - ss_cold_3v6
+     - 84.59
+     - 0.04, 0.23, 0.24
+     - 0.302
+     - 9.49
+   * - ff_hot_3v0
+     - 85.16
+     - 0.05, 3.02, 2.55
+     - 0.291
+     - 9.12
+   * - tt_cold
+     - 77.77
+     - 0.01, 0.25, 0.41
+     - 0.321
+     - 10.10
+   * - tt_hot
+     - 90.03
+     - 0.01, 0.85, 1.11
+     - 0.278
+     - 8.73
+   * - ss_cold_rc_low
+     - 76.27
+     - 0.01, 0.47, 0.93
+     - 0.320
+     - 10.09
+   * - ff_hot_rc_high
+     - 92.14
+     - 0.00, 0.43, 0.56
+     - 0.279
+     - 8.77
+   * - ss_hot
+     - 91.58
+     - 0.04, 1.80, 2.11
+     - 0.264
+     - 8.28
+   * - ff_cold
+     - 78.07
+     - 0.04, 0.21, 0.25
+     - 0.331
+     - 10.41
+
+The gain bench also runs the ``at`` settings of the project's own rows at each crossing, so its logs hold a few more points. The worst of those are a sensitivity of 73.54 mV/C on fast devices at -40 C and 3.0 V, an asymmetry of 3.43 % at code +31 on slow devices with low passives at 125 C, and a DAC range of 8.28 C on slow devices at 125 C.
+
+.. list-table:: Whole circuit, calib and startup benches
+   :header-rows: 1
+   :widths: 20 16 20 16 14 14
+
+   * - Crossing
+     - Residual (C)
+     - Offset before trim (C)
+     - Code (steps)
+     - Cycles, calib
+     - Cycles, startup
+   * - ss_cold_3v6
+     - 0.103
+     - 0.256
+     - -0.5
+     - 11
+     - 11
+   * - ff_hot_3v0
+     - 0.004
+     - 0.152
+     - -0.5
+     - 11
+     - 11
+   * - ss_hot
+     - 0.001
+     - 0.134
+     - -0.5
+     - 11
+     - not run
+   * - ff_cold
+     - 0.113
+     - 0.281
+     - -0.5
+     - 11
+     - not run
+
+.. list-table:: Bias, comparator and level shifters
+   :header-rows: 1
+   :widths: 18 12 10 12 12 12 12 12
+
+   * - Crossing
+     - Bias settling, 1 us ramp (us)
+     - I_B (uA)
+     - Comparator offset (mV)
+     - Comparator delay (ns)
+     - Kickback (mV)
+     - hv_lsup delay (ns)
+     - hv_lsdn delay (ns)
+   * - ss_cold
+     - 1.71
+     - 3.92
+     - -0.0054
+     - 0.776
+     - 0.19
+     - 1.84
+     - 0.936
+   * - ss_cold_3v6
+     - 1.73
+     - 4.22
+     - -0.0054
+     - 0.626
+     - 0.26
+     - 1.70
+     - 0.947
+   * - ff_hot_3v0
+     - 1.91
+     - 6.51
+     - -0.0054
+     - 0.938
+     - 0.46
+     - 1.53
+     - 0.604
+   * - tt_cold
+     - 1.48
+     - 4.43
+     - -0.0054
+     - 0.629
+     - 0.27
+     - 1.40
+     - 0.704
+   * - tt_hot
+     - 2.23
+     - 5.78
+     - -0.0053
+     - 0.931
+     - 0.43
+     - 1.62
+     - 0.726
+   * - ss_cold_rc_low
+     - 1.30
+     - 5.36
+     - -0.0054
+     - 0.781
+     - 0.24
+     - 1.84
+     - 0.936
+   * - ff_hot_rc_high
+     - 2.16
+     - 4.96
+     - -0.0054
+     - 0.788
+     - 0.48
+     - 1.36
+     - 0.635
+
+The bias settles at once after the 100 us ramp at every crossing, and the comparator made no wrong decision in any run. The comparator offset is the nominal one, because mismatch was left out. The level shifters contain no kit resistor or capacitor, so their delays at ss_cold_rc_low equal those at ss_cold.
+
+No block stopped working and no figure missed a limit of the specification at these crossings. The residual comes closest to its limit on fast devices at -40 C, at 0.113 C against 0.3 C, where the DAC step is also largest (0.331 C). The DAC range is smallest on slow devices at 125 C, at 8.28 C against 8 C, and the largest asymmetry in the tables is 3.02 % at code +31 on fast devices at 125 C and 3.0 V, against 5 %. In the tables the sensitivity stays between 76.27 and 92.14 mV/C (limits 60 and 120), every search takes 11 cycles (limit 16), and the bias settles within 2.23 us (limit 16 us).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,28 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - moderate
      - cal_req is synchronised and one search starts per rising edge, accepted only while calibrated and after it was seen low. Its minimum width is two clock periods, and requests during a search are ignored.
      - SAR smoke test, held cal_req case (exists). Logic bench (not built yet).
+   * - 17
+     - Fast devices at 125 C and 3.0 V: at full-scale code vout swings about 0.7 V from mid-supply and the output devices of one path leave saturation, so asym_pos is 5.55 % and asym_neg 7.11 %.
+     - serious
+     - NMOS loads and mirror units at W=16 L=8 and the third mirror at W=80, which halves vdsat.
+     - Gain bench rows asymmetry_cal, asymmetry_pos and asymmetry_neg at ff_hot with vdd 3.0 (exist).
+   * - 18
+     - Typical devices at 125 C: the DAC step is 0.2475 C and the range 7.77 C, because the step in C falls as the transducer slope steepens.
+     - serious
+     - vbd diode of 51 units, so the range holds at the hottest point of every process and the residual is checked where the step is largest, on fast devices at -40 C.
+     - Gain bench rows dac_range at every corner, dac_range_hot at 125 C on tt and ss_cold, dac_range_hot_low_supply at ff_hot with vdd 3.0 (exist). Crossings run.
+   * - 19
+     - The drift samples need small codes only, so the held code's tracking at large codes is untested.
+     - moderate
+     - Drift bench with a planted input offset of about 7 C of either sign, a bench stimulus that every deck applies.
+     - make drift-fullscale, recorded in the design notes.
+   * - 20
+     - The noise bench holds fully-on nfet_g5v0d10v5 devices (hv_outsw, bit inverters), which the kit gives negative thermal noise, so the total could read low.
+     - minor
+     - The noise bench sums the negative device contributions.
+     - Noise bench, fails when they exceed 1 % of the total (exists).
+   * - 21
+     - The printed code reads 0 for both signs at magnitude 0.
+     - minor
+     - The benches print the correction in signed steps with the half step.
+     - Calib, drift and gain benches print cal_steps (exist).

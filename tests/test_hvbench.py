@@ -137,3 +137,25 @@ def test_analysis_temperatures():
            "junk\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
     assert hb.analysis_temperatures(log) == [-40.0, 125.0]
     assert hb.analysis_temperatures("no analysis here") == []
+
+
+@pytest.mark.parametrize("code, steps", [((0, 0, 1), 0.5), ((1, 0, 1), -0.5), ((0, 0, 0), 0.0),
+                                         ((1, 0, 0), -0.0), ((0, 26, 1), 26.5), ((1, 26, 0), -26.0),
+                                         ((1, 31, 1), -31.5), ((0, 1, 0), 1.0)])
+def test_signed_steps(code, steps):
+    assert hb.signed_steps(*code) == steps
+
+
+def test_steps_text_keeps_the_sign_at_zero():
+    assert hb.steps_text((1, 0, 1)) == "-0.5"
+    assert hb.steps_text((0, 0, 1)) == "+0.5"
+    assert hb.steps_text((1, 0, 0)) == "-0.0"
+    assert hb.steps_text((0, 0, 0)) == "+0.0"
+    assert hb.steps_text((0, 26, 1)) == "+26.5"
+    assert hb.parse_figures(f"cal_steps = {hb.steps_text((1, 26, 1))}") == {"cal_steps": -26.5}
+
+
+@pytest.mark.parametrize("code", [(2, 0, 1), (0, 32, 0), (0, -1, 1), (1, 3, 2)])
+def test_signed_steps_refuses_a_code_out_of_range(code):
+    with pytest.raises(hb.BenchError):
+        hb.signed_steps(*code)

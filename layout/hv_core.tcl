@@ -1,0 +1,442 @@
+# hv_core layout from the kit's Magic device generators, written to build/layout/hv_core.gds
+
+units microns
+snap internal
+drc off
+cellname create hv_core
+load hv_core
+
+# trunk tracks: one vertical metal2 track a net, left of the arrays
+set nets {vss vdda vbp vbd ea eb tail da db pm vout vref dump inj
+    g4 g3 g2 g1 g0 gh sign sign_b half half_b mag4 mag4_b mag3 mag3_b
+    mag2 mag2_b mag1 mag1_b mag0 mag0_b}
+set index 0
+foreach net $nets {
+    set track($net) [expr {1.0 + 0.9 * $index}]
+    set span($net) {}
+    incr index
+}
+set x_ring [expr {$track(mag0_b) + 3.0}]
+set x_start [expr {$x_ring + 3.0}]
+set y 0.0
+
+# drawing primitives
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.2
+    pad m2 $x $y 0.2
+    pad via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    pad m2 $x $y 0.22
+    pad m3 $x $y 0.2
+    pad via2 $x $y 0.14
+}
+
+proc mcon {x y} {
+    pad li $x $y 0.2
+    pad m1 $x $y 0.2
+    pad mcon $x $y 0.085
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# device cells, each made once by its generator and then placed by getcell
+proc device {key gen args} {
+    global dev
+    box values 0 0 0 0
+    magic::gencell sky130::$gen ${key}_proto {*}$args
+    set dev($key,def) [instance list celldef ${key}_proto]
+    select cell ${key}_proto
+    lassign [box values] x1 y1 x2 y2
+    set dev($key,bw) [expr {$x2 - $x1}]
+    set dev($key,bh) [expr {$y2 - $y1}]
+    delete
+    set params [dict create {*}$args]
+    foreach p {w l} {
+        if {[dict exists $params $p]} {set dev($key,$p) [expr {double([dict get $params $p])}]}
+    }
+}
+
+# generator cells are drawn about their own origin
+proc place {key cx cy {orient 0}} {
+    global dev
+    getcell $dev($key,def) $orient child 0 0 parent $cx $cy
+}
+
+# channels of metal3 buses, drawn once every stub is in
+proc channel {name ybase netlist} {
+    global bus busx
+    set i 0
+    foreach net $netlist {
+        set bus($name,$net) [expr {$ybase + 0.9 + 0.8 * $i}]
+        set busx($name,$net) {}
+        incr i
+    }
+    return [expr {0.9 * 2 + 0.8 * ($i - 1)}]
+}
+
+proc tap {name net x} {
+    global bus busx
+    via2 $x $bus($name,$net)
+    lappend busx($name,$net) $x
+    return $bus($name,$net)
+}
+
+proc stub {name net x y} {
+    set y_bus [tap $name $net $x]
+    vwire m2 $x $y $y_bus
+}
+
+proc close_channels {} {
+    global bus busx track span
+    foreach key [array names bus] {
+        set net [lindex [split $key ,] 1]
+        set y_bus $bus($key)
+        set x_end [expr {max($track($net), [tcl::mathfunc::max {*}$busx($key)])}]
+        hwire m3 $y_bus [expr {$track($net) - 0.2}] [expr {$x_end + 0.2}]
+        via2 $track($net) $y_bus
+        lappend span($net) $y_bus
+    }
+}
+
+# MOS rows: sources and drains go up to the channel above, gates down to the one below
+proc row_nets {row part} {
+    set found {}
+    foreach entry $row {
+        lassign $entry key drain gate source
+        if {$part eq "gate"} {lappend found $gate} else {lappend found $drain $source}
+    }
+    return [lsort -unique $found]
+}
+
+proc row_width {row gap} {
+    global dev
+    set total 0.0
+    foreach entry $row {set total [expr {$total + $dev([lindex $entry 0],bw) + $gap}]}
+    return [expr {$total - $gap}]
+}
+
+proc row_depth {row} {
+    global dev
+    set below 0.0; set above 0.0
+    foreach entry $row {
+        set key [lindex $entry 0]
+        set below [expr {max($below, $dev($key,w) / 2.0 + 1.5)}]
+        set above [expr {max($above, $dev($key,bh) / 2.0 + 0.3)}]
+    }
+    return [list $below $above]
+}
+
+proc mos_row {row x0 cy gap below above} {
+    global dev
+    set x $x0
+    foreach entry $row {
+        lassign $entry key drain gate source
+        set w $dev($key,w); set l $dev($key,l)
+        set cx [expr {$x + $dev($key,bw) / 2.0}]
+        place $key $cx $cy
+        set y_sd [expr {$cy + $w / 2.0 - 0.35}]
+        foreach net [list $source $drain] side {-1 1} {
+            set xs [expr {$cx + $side * ($l / 2.0 + 0.145)}]
+            via1 $xs $y_sd
+            stub $above $net $xs $y_sd
+        }
+        set y_gate [expr {$cy - $w / 2.0 - 1.0}]
+        vwire m1 $cx [expr {$cy - $w / 2.0 - 0.25}] $y_gate 0.23
+        via1 $cx $y_gate
+        stub $below $gate $cx $y_gate
+        set x [expr {$x + $dev($key,bw) + $gap}]
+    }
+}
+
+# guard ring on the centre line x1 y1 x2 y2, tied to its supply bus on the left side
+proc ring {x1 y1 x2 y2 diff contact} {
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        rect $contact [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect li [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect $diff [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        rect $contact [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect li [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
+    }
+}
+
+proc ring_tie {name net x} {
+    global bus
+    set y $bus($name,$net)
+    mcon $x $y
+    rect li [expr {$x - 0.2}] [expr {$y - 0.7}] [expr {$x + 0.2}] $y
+    via1 $x $y
+    tap $name $net $x
+}
+
+# MOS array: rows bottom up, a channel below and above each, one ring, one nwell for PMOS
+proc mos_array {name rows gap kind} {
+    global y x_ring x_start
+    set y_ring [expr {$y + 0.5}]
+    set y [expr {$y + 2.0}]
+    set width 0.0
+    foreach row $rows {set width [expr {max($width, [row_width $row $gap])}]}
+    set count [llength $rows]
+    set supply [expr {$kind eq "p" ? "vdda" : "vss"}]
+
+    set placed {}
+    set strips {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set nets {}
+        if {$k > 0} {set nets [row_nets [lindex $rows [expr {$k - 1}]] sd]}
+        if {$k < $count} {set nets [concat $nets [row_nets [lindex $rows $k] gate]]}
+        set height [channel $name.$k $y $nets]
+        if {$k > 0} {lappend strips [expr {$y + 0.5}]}
+        if {$k < $count} {lappend strips [expr {$y + $height - 0.5}]}
+        set y [expr {$y + $height}]
+        if {$k < $count} {
+            set row [lindex $rows $k]
+            lassign [row_depth $row] below above
+            set cy [expr {$y + $below}]
+            set x0 [expr {$x_start + ($width - [row_width $row $gap]) / 2.0}]
+            lappend placed [list $row $x0 $cy $name.$k $name.[expr {$k + 1}]]
+            set y [expr {$cy + $above}]
+        }
+    }
+    foreach entry $placed {
+        lassign $entry row x0 cy below above
+        mos_row $row $x0 $cy $gap $below $above
+    }
+    set y_top [expr {$y + 1.5}]
+    set x_right [expr {$x_start + $width + 2.5}]
+    if {$kind eq "p"} {
+        rect nwell [expr {$x_ring - 1.0}] [expr {$y_ring - 1.0}] [expr {$x_right + 1.0}] [expr {$y_top + 1.0}]
+        set diff mvnsd; set contact mvnsc
+    } else {
+        set diff mvpsd; set contact mvpsc
+    }
+    ring $x_ring $y_ring $x_right $y_top $diff $contact
+
+    # tap strips along every row keep each diffusion within the latch-up distance of a tap
+    foreach y_strip $strips {
+        rect $diff $x_ring [expr {$y_strip - 0.25}] $x_right [expr {$y_strip + 0.25}]
+        rect $contact [expr {$x_ring + 0.3}] [expr {$y_strip - 0.085}] [expr {$x_right - 0.3}] [expr {$y_strip + 0.085}]
+        rect li $x_ring [expr {$y_strip - 0.1}] $x_right [expr {$y_strip + 0.1}]
+    }
+    set y [expr {$y_top + 4.0}]
+    ring_tie $name.$count $supply $x_ring
+}
+
+# transducer and its channel, on the given side of the cell; the kit's cell has the emitter
+# on metal1 at its centre and the base and collector rings on li, tied here on the right
+proc transducer {name side} {
+    global y x_start
+    set x0 [expr {$x_start + 20.0}]
+    if {$side eq "above"} {
+        set y_cell [expr {$y + 1.0}]
+        set y [expr {$y_cell + 8.0}]
+        set height [channel $name $y [list vss [expr {$name eq "xqa" ? "ea" : "eb"}]]]
+        set y_next [expr {$y + $height + 2.0}]
+    } else {
+        set height [channel $name [expr {$y + 1.0}] [list vss [expr {$name eq "xqa" ? "ea" : "eb"}]]]
+        set y_cell [expr {$y + 1.0 + $height + 2.0}]
+        set y_next [expr {$y_cell + 8.0}]
+    }
+    box values $x0 $y_cell $x0 $y_cell
+    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
+    set emitter [expr {$name eq "xqa" ? "ea" : "eb"}]
+    rect li [expr {$x0 + 5.5}] [expr {$y_cell + 3.0}] [expr {$x0 + 6.5}] [expr {$y_cell + 3.7}]
+    via1 [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
+    stub $name $emitter [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
+    mcon [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    via1 [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    stub $name vss [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    set y $y_next
+}
+
+# devices
+device p20l4 sky130_fd_pr__pfet_g5v0d10v5 w 20 l 4 nf 1 guard 0
+device p25l2 sky130_fd_pr__pfet_g5v0d10v5 w 25 l 2 nf 1 guard 0
+device p20l8 sky130_fd_pr__pfet_g5v0d10v5 w 20 l 8 nf 1 guard 0
+device n8l8 sky130_fd_pr__nfet_g5v0d10v5 w 8 l 8 nf 1 guard 0
+device p1l20 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 20 nf 1 guard 0
+device p1sw sky130_fd_pr__pfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
+device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
+device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
+device r175 sky130_fd_pr__res_high_po_1p41 l 175 nx 1 guard 0
+device r145 sky130_fd_pr__res_high_po_1p41 l 145 nx 1 guard 0
+
+# transducer xqa at the bottom end
+transducer xqa above
+
+# feeds and tail, then the input pair ABBA with dummies
+set dp {p20l4 vdda vdda vdda}
+set feeds [list $dp {p20l4 ea vbp vdda} {p20l4 tail vbp vdda} {p20l4 tail vbp vdda} {p20l4 eb vbp vdda} $dp]
+set a {p25l2 da ea tail}
+set b {p25l2 db eb tail}
+set dp {p25l2 vdda vdda vdda}
+set pair [list $dp $a $b $b $a $a $b $b $a $dp]
+mos_array pair [list $feeds $pair] 1.5 p
+
+# third mirror ABBA, four W=20 fingers a side
+set a {p20l8 pm pm vdda}
+set b {p20l8 vout pm vdda}
+set dp {p20l8 vdda vdda vdda}
+mos_array mirror [list [list $dp $a $b $b $a $a $b $b $a $dp]] 1.5 p
+
+# load diodes and B = 4 copies, W=8 fingers in two rows about one centre, dump diode at the ends
+set load_a {n8l8 da da vss}
+set load_b {n8l8 db db vss}
+set copy_a {n8l8 pm da vss}
+set copy_b {n8l8 vout db vss}
+set dump {n8l8 dump dump vss}
+set dn {n8l8 vss vss vss}
+set lower [list $dn $dump $copy_a $copy_b $copy_a $copy_b $load_a $load_b $copy_b $copy_a $copy_b $copy_a $dn $dn]
+set upper [list $dn $dn $copy_b $copy_a $copy_b $copy_a $load_b $load_a $copy_a $copy_b $copy_a $copy_b $dump $dn]
+mos_array loads [list $lower $upper] 1.5 n
+
+# bit inverters
+set inverters {}
+foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend inverters [list n1inv ${bit}_b $bit vss]}
+mos_array inverters_n [list $inverters] 1.5 n
+
+set switches {}
+foreach bit {4 3 2 1 0 h} {
+    set control [expr {$bit eq "h" ? "half" : "mag$bit"}]
+    lappend switches [list p1sw inj ${control}_b g$bit] [list p1sw dump $control g$bit]
+}
+lappend switches {p1sw da sign inj} {p1sw db sign_b inj}
+foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend switches [list p2inv ${bit}_b $bit vdda]}
+mos_array switches [list $switches] 1.5 p
+
+# DAC: 8 x 8 units about one centre inside a ring of dummies; h is the half unit, x a spare dummy
+set dac_table {
+    4 3 4 3 4 3 4 3
+    3 4 2 4 3 4 2 4
+    4 3 4 0 4 2 4 2
+    3 4 1 4 h 4 1 4
+    4 1 4 x 4 1 4 3
+    2 4 2 4 0 4 3 4
+    4 2 4 3 4 2 4 3
+    3 4 3 4 3 4 3 4
+}
+set dp {p1l20 vdda vdda vdda}
+set dac_rows [list [lrepeat 10 $dp]]
+for {set i 0} {$i < 8} {incr i} {
+    set row [list $dp]
+    foreach group [lrange $dac_table [expr {8 * $i}] [expr {8 * $i + 7}]] {
+        lappend row [expr {$group eq "x" ? $dp : [list p1l20 g$group vbd vdda]}]
+    }
+    lappend row $dp
+    lappend dac_rows $row
+}
+lappend dac_rows [lrepeat 10 $dp]
+mos_array dac $dac_rows 1.5 p
+
+# R_L and the divider: horizontal segments, each row its cell and the nets at its left and
+# right ends. RT and RB are four 175 um segments each, interleaved about the centre, and
+# R_L is two 145 um halves at the outer rows. The segments are never bent, because Magic
+# extracts a generator's snake about 2 % short of its drawn length.
+set segments {
+    r175 vss  vss
+    r145 vout rlm
+    r175 vdda rt12
+    r175 vref rb12
+    r175 rb23 rb12
+    r175 rt23 rt12
+    r175 rt23 rt34
+    r175 rb23 rb34
+    r175 vss  rb34
+    r175 vref rt34
+    r145 vref rlm
+    r175 vss  vss
+}
+set left_tracks {vref vdda vss vout rt23 rb23}
+set right_tracks {rt12 rt34 rb12 rb34 rlm vss}
+set x_left [expr {$x_start + 8.0}]
+# a segment cell is its length plus 4.16 um of contact heads
+set x_right [expr {$x_left + 175 + 4.16}]
+set y_ring [expr {$y + 0.5}]
+set height [channel res [expr {$y + 2.0}] {vss vdda vref vout}]
+set y_segment [expr {$y + 2.0 + $height + 3.0}]
+foreach {key left_net right_net} $segments {
+    set length [expr {$key eq "r175" ? 175 : 145}]
+    set cx [expr {$x_left + ($length + 4.16) / 2.0}]
+    place $key $cx $y_segment 90
+    set x_end_left [expr {$cx - $length / 2.0 - 1.0}]
+    set x_end_right [expr {$cx + $length / 2.0 + 1.0}]
+    set k [lsearch $left_tracks $left_net]
+    set x_track [expr {$x_left - 1.5 - 0.9 * $k}]
+    hwire m1 $y_segment $x_track $x_end_left
+    via1 $x_track $y_segment
+    lappend ends(L,$left_net) $y_segment
+    set k [lsearch $right_tracks $right_net]
+    set x_track [expr {$x_right + 1.5 + 0.9 * $k}]
+    hwire m1 $y_segment $x_end_right $x_track
+    via1 $x_track $y_segment
+    lappend ends(R,$right_net) $y_segment
+    set y_segment [expr {$y_segment + 3.0}]
+}
+foreach key [array names ends] {
+    lassign [split $key ,] side net
+    set k [lsearch [expr {$side eq "L" ? $left_tracks : $right_tracks}] $net]
+    set x_track [expr {$side eq "L" ? $x_left - 1.5 - 0.9 * $k : $x_right + 1.5 + 0.9 * $k}]
+    set y_low [tcl::mathfunc::min {*}$ends($key)]
+    set y_high [tcl::mathfunc::max {*}$ends($key)]
+    if {[info exists bus(res,$net)]} {
+        set y_low [tap res $net $x_track]
+    }
+    vwire m2 $x_track $y_low $y_high
+}
+set y_top [expr {$y_segment + 1.0}]
+ring $x_ring $y_ring [expr {$x_right + 8.0}] $y_top mvpsd mvpsc
+ring_tie res vss $x_ring
+set y [expr {$y_top + 1.5}]
+
+# transducer xqb at the top end
+transducer xqb below
+
+close_channels
+
+# trunks, with port and probe labels
+foreach net $nets {
+    if {[llength $span($net)] == 0} {continue}
+    set y_low [tcl::mathfunc::min {*}$span($net)]
+    set y_high [tcl::mathfunc::max {*}$span($net)]
+    vwire m2 $track($net) [expr {$y_low - 1.0}] [expr {$y_high + 0.22}] 0.4
+}
+set index 1
+foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout} {
+    set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
+    box values $track($net) $y_label $track($net) $y_label
+    label $net c m2
+    port make $index
+    incr index
+}
+foreach net {ea eb da db vref} {
+    set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
+    box values $track($net) $y_label $track($net) $y_label
+    label $net c m2
+}
+
+select top cell
+puts "hv_core size: [box size]"
+
+gds write build/layout/hv_core.gds
+quit -noprompt

@@ -1,0 +1,131 @@
+import sys
+import pathlib
+
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+import hvbench as hb  # noqa: E402
+
+SCHEMATIC = (HERE / "cases/hv_core_schematic.spice").read_text()
+EXTRACTED = (HERE / "cases/hv_core_extracted.spice").read_text()
+GARBLED = (HERE / "cases/hv_core_garbled.spice").read_text()
+INNER_PFET = "msky130_fd_pr__pfet_g5v0d10v5[delvto]"
+
+
+def test_schematic_transducers_match_heater():
+    for prefix in ("xcore", "xafe.xcore", "xdut.xafe.xcore"):
+        assert hb.transducer_heater(SCHEMATIC, prefix, "ea") == hb.heater(f"{prefix}.xqa")
+        assert hb.transducer_heater(SCHEMATIC, prefix, "eb") == hb.heater(f"{prefix}.xqb")
+
+
+def test_heater_path_is_the_one_ngspice_prints():
+    assert hb.transducer_heater(SCHEMATIC, "xafe.xcore", "ea") == \
+        "@q.xafe.xcore.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
+
+
+def test_extracted_transducers_found_by_emitter():
+    assert hb.transducer_heater(EXTRACTED, "xcore", "ea") == \
+        "@q.xcore.x17.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
+    assert hb.transducer_heater(EXTRACTED, "xcore", "eb") == \
+        "@q.xcore.x5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
+
+
+def test_schematic_gate_devices_skip_the_decoy_and_the_feeds():
+    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "ea", "delvto") == \
+        [f"@m.xafe.xcore.xm1.{INNER_PFET}"]
+    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "eb", "delvto") == \
+        [f"@m.xafe.xcore.xm2.{INNER_PFET}"]
+
+
+def test_extracted_fingers_found_by_gate_across_continuations():
+    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "ea", "delvto")
+    assert found == [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x0", "x2", "x6", "x10")]
+    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "eb", "delvto")
+    assert found == [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x1", "x3", "x9", "x11")]
+
+
+def test_find_instances_by_terminal_position():
+    assert hb.find_instances(EXTRACTED, hb.PFET, 0, "ea") == ["x7"]
+    assert hb.find_instances(EXTRACTED, hb.PFET, 2, "ea") == []
+    assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 1, "da") == ["x8"]
+
+
+def test_no_device_on_the_net_fails():
+    with pytest.raises(hb.BenchError):
+        hb.transducer_heater(SCHEMATIC, "xcore", "da")
+    with pytest.raises(hb.BenchError):
+        hb.gate_devices(EXTRACTED, "xcore", "vbd", "delvto")
+
+
+def test_two_transducers_on_one_emitter_fail():
+    doubled = SCHEMATIC.replace("xqb vss vss eb", "xqb vss vss ea")
+    with pytest.raises(hb.BenchError):
+        hb.transducer_heater(doubled, "xcore", "ea")
+
+
+def test_missing_subckt_fails():
+    without = SCHEMATIC.replace(".subckt hv_core", ".subckt hv_other").replace(".ends hv_core", ".ends")
+    with pytest.raises(hb.BenchError):
+        hb.transducer_heater(without, "xcore", "ea")
+    with pytest.raises(hb.BenchError):
+        hb.transducer_heater("", "xcore", "ea")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(hb.BenchError):
+        hb.transducer_heater(GARBLED, "xcore", "ea")
+
+
+@pytest.mark.parametrize("old, new", [
+    (".ends hv_core", ""),
+    ("w=100 l=2 ad=50", "w= l=2 ad=50"),
+    ("xm1 da ea tail", "xm1 da ea tail {"),
+    ("* hv_core cut down", "+ hv_core cut down"),
+    ("\n* transducers and their feeds", "\n.subckt inner a b"),
+    ("xqb vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40", "xqb sky130_fd_pr__pnp_05v5_W3p40L3p40"),
+])
+def test_damaged_schematic_fails(old, new):
+    damaged = SCHEMATIC.replace(old, new)
+    assert damaged != SCHEMATIC
+    with pytest.raises(hb.BenchError):
+        hb.transducer_heater(damaged, "xcore", "ea")
+
+
+def test_netlist_text_of_a_missing_file_fails(tmp_path):
+    class Run:
+        netlist = str(tmp_path / "none.spice")
+    with pytest.raises(hb.BenchError):
+        hb.netlist_text(Run())
+
+
+def test_planted_offset_shifts_every_finger_by_the_kit_slope():
+    offset = hb.InputOffset(EXTRACTED, 7.0)
+    assert offset.volts == pytest.approx(0.01246)
+    lines = offset.lines("xdut.xafe.xcore")
+    alters = [line for line in lines if line.startswith("alter")]
+    assert [line.split()[1] for line in alters] == \
+        [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x0", "x2", "x6", "x10")]
+    assert "let delvto_want_3 = delvto_base_3 + 1.246000e-02" in lines
+    assert len(offset.expect("xdut.xafe.xcore")) == 8
+
+
+def test_planted_offset_sign_follows_the_heated_side():
+    assert hb.InputOffset(SCHEMATIC, -7.0).volts == pytest.approx(-0.01246)
+    assert "+ -1.246000e-02" in hb.InputOffset(SCHEMATIC, -7.0).lines("xcore")[1]
+
+
+def test_planted_offset_check_reads_back_each_device():
+    offset = hb.InputOffset(EXTRACTED, 7.0)
+    good = {"delvto_base_0": 0.003, "delvto_set_0": 0.01546,
+            "delvto_base_1": -0.002, "delvto_set_1": 0.01046}
+    assert offset.check(good, "deck") == 2
+    for missed in ({**good, "delvto_set_1": -0.002}, {**good, "delvto_set_0": 0.003 - 0.01246},
+                   {**good, "delvto_set_0": 0.003 + 2 * 0.01246}, {}):
+        with pytest.raises(hb.BenchError):
+            offset.check(missed, "deck")
+
+
+def test_planted_offset_refuses_nan():
+    with pytest.raises(hb.BenchError):
+        hb.InputOffset(SCHEMATIC, float("nan"))
