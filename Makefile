@@ -31,6 +31,16 @@ sim: rtl
 	signoff sim signoff/hunvelt.toml calib --corner tt --samples 0
 	signoff sim signoff/hunvelt.toml func --corner tt
 
+# SAR testbench and reset test in Icarus, as the logic bench of signoff runs them
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py
+
+# hv_sar through the stock OpenROAD flow in build/flow, then its routed slack at each corner
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # held-code drift on 16 mismatch samples, each printing its cal_steps (also a row of signoff run)
 drift-mismatch: rtl
 	signoff sim signoff/hunvelt.toml drift --corner tt -j 4
@@ -114,3 +124,26 @@ $(CROSSINGS)/%.status: crossing-force
 	else echo "FAILED  $* (signoff sim exit $$status, $(CROSSINGS)/$*.log)"; fi
 
 crossing-force:
+
+# model records, outside CI: one run of the model bench at MODEL_CORNER, then the model's output over
+# +-8 C, its residual over 2001 untrimmed offsets and the noise spectrum, all in build/model/CORNER
+MODEL_CORNER ?= tt
+MODEL_RECORDS := build/model/$(MODEL_CORNER)
+
+.PHONY: model-records model-records-corners
+
+model-records: layout
+	@rm -rf $(MODEL_RECORDS) && mkdir -p $(MODEL_RECORDS)
+	@git rev-parse --short HEAD > $(MODEL_RECORDS)/tree.txt
+	@git --no-optional-locks status --short >> $(MODEL_RECORDS)/tree.txt
+	@signoff sim signoff/hunvelt.toml model --corner $(MODEL_CORNER) --samples 0 -j 1 \
+		--out $(MODEL_RECORDS)/run > $(MODEL_RECORDS)/run.log 2>&1; status=$$?; \
+	cat $(MODEL_RECORDS)/run.log; \
+	if [ $$status -ne 0 ]; then echo "model-records: the model bench failed at $(MODEL_CORNER)"; exit $$status; fi
+	$(PYTHON) model/records.py $(MODEL_RECORDS)/run/spec/model/$(MODEL_CORNER)/model_parameters.json \
+		$(MODEL_RECORDS) --tree $(MODEL_RECORDS)/tree.txt
+
+model-records-corners:
+	@status=0; for corner in tt ss_cold ff_hot; do \
+		$(MAKE) --no-print-directory model-records MODEL_CORNER=$$corner || status=1; \
+	done; exit $$status

@@ -3,6 +3,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -339,9 +340,19 @@ OUTPUT_LOAD = "2p"
 CODE_PINS = ("code5", "code4", "code3", "code2", "code1", "code0", "half", "done")
 
 
+SAR_IMAGE = ROOT / "build/rtl/hv_sar.vvp"
+
+
 def hunvelt_cells(corner):
-    """hunvelt.spice with the co-simulation path made absolute for this run folder."""
-    text = (CELLS / "hunvelt.spice").read_text().replace("$ROOT", str(ROOT))
+    """hunvelt.spice with the SAR's vvp image copied into the run folder.
+
+    ngspice lowercases the d_cosim path, so an absolute path through a folder
+    with capitals would not open. The image goes beside the deck instead.
+    """
+    if not SAR_IMAGE.is_file():
+        raise BenchError(f"{SAR_IMAGE} is missing: run make rtl")
+    shutil.copyfile(SAR_IMAGE, corner.dir / "hv_sar.vvp")
+    text = (CELLS / "hunvelt.spice").read_text().replace("$ROOT/build/rtl/hv_sar.vvp", "hv_sar.vvp")
     copy = corner.dir / "hunvelt_run.spice"
     copy.write_text(text)
     return [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]

@@ -1,7 +1,8 @@
 * hunvelt: hv_afe with the hv_sar logic co-simulated in Icarus
 
 * Icarus opens the vvp file (iverilog on rtl/hv_sar.sv) relative to the run
-* folder, so the path starts at $ROOT, which signoff fills in.
+* folder. ngspice lowercases this path, so the command benches copy the image
+* into the run folder and name it there.
 .model hv_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hv_sar.vvp"]
 
 * Thresholds at half of vdig with no band, because an unknown on clk would

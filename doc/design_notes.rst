@@ -75,6 +75,47 @@ DAC range short of 8 C at 125 C
 -------------------------------
 With 57 reference units the gain bench at tt and 125 C gave a step of 0.2475 C and a range of 7.77 C, and slow devices at 125 C gave 7.84 C. The step in C follows the transducer slope, which is steepest when hot, while the correction is flat in volts, as held-code drift needs. The vbd diode now has 51 units, so the range is 8.28 C on slow devices at 125 C, the worst point found. The step is then largest on fast devices at -40 C, at 0.331 C, where half a step is 0.165 C of the 0.3 C residual budget. The range is a row at every corner, at 125 C on typical and slow devices, and at 3.0 V on fast devices.
 
+Second search from a late cal_req
+---------------------------------
+A cal_req raised in search cycle 9 or 10 came out of the two-flop synchroniser after done was high, so the SAR took it as a new request and ran a second calibration, although requests during a search must be ignored. The logic bench found it in 4 of its 168 cases. The request was judged by the state when it left the synchroniser rather than when the pin was sampled. done now passes through two flops beside cal_req, and a request is accepted only if done was high when the pin was sampled.
+
+Co-simulation failed in a folder with capitals
+----------------------------------------------
+ngspice lowercases the vvp path of d_cosim, so a checkout under a folder with capitals in its name could not open the SAR's image, and the calibration bench failed with "&t_done: no such variable", which does not point at the cause. The benches now copy the image into each run folder and name it there. A calibration run from /tmp/exp/CapTest gave the same figures as the checkout.
+
+Last search decision lost on the extracted core
+-----------------------------------------------
+The first crossings run on the extracted hv_core gave a residual of 0.202 C at slow devices, -40 C and 3.6 V, with a code of -1.5 steps where the schematic had found -0.5. The 30 mismatch samples at tt gave a worst residual of 0.240 C, against 0.172 C on the schematic. The DAC's steering switches were PMOS with their bodies at vdda, so at about 1 V and tens of nanoamperes they sat deep in subthreshold, and the injection bus stood about 0.4 V above db. Each code change kicked the bus down through the switch gates, and the one-step current (about 40 nA) then needed most of the 500 ns window to recharge the bus and its extracted wiring. At the last decision the output still read +2.7 mV where it settles to -4.2 mV, so the comparator kept a bit that it should have dropped. The steering and sign switches are now NMOS with their bodies at vss, well on at these levels, so the bus follows da or db. The same crossing then gave -0.5 steps and 0.101 C, the output settled to within 0.1 mV before that decision, and the worst of the 30 mismatch samples fell to 0.205 C. That sample's last decision was about 4 mV from its threshold, which is about three sigma of the comparator's offset.
+
+Slow operating points in the model bench
+----------------------------------------
+Every operating point of hv_core with hv_bias and the hv_comp load ended in dynamic gmin stepping, so the plain Newton attempt was wasted. The model's DC decks set ``option noopiter``, which cut their time by about 40 % with the same solutions.
+
+Full-scale held-code drift
+--------------------------
+The drift samples of the mismatch run need small codes only, so ``make drift-fullscale`` plants an input offset on the nominal circuit and runs the drift bench with it. The stimulus is an ``alter`` of delvto on every finger of xm1 (gate ea), made in every deck of the run, at 1.78 mV per C of offset. With the step at about 0.30 C at tt, 8 C rather than 7 C brings the code near ±26. The figures below are from the extracted hv_core, printed by ``make drift-fullscale`` on the working tree of commit 2467e48 with the NMOS steering switches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - planted offset
+     - offset before trim (C)
+     - code (steps)
+     - drift (C/C)
+     - offset held from -40 to 125 C (C)
+   * - +8 C
+     - 8.47
+     - -27.5
+     - 0.0027
+     - -0.224, -0.207, -0.148, -0.059, 0.035, 0.105
+   * - -8 C
+     - -8.05
+     - +25.5
+     - 0.0014
+     - -0.080, -0.045, -0.069, -0.116, -0.166, -0.198
+
+Both meet the specification's 0.02 C/C and the stretch bound of 0.005 C/C, so the flat DAC reference tracks a threshold-type offset at large codes of either sign.
+
 Crossings run
 -------------
 The three corners never reach the crossings of the specification's ranges, such as slow devices at 3.6 V or fast devices with high resistors. We run each block's shortest bench once at each of those crossings, and the whole circuit (calib and startup) where the calibration is most at risk. The run is ``make crossings``, outside CI, which starts 36 runs of ``signoff sim`` three at a time, each with ``--samples 0`` and its own output folder. Each run's printed figures go to ``build/crossings/RUN.log``, and the target prints one line per run, ran or failed by the exit status of ``signoff sim``. It judges no figure itself.
@@ -156,7 +197,7 @@ The supply and temperature crossings are a locked corner with ``--at vdd=`` or `
      - low
      - gain, calib
 
-The figures below are from the schematic, printed by ``make crossings`` on the working tree of commit ddbc48c, which held uncommitted edits to the gain, calib and drift benches and their shared module. All 36 runs ran and none failed, in 12.6 minutes.
+The figures below are from the extracted hv_core (every other block schematic), printed by ``make crossings`` on the working tree of commit 2467e48 with the NMOS steering switches of the entry above. All 36 runs ran and none failed.
 
 .. list-table:: Gain bench
    :header-rows: 1
@@ -168,52 +209,50 @@ The figures below are from the schematic, printed by ``make crossings`` on the w
      - DAC step (C)
      - DAC range (C)
    * - ss_cold
-     - 77.95
-     - 0.03, 0.34, 0.75
-     - 0.310
-     - 9.75
+     - 78.28
+     - 0.03, 0.40, 0.84
+     - 0.315
+     - 9.93
    * - ss_cold_3v6
-     - 84.59
-     - 0.04, 0.23, 0.24
-     - 0.302
-     - 9.49
+     - 84.94
+     - 0.02, 0.25, 0.28
+     - 0.308
+     - 9.69
    * - ff_hot_3v0
-     - 85.16
-     - 0.05, 3.02, 2.55
-     - 0.291
-     - 9.12
+     - 85.54
+     - 0.05, 3.33, 2.69
+     - 0.292
+     - 9.17
    * - tt_cold
-     - 77.77
-     - 0.01, 0.25, 0.41
-     - 0.321
-     - 10.10
+     - 78.11
+     - 0.01, 0.27, 0.45
+     - 0.327
+     - 10.28
    * - tt_hot
-     - 90.03
-     - 0.01, 0.85, 1.11
-     - 0.278
-     - 8.73
+     - 90.39
+     - 0.03, 0.94, 1.17
+     - 0.280
+     - 8.80
    * - ss_cold_rc_low
-     - 76.27
-     - 0.01, 0.47, 0.93
-     - 0.320
-     - 10.09
+     - 76.59
+     - 0.01, 0.52, 1.03
+     - 0.326
+     - 10.25
    * - ff_hot_rc_high
-     - 92.14
-     - 0.00, 0.43, 0.56
-     - 0.279
-     - 8.77
+     - 92.53
+     - 0.01, 0.48, 0.58
+     - 0.281
+     - 8.85
    * - ss_hot
-     - 91.58
-     - 0.04, 1.80, 2.11
-     - 0.264
-     - 8.28
+     - 91.93
+     - 0.04, 2.00, 2.27
+     - 0.266
+     - 8.36
    * - ff_cold
-     - 78.07
-     - 0.04, 0.21, 0.25
-     - 0.331
-     - 10.41
-
-The gain bench also runs the ``at`` settings of the project's own rows at each crossing, so its logs hold a few more points. The worst of those are a sensitivity of 73.54 mV/C on fast devices at -40 C and 3.0 V, an asymmetry of 3.43 % at code +31 on slow devices with low passives at 125 C, and a DAC range of 8.28 C on slow devices at 125 C.
+     - 78.44
+     - 0.04, 0.22, 0.28
+     - 0.336
+     - 10.57
 
 .. list-table:: Whole circuit, calib and startup benches
    :header-rows: 1
@@ -226,13 +265,13 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - Cycles, calib
      - Cycles, startup
    * - ss_cold_3v6
-     - 0.103
+     - 0.101
      - 0.256
      - -0.5
      - 11
      - 11
    * - ff_hot_3v0
-     - 0.004
+     - 0.005
      - 0.152
      - -0.5
      - 11
@@ -244,7 +283,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 11
      - not run
    * - ff_cold
-     - 0.113
+     - 0.112
      - 0.281
      - -0.5
      - 11
@@ -263,7 +302,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - hv_lsup delay (ns)
      - hv_lsdn delay (ns)
    * - ss_cold
-     - 1.71
+     - 1.99
      - 3.92
      - -0.0054
      - 0.776
@@ -271,7 +310,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.84
      - 0.936
    * - ss_cold_3v6
-     - 1.73
+     - 2.07
      - 4.22
      - -0.0054
      - 0.626
@@ -279,7 +318,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.70
      - 0.947
    * - ff_hot_3v0
-     - 1.91
+     - 2.29
      - 6.51
      - -0.0054
      - 0.938
@@ -287,7 +326,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.53
      - 0.604
    * - tt_cold
-     - 1.48
+     - 1.78
      - 4.43
      - -0.0054
      - 0.629
@@ -295,7 +334,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.40
      - 0.704
    * - tt_hot
-     - 2.23
+     - 2.65
      - 5.78
      - -0.0053
      - 0.931
@@ -303,7 +342,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.62
      - 0.726
    * - ss_cold_rc_low
-     - 1.30
+     - 1.48
      - 5.36
      - -0.0054
      - 0.781
@@ -311,7 +350,7 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.84
      - 0.936
    * - ff_hot_rc_high
-     - 2.16
+     - 2.62
      - 4.96
      - -0.0054
      - 0.788
@@ -319,6 +358,8 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
      - 1.36
      - 0.635
 
+The gain bench also runs the ``at`` settings of the project's own rows at each crossing, so its logs hold a few more points. The worst of those are a sensitivity of 73.89 mV/C on fast devices at -40 C and 3.0 V, an asymmetry of 3.86 % at code -31 on slow devices with low passives at 125 C, and a DAC range of 8.36 C on slow devices at 125 C.
+
 The bias settles at once after the 100 us ramp at every crossing, and the comparator made no wrong decision in any run. The comparator offset is the nominal one, because mismatch was left out. The level shifters contain no kit resistor or capacitor, so their delays at ss_cold_rc_low equal those at ss_cold.
 
-No block stopped working and no figure missed a limit of the specification at these crossings. The residual comes closest to its limit on fast devices at -40 C, at 0.113 C against 0.3 C, where the DAC step is also largest (0.331 C). The DAC range is smallest on slow devices at 125 C, at 8.28 C against 8 C, and the largest asymmetry in the tables is 3.02 % at code +31 on fast devices at 125 C and 3.0 V, against 5 %. In the tables the sensitivity stays between 76.27 and 92.14 mV/C (limits 60 and 120), every search takes 11 cycles (limit 16), and the bias settles within 2.23 us (limit 16 us).
+No block stopped working and no figure missed a limit of the specification at these crossings. The residual comes closest to its limit on fast devices at -40 C, at 0.112 C against 0.3 C, where the DAC step is also largest (0.336 C). The DAC range is smallest on slow devices at 125 C, at 8.36 C against 8 C, and the largest asymmetry in the tables is 3.33 % at code +31 on fast devices at 125 C and 3.0 V, against 5 %. In the tables the sensitivity stays between 76.60 and 92.54 mV/C (limits 60 and 120), every search takes 11 cycles (limit 16), and the bias settles within 2.65 us (limit 16 us).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, and the extracted core added case 22. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - A bare StrongARM on vout kicks it by about 20 mV per strobe and has about 9 mV of offset, so the residual reaches 0.44 C.
      - serious
      - NMOS-input preamp ahead of the latch, strobe stopped after done.
-     - Calib bench at every corner and in the mismatch run (exists). Model comparator block run (not built yet).
+     - Calib bench at every corner and in the mismatch run (exists). Logic bench, no strobe after done (exists). Model bench, comparator trip point as a block run (exists).
    * - 4
      - A latch strobed by the clock's rising edge decides on the trial before the one just set.
      - moderate
      - Strobe high only while the clock is low during a search.
-     - SAR smoke test (exists). Logic bench (not built yet). Calib bench (exists).
+     - SAR smoke test (exists). Logic bench (exists). Calib bench (exists).
    * - 5
      - A DAC step mirrored from the beta multiplier follows n UT, so the range falls short of 8 C when cold.
      - serious
      - Temperature-flat DAC reference in hv_bias.
-     - Gain bench prints dac_step_c and dac_range_c at every corner (exists). Crossings run (not built yet).
+     - Gain bench prints dac_step_c and dac_range_c at every corner (exists). Crossings run (make crossings, recorded in the design notes).
    * - 6
      - A held code drifts when the correction follows the bias, and the drift row has no mismatch.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - A search that starts before the bias is up nulls with the wrong sign or code.
      - serious
      - cal_req held through the wait, rst_n released once the supplies are final, bias settled within the wait.
-     - Startup bench at every corner (exists). Bias bench at both ramps (exists). Logic bench (not built yet).
+     - Startup bench at every corner (exists). Bias bench at both ramps (exists). Logic bench (exists).
    * - 8
      - An alter of dtemp followed by resume leaves VEB unchanged, so a heated state reads no step.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - A cal_req held until done starts a second, unwanted calibration.
      - moderate
      - cal_req is synchronised and one search starts per rising edge, accepted only while calibrated and after it was seen low. Its minimum width is two clock periods, and requests during a search are ignored.
-     - SAR smoke test, held cal_req case (exists). Logic bench (not built yet).
+     - SAR smoke test, held cal_req case (exists). Logic bench, cal_req raised in every search cycle, as a pulse and held, and held across done (exists).
    * - 17
      - Fast devices at 125 C and 3.0 V: at full-scale code vout swings about 0.7 V from mid-supply and the output devices of one path leave saturation, so asym_pos is 5.55 % and asym_neg 7.11 %.
      - serious
@@ -117,3 +117,8 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - minor
      - The benches print the correction in signed steps with the half step.
      - Calib, drift and gain benches print cal_steps (exist).
+   * - 22
+     - Extracted core, slow devices at -40 C and 3.6 V: the PMOS steering switches sit deep in subthreshold, so after each code change the one-step current needs most of the 500 ns window to recharge the injection bus, and the last decision goes the wrong way (residual 0.202 C, worst mismatch sample 0.240 C).
+     - moderate
+     - NMOS steering and sign switches with their bodies at vss, drawn in the NMOS array of hv_core.
+     - Crossings run (make crossings, recorded). Calib bench at every corner and in the mismatch run (exists).

@@ -1,7 +1,7 @@
 hv_core floorplan
 =================
 
-hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 262.3 µm wide and 383.9 µm tall (100,710 µm²), with transducer xqa at the bottom end and xqb at the top end, so the centres of the two transducers are 377 µm apart. Between them the arrays are stacked in this order, from xqa upwards: feeds, tail and input pair, third mirror, NMOS loads and copies, bit inverters, steering switches, DAC, and the resistors.
+hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 262.3 µm wide and 393.8 µm tall (103,290 µm²), with transducer xqa at the bottom end and xqb at the top end, so the centres of the two transducers are 387 µm apart. Between them the arrays are stacked in this order, from xqa upwards: feeds, tail and input pair, third mirror, NMOS loads and copies, the NMOS steering switches with the NMOS halves of the bit inverters, the PMOS halves of the bit inverters, DAC, and the resistors.
 
 .. figure:: hv_core_layout.png
 

@@ -276,7 +276,7 @@ device p25l2 sky130_fd_pr__pfet_g5v0d10v5 w 25 l 2 nf 1 guard 0
 device p20l8 sky130_fd_pr__pfet_g5v0d10v5 w 20 l 8 nf 1 guard 0
 device n8l8 sky130_fd_pr__nfet_g5v0d10v5 w 8 l 8 nf 1 guard 0
 device p1l20 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 20 nf 1 guard 0
-device p1sw sky130_fd_pr__pfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
+device n1sw sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
 device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
 device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
 device r175 sky130_fd_pr__res_high_po_1p41 l 175 nx 1 guard 0
@@ -311,19 +311,20 @@ set lower [list $dn $dump $copy_a $copy_b $copy_a $copy_b $load_a $load_b $copy_
 set upper [list $dn $dn $copy_b $copy_a $copy_b $copy_a $load_b $load_a $copy_a $copy_b $copy_a $copy_b $dump $dn]
 mos_array loads [list $lower $upper] 1.5 n
 
-# bit inverters
+# bit inverters and the NMOS steering switches
 set inverters {}
 foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend inverters [list n1inv ${bit}_b $bit vss]}
-mos_array inverters_n [list $inverters] 1.5 n
-
 set switches {}
 foreach bit {4 3 2 1 0 h} {
     set control [expr {$bit eq "h" ? "half" : "mag$bit"}]
-    lappend switches [list p1sw inj ${control}_b g$bit] [list p1sw dump $control g$bit]
+    lappend switches [list n1sw inj $control g$bit] [list n1sw dump ${control}_b g$bit]
 }
-lappend switches {p1sw da sign inj} {p1sw db sign_b inj}
-foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend switches [list p2inv ${bit}_b $bit vdda]}
-mos_array switches [list $switches] 1.5 p
+lappend switches {n1sw da sign_b inj} {n1sw db sign inj}
+mos_array switches_n [list $switches $inverters] 1.5 n
+
+set inverters {}
+foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend inverters [list p2inv ${bit}_b $bit vdda]}
+mos_array inverters_p [list $inverters] 1.5 p
 
 # DAC: 8 x 8 units about one centre inside a ring of dummies; h is the half unit, x a spare dummy
 set dac_table {

@@ -31,6 +31,7 @@ module hv_sar (
     logic       core_rst_n;
     logic [1:0] request_sync;
     logic       request_seen;
+    logic [1:0] done_sync;
     logic [1:0] trim_sync;
     logic       trimming;
     logic [3:0] cycle;
@@ -53,15 +54,20 @@ module hv_sar (
         if (!rst_n) begin
             request_sync <= 2'b00;
             request_seen <= 1'b0;
+            done_sync    <= 2'b00;
             trim_sync    <= 2'b00;
         end else begin
             request_sync <= {request_sync[0], cal_req};
             request_seen <= request_sync[1];
+            done_sync    <= {done_sync[0], done};
             trim_sync    <= {trim_sync[0], trim_load};
         end
 
+    // done is delayed as much as cal_req, so a request is judged by the state in
+    // which the pin was sampled. A request raised in the last two search cycles
+    // would otherwise leave the synchroniser after done and start a second search.
     assign trimming     = trim_sync[1];
-    assign request_edge = request_sync[1] && !request_seen;
+    assign request_edge = request_sync[1] && !request_seen && done_sync[1];
     assign keep         = (cmp == code[5]);
 
     // sequence and search

@@ -1,0 +1,122 @@
+import pathlib
+import re
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+MISSES = ROOT / "tests/cases/sar_bench_misses.txt"
+
+
+def listed_misses():
+    lines = MISSES.read_text().splitlines()
+    return {line.strip() for line in lines if line.strip() and not line.startswith("#")}
+
+
+def case_names(lines):
+    return {re.match(r"FAIL ([^:]+):", line).group(1) for line in lines}
+
+
+def planted(tmp_path, old, new):
+    """A copy of the RTL with one slip, for the known answers below."""
+    text = logic.RTL.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "hv_sar.sv"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+# count lines
+
+def test_count_with_its_failure_lines():
+    text = "FAIL a: one\nnote\nFAIL b: two\ncases = 9\nfailures = 2\n"
+    assert logic.read_count(text, "failures") == (2, ["FAIL a: one", "FAIL b: two"])
+    assert logic.read_count("reset_unknowns = 0\n", "reset_unknowns") == (0, [])
+
+
+@pytest.mark.parametrize("text", [
+    "FAIL a: one\nfailures = 2\n",
+    "FAIL a: one\nFAIL b: two\nfailures = 1\n",
+    "failures = 0\nFAIL a: late\n",
+])
+def test_count_that_disagrees_with_its_lines_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.read_count(text, "failures")
+
+
+@pytest.mark.parametrize("text", [
+    "", "cases = 4\n", "failures = two\n", "failures = -1\n", "failures=0\n",
+    "failures = 0\nfailures = 0\n",
+])
+def test_missing_or_garbled_count_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.read_count(text, "failures")
+
+
+def test_bench_that_ran_no_case_fails():
+    for text in ("failures = 0\n", "cases = 0\nfailures = 0\n"):
+        with pytest.raises(logic.LogicError):
+            logic.read_cases(text)
+
+
+# runs that must not pass
+
+def test_testbench_that_does_not_compile_fails(tmp_path):
+    broken = tmp_path / "broken_tb.sv"
+    broken.write_text("module broken_tb;\n  initial $display(\"failures = 0\")\nendmodule\n")
+    with pytest.raises(logic.LogicError):
+        logic.simulate(broken, tmp_path)
+
+
+def test_testbench_that_stops_early_fails(tmp_path):
+    stopping = tmp_path / "stopping_tb.sv"
+    stopping.write_text("module stopping_tb;\n  initial $fatal(1, \"stopped\");\nendmodule\n")
+    with pytest.raises(logic.LogicError):
+        logic.simulate(stopping, tmp_path)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(logic.LogicError):
+        logic.measure(tmp_path)
+
+
+# known answers from planted slips
+
+def test_reset_test_counts_an_output_left_out_of_reset(tmp_path):
+    rtl = planted(tmp_path, "            half      <= 1'b0;\n            done      <= 1'b0;\n        end else if (trimming)",
+                  "            done      <= 1'b0;\n        end else if (trimming)")
+    count, lines = logic.read_count(logic.simulate(logic.RESET_TEST, tmp_path, rtl), "reset_unknowns")
+    assert count == 4
+    assert all(": half unknown from 501 ns" in line for line in lines)
+
+
+def test_bench_finds_keep_test_without_sign_at_every_offset_up_to_zero(tmp_path):
+    rtl = planted(tmp_path, "assign keep         = (cmp == code[5]);", "assign keep         = cmp;")
+    _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    sweep = {name for name in case_names(lines) if name.startswith("power-up ")}
+    expected = {f"power-up {'-' if q < 0 else '+'}{abs(q) // 4}.{25 * (abs(q) % 4):02d} C"
+                for q in range(-34, 1)}
+    assert sweep == expected
+
+
+def test_bench_finds_strobe_in_clock_high_half(tmp_path):
+    rtl = planted(tmp_path, "assign strobe = searching & ~clk;", "assign strobe = searching & clk;")
+    count, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    assert "FAIL d_cosim start, clock through reset: cycle 5 after reset, clock high: " \
+        "code 000000 half 0 done 0 strobe 1" in "\n".join(lines)
+    assert count >= 69
+
+
+# the project's RTL
+
+def test_every_failing_case_is_listed(tmp_path):
+    cases, failures, unknowns, lines = logic.measure(tmp_path)
+    assert cases > 100
+    unlisted = case_names(lines) - listed_misses()
+    assert not unlisted, f"failing cases not listed in {MISSES.name}: {sorted(unlisted)}"
+    for line in lines:
+        print(f"listed miss: {line}")

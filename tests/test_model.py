@@ -1,0 +1,311 @@
+import importlib.util
+import json
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import hunvelt_model as hm  # noqa: E402
+import hvbench as hb  # noqa: E402
+
+CASES = HERE / "cases"
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+bench = load_bench()
+
+
+def synthetic(gain=80.0, offset=1.0, step=0.3, half=0.5, comp_offset_mv=0.0, scale=1e6, curvature=0.0):
+    """A linear sensor with an ideal DAC, in the form the model bench writes."""
+    base = gain * scale * math.tanh(offset / scale)
+    steps = gain * step * np.arange(hm.MAGNITUDES)
+    return {
+        "gain_a_mv_per_c": gain, "gain_b_mv_per_c": gain, "curvature_per_c": curvature,
+        "law_scale_c": scale, "ambient_mv_per_c": 0.0, "comp_offset_mv": comp_offset_mv,
+        "levels_mv": [list(base + steps), list(base - steps)],
+        "half_mv": [[gain * step * half] * 32, [-gain * step * half] * 32],
+        "noise_frequency_hz": [1.0, 10.0, 100.0, 1e3, 1e4],
+        "noise_psd_v2_per_hz": [1e-12] * 5,
+    }
+
+
+# calibration
+
+@pytest.mark.parametrize("offset, code, residual", [(1.0, (1, 3, 1), -0.05), (-1.0, (0, 3, 1), 0.05)])
+def test_known_code_and_residual_of_either_sign(offset, code, residual):
+    model = hm.SensorModel(synthetic(offset=offset))
+    assert tuple(int(part) for part in model.calibrate()) == code
+    assert model.residual_c() == pytest.approx(residual, abs=1e-9)
+    assert model.output_mv(code) == pytest.approx(80 * residual, abs=1e-6)
+
+
+def test_offset_comes_back_from_the_code_zero_output():
+    assert hm.SensorModel(synthetic(offset=0.7, scale=20.0)).offset_c == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("offset, comp_offset_mv, code, residual", [(0.95, 0.0, (1, 3, 1), -0.1),
+                                                                    (0.95, 8.0, (1, 2, 1), 0.2),
+                                                                    (0.85, 0.0, (1, 2, 1), 0.1),
+                                                                    (0.85, -8.0, (1, 3, 1), -0.2)])
+def test_comparator_offset_moves_decisions(offset, comp_offset_mv, code, residual):
+    model = hm.SensorModel(synthetic(offset=offset, comp_offset_mv=comp_offset_mv))
+    assert tuple(int(part) for part in model.calibrate()) == code
+    assert model.residual_c() == pytest.approx(residual, abs=1e-9)
+
+
+def test_comparator_offset_picks_the_sign_near_zero():
+    assert int(hm.SensorModel(synthetic(offset=0.05, comp_offset_mv=8.0)).calibrate()[0]) == 0
+    assert int(hm.SensorModel(synthetic(offset=-0.05, comp_offset_mv=-8.0)).calibrate()[0]) == 1
+
+
+@pytest.mark.parametrize("offset", [3.6 * 0.3, -0.2 * 0.3, -17.3 * 0.3, 31.9 * 0.3, -5.5 * 0.3 - 1e-6])
+def test_search_matches_the_sar_of_the_benches(offset):
+    model = hm.SensorModel(synthetic(offset=offset))
+    sign, magnitude, half = model.calibrate()
+    expected = hb.sar_code(lambda s, m: int(model.decide(np.array(s), np.array(m)) == 1))
+    assert (int(sign), int(magnitude), int(half)) == expected + (1,)
+
+
+def test_sweep_calibrates_every_offset_alike():
+    model = hm.SensorModel(synthetic(offset=0.0))
+    offsets = np.array([-4.12, -0.31, 0.31, 2.07, 8.0])
+    sweep = model.residual_c(offsets)
+    alone = [float(model.residual_c(np.array(offset))) for offset in offsets]
+    assert sweep == pytest.approx(alone, abs=1e-12)
+
+
+# half step
+
+def test_half_step_bounds_the_residual_by_half_a_step():
+    offsets, residuals = hm.SensorModel(synthetic()).residual_sweep(8.0, 1601)
+    assert np.max(np.abs(residuals)) == pytest.approx(0.15, abs=0.006)
+
+
+def test_full_size_half_unit_doubles_the_worst_residual():
+    offsets, residuals = hm.SensorModel(synthetic(half=1.0)).residual_sweep(8.0, 1601)
+    assert np.max(np.abs(residuals)) == pytest.approx(0.3, abs=0.006)
+
+
+def test_half_unit_in_steps():
+    model = hm.SensorModel(synthetic(half=0.5))
+    assert model.dac_step_c == pytest.approx(0.3)
+    assert model.half_steps() == pytest.approx(np.full((2, 32), 0.5))
+    assert float(model.steps((1, 3, 1))) == -3.5
+    assert float(model.steps((0, 0, 1))) == 0.5
+
+
+def test_dnl_of_one_long_step():
+    parameters = synthetic(offset=0.0)
+    parameters["levels_mv"][0] = [level + (12.0 if m >= 16 else 0.0)
+                                   for m, level in enumerate(parameters["levels_mv"][0])]
+    dnl = hm.SensorModel(parameters).dnl_steps()
+    step = (80 * 0.3 * 31 + 12 + 80 * 0.3 * 31) / 2 / 31
+    assert dnl[0, 15] == pytest.approx((24 + 12) / step - 1)
+    assert dnl[1, 15] == pytest.approx(24 / step - 1)
+
+
+# law, linearity and steps
+
+def test_one_sided_curvature_gives_known_linearity():
+    model = hm.SensorModel(synthetic(offset=0.0, curvature=0.01))
+    # y = t + beta t|t| over -3..3: deviation 2.25 beta at the ends, swing 6 + 18 beta
+    assert model.linearity_pct((0, 0, 0)) == pytest.approx(100 * 2.25 * 0.01 / 6.18, rel=0.02)
+
+
+def test_straight_law_is_linear():
+    assert hm.SensorModel(synthetic(offset=0.0)).linearity_pct((0, 0, 0)) < 1e-6
+
+
+def test_pair_compression_of_a_known_scale():
+    model = hm.SensorModel(synthetic(offset=0.0, scale=10.0))
+    assert model.step_mv((0, 0, 0), 2.0) == pytest.approx(80 * 10 * math.tanh(0.2))
+    assert model.step_mv((0, 0, 0), -2.0) == pytest.approx(-80 * 10 * math.tanh(0.2))
+
+
+def test_line_deviation_known_answer():
+    assert hm.line_deviation_pct([-1, 0, 1], [0, 1, 0]) == pytest.approx(100 * 2 / 3)
+    assert hm.line_deviation_pct([0, 1, 2, 3], [0, 2, 4, 6]) == pytest.approx(0, abs=1e-9)
+
+
+def test_transducer_fit_returns_slope_and_curvature():
+    rises = np.array([1, 3, 5, 8, 1, 3, 5, 8])
+    slope, curvature = hm.fit_transducer(rises, -1.78 * (rises + 4e-4 * rises ** 2))
+    assert slope == pytest.approx(-1.78)
+    assert curvature == pytest.approx(4e-4)
+
+
+def test_transducer_fit_refuses_a_rising_emitter():
+    with pytest.raises(hm.ModelError):
+        hm.fit_transducer([1, 3, 5], [1.78, 5.34, 8.9])
+
+
+def law_points(gain_a, gain_b, scale, curvature, offset):
+    points = [(0, 0)] + [(rise, 0) for rise in (1, 3, 5, 8)] + [(0, rise) for rise in (1, 3, 5, 8)]
+    gain = (gain_a + gain_b) / 2
+    rows = []
+    for rise_a, rise_b in points:
+        x = (gain_a * (rise_a + curvature * rise_a ** 2) - gain_b * (rise_b + curvature * rise_b ** 2)) / gain
+        rows.append((rise_a, rise_b, gain * scale * math.tanh((x + offset) / scale)))
+    return rows
+
+
+def test_law_fit_recovers_gains_and_scale():
+    law = hm.fit_law(law_points(82.0, 81.0, 60.0, 4e-4, 0.2), 4e-4)
+    assert law["gain_a_mv_per_c"] == pytest.approx(82.0, rel=1e-4)
+    assert law["gain_b_mv_per_c"] == pytest.approx(81.0, rel=1e-4)
+    assert law["law_scale_c"] == pytest.approx(60.0, rel=0.02)
+
+
+def test_law_fit_needs_the_unheated_point():
+    with pytest.raises(hm.ModelError):
+        hm.fit_law(law_points(82.0, 81.0, 60.0, 4e-4, 0.2)[1:], 4e-4)
+
+
+def test_step_error_picks_the_worst_in_either_order():
+    assert bench.step_error_pct([101.0, -97.0], [100.0, -100.0]) == pytest.approx(3.0)
+    assert bench.step_error_pct([97.0, -101.0], [100.0, -100.0]) == pytest.approx(3.0)
+
+
+def test_step_error_refuses_a_missing_step():
+    with pytest.raises(hb.BenchError):
+        bench.step_error_pct([100.0], [])
+    with pytest.raises(hb.BenchError):
+        bench.step_error_pct([100.0, 50.0], [100.0, float("nan")])
+
+
+# comparator trip point
+
+def bisection(trip, low=-8e-3, high=8e-3, count=10):
+    trials = [(low, 0), (high, 1)]
+    for _ in range(count):
+        middle = (low + high) / 2
+        decision = int(middle > trip)
+        trials.append((middle, decision))
+        low, high = (low, middle) if decision else (middle, high)
+    return trials
+
+
+@pytest.mark.parametrize("trip", [1.3e-3, -2.7e-3])
+def test_trip_point_of_either_sign(trip):
+    assert bench.trip_point(bisection(trip), -8e-3, 8e-3) == pytest.approx(trip, abs=16e-3 / 2 ** 10)
+
+
+def test_trip_point_outside_the_bounds_fails():
+    trials = bisection(9e-3)
+    trials[1] = (8e-3, 0)
+    with pytest.raises(hb.BenchError):
+        bench.trip_point(trials, -8e-3, 8e-3)
+
+
+def test_trip_point_refuses_a_trial_out_of_sequence():
+    trials = bisection(1e-3)
+    trials[4] = (trials[4][0] + 1e-4, trials[4][1])
+    with pytest.raises(hb.BenchError):
+        bench.trip_point(trials, -8e-3, 8e-3)
+
+
+# noise
+
+def test_white_and_flicker_integrals():
+    frequency = np.logspace(0, 4, 81)
+    assert hm.integrated_power(frequency, np.full(81, 1e-12), 1, 1e4) == pytest.approx(1e-12 * 9999)
+    assert hm.integrated_power(frequency, 1e-10 / frequency, 1, 1e4) == pytest.approx(1e-10 * math.log(1e4))
+
+
+def test_noise_referred_to_the_input():
+    parameters = synthetic()
+    parameters["noise_psd_v2_per_hz"] = [4e-12] * 5
+    model = hm.SensorModel(parameters)
+    assert model.noise_c_rms() == pytest.approx(1000 * math.sqrt(4e-12 * 9999) / 80)
+
+
+def test_spectrum_that_misses_the_band_fails():
+    parameters = synthetic()
+    parameters["noise_frequency_hz"] = [10.0, 100.0, 1e3, 1e4, 1e5]
+    with pytest.raises(hm.ModelError):
+        hm.SensorModel(parameters)
+
+
+# missing and garbled parameters
+
+@pytest.mark.parametrize("name", hm.SCALARS + hm.TABLES)
+def test_missing_parameter_fails(name):
+    parameters = synthetic()
+    del parameters[name]
+    with pytest.raises(hm.ModelError):
+        hm.SensorModel(parameters)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("gain_a_mv_per_c", "82.6.1"), ("gain_b_mv_per_c", float("nan")), ("gain_a_mv_per_c", -80.0),
+    ("law_scale_c", 0.0), ("comp_offset_mv", None), ("levels_mv", [[0.0] * 32]),
+    ("half_mv", [[12.0] * 31, [-12.0] * 31]), ("half_mv", [[12.0] * 32, [12.0] * 32]),
+    ("noise_psd_v2_per_hz", [1e-12, -1e-12, 1e-12, 1e-12, 1e-12]), ("gain_of_the_day", 1.0)])
+def test_garbled_parameter_fails(name, value):
+    parameters = synthetic()
+    parameters[name] = value
+    with pytest.raises(hm.ModelError):
+        hm.SensorModel(parameters)
+
+
+def test_swapped_signs_fail():
+    parameters = synthetic()
+    parameters["levels_mv"] = parameters["levels_mv"][::-1]
+    with pytest.raises(hm.ModelError):
+        hm.SensorModel(parameters)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(hm.ModelError):
+        hm.load_parameters(CASES / "model_parameters_garbled.json")
+    with pytest.raises(hm.ModelError):
+        hm.load_parameters(CASES / "no_such_parameters.json")
+
+
+# records
+
+def test_records_from_a_parameter_file(tmp_path):
+    parameters = synthetic(offset=1.0)
+    parameters.update(corner="tt", temp_c=27.0, source="a synthetic test sensor")
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters))
+    run = subprocess.run([sys.executable, str(ROOT / "model/records.py"), str(path), str(tmp_path / "records")],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert "calibrated code: -3.5 steps" in run.stdout
+    residual = np.loadtxt(tmp_path / "records/residual.csv", delimiter=",")
+    assert residual.shape == (2001, 6)
+    assert np.max(np.abs(residual[:, 5])) == pytest.approx(0.15, abs=0.006)
+    transfer = np.loadtxt(tmp_path / "records/transfer.csv", delimiter=",")
+    assert transfer[-1, 1] - transfer[0, 1] == pytest.approx(80 * 16)
+
+
+def test_records_report_a_missed_residual(tmp_path):
+    parameters = synthetic(offset=1.0, step=0.7)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters))
+    run = subprocess.run([sys.executable, str(ROOT / "model/records.py"), str(path), str(tmp_path / "records")],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert "leave more than 0.3 C of residual" in run.stdout
+
+
+def test_records_refuse_a_garbled_file(tmp_path):
+    run = subprocess.run([sys.executable, str(ROOT / "model/records.py"),
+                          str(CASES / "model_parameters_garbled.json"), str(tmp_path / "records")],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 1
+    assert "not JSON" in run.stderr

@@ -23,12 +23,12 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | block | file | contents |
 |---|---|---|
 | hv_bias | cells/hv_bias.spice | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd` |
-| hv_core | cells/hv_core.spice | transducers with 5 µA feeds, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step |
+| hv_core | cells/hv_core.spice, layout/hv_core.tcl | transducers with 5 µA feeds, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step; drawn common-centroid, and every bench simulates its extracted netlist |
 | hv_comp | cells/hv_comp.spice | NMOS preamp (gain about 7), StrongARM latch, SR latch |
 | hv_lsup, hv_lsdn | cells/hv_lsup.spice, cells/hv_lsdn.spice | level shifters, one instance per bit |
 | hv_outsw | cells/hv_outsw.spice | output switch, closed once `done` is high |
 | hv_afe, hunvelt | cells/hv_afe.spice, cells/hunvelt.spice | levels above: every analog block, then hv_afe with the SAR |
-| hv_sar | rtl/hv_sar.sv | sequencer and search |
+| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, taken through the stock OpenROAD flow on sky130hd |
 
 ## Pins of hunvelt
 
@@ -36,8 +36,8 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 |---|---|---|
 | vdda, vdig, vss | supply | 3.0 to 3.6 V analog, 1.6 to 1.95 V logic, ground |
 | clk | in | 1 MHz clock, running through reset |
-| rst_n | in | low until both supplies are final |
-| cal_req | in | a rising edge while calibrated starts a new search; at least two clock periods wide, ignored during a search |
+| rst_n | in | low until both supplies are final, across at least one rising clock edge |
+| cal_req | in | a rising edge while calibrated starts a new search; at least two clock periods wide (a narrower pulse starts one search or none), ignored during the wait cycles and during a search |
 | trim_load | in | level: while high, the code comes from `trim_code[5:0]` and `trim_half`, no search runs and `done` is high |
 | trim_code5..0, trim_half | in | sign, magnitude and half step used while `trim_load` is high |
 | vmid | in | mid-supply reference for the comparator |
@@ -82,19 +82,34 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain --corner ss_cold`. The block benches `comp` (hv_comp offset, delay and kickback) and `shift` (level shifter delays and idle currents) are run the same way; no locked row uses them. `make drift-mismatch` runs the drift bench on its 16 mismatch samples alone.
+Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain --corner ss_cold`. The block benches `comp` (hv_comp offset, delay and kickback) and `shift` (level shifter delays and idle currents) are run the same way; no locked row uses them. Other targets:
 
-`make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`. `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+| target | what it runs |
+|---|---|
+| `make layout` | the Magic script, writing build/layout/hv_core.gds |
+| `make logic` | the SAR's self-checking testbench and reset test in Icarus |
+| `make flow` | hv_sar through the stock OpenROAD flow on sky130hd in build/flow, then its routed slack at the slow and fast corners |
+| `make drift-mismatch` | the drift bench on its 16 mismatch samples |
+| `make drift-fullscale` | the drift bench with a planted input offset of +8 °C and then -8 °C (`FULLSCALE_C`), so the held code is near ±27 |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the whole circuit at two of them (build/crossings) |
+| `make model-records-corners` | the model's records at tt, ss_cold and ff_hot: output over ±8 °C, residual over 2001 untrimmed offsets, noise spectrum (build/model) |
 
-The project also needs ngspice 45 with XSPICE `d_cosim` and Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, and Python 3 with pytest. `.ci/run` installs the Python packages and Debian's `make` and `patch`, and stops with an error if a tool that no registry serves is missing.
+The last four are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst.
+
+`make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on the extracted hv_core) and hv_core.toml (DRC, LVS and the sensitivity of the extracted hv_core alone). `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+
+The project also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Magic, OpenROAD with Yosys and KLayout, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3 with pytest and numpy (matplotlib for doc/plots.py). `.ci/run` installs the Python packages and Debian's `make` and `patch`, and stops with an error if a tool that no registry serves is missing.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
+| layout/ | hv_core.tcl (the Magic script that draws hv_core) and the script of its picture |
 | rtl/ | hv_sar.sv |
-| benches/ | ngspice decks and the Python command benches, with their shared `hvbench.py` |
-| signoff/ | hunvelt.limits.toml (copy of the locked limits), hunvelt.toml, pending |
-| tests/ | unit tests, the SAR smoke test (`tests/rtl`), fault patches (`tests/faults`) and project-written inputs (`tests/cases`) |
-| doc/ | design_review.rst, design_notes.rst |
+| flow/ | the OpenROAD flow's configuration, constraints and script for hv_sar |
+| model/ | the Python model of errors and noise, and its records |
+| benches/ | ngspice decks and the Python command benches, with their shared `hvbench.py`; crossings.toml adds the corners of the crossings run |
+| signoff/ | hunvelt.limits.toml and hv_core.limits.toml (copies of the locked limits), hunvelt.toml, hv_core.toml, pending |
+| tests/ | unit tests, the SAR testbenches (`tests/rtl`), fault patches (`tests/faults`) and project-written inputs (`tests/cases`) |
+| doc/ | datasheet.rst and its plots (made by plots.py), floorplan.rst, design_review.rst, design_notes.rst |
