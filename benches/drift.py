@@ -11,7 +11,6 @@ RAMP = 1e-6
 T_HOLD_READ = RAMP + 6e-6
 PLANT = "HUNVELT_PLANTED_OFFSET_C"
 PREFIX = "xdut.xafe.xcore"
-HOLD_AGREEMENT_C = 0.01
 
 
 def control(stop, read, offset):
@@ -19,7 +18,8 @@ def control(stop, read, offset):
         ".control", "set num_threads=1",
         *(offset.lines(PREFIX) if offset else []),
         "save v(vout) v(vmid) " + " ".join(f"v({p})" for p in hb.CODE_PINS),
-        f"tran 10n {stop}",
+        # the held code makes no comparator decision, so a step of 25 ns reads the same offset
+        f"tran 25n {stop}",
         "let offset = v(vout) - v(vmid)",
         f"meas tran offset_v find offset at={read}",
         'echo "offset_v = $&offset_v"',
@@ -56,33 +56,26 @@ def main():
     run, code = hb.calibrate(corner, RAMP, "drift_calibrate", temp=CAL_TEMP,
                              offset_cycle=5 if offset else None, offset=offset)
 
-    # The code goes back in through trim_load once, at the calibration temperature. Over
-    # temperature the same code is held from the pins of hv_afe, whose operating point is
-    # the settled state of that transient and costs a second instead of a minute.
-    body = hb.hunvelt_circuit(corner, RAMP, trim=code) + "\n" + \
-        control(T_HOLD_READ + 0.5e-6, T_HOLD_READ, offset)
-    held = hb.run_at(corner, CAL_TEMP, "drift_hold", body, expect, cells=cells)
-    if offset:
-        offset.check(held, "drift_hold")
-    applied = hb.read_code(held, corner.vdig, "_pin")
-    if applied != code + (1,):
-        raise hb.BenchError(f"through trim_load the pins hold {applied}, not {code} with done")
-
+    # Every temperature holds the code through trim_load in the whole circuit, the topology
+    # of the calibration, because a mismatch sample draws its devices in netlist order and
+    # an hv_afe deck would be another sample. Only the gain comes from the hv_afe deck.
     offsets = {}
     gains = {}
     for temp in TEMPS:
-        sens, vout = hb.sensitivity(corner, code, temp=temp, name=f"drift_sens_{temp:+.0f}", offset=offset)
+        body = hb.hunvelt_circuit(corner, RAMP, trim=code) + "\n" + \
+            control(T_HOLD_READ + 0.5e-6, T_HOLD_READ, offset)
+        name = f"drift_hold_{temp:+.0f}"
+        held = hb.run_at(corner, temp, name, body, expect, cells=cells)
+        if offset:
+            offset.check(held, name)
+        applied = hb.read_code(held, corner.vdig, "_pin")
+        if applied != code + (1,):
+            raise hb.BenchError(f"at {temp} C the pins hold {applied}, not {code} with done")
+        sens, _ = hb.sensitivity(corner, code, temp=temp, name=f"drift_sens_{temp:+.0f}", offset=offset)
         gains[temp] = sens
-        offsets[temp] = 1000 * (vout - corner.vdd / 2) / sens
+        offsets[temp] = 1000 * held["offset_v"] / sens
         print(f"offset_c_at_{temp:+.0f}".replace("+", "p").replace("-", "m")
               + f" = {offsets[temp]:.5g}")
-
-    # the trimmed transient and the operating point must agree at 27 C
-    hold_c = 1000 * held["offset_v"] / gains[CAL_TEMP]
-    print(f"offset_c_held = {hold_c:.5g}")
-    if abs(hold_c - offsets[CAL_TEMP]) > HOLD_AGREEMENT_C:
-        raise hb.BenchError(f"held transient reads {hold_c:.4f} C, the operating point "
-                            f"{offsets[CAL_TEMP]:.4f} C")
 
     if offset:
         print(f"offset_untrimmed_c = {1000 * run['untrimmed_v'] / gains[CAL_TEMP]:.5g}")
