@@ -85,3 +85,214 @@ Sequence
 ``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle, takes the sign at code 0 in cycle 5, resolves the five magnitude bits MSB first in cycles 6 to 10, and in cycle 11 applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, and it is never strobed after ``done``. ``vout`` is connected once ``done`` is high. A ``cal_req`` after ``done`` restarts at cycle 5 with ``done`` low, because the bias is already up.
 
 With the half step on, the correction lies in the middle of the interval that the search found, so the quantisation residual is at most half a step. For example, an offset of +1.0 °C at a step of 0.30 °C gives a code of sign 1, magnitude 3, and a correction of -3.5 steps (-1.05 °C), leaving -0.05 °C.
+
+Characteristics
+---------------
+
+Every analog figure below comes from benches that simulate hv_core's extracted netlist, with the other analog blocks as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 8cdd5cd, except the drift rows, which come from ``signoff sim signoff/hunvelt.toml drift`` at the three corners and on the 16 mismatch samples, on commit 9369fc3. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - parameter
+     - limit
+     - typical
+     - min
+     - max
+     - source
+   * - sensitivity (mV/°C)
+     - 60 to 120
+     - 82.64
+     - 78.28
+     - 89.00
+     - extracted core, gain bench
+   * - gain asymmetry, calibrated code (%)
+     - ≤ 5
+     - 0.01
+     - 0.01
+     - 0.03
+     - extracted core, gain bench
+   * - gain asymmetry, code +31 (%)
+     - ≤ 5
+     - 0.38
+     - 0.38
+     - 0.61
+     - extracted core, gain bench
+   * - gain asymmetry, code -31 (%)
+     - ≤ 5
+     - 0.65
+     - 0.65
+     - 0.84
+     - extracted core, gain bench
+   * - residual offset after calibration (°C)
+     - ≤ 0.3
+     - 0.043
+     - 0.043
+     - 0.133
+     - extracted core, calib bench
+   * - residual offset, 30 mismatch samples at tt (°C)
+     - ≤ 0.3
+     -
+     - 0.011
+     - 0.205
+     - extracted core, calib bench
+   * - offset before trim (°C)
+     - printed
+     - 0.197
+     - 0.050
+     - 0.312
+     - extracted core, calib bench
+   * - offset before trim, 30 samples, 3σ bounds (°C)
+     - printed
+     -
+     - -2.76
+     - 3.67
+     - extracted core, calib bench
+   * - ambient drift after calibration at 27 °C (°C/°C)
+     - ≤ 0.02 (stretch 0.005)
+     - 0.00048
+     - 0.00035
+     - 0.00070
+     - extracted core, drift bench
+   * - ambient drift, 16 mismatch samples at tt (°C/°C)
+     - ≤ 0.02
+     -
+     - 0.00026
+     - 0.0023
+     - extracted core, drift bench
+   * - bias start-up and calibration (cycles of 1 MHz)
+     - ≤ 16
+     - 11
+     - 11
+     - 11
+     - extracted core, startup bench
+   * - input-referred noise, 1 Hz to 10 kHz (°C rms)
+     - ≤ 0.02
+     - 0.0065
+     -
+     -
+     - extracted core, .noise at tt
+   * - analog supply current at 3.3 V after calibration (µA)
+     - ≤ 170
+     - 99.8
+     -
+     -
+     - extracted core, idd bench at tt
+   * - 2 °C step through the whole circuit (mV/°C)
+     - 60 to 120
+     - 82.65
+     - 78.30
+     - 89.02
+     - extracted core, func bench
+   * - bias settling after a 1 µs ramp (µs)
+     - ≤ 16
+     - 2.01
+     - 1.99
+     - 2.14
+     - schematic, bias bench
+   * - model against transistors, ±2 °C step (%)
+     - ≤ 5
+     - 0.0070
+     - 0.0070
+     - 0.044
+     - model and extracted core, model bench
+   * - output against its best-fit line over ±3 °C (%)
+     - ≤ 3 (stretch)
+     - 0.0063
+     - 0.0063
+     - 0.0082
+     - model, model bench
+   * - DAC step (°C)
+     - printed
+     - 0.306
+     - 0.296
+     - 0.315
+     - extracted core, gain bench
+   * - DAC range, 31.5 steps (°C)
+     - ≥ 8
+     - 9.64
+     - 8.36 (ss, 125 °C)
+     - 9.93
+     - extracted core, gain bench
+   * - logic testbench failures, outputs unknown after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL in Icarus, logic bench
+   * - SAR route violations, worst setup and hold slack (ns)
+     - 0, ≥ 0
+     - 0, 8.23, 0.10
+     -
+     -
+     - routed layout, flow bench
+
+The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 % (about 1e-12 % at tt in the CI run).
+
+Model records
+-------------
+
+The model's records are too long for CI. ``make model-records-corners`` on commit 9369fc3 (documents changed only) ran the model bench at each corner and wrote, from its parameters, the output over ±8 °C, the residual after the model's own calibration over 2001 offsets from -8.5 to +8.5 °C, and the noise spectrum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record (model)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - slope of the best-fit line over ±8 °C (mV/°C)
+     - 82.58
+     - 78.23
+     - 88.90
+   * - worst distance from that line over ±8 °C (% of the swing)
+     - 0.071
+     - 0.075
+     - 0.083
+   * - worst residual over 2001 offsets (°C)
+     - 0.155
+     - 0.159
+     - 0.149
+   * - offsets left above 0.3 °C
+     - 0 of 2001
+     - 0 of 2001
+     - 0 of 2001
+   * - noise, 1 Hz to 10 kHz (°C rms)
+     - 0.0065
+     - 0.0067
+     - 0.0061
+   * - half unit (steps)
+     - 0.490 to 0.504
+     - 0.489 to 0.506
+     - 0.485 to 0.504
+
+Curves
+------
+
+The plots are made by ``doc/plots.py`` from the bench logs of the runs named in each caption and from the model's records (``python3 doc/plots.py --calib SPEC --drift SPEC --model build/model --source ...``).
+
+.. figure:: datasheet_transfer.png
+
+   Output against the temperature difference at the calibrated code, at the three corners (model, with its parameters from block runs on the extracted core at each corner, ``make model-records-corners`` on commit 9369fc3).
+
+.. figure:: datasheet_residual.png
+
+   Residual offset after calibration against the offset before trim: the 30 mismatch samples of the whole circuit at tt (CI run of 8cdd5cd), and the model's residual over 2001 offsets across the DAC range at tt. The residual is at most half a step plus the comparator's offset, except where a decision near its threshold goes the other way.
+
+.. figure:: datasheet_drift.png
+
+   Offset with the code held after one calibration at 27 °C, against the ambient temperature, at the three corners and on the 16 mismatch samples (drift bench, commit 9369fc3).
+
+.. figure:: datasheet_noise.png
+
+   Input-referred noise density at tt (``.noise`` on hv_afe with the extracted core, model bench, ``make model-records-corners`` on commit 9369fc3).
+
+Layout
+------
+
+hv_core is drawn common-centroid with a transducer at each end, 262.3 µm by 393.8 µm. doc/floorplan.rst describes the arrays and their matching. The other analog blocks are simulated as schematics.
+
+.. figure:: hv_core_layout.png
+
+   hv_core as drawn by ``layout/hv_core.tcl`` (xqa at the bottom).

@@ -91,9 +91,13 @@ Slow operating points in the model bench
 ----------------------------------------
 Every operating point of hv_core with hv_bias and the hv_comp load ended in dynamic gmin stepping, so the plain Newton attempt was wasted. The model's DC decks set ``option noopiter``, which cut their time by about 40 % with the same solutions.
 
+Drift samples read from another mismatch draw
+---------------------------------------------
+To save time, the drift bench once took the offset at each temperature from an operating point of hv_afe with the code on its pins, and held the code through trim_load only at 27 C, checking that the two agree. In the CI run of commit 8cdd5cd that check failed every one of the 16 mismatch samples (for example -0.014 C held against -0.370 C from the operating point). A mismatch sample draws its devices in netlist order, so an hv_afe deck is another sample than the whole-circuit deck of the same seed. The bench now holds the code through trim_load in the whole circuit at every temperature again, with 25 ns steps, which read the same offsets as 10 ns steps to 0.01 mC. Only the gain still comes from hv_afe decks, in this bench and in the calibration bench, where a different draw moves the gain by about 2 % and the printed residual by as much.
+
 Full-scale held-code drift
 --------------------------
-The drift samples of the mismatch run need small codes only, so ``make drift-fullscale`` plants an input offset on the nominal circuit and runs the drift bench with it. The stimulus is an ``alter`` of delvto on every finger of xm1 (gate ea), made in every deck of the run, at 1.78 mV per C of offset. With the step at about 0.30 C at tt, 8 C rather than 7 C brings the code near ±26. The figures below are from the extracted hv_core, printed by ``make drift-fullscale`` on the working tree of commit 2467e48 with the NMOS steering switches.
+The drift samples of the mismatch run need small codes only, so ``make drift-fullscale`` plants an input offset on the nominal circuit and runs the drift bench with it. The stimulus is an ``alter`` of delvto on every finger of xm1 (gate ea), made in every deck of the run, at 1.78 mV per C of offset. With the step at about 0.30 C at tt, 8 C rather than 7 C brings the code near ±26. The figures below are from the extracted hv_core, printed by ``make drift-fullscale`` on commit 9369fc3.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +116,7 @@ The drift samples of the mismatch run need small codes only, so ``make drift-ful
      - -8.05
      - +25.5
      - 0.0014
-     - -0.080, -0.045, -0.069, -0.116, -0.166, -0.198
+     - -0.081, -0.046, -0.070, -0.117, -0.167, -0.200
 
 Both meet the specification's 0.02 C/C and the stretch bound of 0.005 C/C, so the flat DAC reference tracks a threshold-type offset at large codes of either sign.
 

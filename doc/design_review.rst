@@ -80,8 +80,8 @@ The plan was reviewed before design work by hand calculation from the kit's mode
    * - 14
      - The drift bench holds a code near zero, so it never tests whether the DAC step tracks a large offset over temperature.
      - serious
-     - The flat DAC reference of row 5. The drift bench also runs on 16 fixed-seed mismatch samples, whose codes ran from -5 to +3 in the CI run of commit e7c2cdc, and the project's row ambient_drift_mismatch holds the worst to 0.02 C/C. The larger codes of 30 samples (+5 and -5) are left to the calib run, because each drift sample takes about 4.6 minutes.
-     - Drift bench on 16 samples, in signoff run and as make drift-mismatch (exists). Worst 0.0016 C/C at tt, in the CI run of commit e7c2cdc.
+     - The flat DAC reference of row 5. The drift bench also runs on 16 fixed-seed mismatch samples, whose codes ran from -6.5 to +3.5 steps on the extracted core (signoff sim on commit 9369fc3), and the project's row ambient_drift_mismatch holds the worst to 0.02 C/C. Codes near the ends of the range are covered by make drift-fullscale (row 19).
+     - Drift bench on 16 samples, in signoff run and as make drift-mismatch (exists). Worst 0.0023 C/C at tt on the extracted core, signoff sim on commit 9369fc3.
    * - 15
      - A trim_load taken as a pulse lets the next search overwrite the code, and trim_code has no bit for the half step.
      - moderate

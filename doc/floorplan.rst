@@ -65,7 +65,7 @@ The extracted netlist is flat and renumbers devices, so the transducers come out
 Checks
 ------
 
-``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. The run of the committed layout gave:
+``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. In the CI run (``.ci/run`` on a clean clone) of commit 8cdd5cd it gave:
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +77,7 @@ Checks
    * - LVS
      - 115 devices and 12 ports match
    * - wiring capacitance
-     - 5904 fF
+     - 5684 fF
    * - layout fault (a pair finger on the wrong side)
      - caught by LVS
 
@@ -89,9 +89,9 @@ Checks
      - ss_cold
      - ff_hot
    * - sensitivity_core (mV/°C), limit 60 to 120
-     - 82.64
-     - 78.285
-     - 88.99
+     - 82.635
+     - 78.28
+     - 88.995
    * - VEB slope of the heated transducer (mV/°C)
      - -1.773
      - -1.662

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Datasheet curves from a signoff run's bench logs and the model's records.
+"""Datasheet curves from the bench logs of a signoff run and the model's records.
 
-    python3 doc/plots.py RUN MODEL
-
-RUN is the spec folder of a run of signoff/hunvelt.toml (build/signoff/hunvelt/spec after
-make test), MODEL the folder of make model-records-corners (build/model). The PNG files are
-written to doc/ and name the run in their captions.
+    python3 doc/plots.py --calib SPEC --drift SPEC --model build/model --source "..."
 """
 import argparse
 import pathlib
@@ -71,7 +67,7 @@ def transfer(model, source):
         table = model_table(model, corner, "transfer.csv")
         axis.plot(table[:, 0], table[:, 1], label=corner)
     axis.set_xlabel("temperature difference (°C)")
-    axis.set_ylabel("output from its null (mV)")
+    axis.set_ylabel("vout - vmid at the calibrated code (mV)")
     axis.grid(alpha=0.3)
     axis.legend()
     save(figure, "datasheet_transfer.png", f"model, parameters from block runs on the extracted hv_core; {source}")
@@ -122,13 +118,14 @@ def noise(model, source):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("run", type=pathlib.Path)
-    parser.add_argument("model", type=pathlib.Path)
-    parser.add_argument("--source", required=True, help="the run that made the data, for the captions")
+    parser.add_argument("--calib", type=pathlib.Path, required=True, help="spec folder that holds calib/")
+    parser.add_argument("--drift", type=pathlib.Path, required=True, help="spec folder that holds drift/")
+    parser.add_argument("--model", type=pathlib.Path, required=True, help="folder of make model-records-corners")
+    parser.add_argument("--source", required=True, help="the runs that made the data, for the captions")
     args = parser.parse_args()
     transfer(args.model, args.source)
-    residual(args.run, args.model, args.source)
-    drift(args.run, args.source)
+    residual(args.calib, args.model, args.source)
+    drift(args.drift, args.source)
     noise(args.model, args.source)
 
 

@@ -48,29 +48,42 @@ The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB 
 
 ## Results
 
-All figures below come from the schematic (transistor netlists with junction areas and estimated wire loads, SAR in Icarus where the bench needs it). They were printed by `signoff run signoff/hunvelt.toml` in the CI run (`.ci/run` on a clean clone) of commit e7c2cdc, and are read from its `build/signoff/hunvelt/spec` report; the mismatch figures come from the same run at tt with its fixed-seed samples (30 for calib, 16 for drift). The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+Every analog bench simulates hv_core's extracted netlist (Magic, capacitance only), with the other analog blocks as schematics with junction areas and estimated wire loads, and the SAR in Icarus where the bench needs it. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit 8cdd5cd and are read from its `build/signoff/*/spec` reports, except the drift rows, which come from `signoff sim signoff/hunvelt.toml drift` at every corner and on the 16 mismatch samples, on commit 9369fc3 (the drift bench was mended there, see doc/design_notes.rst). The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls every row of hunvelt.toml "on the schematic", although its netlists folder holds hv_core as extracted by Magic. The model rows come from the Python model with parameters from block runs at the same corner, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml signs the drawn core off alone. doc/datasheet.rst has the curves.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| sensitivity (mV/°C) | 60 to 120 | 82.37 | 78.21 | 87.49 | gain |
-| gain asymmetry, calibrated code (%) | ≤ 5 | 0.01 | 0.03 | 0.02 | gain |
-| gain asymmetry, code +31 (%) | ≤ 5 | 0.41 | 0.36 | 0.80 | gain |
-| gain asymmetry, code -31 (%) | ≤ 5 | 0.97 | 0.99 | 1.57 | gain |
-| DAC step (°C), printed | | 0.271 | 0.278 | 0.262 | gain |
-| DAC range (°C) | ≥ 8 | 8.52 | 8.76 | 8.23 | gain |
-| residual offset (°C) | ≤ 0.3 | 0.067 | 0.114 | 0.011 | calib |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.172 | | | calib |
-| offset before trim (°C), printed | | 0.071 | -0.027 | 0.142 | calib |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.32 / 2.62 | | | calib |
-| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00028 | 0.00013 | 0.00019 | drift |
-| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0016 | | | drift |
-| calibration cycles | ≤ 16 | 11 | 11 | 11 | startup |
-| noise, 1 Hz to 10 kHz (°C rms) | ≤ 0.02 | 0.0059 | | | noise |
-| analog supply current (µA) | ≤ 170 | 99.6 | | | idd |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.39 | 78.23 | 87.52 | func |
-| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 1.65 / 0 | 1.73 / 0 | 1.76 / 0 | bias |
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| sensitivity (mV/°C) | 60 to 120 | 82.64 | 78.28 | 89.00 | gain | extracted core |
+| sensitivity of hv_core alone (mV/°C) | 60 to 120 | 82.64 | 78.28 | 89.00 | core (hv_core.toml) | extracted core |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.01 | 0.03 | 0.01 | gain | extracted core |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.38 | 0.40 | 0.61 | gain | extracted core |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.84 | 0.73 | gain | extracted core |
+| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.05 / 3.33 / 2.69 | gain | extracted core |
+| DAC step (°C), printed | | 0.306 | 0.315 | 0.296 | gain | extracted core |
+| DAC range (°C), project row | ≥ 8 | 9.64 | 9.93 | 9.30 | gain | extracted core |
+| DAC range at 125 °C (°C), project rows | ≥ 8 | 8.80 | 8.36 | 9.17 (3.0 V) | gain | extracted core |
+| residual offset (°C) | ≤ 0.3 | 0.043 | 0.110 | 0.133 | calib | extracted core |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.205 | | | calib | extracted core |
+| offset before trim (°C), printed | | 0.197 | 0.050 | 0.312 | calib | extracted core |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.76 / 3.67 | | | calib | extracted core |
+| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00048 | 0.00070 | 0.00035 | drift | extracted core |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0023 | | | drift | extracted core |
+| calibration cycles | ≤ 16 | 11 | 11 | 11 | startup | extracted core |
+| noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | extracted core |
+| analog supply current (µA) | ≤ 170 | 99.8 | | | idd | extracted core |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.65 | 78.30 | 89.02 | func | extracted core |
+| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.01 / 0 | 1.99 / 0 | 2.14 / 0 | bias | schematic, with the core's vbd wiring |
+| model against transistors, ±2 °C step (%) | ≤ 5 | 0.0070 | 0.0091 | 0.044 | model | model and extracted core |
+| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0082 | 0.0063 | model | model |
+| worst residual over ±8 °C of offset (°C), project row | ≤ 0.3 | 0.154 | 0.159 | 0.149 | model | model |
+| logic testbench failures | 0 | 0 | | | logic | RTL, Icarus |
+| outputs unknown after reset | 0 | 0 | | | logic | RTL, Icarus |
+| detailed-route violations | 0 | 0 | | | flow | routed layout |
+| setup / hold slack, slow corner (ns) | ≥ 0 | 8.23 / 0.58 | | | flow | routed layout |
+| setup / hold slack, fast corner (ns) | ≥ 0 | 9.57 / 0.10 | | | flow | routed layout |
 
-The DAC step is about 0.27 °C rather than 0.25 °C, because 31.5 steps of 0.25 °C reach only 7.875 °C and the range must cover ±8 °C at every corner. The range limit is the specification's and has no locked row, so the gain bench prints it and the table above holds it.
+The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
+
+The flow takes hv_sar (137 cells, 1632 µm² placed in a 70 µm × 70 µm die) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
 
 ## Running it
 
