@@ -2,46 +2,22 @@
 """Core bench: sensitivity of hv_core alone, biased by hv_bias and loaded by hv_comp's input."""
 import sys
 
+import gain
 import hvbench as hb
-
-CIRCUIT = """
-vsupply vdda 0 {vdd}
-vmid_source vmid_s 0 {vmid}
-rmid vmid_s vmid 1k
-xbias vdda 0 vbp vbn vbd hv_bias
-xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo hv_core
-xcomp vdda 0 vbn strobe vo vmid cmp hv_comp
-cw_vo vo 0 20f
-vstrobe strobe 0 0
-vsign sign 0 0
-vmag4 mag4 0 0
-vmag3 mag3 0 0
-vmag2 mag2 0 0
-vmag1 mag1 0 0
-vmag0 mag0 0 0
-vhalf half 0 0
-"""
 
 # the bias and the comparator stay schematic here; signoff's netlist holds hv_core alone
 SCHEMATIC = ("hv_bias", "hv_comp")
 
-PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
-
-
-def set_code(sign, magnitude, half, vdd):
-    levels = hb.code_sources(sign, magnitude, half, vdd)
-    return "\n".join(f"alter v{pin} dc = {levels[pin]}" for pin in PINS)
-
 
 def deck_start(corner):
-    return [CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), ".control", "set num_threads=1"]
+    return [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), ".control", "set num_threads=1"]
 
 
 def search_deck(corner):
     lines = deck_start(corner)
     for sign in (0, 1):
         for magnitude in range(32):
-            lines += [set_code(sign, magnitude, 0, corner.vdd), "op",
+            lines += [gain.set_code(sign, magnitude, 0, corner.vdd), "op",
                       "let vv = v(vo) - v(vmid)",
                       f'echo "vo_{sign}_{magnitude} = $&vv"']
     return "\n".join(lines + [".endc"])
@@ -49,7 +25,7 @@ def search_deck(corner):
 
 def heating_deck(corner, code, heaters):
     """Three operating points at the code: as is, xqa 1 C hotter, then xqb 1 C hotter."""
-    lines = deck_start(corner) + [set_code(*code, corner.vdd)]
+    lines = deck_start(corner) + [gain.set_code(*code, corner.vdd)]
     lines += ["op", "let vo_base = v(vo)", "let ea_base = v(xcore.ea)", "let eb_base = v(xcore.eb)",
               'echo "vo_base = $&vo_base"', 'echo "ea_base = $&ea_base"', 'echo "eb_base = $&eb_base"']
     for side, path in heaters.items():
