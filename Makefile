@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim test unit signoff drift-mismatch drift-fullscale lock clean
+.PHONY: all rtl layout sim sim-fresh test unit signoff drift-mismatch drift-fullscale lock clean
 
 all: rtl
 
@@ -14,20 +14,22 @@ build/rtl/hv_sar.vvp: rtl/hv_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# drawn hv_core, from the Magic script to build/layout/hv_core.gds
+# drawn blocks, each from its Magic script to build/layout/CELL.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/hv_*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/hv_core.gds
+layout: $(LAYOUTS)
 
 # Magic carries on after a Tcl error, so the size line that the script prints last is the check
-build/layout/hv_core.gds: layout/hv_core.tcl
+build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hv_core.tcl > build/layout/hv_core.log 2>&1
-	@grep -q "^hv_core size" build/layout/hv_core.log || (tail -20 build/layout/hv_core.log; rm -f $@; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@grep -q "^$* size" build/layout/$*.log || (tail -20 build/layout/$*.log; rm -f $@; exit 1)
 
 # whole circuit at typical: the calibration, then the 2 C step from pins
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/hunvelt.toml calib --corner tt --samples 0
 	signoff sim signoff/hunvelt.toml func --corner tt
 
@@ -42,7 +44,7 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # held-code drift on 16 mismatch samples, each printing its cal_steps (also a row of signoff run)
-drift-mismatch: rtl
+drift-mismatch: rtl layout
 	signoff sim signoff/hunvelt.toml drift --corner tt -j 4
 
 # held-code drift at large codes, outside CI: the drift bench plants an input offset of
@@ -50,7 +52,7 @@ drift-mismatch: rtl
 FULLSCALE_C ?= 8
 FULLSCALE := build/drift-fullscale
 
-drift-fullscale: rtl
+drift-fullscale: rtl layout
 	mkdir -p $(FULLSCALE)
 	@status=0; \
 	HUNVELT_PLANTED_OFFSET_C=+$(FULLSCALE_C) signoff sim signoff/hunvelt.toml drift --corner tt \
@@ -68,7 +70,15 @@ signoff: rtl layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: unit signoff
+# the README's first command on a fresh copy of the sources, with no build folder
+FRESH := build/fresh
+
+sim-fresh:
+	rm -rf $(FRESH) && mkdir -p $(FRESH)
+	git ls-files -co --exclude-standard -z | xargs -0 cp --parents -t $(FRESH)
+	$(MAKE) -C $(FRESH) --no-print-directory sim
+
+test: unit sim-fresh signoff
 
 lock:
 	signoff lock
@@ -102,7 +112,7 @@ CROSSING_RUNS := $(BLOCK_CROSSINGS:%=%.comp) \
 
 .PHONY: crossings crossing-runs crossing-force
 
-crossings: rtl
+crossings: rtl layout
 	@rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
 	@git rev-parse --short HEAD > $(CROSSINGS)/tree.txt
 	@git --no-optional-locks status --short >> $(CROSSINGS)/tree.txt

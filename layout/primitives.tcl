@@ -1,0 +1,83 @@
+# drawing primitives shared by the layout scripts: shapes, vias, wires, generator cells, rings
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.2
+    pad m2 $x $y 0.2
+    pad via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    pad m2 $x $y 0.22
+    pad m3 $x $y 0.2
+    pad via2 $x $y 0.14
+}
+
+# the metal3 pad is large enough on its own for the minimum area
+proc via3 {x y} {
+    pad m3 $x $y 0.25
+    pad m4 $x $y 0.24
+    pad via3 $x $y 0.16
+}
+
+proc mcon {x y} {
+    pad li $x $y 0.2
+    pad m1 $x $y 0.2
+    pad mcon $x $y 0.085
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# device cells, each made once by its generator and then placed by getcell
+proc device {key gen args} {
+    global dev
+    box values 0 0 0 0
+    magic::gencell sky130::$gen ${key}_proto {*}$args
+    set dev($key,def) [instance list celldef ${key}_proto]
+    select cell ${key}_proto
+    lassign [box values] x1 y1 x2 y2
+    set dev($key,bw) [expr {$x2 - $x1}]
+    set dev($key,bh) [expr {$y2 - $y1}]
+    delete
+    set params [dict create {*}$args]
+    foreach p {w l} {
+        if {[dict exists $params $p]} {set dev($key,$p) [expr {double([dict get $params $p])}]}
+    }
+}
+
+# generator cells are drawn about their own origin
+proc place {key cx cy {orient 0}} {
+    global dev
+    getcell $dev($key,def) $orient child 0 0 parent $cx $cy
+}
+
+# guard ring on the centre line x1 y1 x2 y2, tied to its supply bus on the left side
+proc ring {x1 y1 x2 y2 diff contact} {
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        rect $contact [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+        rect li [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect $diff [expr {$a - 0.25}] [expr {$b - 0.25}] [expr {$c + 0.25}] [expr {$d + 0.25}]
+        rect $contact [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+        rect li [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
+    }
+}
+
