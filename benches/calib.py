@@ -1,16 +1,41 @@
 #!/usr/bin/env python3
 """Self-calibration of the whole circuit, SAR in Icarus, from a 1 us supply ramp."""
+import os
 import sys
 
 import hvbench as hb
 
 RAMP = 1e-6
+PARTS = "HUNVELT_RESIDUAL_PARTS"
+SEARCH_CYCLES = range(5, 11)
+
+
+def print_parts(corner, run, code, sens):
+    """The residual split into rounding, decision, DAC and settling, from held runs of this sample."""
+    sign, magnitude, _ = code
+    if magnitude == 31:
+        raise hb.BenchError("the residual parts need an interval above the result, and 31 is full scale")
+    cycle_of = {0: 5}
+    cycle_of.update({trial: 6 + index for index, trial in enumerate(hb.trial_codes(magnitude))})
+    ends = {}
+    for label, trial in (("low", magnitude), ("high", magnitude + 1)):
+        held = hb.held_run(corner, (sign, trial, 0), f"calib_hold_{label}")
+        ends[label] = 1000 * held["offset_v"]
+        ends[f"sensed_{label}"] = 1000 * run[f"sensed_{cycle_of[trial]}_v"]
+    parts = hb.residual_parts(1000 * run["residual_v"], ends["low"], ends["high"],
+                              ends["sensed_low"], ends["sensed_high"], sens)
+    for name, value in parts.items():
+        print(f"part_{name} = {value:.5g}")
 
 
 def main():
     corner = hb.Corner()
-    run, code = hb.calibrate(corner, RAMP, "calib_cosim", offset_cycle=5)
-    sens, _ = hb.sensitivity(corner, code)
+    parts = os.environ.get(PARTS) == "1"
+    run, code = hb.calibrate(corner, RAMP, "calib_cosim", offset_cycle=5,
+                             sense_cycles=SEARCH_CYCLES if parts else ())
+
+    # the gain of this very sample, from held runs that draw the same devices
+    sens, _ = hb.held_sensitivity(corner, code, "calib_hold", calibrated_v=run["residual_v"])
 
     print(f"cal_steps = {hb.steps_text(code)}")
     print(f"cal_cycles_seen = {hb.cycles_to_done(run['t_done'], RAMP)}")
@@ -18,6 +43,8 @@ def main():
     print(f"sens_mv_per_c = {sens:.5g}")
     print(f"offset_untrimmed_c = {1000 * run['untrimmed_v'] / sens:.5g}")
     print(f"residual_c = {abs(1000 * run['residual_v'] / sens):.5g}")
+    if parts:
+        print_parts(corner, run, code, sens)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ import sys
 import gain
 import hvbench as hb
 
-# the bias and the comparator stay schematic here; signoff's netlist holds hv_core alone
-SCHEMATIC = ("hv_bias", "hv_comp")
+# the bias and the comparator come from cells/ where signoff's netlist holds hv_core alone
+AROUND = ("hv_bias", "hv_comp")
 
 
 def deck_start(corner):
@@ -39,15 +39,16 @@ def heating_deck(corner, code, heaters):
 def main():
     corner = hb.Corner()
     netlist = hb.netlist_text(corner)
+    around = hb.schematic_cells(corner, AROUND)
     heaters = {side: hb.transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
 
     expect = [f"vo_{s}_{m}" for s in (0, 1) for m in range(32)]
-    table = hb.run_deck(corner, "core_search", search_deck(corner), expect, cells=SCHEMATIC)
+    table = hb.run_deck(corner, "core_search", search_deck(corner), expect, cells=around)
     sign, magnitude = hb.sar_code(lambda s, m: int(table[f"vo_{s}_{m}"] > 0))
     code = (sign, magnitude, 1)
 
     expect = ["vo_base", "ea_base", "eb_base", "vo_a", "ea_a", "vo_b", "eb_b"]
-    heat = hb.run_deck(corner, "core_heat", heating_deck(corner, code, heaters), expect, cells=SCHEMATIC)
+    heat = hb.run_deck(corner, "core_heat", heating_deck(corner, code, heaters), expect, cells=around)
     slopes = {side: hb.check_heating(1000 * (heat[f"e{side}_{side}"] - heat[f"e{side}_base"]), 1.0)
               for side in ("a", "b")}
 

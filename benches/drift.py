@@ -8,23 +8,8 @@ import hvbench as hb
 CAL_TEMP = 27.0
 TEMPS = (-40.0, 0.0, 27.0, 60.0, 95.0, 125.0)
 RAMP = 1e-6
-T_HOLD_READ = RAMP + 6e-6
 PLANT = "HUNVELT_PLANTED_OFFSET_C"
 PREFIX = "xdut.xafe.xcore"
-
-
-def control(stop, read, offset):
-    return "\n".join([
-        ".control", "set num_threads=1",
-        *(offset.lines(PREFIX) if offset else []),
-        "save v(vout) v(vmid) " + " ".join(f"v({p})" for p in hb.CODE_PINS),
-        # the held code makes no comparator decision, so a step of 25 ns reads the same offset
-        f"tran 25n {stop}",
-        "let offset = v(vout) - v(vmid)",
-        f"meas tran offset_v find offset at={read}",
-        'echo "offset_v = $&offset_v"',
-        *hb.pin_prints(read, "_pin"),
-        ".endc"])
 
 
 def planted_offset(corner):
@@ -46,36 +31,26 @@ def planted_offset(corner):
 
 def main():
     corner = hb.Corner()
-    cells = hb.hunvelt_cells(corner)
-    expect = ["offset_v"] + [p + "_pin" for p in hb.CODE_PINS]
 
     # test stimulus only, never set in CI
     offset = planted_offset(corner)
-    if offset:
-        expect += offset.expect(PREFIX)
     run, code = hb.calibrate(corner, RAMP, "drift_calibrate", temp=CAL_TEMP,
                              offset_cycle=5 if offset else None, offset=offset)
 
     # Every temperature holds the code through trim_load in the whole circuit, the topology
     # of the calibration, because a mismatch sample draws its devices in netlist order and
-    # an hv_afe deck would be another sample. Only the gain comes from the hv_afe deck.
+    # an hv_afe deck would be another sample. The gain comes from the same held runs.
     offsets = {}
     gains = {}
     for temp in TEMPS:
-        body = hb.hunvelt_circuit(corner, RAMP, trim=code) + "\n" + \
-            control(T_HOLD_READ + 0.5e-6, T_HOLD_READ, offset)
-        name = f"drift_hold_{temp:+.0f}"
-        held = hb.run_at(corner, temp, name, body, expect, cells=cells)
-        if offset:
-            offset.check(held, name)
-        applied = hb.read_code(held, corner.vdig, "_pin")
-        if applied != code + (1,):
-            raise hb.BenchError(f"at {temp} C the pins hold {applied}, not {code} with done")
-        sens, _ = hb.sensitivity(corner, code, temp=temp, name=f"drift_sens_{temp:+.0f}", offset=offset)
+        label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
+        calibrated = run["residual_v"] if temp == CAL_TEMP else None
+        sens, held_v = hb.held_sensitivity(corner, code, f"drift_hold_{label}", calibrated_v=calibrated,
+                                           temp=temp, offset=offset)
         gains[temp] = sens
-        offsets[temp] = 1000 * held["offset_v"] / sens
-        print(f"offset_c_at_{temp:+.0f}".replace("+", "p").replace("-", "m")
-              + f" = {offsets[temp]:.5g}")
+        offsets[temp] = 1000 * held_v / sens
+        print(f"offset_c_at_{label} = {offsets[temp]:.5g}")
+        print(f"sens_mv_per_c_at_{label} = {sens:.5g}")
 
     if offset:
         print(f"offset_untrimmed_c = {1000 * run['untrimmed_v'] / gains[CAL_TEMP]:.5g}")

@@ -152,10 +152,14 @@ def gate_devices(text, prefix, gate, parameter, model=PFET):
 
 
 def netlist_text(corner):
+    """signoff's netlist, followed by the schematics of the blocks it does not hold."""
     try:
-        return pathlib.Path(corner.netlist).read_text()
+        text = pathlib.Path(corner.netlist).read_text()
     except OSError as error:
         raise BenchError(f"cannot read the netlist: {error}") from None
+    for path in schematic_cells(corner, text=text):
+        text += "\n" + pathlib.Path(path).read_text()
+    return text
 
 
 class InputOffset:
@@ -343,6 +347,34 @@ CODE_PINS = ("code5", "code4", "code3", "code2", "code1", "code0", "half", "done
 SAR_IMAGE = ROOT / "build/rtl/hv_sar.vvp"
 
 
+ANALOG_CELLS = ("hv_bias", "hv_core", "hv_comp", "hv_lsup", "hv_lsdn", "hv_outsw")
+
+
+def defined_subckts(text):
+    """Names of the subcircuits that a netlist defines, lowercased."""
+    return {line.split()[1].lower() for _, line in logical_lines(text)
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def schematic_cells(corner, needed=ANALOG_CELLS, text=None):
+    """cells/ schematics of the blocks that signoff's netlist does not hold.
+
+    A configuration of kind analog hands over its own drawn block alone, so a bench
+    that needs the whole circuit takes the other blocks from their schematics.
+    """
+    if text is None:
+        try:
+            text = pathlib.Path(corner.netlist).read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read the netlist: {error}") from None
+    have = defined_subckts(text)
+    missing = [cell for cell in needed if cell not in have]
+    for cell in missing:
+        if not (CELLS / f"{cell}.spice").is_file():
+            raise BenchError(f"no schematic cells/{cell}.spice for a block the netlist lacks")
+    return [str(CELLS / f"{cell}.spice") for cell in missing]
+
+
 def hunvelt_cells(corner):
     """hunvelt.spice with the SAR's vvp image copied into the run folder.
 
@@ -355,7 +387,7 @@ def hunvelt_cells(corner):
     text = (CELLS / "hunvelt.spice").read_text().replace("$ROOT/build/rtl/hv_sar.vvp", "hv_sar.vvp")
     copy = corner.dir / "hunvelt_run.spice"
     copy.write_text(text)
-    return [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]
+    return schematic_cells(corner) + [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]
 
 
 def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD):
@@ -451,12 +483,14 @@ echo "ea_heated = $&e1"
     return sens, figures["vout_base"]
 
 
-def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None, offset=None):
+def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None, offset=None,
+              sense_cycles=()):
     """hunvelt from a supply ramp through its power-up search.
 
     Returns the ngspice figures (t_done, residual_v read after done, the code pins
-    with suffix _pin, untrimmed_v in the given cycle) and the code as
-    (sign, magnitude, half), failing unless done and half are high.
+    with suffix _pin, untrimmed_v in offset_cycle and sensed_K_v in each of the
+    sense_cycles, both just before the strobe) and the code as (sign, magnitude,
+    half), failing unless done and half are high.
     """
     t_read = ramp + 10.5e-6 + read_after
     lines = [".control", "set num_threads=1"]
@@ -477,6 +511,11 @@ def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None,
                   f"meas tran untrimmed_v find untrimmed at={t_offset}",
                   'echo "untrimmed_v = $&untrimmed_v"']
         expect.append("untrimmed_v")
+    for cycle in sense_cycles:
+        lines += ["let sensed = v(xdut.xafe.vo) - v(vmid)",
+                  f"meas tran sensed_{cycle}_v find sensed at={ramp + (cycle - 0.1) * CLOCK_PERIOD}",
+                  f'echo "sensed_{cycle}_v = $&sensed_{cycle}_v"']
+        expect.append(f"sensed_{cycle}_v")
     lines += pin_prints(t_read, "_pin") + [".endc"]
     body = hunvelt_circuit(corner, ramp) + "\n" + "\n".join(lines)
     run = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
@@ -486,6 +525,102 @@ def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None,
     if not done or not half:
         raise BenchError(f"after the search done={done} and half={half}")
     return run, (sign, magnitude, half)
+
+
+HOLD_READ = 6e-6
+HOLD_AGREEMENT_MV = 2.0
+CORE = "xdut.xafe.xcore"
+
+
+def held_run(corner, code, name, temp=None, heat=0.0, offset=None, ramp=1e-6):
+    """hunvelt with the code held from its trim pins and xqa heated by heat, read 6 us after the ramp.
+
+    Its elements are the calibration deck's, in the same order, and only source levels
+    and dtemp differ, so a mismatch sample draws exactly the devices it calibrated.
+    Returns the output offset from vmid, ea, and the code pins read back.
+    """
+    read = ramp + HOLD_READ
+    heater_path = transducer_heater(netlist_text(corner), CORE, "ea")
+    lines = [".control", "set num_threads=1",
+             *(offset.lines(CORE) if offset else []),
+             f"alter {heater_path} = {heat}",
+             f"save v(vout) v(vmid) v({CORE}.ea) " + " ".join(f"v({p})" for p in CODE_PINS),
+             # no comparator decision while the code is held, so 25 ns steps read the same offset
+             f"tran 25n {read + 0.5e-6}",
+             "let offset = v(vout) - v(vmid)",
+             f"meas tran offset_v find offset at={read}",
+             'echo "offset_v = $&offset_v"',
+             f"meas tran ea_v find v({CORE}.ea) at={read}",
+             'echo "ea_v = $&ea_v"',
+             *pin_prints(read, "_pin"), ".endc"]
+    body = hunvelt_circuit(corner, ramp, trim=code) + "\n" + "\n".join(lines)
+    expect = ["offset_v", "ea_v"] + [p + "_pin" for p in CODE_PINS]
+    expect += offset.expect(CORE) if offset else []
+    held = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
+    if offset:
+        offset.check(held, name)
+    applied = read_code(held, corner.vdig, "_pin")
+    if applied != tuple(code) + (1,):
+        raise BenchError(f"{name}: the pins hold {applied}, not {code} with done")
+    return held
+
+
+def held_sensitivity(corner, code, name, calibrated_v=None, temp=None, offset=None):
+    """Output step for xqa 1 C hotter, from two held runs of the calibrated sample, in mV/C.
+
+    Returns the sensitivity and the held offset in volts. Where calibrated_v is given
+    (the output the calibration left at this code), the held offset must agree with it,
+    because a run that drew other devices would convert with another sample's gain.
+    """
+    base = held_run(corner, code, f"{name}_base", temp=temp, offset=offset)
+    heated = held_run(corner, code, f"{name}_heated", temp=temp, heat=1.0, offset=offset)
+    check_heating(1000 * (heated["ea_v"] - base["ea_v"]), 1.0)
+    sens = 1000 * (heated["offset_v"] - base["offset_v"])
+    if sens <= 0:
+        raise BenchError(f"{name}: sensitivity {sens:.4g} mV/C has the wrong sign")
+    if calibrated_v is not None:
+        apart = 1000 * abs(base["offset_v"] - calibrated_v)
+        if apart > HOLD_AGREEMENT_MV:
+            raise BenchError(f"{name}: held output {1000 * base['offset_v']:.4g} mV is {apart:.3g} mV "
+                             f"from the calibrated {1000 * calibrated_v:.4g} mV")
+    return sens, base["offset_v"]
+
+
+def trial_codes(magnitude):
+    """Magnitudes that the search tried in cycles 6 to 10 on its way to this one."""
+    trials = []
+    found = 0
+    for bit in (16, 8, 4, 2, 1):
+        trials.append(found | bit)
+        if magnitude & bit:
+            found |= bit
+    return trials
+
+
+def residual_parts(residual_mv, low_mv, high_mv, sensed_low_mv, sensed_high_mv, sens):
+    """Split a residual into the rounding, the search's decision and the DAC, all in C.
+
+    low and high are the held outputs at the two magnitudes either side of the result
+    (the interval that the search picked), sensed the outputs that the comparator saw
+    there just before its strobe. The rounding is what the half step would leave if
+    zero lay in that interval, decision is what remains of its centre when zero lies
+    outside (a comparator trip point or an unsettled output moved a decision), and dac
+    is how far the half unit and the units used put the output from that centre.
+    """
+    values = (residual_mv, low_mv, high_mv, sensed_low_mv, sensed_high_mv, sens)
+    if not all(math.isfinite(v) for v in values) or sens <= 0:
+        raise BenchError(f"residual parts from {values}")
+    if low_mv == high_mv:
+        raise BenchError("the interval's two ends are at the same output")
+    half_step = abs(high_mv - low_mv) / 2
+    centre = (low_mv + high_mv) / 2
+    rounding = max(-half_step, min(half_step, centre))
+    settling = max(abs(sensed_low_mv - low_mv), abs(sensed_high_mv - high_mv))
+    return {"half_step_c": half_step / sens,
+            "rounding_c": rounding / sens,
+            "decision_c": (centre - rounding) / sens,
+            "dac_c": (residual_mv - centre) / sens,
+            "settling_c": settling / sens}
 
 
 def analysis_temperatures(log_text):

@@ -159,3 +159,68 @@ def test_steps_text_keeps_the_sign_at_zero():
 def test_signed_steps_refuses_a_code_out_of_range(code):
     with pytest.raises(hb.BenchError):
         hb.signed_steps(*code)
+
+
+@pytest.mark.parametrize("magnitude, trials", [
+    (0, [16, 8, 4, 2, 1]), (5, [16, 8, 4, 6, 5]), (6, [16, 8, 4, 6, 7]), (31, [16, 24, 28, 30, 31])])
+def test_trial_codes_follow_the_search(magnitude, trials):
+    assert hb.trial_codes(magnitude) == trials
+
+
+@pytest.mark.parametrize("magnitude", range(31))
+def test_both_ends_of_the_interval_were_tried(magnitude):
+    tried = set(hb.trial_codes(magnitude)) | {0}
+    assert magnitude in tried and magnitude + 1 in tried
+
+
+def test_residual_parts_inside_the_interval():
+    # zero a quarter of the way up a 24 mV interval, half unit 1 mV past the centre
+    parts = hb.residual_parts(7.0, -6.0, 18.0, -6.5, 18.2, 80.0)
+    assert parts["half_step_c"] == pytest.approx(12.0 / 80)
+    assert parts["rounding_c"] == pytest.approx(6.0 / 80)
+    assert parts["decision_c"] == 0
+    assert parts["dac_c"] == pytest.approx(1.0 / 80)
+    assert parts["settling_c"] == pytest.approx(0.5 / 80)
+
+
+@pytest.mark.parametrize("low, high", [(4.0, 28.0), (28.0, 4.0)])
+def test_residual_parts_outside_the_interval_in_either_order(low, high):
+    # the search stopped one interval late: zero lies 4 mV below its lower end
+    parts = hb.residual_parts(16.0, low, high, low, high, 80.0)
+    assert parts["rounding_c"] == pytest.approx(12.0 / 80)
+    assert parts["decision_c"] == pytest.approx(4.0 / 80)
+    assert parts["dac_c"] == 0
+    total = parts["rounding_c"] + parts["decision_c"] + parts["dac_c"]
+    assert total == pytest.approx(16.0 / 80)
+
+
+@pytest.mark.parametrize("values", [
+    (1.0, 2.0, 2.0, 2.0, 2.0, 80.0), (1.0, -6.0, 18.0, -6.0, 18.0, 0.0),
+    (float("nan"), -6.0, 18.0, -6.0, 18.0, 80.0)])
+def test_residual_parts_refuse_garbled_input(values):
+    with pytest.raises(hb.BenchError):
+        hb.residual_parts(*values)
+
+
+def test_schematic_cells_fill_in_what_the_netlist_lacks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt hv_comp vdda vss vbn strobe inp inn out\nr1 inp inn 1k\n.ends\n"
+                       ".SUBCKT HV_LSUP vdig vdda vss in out\nr1 in out 1k\n.ends\n")
+
+    class Run:
+        pass
+    Run.netlist = str(netlist)
+    names = [pathlib.Path(path).stem for path in hb.schematic_cells(Run())]
+    assert names == ["hv_bias", "hv_core", "hv_lsdn", "hv_outsw"]
+    assert ".subckt hv_core" in hb.netlist_text(Run())
+
+
+def test_schematic_cells_of_a_block_with_no_schematic_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing\n")
+
+    class Run:
+        pass
+    Run.netlist = str(netlist)
+    with pytest.raises(hb.BenchError):
+        hb.schematic_cells(Run(), needed=("hv_missing",))
