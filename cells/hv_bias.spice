@@ -23,7 +23,11 @@ XNVBP vbp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10
 * Once vbn is up the sense device holds startup near vss, so the injector is off.
 XSTARTPULL1 startup vbn pull vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, about 0.2 uA when running
 XSTARTPULL2 pull vbn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTARTSENSE startup vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ strong against the pull-up
+* The sense device is only about twice the pull-up when running, so the injector stays on until
+* I_B is near half its final value. At W=5 it was 25 times the pull-up and let go at a few per
+* cent of I_B. The loop then could fall back and be kicked again, so 2 fF more on startup moved
+* the settling at tt from 2.0 to 2.9 us.
+XSTARTSENSE startup vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSTARTINJECT pgate startup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DAC reference, I_D = VEB/R_D + alpha*I_B

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, and the extracted core added case 22. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, and a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27 (row 25 is below, and rows 23, 24, 26 and 27 come with the modes). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - moderate
      - NMOS steering and sign switches with their bodies at vss, drawn in the NMOS array of hv_core.
      - Crossings run (make crossings, recorded). Calib bench at every corner and in the mismatch run (exists).
+   * - 25
+     - Searching both pairs at power-up would end at cycle 16 of 16 with one wait cycle less, and a power-on reset released shortly after the supplies are final would make it 17. The shorter wait would also leave 0.85 us between a bias that settles in 2.65 us (tt, 125 C) and the first strobe.
+     - moderate
+     - Power-up searches only the selected pair, so the wait keeps its four cycles. The drawn bias is held to 3 us, well inside the 4.5 us before the first strobe in the worst clock phase.
+     - Bias bench, project row bias_settle_search at 3 us on the extracted hv_bias at every corner and both ramps (exists). Startup bench with pair high comes with the second sensing pair.
