@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim sim-fresh test unit signoff drift-mismatch drift-fullscale lock clean
+.PHONY: all rtl layout sim sim-fresh test unit signoff drift-mismatch drift-fullscale residual-parts lock clean
 
 all: rtl
 
@@ -22,16 +22,18 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
 # Magic carries on after a Tcl error, so the size line that the script prints last is the check
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@grep -q "^$* size" build/layout/$*.log || (tail -20 build/layout/$*.log; rm -f $@; exit 1)
 
 # whole circuit at typical: the calibration, then the 2 C step from pins
+# benches/sim.toml holds the corner, cells and benches of signoff/hunvelt.toml and no row, so that
+# the rows of modes not built yet do not fail the README's first command
 sim: rtl layout
-	signoff sim signoff/hunvelt.toml calib --corner tt --samples 0
-	signoff sim signoff/hunvelt.toml func --corner tt
+	signoff sim benches/sim.toml calib --corner tt
+	signoff sim benches/sim.toml func --corner tt
 
 # SAR testbench and reset test in Icarus, as the logic bench of signoff runs them
 .PHONY: logic
@@ -61,6 +63,19 @@ drift-fullscale: rtl layout
 		--samples 0 --out $(FULLSCALE)/minus > $(FULLSCALE)/minus.log 2>&1 & minus=$$!; \
 	wait $$plus || status=1; wait $$minus || status=1; \
 	cat $(FULLSCALE)/plus.log $(FULLSCALE)/minus.log; exit $$status
+
+# the residual of each of the 30 calibration samples split into its parts, outside CI; the samples
+# are those of the row residual_offset_mismatch (the same fixed seeds), run without its rows
+PARTS := build/residual-parts
+
+residual-parts: rtl layout
+	rm -rf $(PARTS) && mkdir -p $(PARTS)
+	git rev-parse --short HEAD > $(PARTS)/tree.txt
+	git --no-optional-locks status --short >> $(PARTS)/tree.txt
+	HUNVELT_RESIDUAL_PARTS=1 signoff sim benches/sim.toml calib --corner tt --samples 30 -j 4 \
+		--out $(PARTS)/run > $(PARTS)/run.log 2>&1; status=$$?; cat $(PARTS)/run.log; \
+	worst=$$(grep -H "^residual_c = " $(PARTS)/run/spec/calib/tt_sample_*/command.log | sort -t= -k2 -g | tail -1); \
+	echo "worst sample: $$worst"; grep "^part_" $${worst%%:*}; exit $$status
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
@@ -157,3 +172,35 @@ model-records-corners:
 	@status=0; for corner in tt ss_cold ff_hot; do \
 		$(MAKE) --no-print-directory model-records MODEL_CORNER=$$corner || status=1; \
 	done; exit $$status
+
+# the model against the whole circuit, outside CI: the whole circuit calibrates with input offsets
+# planted across the DAC range, and the model calibrates for the same offsets, at tt and at ff_hot
+# with 3.0 V, both runs at once; one line per offset and a summary, all in build/model-vs-circuit
+MODEL_CHECK := build/model-vs-circuit
+MODEL_CHECK_RUNS := tt ff_hot_3v0
+MODEL_CHECK_tt := --corner tt
+MODEL_CHECK_ff_hot_3v0 := --corner ff_hot --at vdd=3.0
+
+.PHONY: model-vs-circuit model-check-runs model-check-force
+
+model-vs-circuit: rtl layout
+	@rm -rf $(MODEL_CHECK) && mkdir -p $(MODEL_CHECK)
+	@git rev-parse --short HEAD > $(MODEL_CHECK)/tree.txt
+	@git --no-optional-locks status --short >> $(MODEL_CHECK)/tree.txt
+	@$(MAKE) --no-print-directory -j 2 model-check-runs
+	@failed=0; for run in $(MODEL_CHECK_RUNS); do \
+		echo "model against the whole circuit at $$run, tree $$(head -1 $(MODEL_CHECK)/tree.txt)"; \
+		if grep -qx 0 $(MODEL_CHECK)/$$run.status; then cat $(MODEL_CHECK)/$$run.txt; \
+		else echo "FAILED, see $(MODEL_CHECK)/$$run.log"; failed=1; fi; \
+	done; exit $$failed
+
+model-check-runs: $(MODEL_CHECK_RUNS:%=$(MODEL_CHECK)/%.status)
+
+$(MODEL_CHECK)/%.status: model-check-force
+	@signoff sim benches/crossings.toml model_check $(MODEL_CHECK_$*) --samples 0 -j 1 \
+		--out $(MODEL_CHECK)/$* > $(MODEL_CHECK)/$*.log 2>&1; status=$$?; \
+	table=$$(find $(MODEL_CHECK)/$* -name model_check.txt | head -1); \
+	if [ $$status -eq 0 ] && [ -n "$$table" ]; then cp $$table $(MODEL_CHECK)/$*.txt; else status=1; fi; \
+	echo $$status > $@
+
+model-check-force:

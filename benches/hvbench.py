@@ -162,6 +162,20 @@ def netlist_text(corner):
     return text
 
 
+def extracted_cells(text):
+    """Blocks that signoff's netlist holds as extracted from their layout, by the comment above each."""
+    return sorted({match.group(1).lower() for match in
+                   re.finditer(r"^\*\s*(\S+), extracted by Magic\s*$", text, re.MULTILINE)})
+
+
+def extraction_text(text):
+    """Which blocks of a netlist are extracted, in words for a record."""
+    cells = extracted_cells(text)
+    if not cells:
+        return "every block as schematic"
+    return ", ".join(cells) + " extracted, the other blocks as schematics"
+
+
 class InputOffset:
     """A test stimulus: delvto of the input device on ea moved as if xqa ran celsius hotter.
 

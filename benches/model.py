@@ -16,6 +16,7 @@ import hunvelt_model as hm  # noqa: E402
 HEATING_C = (1, 3, 5, 8)
 AMBIENT_C = 5.0
 STEP_C = 2.0
+PLANT_C = 2.0
 
 # comparator: one strobe a trial, the input from the core's output resistance
 TRIP_LIMIT_V = 8e-3
@@ -26,6 +27,7 @@ CORE_OUTPUT_OHM = "300k"
 
 NOISE_CHECK = (0.98, 1.02)
 PARAMETERS = "model_parameters.json"
+SPECTRUM = "model_noise_spectrum.txt"
 
 
 # Every operating point of this circuit ends in gmin stepping, so the plain Newton attempt
@@ -33,46 +35,128 @@ PARAMETERS = "model_parameters.json"
 DC_START = ".control\nset num_threads=1\noption noopiter"
 
 
-def dc_deck(corner, heaters):
-    """Output at every code with the half unit off and on, heating at code 0, then the ambient pair."""
-    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START]
-    for sign in (0, 1):
-        for magnitude in range(hm.MAGNITUDES):
-            for half, label in ((0, "level"), (1, "half")):
-                lines += [gain.set_code(sign, magnitude, half, corner.vdd), "op", "let vv = v(vo) - v(vmid)",
-                          f'echo "{label}_{sign}_{magnitude} = $&vv"']
+def input_devices(netlist):
+    """delvto of every finger of the input device on ea, as ngspice names it in these decks."""
+    return hb.gate_devices(netlist, "xcore", "ea", "delvto")
 
-    lines += [gain.set_code(0, 0, 0, corner.vdd), "op", "let vv = v(vo) - v(vmid)",
-              'echo "heat_base = $&vv"', "let ee = v(xcore.ea)", 'echo "ea_base = $&ee"',
-              "let ee = v(xcore.eb)", 'echo "eb_base = $&ee"']
+
+def base_lines(devices):
+    return [f"let delvto_base_{index} = {path}" for index, path in enumerate(devices)]
+
+
+def plant_lines(devices, offset, label):
+    """Every input finger at its own delvto plus the shift of a planted offset, read back as label_delvto_N.
+
+    The deck must first read the kit's delvto into delvto_base_N (base_lines), so
+    that each plant replaces the last one instead of adding to it.
+    """
+    lines = []
+    for index, path in enumerate(devices):
+        lines += [f"let want = delvto_base_{index} + {offset.volts:.9e}", f"alter {path} = $&want",
+                  f"let moved = {path} - delvto_base_{index}", f'echo "{label}_delvto_{index} = $&moved"']
+    return lines
+
+
+def plant_expect(plants, count):
+    return [f"{label}_delvto_{index}" for label in plants for index in range(count)]
+
+
+def check_plants(figures, plants, count):
+    """Each planted state must read back its shift on every finger, or the alter missed."""
+    if not count:
+        raise hb.BenchError("no input device to plant an offset on")
+    for label, offset in plants.items():
+        for index in range(count):
+            name = f"{label}_delvto_{index}"
+            if name not in figures:
+                raise hb.BenchError(f"no read-back {name} of the planted offset")
+            if abs(figures[name] - offset.volts) > 1e-6:
+                raise hb.BenchError(f"{name}: delvto moved by {figures[name]:.6g} V, not {offset.volts:.6g} V")
+
+
+def output_lines(label):
+    return ["op", "let vv = v(vo) - v(vmid)", f'echo "{label} = $&vv"']
+
+
+def dc_deck(corner, heaters, devices, plants):
+    """Heating, a planted offset and full scale of either sign at code 0, then the ambient pair."""
+    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base_lines(devices)
+    lines += [gain.set_code(0, 0, 0, corner.vdd)] + output_lines("heat_base")
+    lines += ["let ee = v(xcore.ea)", 'echo "ea_base = $&ee"', "let ee = v(xcore.eb)", 'echo "eb_base = $&ee"']
     for side, path in heaters.items():
         for rise in HEATING_C:
-            lines += [f"alter {path} = {rise}", "op", "let vv = v(vo) - v(vmid)",
-                      f'echo "heat_{side}_{rise} = $&vv"', f"let ee = v(xcore.e{side})",
-                      f'echo "e{side}_{rise} = $&ee"']
+            lines += [f"alter {path} = {rise}"] + output_lines(f"heat_{side}_{rise}")
+            lines += [f"let ee = v(xcore.e{side})", f'echo "e{side}_{rise} = $&ee"']
         lines += [f"alter {path} = 0"]
 
-    # the whole circuit a few degrees either side of the corner, both transducers alike
+    # a planted input offset against heating, for the holds below and for make model-vs-circuit
+    for label, offset in plants.items():
+        lines += plant_lines(devices, offset, label)
+        if offset.celsius:
+            lines += output_lines(label)
+
+    # full scale unheld, for a first guess at the step
+    for sign in (0, 1):
+        lines += [gain.set_code(sign, hm.MAGNITUDES - 1, 0, corner.vdd)] + output_lines(f"reach_{sign}")
+
+    # the whole circuit at code 0 a few degrees either side of the corner, both transducers alike
+    lines += [gain.set_code(0, 0, 0, corner.vdd)]
     for label, shift in (("cool", -AMBIENT_C), ("warm", AMBIENT_C)):
-        lines += [f"option temp = {corner.temp + shift}", "op", "let vv = v(vo) - v(vmid)",
-                  f'echo "ambient_{label} = $&vv"']
+        lines += [f"option temp = {corner.temp + shift}"] + output_lines(f"ambient_{label}")
     return "\n".join(lines + [".endc"])
 
 
-def dc_expect():
-    names = [f"{label}_{s}_{m}" for label in ("level", "half") for s in (0, 1) for m in range(hm.MAGNITUDES)]
-    names += ["heat_base", "ea_base", "eb_base", "ambient_cool", "ambient_warm"]
+def dc_expect(plants, count):
+    names = ["heat_base", "ea_base", "eb_base", "reach_0", "reach_1", "ambient_cool", "ambient_warm"]
+    names += [label for label, offset in plants.items() if offset.celsius]
     for side in ("a", "b"):
         names += [f"heat_{side}_{rise}" for rise in HEATING_C] + [f"e{side}_{rise}" for rise in HEATING_C]
-    return names
+    return names + plant_expect(plants, count)
 
 
-def check_temperatures(corner, name, count):
-    """Every analysis ran at the corner's temperature, except the last two at either side of it."""
+def check_temperatures(corner, name, count, ambient=True):
+    """Every analysis ran at the corner's temperature, except the ambient pair at either side of it."""
     temps = hb.analysis_temperatures((corner.dir / f"{name}.log").read_text())
-    want = [corner.temp] * count + [corner.temp - AMBIENT_C, corner.temp + AMBIENT_C]
+    want = [corner.temp] * count + ([corner.temp - AMBIENT_C, corner.temp + AMBIENT_C] if ambient else [])
     if len(temps) != len(want) or any(abs(t - w) > 1e-6 for t, w in zip(temps, want)):
         raise hb.BenchError(f"{name}: analyses ran at {sorted(set(temps))} C, not as planned")
+
+
+def hold_plants(netlist, offset_c, step_c, plant_c_per_c):
+    """The planted offset that holds each magnitude of either sign near mid, as (sign, magnitude) to InputOffset.
+
+    Code +m raises the output by about m steps, so the input is lowered by as much,
+    and by the die's own offset as well.
+    """
+    plants = {}
+    for sign in (0, 1):
+        for magnitude in range(hm.MAGNITUDES):
+            steps = -magnitude if sign else magnitude
+            plants[sign, magnitude] = hb.InputOffset(netlist, -(offset_c + steps * step_c) / plant_c_per_c)
+    return plants
+
+
+def levels_deck(corner, devices, holds):
+    """Output at every code with the half unit off and on, each magnitude under its own hold."""
+    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base_lines(devices)
+    for (sign, magnitude), offset in holds.items():
+        lines += plant_lines(devices, offset, f"hold_{sign}_{magnitude}")
+        for half, label in ((0, "level"), (1, "half")):
+            lines += [gain.set_code(sign, magnitude, half, corner.vdd)] + output_lines(f"{label}_{sign}_{magnitude}")
+    return "\n".join(lines + [".endc"])
+
+
+def held_levels(corner, devices, holds):
+    """Output at every code under its hold, and the half unit's move, both in mV."""
+    plants = {f"hold_{sign}_{magnitude}": offset for (sign, magnitude), offset in holds.items()}
+    expect = [f"{label}_{s}_{m}" for label in ("level", "half") for s, m in holds] + plant_expect(plants, len(devices))
+    figures = hb.run_deck(corner, "model_levels", levels_deck(corner, devices, holds), expect, cells=())
+    check_temperatures(corner, "model_levels", 2 * len(holds), ambient=False)
+    check_plants(figures, plants, len(devices))
+    levels = [[1000 * figures[f"level_{s}_{m}"] for m in range(hm.MAGNITUDES)] for s in (0, 1)]
+    half = [[1000 * (figures[f"half_{s}_{m}"] - figures[f"level_{s}_{m}"]) for m in range(hm.MAGNITUDES)]
+            for s in (0, 1)]
+    return levels, half
 
 
 def comp_deck(corner):
@@ -135,24 +219,6 @@ def step_deck(corner, code, heaters):
     return "\n".join(lines + [".endc"])
 
 
-def noise_deck(corner, code):
-    body = hb.afe_circuit(corner, *code, 1)
-    body += """
-.control
-set num_threads=1
-set sqrnoise
-op
-noise v(xafe.vo) vmid_source dec 20 1 10k 1
-setplot noise1
-wrdata model_noise_spectrum.txt onoise_spectrum
-setplot noise2
-let nn = sqrt(onoise_total)
-echo "onoise_v = $&nn"
-print all
-.endc"""
-    return body
-
-
 def read_spectrum(path):
     """Frequency and power density columns that wrdata wrote."""
     try:
@@ -177,11 +243,15 @@ def step_error_pct(model_mv, transistor_mv):
     return max(errors)
 
 
-def block_runs(corner, heaters):
+def block_runs(corner, netlist, heaters):
     """Every parameter of the model, from this corner's own runs."""
-    expect = dc_expect()
-    dc = hb.run_deck(corner, "model_dc", dc_deck(corner, heaters), expect, cells=())
-    check_temperatures(corner, "model_dc", 4 * hm.MAGNITUDES + 1 + 2 * len(HEATING_C))
+    devices = input_devices(netlist)
+    plants = {label: hb.InputOffset(netlist, celsius)
+              for label, celsius in (("plant_up", PLANT_C), ("plant_down", -PLANT_C), ("plant_off", 0.0))}
+    dc = hb.run_deck(corner, "model_dc", dc_deck(corner, heaters, devices, plants),
+                     dc_expect(plants, len(devices)), cells=())
+    check_temperatures(corner, "model_dc", 1 + 2 * len(HEATING_C) + 2 + 2)
+    check_plants(dc, plants, len(devices))
 
     moves = {side: [1000 * (dc[f"e{side}_{rise}"] - dc[f"e{side}_base"]) for rise in HEATING_C]
              for side in heaters}
@@ -194,21 +264,41 @@ def block_runs(corner, heaters):
     points += [(rise, 0, 1000 * dc[f"heat_a_{rise}"]) for rise in HEATING_C]
     points += [(0, rise, 1000 * dc[f"heat_b_{rise}"]) for rise in HEATING_C]
     law = hm.fit_law(points, curvature)
+    gain_mean = (law["gain_a_mv_per_c"] + law["gain_b_mv_per_c"]) / 2
+    scale = law["law_scale_c"]
+    plant_c_per_c = plant_scale(1000 * dc["plant_up"], 1000 * dc["plant_down"], gain_mean, scale)
+
+    # Each code is measured as it is used, with an input offset planted to null it. Unheld,
+    # full scale puts the output 0.8 V from mid, where the output stage compresses.
+    offset_c = hm.pair_input_c(1000 * dc["heat_base"], gain_mean, scale)
+    step_c = 1000 * (dc["reach_0"] - dc["reach_1"]) / (2 * (hm.MAGNITUDES - 1)) / gain_mean
+    holds = hold_plants(netlist, offset_c, step_c, plant_c_per_c)
+    levels, half = held_levels(corner, devices, holds)
 
     trials = comp_trials(corner)
     comp_offset_v = trip_point(trials, -TRIP_LIMIT_V, TRIP_LIMIT_V)
 
     parameters = {
         "gain_a_mv_per_c": law["gain_a_mv_per_c"], "gain_b_mv_per_c": law["gain_b_mv_per_c"],
-        "curvature_per_c": curvature, "law_scale_c": law["law_scale_c"],
+        "curvature_per_c": curvature, "law_scale_c": scale,
         "ambient_mv_per_c": 1000 * (dc["ambient_warm"] - dc["ambient_cool"]) / (2 * AMBIENT_C),
         "comp_offset_mv": 1000 * comp_offset_v,
-        "levels_mv": [[1000 * dc[f"level_{s}_{m}"] for m in range(hm.MAGNITUDES)] for s in (0, 1)],
-        "half_mv": [[1000 * (dc[f"half_{s}_{m}"] - dc[f"level_{s}_{m}"]) for m in range(hm.MAGNITUDES)]
-                    for s in (0, 1)],
+        "levels_mv": levels, "half_mv": half,
+        "hold_c": [[plant_c_per_c * holds[s, m].celsius for m in range(hm.MAGNITUDES)] for s in (0, 1)],
     }
-    extra = {"veb_slope_mv_per_c": slope, "law_fit_rms_mv": law["law_fit_rms_mv"]}
+    extra = {"veb_slope_mv_per_c": slope, "law_fit_rms_mv": law["law_fit_rms_mv"],
+             "plant_c_per_c": plant_c_per_c, "held_worst_mv": float(np.max(np.abs(levels)))}
     return parameters, extra
+
+
+def plant_scale(up_mv, down_mv, gain, scale, planted_c=PLANT_C):
+    """Heated C that one planted C stands for, from the outputs with +-planted_c on the input at code 0."""
+    moved = hm.pair_input_c(up_mv, gain, scale) - hm.pair_input_c(down_mv, gain, scale)
+    ratio = moved / (2 * planted_c)
+    if not 0.5 < ratio < 2:
+        raise hb.BenchError(f"a planted offset of {planted_c:g} C moves the input by {ratio:.4g} "
+                            "times as much as heating")
+    return ratio
 
 
 def comp_trials(corner):
@@ -219,31 +309,38 @@ def comp_trials(corner):
 
 
 def noise_run(corner, code=noise.MID_CODE):
-    ratio = noise.resistor_check(corner)
-    if not 0.8 < ratio < 1.25:
-        raise hb.BenchError(f"res_high_po makes {ratio:.2f} of its 4kTR noise in .noise")
-    figures = hb.run_deck(corner, "model_noise", noise_deck(corner, code), ["onoise_v"])
-    devices, total = noise.device_noise((corner.dir / "model_noise.log").read_text())
+    noise.check_resistor_noise(corner)
+    onoise_v, devices, total = noise.afe_noise(corner, code, "model_noise", spectrum=SPECTRUM)
     negative_pct, worst = noise.negative_share(devices, total)
     if negative_pct > noise.NEGATIVE_LIMIT_PCT:
         raise hb.BenchError(f"negative device noise takes {negative_pct:.3g} % of the total: {', '.join(worst[:4])}")
-    frequency, psd = read_spectrum(corner.dir / "model_noise_spectrum.txt")
-    return frequency, psd, figures["onoise_v"], negative_pct
+    frequency, psd = read_spectrum(corner.dir / SPECTRUM)
+    return frequency, psd, onoise_v, negative_pct
+
+
+def heaters_of(netlist):
+    return {side: hb.transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
+
+
+def fit(corner, netlist):
+    """The model of this corner from its block runs, with the parameters written beside them."""
+    heaters = heaters_of(netlist)
+    parameters, extra = block_runs(corner, netlist, heaters)
+    frequency, psd, onoise_v, negative_pct = noise_run(corner)
+    parameters.update(noise_frequency_hz=frequency, noise_psd_v2_per_hz=psd,
+                      corner=corner.name, temp_c=corner.temp, run=str(corner.dir),
+                      source="block runs with " + hb.extraction_text(netlist))
+    (corner.dir / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
+    extra.update(onoise_v=onoise_v, noise_negative_pct=negative_pct)
+    return hm.SensorModel(parameters), extra
 
 
 def main():
     corner = hb.Corner()
     netlist = hb.netlist_text(corner)
-    heaters = {side: hb.transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
-    drawn = heaters["a"] != hb.heater("xcore.xqa")
-
-    parameters, extra = block_runs(corner, heaters)
-    frequency, psd, onoise_v, negative_pct = noise_run(corner)
-    parameters.update(noise_frequency_hz=frequency, noise_psd_v2_per_hz=psd,
-                      corner=corner.name, temp_c=corner.temp, run=str(corner.dir),
-                      source="block runs on the " + ("extracted hv_core" if drawn else "hv_core schematic"))
-    (corner.dir / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
-    model = hm.SensorModel(parameters)
+    heaters = heaters_of(netlist)
+    model, extra = fit(corner, netlist)
+    onoise_v = extra["onoise_v"]
 
     noise_ratio = model.noise_v_rms() / onoise_v
     if not NOISE_CHECK[0] < noise_ratio < NOISE_CHECK[1]:
@@ -279,7 +376,8 @@ def main():
         "half_steps_max": float(np.max(model.half_steps())),
         "comp_offset_mv": model.comp_offset_mv, "comp_offset_c": model.comp_offset_mv / model.gain,
         "noise_uv_rms": 1e6 * model.noise_v_rms(), "noise_c_rms": model.noise_c_rms(),
-        "noise_negative_pct": negative_pct,
+        "noise_negative_pct": extra["noise_negative_pct"], "plant_c_per_c": extra["plant_c_per_c"],
+        "held_worst_mv": extra["held_worst_mv"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

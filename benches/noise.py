@@ -78,37 +78,46 @@ echo "res_noise_v = $&nn"
     return figures["res_noise_v"] / expected
 
 
-def main():
-    corner = hb.Corner()
+def check_resistor_noise(corner):
     ratio = resistor_check(corner)
     if not 0.8 < ratio < 1.25:
         raise hb.BenchError(f"res_high_po makes {ratio:.2f} of its 4kTR noise in .noise")
 
-    # sqrnoise keeps a device's negative power as a number, where the rms form gives nan
-    body = hb.afe_circuit(corner, *MID_CODE, 1)
-    body += """
-.control
-set num_threads=1
-set sqrnoise
-op
-noise v(xafe.vo) vmid_source dec 20 1 10k 1
-setplot noise2
-let nn = sqrt(onoise_total)
-echo "onoise_v = $&nn"
-print all
-.endc"""
-    figures = hb.run_deck(corner, "noise_afe", body, ["onoise_v"])
+
+def afe_deck(corner, code, spectrum=None):
+    """.noise of hv_afe from vmid to the core output at a code held from pins, optionally writing the spectrum.
+
+    sqrnoise keeps a device's negative power as a number, where the rms form gives nan.
+    """
+    lines = [hb.afe_circuit(corner, *code, 1), ".control", "set num_threads=1", "set sqrnoise", "op",
+             "noise v(xafe.vo) vmid_source dec 20 1 10k 1"]
+    if spectrum:
+        lines += ["setplot noise1", f"wrdata {spectrum} onoise_spectrum"]
+    lines += ["setplot noise2", "let nn = sqrt(onoise_total)", 'echo "onoise_v = $&nn"', "print all", ".endc"]
+    return "\n".join(lines)
+
+
+def afe_noise(corner, code, name, spectrum=None):
+    """Output noise of hv_afe from 1 Hz to 10 kHz in V rms, and each device's power with the total."""
+    figures = hb.run_deck(corner, name, afe_deck(corner, code, spectrum), ["onoise_v"])
     if not math.isfinite(figures["onoise_v"]) or figures["onoise_v"] <= 0:
         raise hb.BenchError(f"output noise reads {figures['onoise_v']}")
-    devices, total = device_noise((corner.dir / "noise_afe.log").read_text())
+    devices, total = device_noise((corner.dir / f"{name}.log").read_text())
     if not math.isclose(math.sqrt(total), figures["onoise_v"], rel_tol=1e-6):
         raise hb.BenchError(f"summary total {total:.4e} V^2 against onoise_v {figures['onoise_v']:.4e} V")
+    return figures["onoise_v"], devices, total
+
+
+def main():
+    corner = hb.Corner()
+    check_resistor_noise(corner)
+    onoise_v, devices, total = afe_noise(corner, MID_CODE, "noise_afe")
     negative_pct, worst = negative_share(devices, total)
 
     sens, _ = hb.sensitivity(corner, MID_CODE, name="noise_sens")
     print(f"sens_mv_per_c = {sens:.5g}")
-    print(f"onoise_uv_rms = {1e6 * figures['onoise_v']:.5g}")
-    print(f"noise_c_rms = {1000 * figures['onoise_v'] / sens:.5g}")
+    print(f"onoise_uv_rms = {1e6 * onoise_v:.5g}")
+    print(f"noise_c_rms = {1000 * onoise_v / sens:.5g}")
     print(f"noise_negative_pct = {negative_pct:.4g}")
     if negative_pct > NEGATIVE_LIMIT_PCT:
         shares = ", ".join(f"{name} {100 * devices[name] / total:.3g} %" for name in worst[:8])

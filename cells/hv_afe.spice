@@ -1,4 +1,4 @@
-* hv_afe: every analog block of the sensor, with estimated wire loads
+* hv_afe: every analog block of the sensor, with estimated wire loads between blocks
 .subckt hv_afe vdda vdig vss vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout
 
 xbias vdda vss vbp vbn vbd hv_bias
@@ -20,7 +20,9 @@ xls_done vdig vdda vss done done_h hv_lsup
 * down shifter
 xls_cmp vdda vdig vss cmp_h cmp hv_lsdn
 
-* wire loads between blocks, estimated from a 300 um x 200 um floorplan
+* wire loads between blocks, estimated from a 300 um x 200 um floorplan made before any block was
+* drawn (the drawn blocks now take more room); no top level is drawn,
+* so they stay estimates, while each drawn block's own wiring comes from its extraction
 cw_vo vo vss 20f
 cw_vbp vbp vss 30f
 cw_vbn vbn vss 20f

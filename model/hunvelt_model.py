@@ -11,7 +11,7 @@ RESIDUAL_SPAN_C = 8.0
 
 SCALARS = ("gain_a_mv_per_c", "gain_b_mv_per_c", "curvature_per_c", "law_scale_c",
            "ambient_mv_per_c", "comp_offset_mv")
-TABLES = ("levels_mv", "half_mv", "noise_frequency_hz", "noise_psd_v2_per_hz")
+TABLES = ("levels_mv", "half_mv", "hold_c", "noise_frequency_hz", "noise_psd_v2_per_hz")
 NOTES = ("corner", "temp_c", "run", "source")
 
 
@@ -57,12 +57,10 @@ def check_parameters(parameters):
         if checked[name] <= 0:
             raise ModelError(f"parameter {name} is {checked[name]}, not positive")
 
-    # sign 0 steers into da and raises the output, sign 1 lowers it
-    levels = _array(parameters, "levels_mv", (2, MAGNITUDES))
-    if not (levels[0, -1] > levels[0, 0] and levels[1, -1] < levels[1, 0]):
-        raise ModelError("levels_mv: code +31 must lie above code +0 and code -31 below code -0")
-    checked["levels_mv"] = levels
+    checked["levels_mv"] = _array(parameters, "levels_mv", (2, MAGNITUDES))
+    checked["hold_c"] = _array(parameters, "hold_c", (2, MAGNITUDES))
 
+    # sign 0 steers into da and raises the output, sign 1 lowers it
     half = _array(parameters, "half_mv", (2, MAGNITUDES))
     if np.any(half[0] <= 0) or np.any(half[1] >= 0):
         raise ModelError("half_mv: the half unit must raise the output with sign 0 and lower it with sign 1")
@@ -114,6 +112,14 @@ def integrated_power(frequency, psd, low, high):
     return total
 
 
+def pair_input_c(output_mv, gain, scale):
+    """Input in C that puts the pair's law G * U * tanh(x / U) at this output."""
+    ratio = output_mv / (gain * scale)
+    if abs(ratio) >= 1:
+        raise ModelError(f"an output of {output_mv:.4g} mV is beyond the pair's reach")
+    return scale * math.atanh(ratio)
+
+
 def line_deviation_pct(x, y):
     """Worst distance from the least-squares line, as a percentage of the swing of y."""
     x = np.asarray(x, dtype=float)
@@ -128,16 +134,19 @@ def line_deviation_pct(x, y):
 class SensorModel:
     """The sensor's output relative to vmid, in mV:
 
-        out = G * U * tanh(x / U) - G * correction(code) + A * (T - T0)
+        out = G * U * tanh(x / U) - G * c(code) + A * (T - T0)
         x   = (Ga * theta(rise_a) - Gb * theta(rise_b)) / G + offset
         theta(rise) = rise + beta * rise**2
+        c(code) = U * tanh((offset + h) / U) - out_h(code) / G
 
     G is the mean of the gains Ga and Gb to either transducer, U the input pair's
     large-signal scale in C, beta the transducers' own curvature and A the ambient
-    sensitivity. The correction of a code comes from the output measured at every
-    code, so the DAC's DNL and the real size of the half unit are in it. The SAR
-    search runs on the model's own output, and the comparator's offset moves each
-    of its decisions.
+    sensitivity. The correction c of a code is what it nulls at the input. It comes
+    from out_h, the output measured at that code with an input offset h planted to
+    hold the output near mid, as it is in use, so the DAC's DNL and the real size of
+    the half unit are in it and the output stage's compression far from mid is not.
+    The SAR search runs on the model's own output, and the comparator's offset moves
+    each of its decisions.
     """
 
     def __init__(self, parameters):
@@ -151,14 +160,17 @@ class SensorModel:
         self.ambient = p["ambient_mv_per_c"]
         self.comp_offset_mv = p["comp_offset_mv"]
 
-        # level of every code by sign, magnitude and half unit
+        # held output of every code by sign, magnitude and half unit, and its hold
         self.levels = np.stack([p["levels_mv"], p["levels_mv"] + p["half_mv"]], axis=-1)
+        self.holds = p["hold_c"]
 
-        # untrimmed offset at the pair, from the output at code +0
-        ratio = self.levels[0, 0, 0] / (self.gain * self.scale)
-        if abs(ratio) >= 1:
-            raise ModelError(f"code +0 output {self.levels[0, 0, 0]:.4g} mV is beyond the pair's reach")
-        self.offset_c = self.scale * math.atanh(ratio)
+        # untrimmed offset at the pair, from code +0 under its hold
+        self.offset_c = pair_input_c(self.levels[0, 0, 0], self.gain, self.scale) - self.holds[0, 0]
+
+        self.corrections = self.pair(self.offset_c + self.holds)[..., np.newaxis] - self.levels / self.gain
+        if not (self.corrections[0, -1, 0] < self.corrections[0, 0, 0]
+                and self.corrections[1, -1, 0] > self.corrections[1, 0, 0]):
+            raise ModelError("code +31 must correct a negative offset and code -31 a positive one")
 
     def transducer(self, rise):
         return rise + self.curvature * rise ** 2
@@ -168,7 +180,7 @@ class SensorModel:
 
     def correction_c(self, code):
         sign, magnitude, half = code
-        return (self.levels[0, 0, 0] - self.levels[sign, magnitude, half]) / self.gain
+        return self.corrections[sign, magnitude, half]
 
     def output_mv(self, code, rise_a=0.0, rise_b=0.0, ambient_c=0.0, offset_c=None):
         offset = self.offset_c if offset_c is None else np.asarray(offset_c, dtype=float)
@@ -210,8 +222,8 @@ class SensorModel:
         offsets = np.linspace(-span_c, span_c, points)
         return offsets, self.residual_c(offsets)
 
-    def step_mv(self, code, delta_t):
-        return self.heated_mv(code, delta_t) - self.heated_mv(code, 0.0)
+    def step_mv(self, code, delta_t, offset_c=None):
+        return self.heated_mv(code, delta_t, offset_c) - self.heated_mv(code, 0.0, offset_c)
 
     def linearity_pct(self, code, span_c=3.0, points=601):
         delta_t = np.linspace(-span_c, span_c, points)
@@ -219,18 +231,18 @@ class SensorModel:
 
     @property
     def dac_step_c(self):
-        rise = (self.levels[0, -1, 0] - self.levels[0, 0, 0]) / (MAGNITUDES - 1)
-        fall = (self.levels[1, 0, 0] - self.levels[1, -1, 0]) / (MAGNITUDES - 1)
-        return (rise + fall) / 2 / self.gain
+        rise = (self.corrections[0, 0, 0] - self.corrections[0, -1, 0]) / (MAGNITUDES - 1)
+        fall = (self.corrections[1, -1, 0] - self.corrections[1, 0, 0]) / (MAGNITUDES - 1)
+        return (rise + fall) / 2
 
     def dnl_steps(self):
         """Each one-step move of either sign, less one average step, in steps."""
-        moves = np.abs(np.diff(self.levels[:, :, 0], axis=1)) / self.gain
+        moves = np.abs(np.diff(self.corrections[:, :, 0], axis=1))
         return moves / self.dac_step_c - 1
 
     def half_steps(self):
         """The half unit's size in steps, at every magnitude of either sign."""
-        return np.abs(self.levels[:, :, 1] - self.levels[:, :, 0]) / self.gain / self.dac_step_c
+        return np.abs(self.corrections[:, :, 1] - self.corrections[:, :, 0]) / self.dac_step_c
 
     def noise_v_rms(self, band=NOISE_BAND_HZ):
         p = self.parameters

@@ -224,3 +224,11 @@ def test_schematic_cells_of_a_block_with_no_schematic_fail(tmp_path):
     Run.netlist = str(netlist)
     with pytest.raises(hb.BenchError):
         hb.schematic_cells(Run(), needed=("hv_missing",))
+
+
+def test_extracted_cells_read_from_the_netlist_comments():
+    text = ("* The cells of bench model\n* hv_bias, extracted by Magic\n.subckt hv_bias vdda vss\n.ends\n"
+            "* hv_comp, extracted by Magic\n.subckt hv_comp a b\n.ends\n.subckt hv_lsup a b\n.ends\n")
+    assert hb.extracted_cells(text) == ["hv_bias", "hv_comp"]
+    assert hb.extraction_text(text) == "hv_bias, hv_comp extracted, the other blocks as schematics"
+    assert hb.extraction_text(".subckt hv_core a b\n.ends\n") == "every block as schematic"

@@ -26,16 +26,23 @@ def load_bench():
 
 
 bench = load_bench()
+import model_check  # noqa: E402
 
 
-def synthetic(gain=80.0, offset=1.0, step=0.3, half=0.5, comp_offset_mv=0.0, scale=1e6, curvature=0.0):
-    """A linear sensor with an ideal DAC, in the form the model bench writes."""
-    base = gain * scale * math.tanh(offset / scale)
-    steps = gain * step * np.arange(hm.MAGNITUDES)
+def synthetic(gain=80.0, offset=1.0, step=0.3, half=0.5, comp_offset_mv=0.0, scale=1e6, curvature=0.0,
+              slip=0.03):
+    """A sensor with an ideal DAC, in the form the model bench writes.
+
+    Each magnitude is held by a planted offset that misses its null by slip of the
+    correction, as the bench's first guess at the step does.
+    """
+    correction = -step * np.arange(hm.MAGNITUDES) * np.array([[1], [-1]])
+    hold = (1 - slip) * correction - offset
+    levels = gain * (scale * np.tanh((offset + hold) / scale) - correction)
     return {
         "gain_a_mv_per_c": gain, "gain_b_mv_per_c": gain, "curvature_per_c": curvature,
         "law_scale_c": scale, "ambient_mv_per_c": 0.0, "comp_offset_mv": comp_offset_mv,
-        "levels_mv": [list(base + steps), list(base - steps)],
+        "levels_mv": levels.tolist(), "hold_c": hold.tolist(),
         "half_mv": [[gain * step * half] * 32, [-gain * step * half] * 32],
         "noise_frequency_hz": [1.0, 10.0, 100.0, 1e3, 1e4],
         "noise_psd_v2_per_hz": [1e-12] * 5,
@@ -54,6 +61,23 @@ def test_known_code_and_residual_of_either_sign(offset, code, residual):
 
 def test_offset_comes_back_from_the_code_zero_output():
     assert hm.SensorModel(synthetic(offset=0.7, scale=20.0)).offset_c == pytest.approx(0.7)
+
+
+def test_held_levels_give_the_correction_they_null():
+    model = hm.SensorModel(synthetic(offset=0.7, scale=20.0, slip=0.05))
+    for magnitude in (0, 1, 17, 31):
+        assert model.correction_c((0, magnitude, 0)) == pytest.approx(-0.3 * magnitude)
+        assert model.correction_c((1, magnitude, 1)) == pytest.approx(0.3 * (magnitude + 0.5))
+    assert model.dac_step_c == pytest.approx(0.3)
+
+
+def test_code_nulls_the_offset_it_was_held_at():
+    model = hm.SensorModel(synthetic(offset=0.7, scale=20.0))
+    # code -24 corrects 7.2 C at the pair, so an input of 20 atanh(7.2 / 20) leaves nothing
+    input_c = 20.0 * math.atanh(7.2 / 20.0)
+    assert model.output_mv((1, 24, 0), offset_c=input_c) == pytest.approx(0.0, abs=1e-9)
+    assert tuple(int(part) for part in model.calibrate(input_c)) == (1, 23, 1)
+    assert float(model.residual_c(input_c)) == pytest.approx(0.15, abs=1e-9)
 
 
 @pytest.mark.parametrize("offset, comp_offset_mv, code, residual", [(0.95, 0.0, (1, 3, 1), -0.1),
@@ -253,7 +277,8 @@ def test_missing_parameter_fails(name):
     ("gain_a_mv_per_c", "82.6.1"), ("gain_b_mv_per_c", float("nan")), ("gain_a_mv_per_c", -80.0),
     ("law_scale_c", 0.0), ("comp_offset_mv", None), ("levels_mv", [[0.0] * 32]),
     ("half_mv", [[12.0] * 31, [-12.0] * 31]), ("half_mv", [[12.0] * 32, [12.0] * 32]),
-    ("noise_psd_v2_per_hz", [1e-12, -1e-12, 1e-12, 1e-12, 1e-12]), ("gain_of_the_day", 1.0)])
+    ("noise_psd_v2_per_hz", [1e-12, -1e-12, 1e-12, 1e-12, 1e-12]), ("gain_of_the_day", 1.0),
+    ("hold_c", [[0.0] * 32]), ("hold_c", [[0.0] * 31 + [float("nan")], [0.0] * 32]), ("hold_c", "-0.3")])
 def test_garbled_parameter_fails(name, value):
     parameters = synthetic()
     parameters[name] = value
@@ -264,6 +289,7 @@ def test_garbled_parameter_fails(name, value):
 def test_swapped_signs_fail():
     parameters = synthetic()
     parameters["levels_mv"] = parameters["levels_mv"][::-1]
+    parameters["hold_c"] = parameters["hold_c"][::-1]
     with pytest.raises(hm.ModelError):
         hm.SensorModel(parameters)
 
@@ -309,3 +335,111 @@ def test_records_refuse_a_garbled_file(tmp_path):
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 1
     assert "not JSON" in run.stderr
+
+
+# holds and planted offsets
+
+NETLIST = (CASES / "hv_core_extracted.spice").read_text()
+
+
+def test_hold_of_each_code():
+    holds = bench.hold_plants(NETLIST, 0.2, 0.3, 1.02)
+    assert len(holds) == 2 * hm.MAGNITUDES
+    assert holds[0, 0].celsius == pytest.approx(-0.2 / 1.02)
+    assert holds[0, 10].celsius == pytest.approx(-3.2 / 1.02)
+    assert holds[1, 10].celsius == pytest.approx(2.8 / 1.02)
+    assert holds[1, 31].volts == pytest.approx(1.78e-3 * (0.3 * 31 - 0.2) / 1.02)
+
+
+def test_plant_scale_from_the_law():
+    gain, scale, offset = 82.6, 65.0, 0.2
+    up, down = (gain * scale * math.tanh((offset + 1.02 * planted) / scale) for planted in (2.0, -2.0))
+    assert bench.plant_scale(up, down, gain, scale) == pytest.approx(1.02)
+
+
+def test_plant_that_did_nothing_fails():
+    with pytest.raises(hb.BenchError):
+        bench.plant_scale(16.5, 16.5, 82.6, 65.0)
+
+
+def plants_and_readback():
+    plants = {"plant_up": hb.InputOffset(NETLIST, 2.0), "plant_off": hb.InputOffset(NETLIST, 0.0)}
+    figures = {f"{label}_delvto_{index}": offset.volts for label, offset in plants.items() for index in range(4)}
+    return plants, figures
+
+
+def test_planted_offsets_read_back():
+    plants, figures = plants_and_readback()
+    bench.check_plants(figures, plants, 4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "moved", "no device"])
+def test_planted_offset_that_missed_fails(damage):
+    plants, figures = plants_and_readback()
+    count = 4
+    if damage == "missing":
+        del figures["plant_up_delvto_3"]
+    elif damage == "moved":
+        figures["plant_up_delvto_1"] = 0.0
+    else:
+        count = 0
+    with pytest.raises(hb.BenchError):
+        bench.check_plants(figures, plants, count)
+
+
+def test_levels_deck_holds_each_magnitude_before_its_two_codes(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
+           "SIGNOFF_VDD": "3.3", "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
+    devices = bench.input_devices(NETLIST)
+    deck = bench.levels_deck(hb.Corner(env), devices, bench.hold_plants(NETLIST, 0.2, 0.3, 1.0))
+    lines = deck.splitlines()
+    assert lines.count("op") == 4 * hm.MAGNITUDES
+    assert sum(line.startswith("alter @m.xcore.") for line in lines) == 2 * hm.MAGNITUDES * len(devices)
+    held = lines.index('echo "hold_1_7_delvto_0 = $&moved"')
+    assert lines.index('echo "level_1_7 = $&vv"') > held
+    assert lines.index('echo "half_1_7 = $&vv"') > held
+
+
+# model against the whole circuit
+
+def pair(code, residual, gain, model_code, model_residual, model_gain, at_circuit, parting):
+    return ({"code": code, "residual_c": residual, "gain": gain},
+            {"code": model_code, "residual_c": model_residual, "gain": model_gain, "at_circuit_c": at_circuit,
+             "parting_mv": parting})
+
+
+def test_comparison_of_codes_residuals_and_gains():
+    rows = [pair((1, 24, 1), 0.05, 86.0, (1, 24, 1), 0.04, 86.43, 0.04, None),
+            pair((0, 3, 1), -0.10, 82.0, (0, 2, 1), 0.20, 82.0, -0.12, -0.4)]
+    summary = model_check.compare(rows)
+    assert summary["codes_equal"] == 1
+    assert summary["codes_apart_worst_steps"] == 1
+    assert summary["parting_worst_mv"] == pytest.approx(0.4)
+    assert summary["residual_difference_worst_c"] == pytest.approx(0.3)
+    assert summary["same_code_difference_worst_c"] == pytest.approx(0.02)
+    assert summary["gain_error_worst_pct"] == pytest.approx(0.5)
+    assert "at most 0.40 mV from its trip point" in model_check.summary_line(summary, 2, 1.02)
+
+
+def test_model_at_the_circuit_code_and_where_they_parted():
+    model = hm.SensorModel(synthetic(offset=0.0))
+    theirs = model_check.predicted(model, np.array(1.0), (1, 4, 1))
+    assert theirs["code"] == (1, 3, 1)
+    assert theirs["residual_c"] == pytest.approx(-0.05)
+    assert theirs["gain"] == pytest.approx(80.0)
+    assert theirs["at_circuit_c"] == pytest.approx(1.0 - 4.5 * 0.3)
+    # the searches part at magnitude 4 (half off), where the model's output is 80 * (1 - 1.2) mV
+    assert theirs["parting_mv"] == pytest.approx(-16.0)
+    assert model_check.predicted(model, np.array(1.0), (1, 3, 1))["parting_mv"] is None
+
+
+def test_searches_that_part_at_the_sign():
+    model = hm.SensorModel(synthetic(offset=0.0, comp_offset_mv=2.0))
+    assert model_check.parting_mv(model, np.array(0.01), (1, 0, 1), (0, 0, 1)) == pytest.approx(80 * 0.01 - 2.0)
+
+
+def test_comparison_of_nothing_or_a_garbled_code_fails():
+    with pytest.raises(hb.BenchError):
+        model_check.compare([])
+    with pytest.raises(hb.BenchError):
+        model_check.compare([pair((0, 32, 1), 0.0, 82.0, (0, 31, 1), 0.0, 82.0, 0.0, 0.1)])

@@ -84,3 +84,19 @@ def test_ngspice_devices_add_up_to_its_total(tmp_path):
     assert math.isclose(sum(devices.values()), total, rel_tol=1e-5)
     assert devices[SWITCH] < 0
     assert devices["r1"] == pytest.approx(devices["r2"])
+
+
+def afe_corner(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
+           "SIGNOFF_VDD": "3.3", "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
+    return hb.Corner(env)
+
+
+def test_one_noise_deck_for_both_benches(tmp_path):
+    corner = afe_corner(tmp_path)
+    plain = noise.afe_deck(corner, noise.MID_CODE)
+    written = noise.afe_deck(corner, noise.MID_CODE, "spectrum.txt")
+    assert "noise v(xafe.vo) vmid_source dec 20 1 10k 1" in plain.splitlines()
+    assert "wrdata" not in plain
+    assert written.replace("setplot noise1\nwrdata spectrum.txt onoise_spectrum\n", "") == plain
+    assert written.index("setplot noise1") < written.index("setplot noise2")

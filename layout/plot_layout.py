@@ -1,6 +1,6 @@
-"""PNG of the drawn hv_core, for doc/floorplan.rst.
+"""PNG of a drawn block for the docs.
 
-Run with KLayout's Python: $PYTHON_EXE layout/plot_hv_core.py build/layout/hv_core.gds doc/hv_core_layout.png
+Run with a Python that imports KLayout's module: python3 layout/plot_layout.py build/layout/hv_comp.gds doc/hv_comp_layout.png
 """
 import pathlib
 import sys
@@ -9,6 +9,7 @@ import klayout.lay as lay
 
 # layer, colour and stipple (0 solid, 1 hollow, 5 and 9 hatches), drawn bottom up
 STYLE = [
+    ("64/18", 0x6b8e23, 1),   # deep nwell
     ("64/20", 0x9ad0ec, 1),   # nwell
     ("65/20", 0x3cb043, 0),   # diffusion
     ("66/20", 0xd62728, 0),   # poly
@@ -17,6 +18,8 @@ STYLE = [
     ("68/20", 0x1f77b4, 5),   # metal1
     ("69/20", 0xff7f0e, 9),   # metal2
     ("70/20", 0x7f7f7f, 5),   # metal3
+    ("89/44", 0xe377c2, 1),   # MIM top plate
+    ("71/20", 0x17becf, 9),   # metal4
 ]
 
 
@@ -45,6 +48,6 @@ def main(gds, png, width=700):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_hv_core.py LAYOUT.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png [WIDTH]")
+    main(sys.argv[1], sys.argv[2], *(int(arg) for arg in sys.argv[3:]))
