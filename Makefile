@@ -47,7 +47,7 @@ flow:
 
 # held-code drift on 16 mismatch samples, each printing its cal_steps (also a row of signoff run)
 drift-mismatch: rtl layout
-	signoff sim signoff/hunvelt.toml drift --corner tt -j 4
+	signoff sim benches/sim.toml drift --corner tt --samples 16 -j 4
 
 # held-code drift at large codes, outside CI: the drift bench plants an input offset of
 # +FULLSCALE_C and then -FULLSCALE_C on xm1 of the nominal circuit, both runs in parallel
@@ -57,9 +57,9 @@ FULLSCALE := build/drift-fullscale
 drift-fullscale: rtl layout
 	mkdir -p $(FULLSCALE)
 	@status=0; \
-	HUNVELT_PLANTED_OFFSET_C=+$(FULLSCALE_C) signoff sim signoff/hunvelt.toml drift --corner tt \
+	HUNVELT_PLANTED_OFFSET_C=+$(FULLSCALE_C) signoff sim benches/sim.toml drift --corner tt \
 		--samples 0 --out $(FULLSCALE)/plus > $(FULLSCALE)/plus.log 2>&1 & plus=$$!; \
-	HUNVELT_PLANTED_OFFSET_C=-$(FULLSCALE_C) signoff sim signoff/hunvelt.toml drift --corner tt \
+	HUNVELT_PLANTED_OFFSET_C=-$(FULLSCALE_C) signoff sim benches/sim.toml drift --corner tt \
 		--samples 0 --out $(FULLSCALE)/minus > $(FULLSCALE)/minus.log 2>&1 & minus=$$!; \
 	wait $$plus || status=1; wait $$minus || status=1; \
 	cat $(FULLSCALE)/plus.log $(FULLSCALE)/minus.log; exit $$status

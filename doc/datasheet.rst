@@ -89,7 +89,7 @@ With the half step on, the correction lies in the middle of the interval that th
 Characteristics
 ---------------
 
-Every analog figure below comes from benches that simulate hv_core's extracted netlist, with the other analog blocks as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 8cdd5cd, except the drift rows, which come from ``signoff sim signoff/hunvelt.toml drift`` at the three corners and on the 16 mismatch samples, on commit 9369fc3. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with the level shifters and the output switch as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 6c51f9d. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -103,118 +103,124 @@ Every analog figure below comes from benches that simulate hv_core's extracted n
      - source
    * - sensitivity (mV/°C)
      - 60 to 120
-     - 82.64
-     - 78.28
+     - 82.65
+     - 78.30
      - 89.00
-     - extracted core, gain bench
+     - three extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
      - 0.01
      - 0.01
      - 0.03
-     - extracted core, gain bench
+     - three extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
-     - 0.38
-     - 0.38
+     - 0.39
+     - 0.39
      - 0.61
-     - extracted core, gain bench
+     - three extracted, gain bench
    * - gain asymmetry, code -31 (%)
      - ≤ 5
      - 0.65
      - 0.65
      - 0.84
-     - extracted core, gain bench
+     - three extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
-     - 0.043
-     - 0.043
+     - 0.042
+     - 0.042
      - 0.133
-     - extracted core, calib bench
+     - three extracted, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.011
-     - 0.205
-     - extracted core, calib bench
+     - 0.004
+     - 0.185
+     - three extracted, calib bench
    * - offset before trim (°C)
      - printed
      - 0.197
      - 0.050
      - 0.312
-     - extracted core, calib bench
+     - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -2.76
-     - 3.67
-     - extracted core, calib bench
+     - -2.34
+     - 2.03
+     - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02 (stretch 0.005)
      - 0.00048
      - 0.00035
      - 0.00070
-     - extracted core, drift bench
+     - three extracted, drift bench
    * - ambient drift, 16 mismatch samples at tt (°C/°C)
      - ≤ 0.02
      -
-     - 0.00026
-     - 0.0023
-     - extracted core, drift bench
+     - 0.00011
+     - 0.0015
+     - three extracted, drift bench
    * - bias start-up and calibration (cycles of 1 MHz)
      - ≤ 16
      - 11
      - 11
      - 11
-     - extracted core, startup bench
+     - three extracted, startup bench
    * - input-referred noise, 1 Hz to 10 kHz (°C rms)
      - ≤ 0.02
      - 0.0065
      -
      -
-     - extracted core, .noise at tt
+     - three extracted, .noise at tt
    * - analog supply current at 3.3 V after calibration (µA)
      - ≤ 170
-     - 99.8
+     - 99.9
      -
      -
-     - extracted core, idd bench at tt
+     - three extracted, idd bench at tt
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
-     - 82.65
-     - 78.30
+     - 82.66
+     - 78.32
      - 89.02
-     - extracted core, func bench
+     - three extracted, func bench
    * - bias settling after a 1 µs ramp (µs)
-     - ≤ 16
-     - 2.01
-     - 1.99
-     - 2.14
-     - schematic, bias bench
+     - ≤ 16, and ≤ 3 before the first strobe (project row)
+     - 2.72
+     - 2.60
+     - 2.72
+     - extracted hv_bias, bias bench
    * - model against transistors, ±2 °C step (%)
      - ≤ 5
-     - 0.0070
-     - 0.0070
+     - 0.0069
+     - 0.0069
      - 0.044
-     - model and extracted core, model bench
+     - model and three extracted, model bench
    * - output against its best-fit line over ±3 °C (%)
      - ≤ 3 (stretch)
      - 0.0063
-     - 0.0063
-     - 0.0082
+     - 0.0060
+     - 0.0080
      - model, model bench
+   * - half unit (steps), project rows
+     - 0.4 to 0.6
+     - 0.498 to 0.501
+     - 0.494
+     - 0.502
+     - model, DAC levels from three extracted
    * - DAC step (°C)
      - printed
      - 0.306
      - 0.296
      - 0.315
-     - extracted core, gain bench
+     - three extracted, gain bench
    * - DAC range, 31.5 steps (°C)
      - ≥ 8
      - 9.64
      - 8.36 (ss, 125 °C)
      - 9.93
-     - extracted core, gain bench
+     - three extracted, gain bench
    * - logic testbench failures, outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -228,12 +234,12 @@ Every analog figure below comes from benches that simulate hv_core's extracted n
      -
      - routed layout, flow bench
 
-The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 % (about 1e-12 % at tt in the CI run).
+The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 % (about 1e-12 % at tt in the CI run of 6c51f9d).
 
 Model records
 -------------
 
-The model's records are too long for CI. ``make model-records-corners`` on commit 9369fc3 (documents changed only) ran the model bench at each corner and wrote, from its parameters, the output over ±8 °C, the residual after the model's own calibration over 2001 offsets from -8.5 to +8.5 °C, and the noise spectrum.
+The model's records are too long for CI. ``make model-records-corners`` on commit 6c51f9d (with documents changed only) ran the model bench at each corner and wrote, from its parameters, the output over ±8 °C, the residual after the model's own calibration over 2001 offsets from -8.5 to +8.5 °C, and the noise spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -244,16 +250,16 @@ The model's records are too long for CI. ``make model-records-corners`` on commi
      - ff_hot
    * - slope of the best-fit line over ±8 °C (mV/°C)
      - 82.58
-     - 78.23
+     - 78.25
      - 88.90
    * - worst distance from that line over ±8 °C (% of the swing)
      - 0.071
-     - 0.075
-     - 0.083
+     - 0.072
+     - 0.082
    * - worst residual over 2001 offsets (°C)
-     - 0.155
      - 0.159
-     - 0.149
+     - 0.163
+     - 0.155
    * - offsets left above 0.3 °C
      - 0 of 2001
      - 0 of 2001
@@ -263,9 +269,11 @@ The model's records are too long for CI. ``make model-records-corners`` on commi
      - 0.0067
      - 0.0061
    * - half unit (steps)
-     - 0.490 to 0.504
-     - 0.489 to 0.506
-     - 0.485 to 0.504
+     - 0.498 to 0.501
+     - 0.497 to 0.502
+     - 0.494 to 0.502
+
+The model takes each code's level under an input offset planted to hold the output near mid, as in use (doc/design_notes.rst, "Model off its fitted code"). ``make model-vs-circuit`` on commit 6c51f9d calibrated the whole circuit and the model at 12 planted offsets from -8 to +8 °C: the codes agree at all 12 at tt and at 11 of 12 at ff_hot with 3.0 V, where the circuit ended one step away with a residual of 0.215 °C, still inside the limit.
 
 Curves
 ------
@@ -274,25 +282,51 @@ The plots are made by ``doc/plots.py`` from the bench logs of the runs named in 
 
 .. figure:: datasheet_transfer.png
 
-   Output against the temperature difference at the calibrated code, at the three corners (model, with its parameters from block runs on the extracted core at each corner, ``make model-records-corners`` on commit 9369fc3).
+   Output against the temperature difference at the calibrated code, at the three corners (model, with its parameters from block runs on the three extracted blocks at each corner, ``make model-records-corners`` on commit 6c51f9d).
 
 .. figure:: datasheet_residual.png
 
-   Residual offset after calibration against the offset before trim: the 30 mismatch samples of the whole circuit at tt (CI run of 8cdd5cd), and the model's residual over 2001 offsets across the DAC range at tt. The residual is at most half a step plus the comparator's offset, except where a decision near its threshold goes the other way.
+   Residual offset after calibration against the offset before trim: the 30 mismatch samples of the whole circuit at tt (CI run of 6c51f9d), and the model's residual over 2001 offsets across the DAC range at tt. The residual is at most half a step plus the comparator's offset, except where a decision near its threshold goes the other way.
 
 .. figure:: datasheet_drift.png
 
-   Offset with the code held after one calibration at 27 °C, against the ambient temperature, at the three corners and on the 16 mismatch samples (drift bench, commit 9369fc3).
+   Offset with the code held after one calibration at 27 °C, against the ambient temperature, at the three corners and on the 16 mismatch samples (drift bench, CI run of 6c51f9d).
 
 .. figure:: datasheet_noise.png
 
-   Input-referred noise density at tt (``.noise`` on hv_afe with the extracted core, model bench, ``make model-records-corners`` on commit 9369fc3).
+   Input-referred noise density at tt (``.noise`` on hv_afe with the three blocks extracted, model bench, ``make model-records-corners`` on commit 6c51f9d).
 
 Layout
 ------
 
-hv_core is drawn common-centroid with a transducer at each end, 262.3 µm by 393.8 µm. doc/floorplan.rst describes the arrays and their matching. The other analog blocks are simulated as schematics.
+Three analog blocks are drawn, each by one Magic script that places the kit's device generators and wires them by hand, and every bench simulates their extracted netlists (Magic, capacitance only). doc/floorplan.rst describes the arrays and their matching, and each block's own sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (µm)
+     - matching
+   * - hv_core
+     - 262.3 × 393.8
+     - transducers at the two ends, input pair, mirrors and loads common-centroid with dummies, DAC units in a symmetric 8 × 8 array, divider and R_L from identical segments
+   * - hv_comp
+     - 56.0 × 157.8
+     - preamp pair A B B A with dummies in its isolated p-well, StrongARM and SR latch mirrored about one axis, loads interleaved, MIM capacitors side by side
+   * - hv_bias
+     - 242.5 × 347.4
+     - reference device between the two rows of degenerated units, R_B inside the R_D segments with dummies, follower pair side by side, 51 vbd units about one centre
+
+The level shifters, the output switch and the top level are not drawn, so the wire loads between blocks are estimates.
 
 .. figure:: hv_core_layout.png
 
    hv_core as drawn by ``layout/hv_core.tcl`` (xqa at the bottom).
+
+.. figure:: hv_comp_layout.png
+
+   hv_comp as drawn by ``layout/hv_comp.tcl`` (the preamp pair at the bottom, the loads and capacitors at the top).
+
+.. figure:: hv_bias_layout.png
+
+   hv_bias as drawn by ``layout/hv_bias.tcl`` (the resistor array at the bottom, the vbd diode block at the top).

@@ -367,3 +367,47 @@ The gain bench also runs the ``at`` settings of the project's own rows at each c
 The bias settles at once after the 100 us ramp at every crossing, and the comparator made no wrong decision in any run. The comparator offset is the nominal one, because mismatch was left out. The level shifters contain no kit resistor or capacitor, so their delays at ss_cold_rc_low equal those at ss_cold.
 
 No block stopped working and no figure missed a limit of the specification at these crossings. The residual comes closest to its limit on fast devices at -40 C, at 0.112 C against 0.3 C, where the DAC step is also largest (0.336 C). The DAC range is smallest on slow devices at 125 C, at 8.36 C against 8 C, and the largest asymmetry in the tables is 3.33 % at code +31 on fast devices at 125 C and 3.0 V, against 5 %. In the tables the sensitivity stays between 76.60 and 92.54 mV/C (limits 60 and 120), every search takes 11 cycles (limit 16), and the bias settles within 2.65 us (limit 16 us).
+
+Drawn bias: start-up stub shorted to vss
+----------------------------------------
+The first extraction of the drawn hv_bias shorted startup to vss. A gate stub coming down from one row of the start-up array landed on a source stub going up from the row below, in the same metal2 channel. The channel buses are now ordered so that the lower row's nets sit at the bottom and the upper row's at the top, and the script stops when two nets' stubs overlap in a channel.
+
+Drawn bias settled in 8.5 us
+----------------------------
+The extracted bias settled in 8.5 us at tt after the 1 us ramp, against 2.0 us on the schematic. The slew boost's sense node carried 145 fF of wiring against about 12 fF of gates, and only about 0.1 uA moves it either way. The eight sense units now sit in one column of the vbd block, joined on metal2, with the boost device and its sink next to them. That gave 3.6 us.
+
+Start-up let go too early
+-------------------------
+At 3.2 to 3.3 us the drawn bias still missed the 3 us that the power-up search needs. The cause was in the schematic: the start-up sense device was 25 times the pull-up, so the injector let go at a few per cent of I_B, and the loop could fall back and be kicked again. On the schematic alone, 2 fF more on startup moved the settling at tt from 2.0 to 2.9 us. The sense device is now W=0.42 L=8, about twice the pull-up, so the injector stays on until I_B is near half its final value. With 0 to 27 fF on startup the settling at tt now stays between 2.73 and 2.84 us, and the injector still ends off (0.73 nA at ff_hot). The vbd units also got their gate contact at one end only, which took 105 fF off vbd.
+
+Drawn comparator: metal 3 below its minimum area
+------------------------------------------------
+The first hv_comp script drew each via3 stack on a metal 3 square the size of the via's landing, and Magic's rules flagged every one as below metal 3's minimum area. Each stack now lands on a 0.5 µm metal 3 pad, drawn by the same primitive that every stack uses.
+
+Drawn comparator: metal 2 spacing in the SR latch rows
+------------------------------------------------------
+In the rows of the SR latch two neighbouring metal 2 stubs came closer than the rule allows. A spacer entry in the row now keeps the stubs of both halves at their pitch.
+
+Drawn comparator: offset from its own wiring
+--------------------------------------------
+The first complete drafts of hv_comp, whose latch halves did not mirror each other exactly, added +0.44 mV and, in one draft, +2.1 mV to the comparator offset at tt. The offset moves by about 2 mV for each fF of difference between x1 and x2, or between d1 and d2. The latch is now an exact mirror about one axis that every array shares, its trunks run in a corridor on that axis, and every stub crosses all the buses of its side of the channel, so both halves see the same crossings. The comparator bench figures of the drawn comparator against its schematic are in the table of the floorplan. The load segments read 3.7 % high in the extraction, from their contact heads; both loads carry the same heads, so the preamp's balance does not move, and they are kept.
+
+Gain of a mismatch sample from another draw
+-------------------------------------------
+The calibration and drift benches converted a mismatch sample's output to °C with a gain from an hv_afe deck, which draws its devices in another order and so is another sample: over the 30 samples the gain spread from 79.7 to 86.2 mV/°C, so a printed residual could be several per cent off. Both benches now take the gain from two held runs of the whole circuit, the calibrated code held through trim_load with the transducers at their operating point and with one heated by 1 °C. The same netlist in the same element order draws the same devices, so the gain belongs to the sample. Each held run is its own ngspice process, because d_cosim allows one transient a session (a second ``tran`` or a ``reset`` loses the co-simulator's ports: "mismatched XSPICE/co-simulator input counts"). The bench fails when the held base output differs from the calibrated output by more than 2 mV, which would mean another draw. At tt with hv_core extracted, the held base read within 0.05 mV of the calibrated output, and two mismatch samples gave 80.8 and 83.4 mV/°C. In the CI run of commit 6c51f9d, with the three drawn blocks extracted, the 30 calibration samples' gains, each from its own draw, spread from 79.46 to 85.46 mV/°C, and every held base agreed with its calibrated output within the 2 mV that the bench allows.
+
+Model off its fitted code
+-------------------------
+The model was held to the transistors only near the code at which it was fitted. With an input offset planted across the DAC range, the whole circuit and the model picked codes one step apart at 3 of 12 offsets (tt, and ff_hot with 3.0 V), their residuals differed by up to 0.23 °C, and at code ±31 on the nominal die the model's ±2 °C step was 2 to 4 % off at the corners and 13 % off at ff_hot with 3.0 V. The model bench took the output at every code on the nominal die, so at a large code the output stood up to 0.8 V from mid, where the output stage compresses; in use a large code always nulls a large offset and the output stays near mid. The bench now measures each code under its own hold: an input offset planted on every finger of the input device (a delvto ``alter``, read back in the deck) that holds the output near mid at that code, within 11.2 mV at tt. The model solves the pair's tanh law for the correction that each code nulls at the input, so the DAC's levels, its DNL and the half unit come from the state of use, and the compression far from mid is left out.
+
+``make model-vs-circuit`` calibrates the whole circuit and the model at 12 planted offsets from -8 to +8 °C, at tt and at ff_hot with 3.0 V. On the files of commit 6c51f9d (run just before they were committed; the later edits before that commit changed only the model's record label, and none of the benches' circuits or figures) it printed codes equal at 12 of 12 offsets at tt and 11 of 12 at ff_hot with 3.0 V. At the circuit's own code the residuals agree within 0.0024 °C at tt and 0.0033 °C at ff_hot with 3.0 V, and the ±1 °C gains within 0.21 % and 1.29 %. What remains is the one offset where the codes differ: at ff_hot with 3.0 V and -6.3 °C, the circuit kept magnitude bit 2 at a trial where the model's static output was 5.21 mV past the trip point, so the circuit ended at +20.5 steps with a residual of +0.215 °C and the model at +19.5 steps with -0.081 °C. The model's residual at the circuit's code is +0.214 °C, so its levels agree there; the model has no settling, kickback or comparator noise, and which of these moved that decision was not run down. The circuit's residual there is still inside the 0.3 °C limit.
+
+Parts of the worst mismatch residual
+------------------------------------
+In the CI run of commit 8cdd5cd the worst of the 30 mismatch samples at tt left 0.205 °C, about 0.05 °C above half a step. The calibration bench now splits a sample's residual into its parts when ``HUNVELT_RESIDUAL_PARTS=1`` is set: the half step and the rounding (what the half unit leaves when zero lies in the interval that the search picked), the decision part (how far zero lies outside that interval, from a comparator trip point or an unsettled output), the DAC part (how far the half unit and the units used put the output from the interval's centre) and the settling (the largest difference between the output that the comparator saw before its strobe and the held output, at the two ends of the interval). ``make residual-parts`` runs the 30 samples at tt with the parts printed.
+
+``make residual-parts`` on the files of commit 6c51f9d (run just before they were committed, with the same samples as the CI run of that commit, whose worst is the same 0.185 °C), with hv_core, hv_comp and hv_bias extracted, found the worst sample (sample 22) left 0.185 °C: a half step of 0.148 °C, all of it used by the rounding, a decision part of 0.044 °C (3.8 mV at its 85.5 mV/°C), a DAC part of 0.007 °C and 1.3 mV (0.016 °C) of settling. The largest part is the rounding, as designed; the largest part beyond it is the decision, and it is the only sample of the 30 with one. Its settling at the two ends of the interval was 1.3 mV, so most of the 3.8 mV most likely lies at the comparator's trip point; the entry on the last search decision above puts a 4 mV trip point at about three sigma of the comparator's mismatch offset (its preamp pair is W=16 L=2 a side). The trip point of this sample was not measured on its own. The worst residual is now under the 0.2 °C goal for every one of the 30 samples, so the comparator was left as it is; a pair of four times the area would halve that offset, at the price of four times its capacitance on vout. The extracted blocks change the order in which a sample draws its devices, so sample 22 here is not the worst sample of the earlier run.
+
+make sim stopped on the modes' rows
+-----------------------------------
+Once the lock held the rows of the two modes, ``signoff sim signoff/hunvelt.toml calib`` and ``func`` reported those rows as not measured and exited non-zero, so ``make sim``, the README's first command, failed at tt although every figure that it prints was there, and ``make test``, which runs it on a fresh copy, would have failed CI. ``signoff sim`` judges every row of a bench and does not read ``signoff/pending``. ``make sim``, ``make residual-parts`` and the two drift targets now run their benches through ``benches/sim.toml``, which holds the corner, cells and benches of the project's configuration and no row; a unit test holds it to them. Every row is still judged by ``signoff run`` in CI.

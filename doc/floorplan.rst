@@ -1,14 +1,21 @@
-hv_core floorplan
-=================
+Floorplans of the drawn blocks
+==============================
+
+Three analog blocks are drawn: hv_core, hv_comp and hv_bias, each by one Magic script in ``layout/`` that places the kit's own device generators and wires them by hand. ``make layout`` runs the three scripts and writes ``build/layout/BLOCK.gds``; the drawing primitives that they share (rectangles, vias, wires, device placement, tap rings) are in ``layout/primitives.tcl``. Every bench of the project's configuration simulates the three extracted netlists (Magic, capacitance only), and each block has its own sign-off configuration in ``signoff/``. The level shifters and the output switch are not drawn, and no top level is drawn, so the wire loads between blocks stay the estimates of ``cells/hv_afe.spice`` (the output node, the bias lines and the code lines).
+
+The PNGs are made by ``layout/plot_layout.py`` with KLayout's Python module, for example ``python3 layout/plot_layout.py build/layout/hv_comp.gds doc/hv_comp_layout.png``, from the GDS that ``make layout`` wrote from the scripts committed with this page. They show nwell, deep nwell, diffusion, poly, the poly resistor implant, li, metal 1 to 4 and the MIM top plate.
+
+hv_core
+-------
 
 hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 262.3 µm wide and 393.8 µm tall (103,290 µm²), with transducer xqa at the bottom end and xqb at the top end, so the centres of the two transducers are 387 µm apart. Between them the arrays are stacked in this order, from xqa upwards: feeds, tail and input pair, third mirror, NMOS loads and copies, the NMOS steering switches with the NMOS halves of the bit inverters, the PMOS halves of the bit inverters, DAC, and the resistors.
 
 .. figure:: hv_core_layout.png
 
-   hv_core as drawn (xqa at the bottom). Made by ``layout/plot_hv_core.py`` from the GDS that ``make layout`` wrote from the script committed with this page, the same layout that passed the ``signoff run signoff/hv_core.toml`` recorded below. Shown are nwell, diffusion, poly, the poly resistor implant, li and metal 1 to 3.
+   hv_core as drawn (xqa at the bottom).
 
 Matched arrays
---------------
+~~~~~~~~~~~~~~
 
 Every MOS is a single-finger generator cell with its own guard ring turned off. Each array gets one ring of taps, and a tap strip runs along every row inside it, because Magic's latch-up rules want every diffusion within 15 µm of a tap. The PMOS arrays sit in one nwell each, tied to vdda by their n-tap rings, and the NMOS arrays and the resistors are ringed by p-taps on vss. Dummies have every terminal on their array's supply, so LVS drops them.
 
@@ -56,16 +63,16 @@ Each of the four nets then has its centroid at the array's centre. The DAC units
 R_L and the divider are made of segments, so that RT and RB come from identical pieces. RT and RB are four 175 µm segments each, in the order RT RB RB RT RT RB RB RT, which gives them a common centroid, and R_L is two 145 µm halves in the two outer rows. The segments are never bent, because Magic extracts a generator snake about 2 % short of its drawn length (29.34 µm for three 10 µm turns), which fails the 1 % size match. Each segment brings its own contact heads into the extracted netlist. In the kit's model this adds about 0.5 % to the divider and 0.4 % to R_L against the schematic's single devices.
 
 Wiring
-------
+~~~~~~
 
 Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of 34 tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. The ports and the probed nets (ea, eb, da, db, vref) are labelled on their trunk tracks in the top cell. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
 
 The extracted netlist is flat and renumbers devices, so the transducers come out as, for example, ``X14 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40``. The benches find them by their emitter nets and heat them through ``@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]``.
 
 Checks
-------
+~~~~~~
 
-``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. In the CI run (``.ci/run`` on a clean clone) of commit 8cdd5cd it gave:
+``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. In the CI run (``.ci/run`` on a clean clone) of commit 6c51f9d it gave the same figures as in the CI run of commit 8cdd5cd, which drew hv_core as it is now:
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +107,128 @@ Checks
      - 1, 0
      - 1, 0
      - 1, 1
+
+hv_comp
+-------
+
+hv_comp is drawn by ``layout/hv_comp.tcl``. The cell is 56.03 µm wide and 157.81 µm tall (8,882 µm²). From the bottom up: the preamp pair in its isolated p-well, the tails and cascodes, the StrongARM latch with its buffers and the SR latch in two arrays (NMOS, then PMOS), and at the top the two load resistors with the two MIM capacitors over them.
+
+.. figure:: hv_comp_layout.png
+
+   hv_comp as drawn (the preamp pair at the bottom, the loads and capacitors at the top).
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - devices
+     - arrangement
+   * - preamp pair
+     - xinp (A) and xinn (B), two W=8 L=2 fingers each
+     - one row, A B B A, a dummy at each end, in a p-well over deep nwell whose ring is the body net tail, as in the schematic
+   * - tails and cascodes
+     - xtail1, xtail2, xcn and xcp (two W=6 fingers each)
+     - one row, mirrored about the axis
+   * - StrongARM and SR latch
+     - every latch device of either half, the buffers, the SR latch and the output inverter
+     - one NMOS and one PMOS array; each row's right half is its left half mirrored about the axis
+   * - loads
+     - xrn and xrp, eight 26.5 µm res_high_po w=0.69 segments each
+     - sixteen horizontal segments, A B B A four times over, a dummy at each end
+   * - capacitors
+     - xcon and xcop, MIM 12 × 12 µm
+     - side by side over the load segments, each on its own side of the axis
+
+The comparator's offset moves by about 2 mV for each fF of difference between x1 and x2 or between d1 and d2, so the latch is an exact mirror about one vertical axis that every array shares. Its internal nets (s, r, x1, x2, d1, d2) run on metal 2 trunks in a corridor on the axis, the buses of each channel mirror each other about strobe, foot and tail, and every stub crosses all the buses of its side of the channel, so both halves see the same crossings. The other nets reach a trunk of eleven tracks on the left edge; inp, inn and vbn stay in one channel each and are labelled on their buses. The load segments are never bent, for the reason given for hv_core, and each brings its own contact heads, so both loads extract about 3.7 % above the schematic's value, alike.
+
+The ``signoff run signoff/hv_comp.toml`` in the CI run of commit 6c51f9d gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, KLayout and Magic
+     - no violation
+   * - LVS
+     - 35 devices and 7 ports match
+   * - wiring capacitance
+     - 768.6 fF
+   * - layout fault (the right regeneration device drawn with the left one's nets)
+     - caught by LVS
+   * - residual_offset, whole circuit with hv_comp extracted and every other block as schematic (°C), limit 0.3
+     - 0.042 (tt), 0.110 (ss_cold), 0.134 (ff_hot)
+
+The comparator bench (``signoff sim signoff/hunvelt.toml comp``, one run a corner on the tree of commit 6c51f9d, run before it was committed with the same hv_comp script and benches) gives, for the extracted hv_comp against its schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - comp_offset_mv, extracted / schematic
+     - 0.494 / -0.005
+     - 0.244 / -0.005
+     - 0.494 / -0.005
+   * - comp_delay_ns, extracted / schematic
+     - 2.30 / 0.75
+     - 2.43 / 0.78
+     - 2.38 / 0.79
+   * - kickback_mv, extracted / schematic
+     - 1.74 / 0.34
+     - 1.32 / 0.19
+     - 2.21 / 0.61
+
+The offset of the drawn comparator is under 0.5 mV, or 0.006 °C at the core's gain. Its delay, well inside the 500 ns between strobe and the next code, and its kickback grow with the wiring of the latch nodes; the kickback is measured at the bench's input, and on vout it is divided by the preamp and settled before each decision.
+
+hv_bias
+-------
+
+hv_bias is drawn by ``layout/hv_bias.tcl``. The cell is 242.52 µm wide and 347.36 µm tall (84,242 µm²). From the bottom up: the resistor array, the DAC's reference PNP, the beta multiplier, the small PMOS and NMOS arrays (the vbp diode, the start-up, the vbn family, the follower pair and the slew-boost sense), the boost pull-down, and the vbd diode block.
+
+.. figure:: hv_bias_layout.png
+
+   hv_bias as drawn (the resistor array at the bottom, the vbd diode block at the top).
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - devices
+     - arrangement
+   * - R_D and R_B
+     - R_D as twelve 96.6 µm res_high_po w=0.35 segments in series, R_B one 15.8 µm segment
+     - one array of equal-width straight segments at a 1.2 µm pitch, R_B in the middle row between two fill dummies, R_D's segments six below and six above it, a full-length dummy at each end
+   * - beta multiplier
+     - the reference device (four W=25 L=2 fingers on pgate) and the four degenerated units (sixteen W=25 L=2 fingers on rsource)
+     - three rows: eight degenerated fingers, the four reference fingers, eight degenerated fingers, each row with a dummy at either end, so both groups centre on the middle row; the degenerated rows sit in their own wells, because their bodies are on rsource
+   * - follower pair
+     - the two W=4 L=4 followers
+     - side by side in one row, a dummy at each end
+   * - vbd diode
+     - 51 W=1 L=20 units and the eight boost sense units
+     - an 8 × 8 block, the 51 units about its centre with five spares, the sense units in the first column, all inside a ring of dummies
+
+The start-up, pull and boost nodes are each moved by well under 1 µA, so their wiring has to stay within a few fF of their devices: the small arrays are stacked and aligned left, and nets that an array keeps to itself are joined on metal 2 in a straight line. Every other net reaches a trunk on the left edge.
+
+The ``signoff run signoff/hv_bias.toml`` in the CI run of commit 6c51f9d gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - DRC, KLayout and Magic
+     - no violation
+   * - LVS
+     - 93 devices and 5 ports match
+   * - wiring capacitance
+     - 3879 fF
+   * - layout fault
+     - none listed for hv_bias
+   * - bias_startup, settling after a 1 µs / 100 µs supply ramp (µs), limit 16
+     - 2.72 / 0 (tt), 2.60 / 0 (ss_cold), 2.65 / 0 (ff_hot)
+
+The same bias bench runs in hunvelt.toml, where the project's own row bias_settle_search holds the settling to 3 µs, so that the bias has settled well before the first strobe of the power-up search, 4.5 µs after the supplies are final in the worst clock phase (design review, row 25). The design notes record how the drawn bias first settled in 8.5 µs and what brought it under 3 µs.

@@ -70,7 +70,7 @@ def transfer(model, source):
     axis.set_ylabel("vout - vmid at the calibrated code (mV)")
     axis.grid(alpha=0.3)
     axis.legend()
-    save(figure, "datasheet_transfer.png", f"model, parameters from block runs on the extracted hv_core; {source}")
+    save(figure, "datasheet_transfer.png", f"model, parameters from block runs on the extracted hv_core, hv_comp and hv_bias; {source}")
 
 
 def residual(run, model, source):
@@ -86,7 +86,7 @@ def residual(run, model, source):
     axis.set_ylim(0, 0.35)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper right")
-    save(figure, "datasheet_residual.png", f"samples: extracted hv_core, tt; {source}")
+    save(figure, "datasheet_residual.png", f"samples: extracted hv_core, hv_comp and hv_bias, tt; {source}")
 
 
 def drift(run, source):
@@ -103,7 +103,7 @@ def drift(run, source):
     axis.set_ylabel("held-code offset (°C)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    save(figure, "datasheet_drift.png", f"calibrated at 27 °C, code held; extracted hv_core; {source}")
+    save(figure, "datasheet_drift.png", f"calibrated at 27 °C, code held; extracted hv_core, hv_comp and hv_bias; {source}")
 
 
 def noise(model, source):
@@ -113,7 +113,7 @@ def noise(model, source):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input-referred noise (m°C/√Hz)")
     axis.grid(alpha=0.3, which="both")
-    save(figure, "datasheet_noise.png", f".noise at tt on the extracted hv_core, referred to the input; {source}")
+    save(figure, "datasheet_noise.png", f".noise at tt on the extracted hv_core, hv_comp and hv_bias, referred to the input; {source}")
 
 
 def main():
