@@ -151,12 +151,17 @@ def gate_devices(text, prefix, gate, parameter, model=PFET):
     return [f"@m.{prefix.lower()}.{name}.m{model.lower()}[{parameter}]" for name in found]
 
 
-def netlist_text(corner):
-    """signoff's netlist, followed by the schematics of the blocks it does not hold."""
+def read_netlist(corner):
+    """signoff's netlist as it hands it over."""
     try:
-        text = pathlib.Path(corner.netlist).read_text()
+        return pathlib.Path(corner.netlist).read_text()
     except OSError as error:
         raise BenchError(f"cannot read the netlist: {error}") from None
+
+
+def netlist_text(corner):
+    """signoff's netlist, followed by the schematics of the blocks it does not hold."""
+    text = read_netlist(corner)
     for path in schematic_cells(corner, text=text):
         text += "\n" + pathlib.Path(path).read_text()
     return text
@@ -192,33 +197,52 @@ class InputOffset:
         self.netlist = netlist
         self.gate = gate
 
-    def lines(self, prefix):
-        """.control lines for one deck, before its first analysis."""
+    def paths(self, prefix):
+        return gate_devices(self.netlist, prefix, self.gate, "delvto")
+
+    def base_lines(self, prefix):
+        """.control lines that read the kit's delvto of every device once, before the first plant."""
         lines = []
-        for index, path in enumerate(gate_devices(self.netlist, prefix, self.gate, "delvto")):
-            lines += [f"let delvto_base_{index} = {path}",
-                      f"let delvto_want_{index} = delvto_base_{index} + {self.volts:.6e}",
-                      f"alter {path} = $&delvto_want_{index}",
-                      f"let delvto_set_{index} = {path}",
-                      f'echo "delvto_base_{index} = $&delvto_base_{index}"',
-                      f'echo "delvto_set_{index} = $&delvto_set_{index}"']
+        for index, path in enumerate(self.paths(prefix)):
+            lines += [f"let delvto_base_{index} = {path}", f'echo "delvto_base_{index} = $&delvto_base_{index}"']
         return lines
 
-    def expect(self, prefix):
-        count = len(gate_devices(self.netlist, prefix, self.gate, "delvto"))
-        return [f"delvto_{kind}_{index}" for index in range(count) for kind in ("base", "set")]
+    def plant_lines(self, prefix, label="delvto_set"):
+        """.control lines that set every device to its kit delvto plus this shift, read back as label_N.
 
-    def check(self, figures, name):
+        Each plant starts from the base that base_lines read, so it replaces an earlier
+        plant of the same deck instead of adding to it.
+        """
+        lines = []
+        for index, path in enumerate(self.paths(prefix)):
+            lines += [f"let {label}_want_{index} = delvto_base_{index} + {self.volts:.6e}",
+                      f"alter {path} = $&{label}_want_{index}",
+                      f"let {label}_{index} = {path}",
+                      f'echo "{label}_{index} = $&{label}_{index}"']
+        return lines
+
+    def lines(self, prefix):
+        """.control lines for a deck with this one plant, before its first analysis."""
+        return self.base_lines(prefix) + self.plant_lines(prefix)
+
+    def base_expect(self, prefix):
+        return [f"delvto_base_{index}" for index in range(len(self.paths(prefix)))]
+
+    def expect(self, prefix, label="delvto_set", base=True):
+        plant = [f"{label}_{index}" for index in range(len(self.paths(prefix)))]
+        return (self.base_expect(prefix) if base else []) + plant
+
+    def check(self, figures, name, label="delvto_set"):
         """Every device must read back its own delvto plus the shift, or the alter missed."""
-        index = 0
-        while f"delvto_set_{index}" in figures:
-            moved = figures[f"delvto_set_{index}"] - figures[f"delvto_base_{index}"]
+        count = len(self.paths("x"))
+        for index in range(count):
+            for figure in (f"delvto_base_{index}", f"{label}_{index}"):
+                if figure not in figures:
+                    raise BenchError(f"{name}: no read-back {figure} of the planted offset")
+            moved = figures[f"{label}_{index}"] - figures[f"delvto_base_{index}"]
             if abs(moved - self.volts) > 1e-6:
-                raise BenchError(f"{name}: delvto moved by {moved:.6g} V, not {self.volts:.6g} V")
-            index += 1
-        if not index:
-            raise BenchError(f"{name}: no planted delvto read back")
-        return index
+                raise BenchError(f"{name}: {label}_{index} moved delvto by {moved:.6g} V, not {self.volts:.6g} V")
+        return count
 
 
 def parse_figures(text):
@@ -376,12 +400,7 @@ def schematic_cells(corner, needed=ANALOG_CELLS, text=None):
     A configuration of kind analog hands over its own drawn block alone, so a bench
     that needs the whole circuit takes the other blocks from their schematics.
     """
-    if text is None:
-        try:
-            text = pathlib.Path(corner.netlist).read_text()
-        except OSError as error:
-            raise BenchError(f"cannot read the netlist: {error}") from None
-    have = defined_subckts(text)
+    have = defined_subckts(read_netlist(corner) if text is None else text)
     missing = [cell for cell in needed if cell not in have]
     for cell in missing:
         if not (CELLS / f"{cell}.spice").is_file():

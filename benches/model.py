@@ -35,52 +35,39 @@ SPECTRUM = "model_noise_spectrum.txt"
 DC_START = ".control\nset num_threads=1\noption noopiter"
 
 
-def input_devices(netlist):
-    """delvto of every finger of the input device on ea, as ngspice names it in these decks."""
-    return hb.gate_devices(netlist, "xcore", "ea", "delvto")
+PREFIX = "xcore"
 
 
-def base_lines(devices):
-    return [f"let delvto_base_{index} = {path}" for index, path in enumerate(devices)]
+def plant_lines(plants):
+    """The deck's one reading of the kit's delvto, and each planted offset's lines by its label.
 
-
-def plant_lines(devices, offset, label):
-    """Every input finger at its own delvto plus the shift of a planted offset, read back as label_delvto_N.
-
-    The deck must first read the kit's delvto into delvto_base_N (base_lines), so
-    that each plant replaces the last one instead of adding to it.
+    Every plant starts from that reading, so it replaces the one before; it reads back as LABEL_N.
     """
-    lines = []
-    for index, path in enumerate(devices):
-        lines += [f"let want = delvto_base_{index} + {offset.volts:.9e}", f"alter {path} = $&want",
-                  f"let moved = {path} - delvto_base_{index}", f'echo "{label}_delvto_{index} = $&moved"']
-    return lines
+    first = next(iter(plants.values()))
+    return first.base_lines(PREFIX), {label: offset.plant_lines(PREFIX, label) for label, offset in plants.items()}
 
 
-def plant_expect(plants, count):
-    return [f"{label}_delvto_{index}" for label in plants for index in range(count)]
-
-
-def check_plants(figures, plants, count):
-    """Each planted state must read back its shift on every finger, or the alter missed."""
-    if not count:
-        raise hb.BenchError("no input device to plant an offset on")
+def plant_expect(plants):
+    names = next(iter(plants.values())).base_expect(PREFIX)
     for label, offset in plants.items():
-        for index in range(count):
-            name = f"{label}_delvto_{index}"
-            if name not in figures:
-                raise hb.BenchError(f"no read-back {name} of the planted offset")
-            if abs(figures[name] - offset.volts) > 1e-6:
-                raise hb.BenchError(f"{name}: delvto moved by {figures[name]:.6g} V, not {offset.volts:.6g} V")
+        names += offset.expect(PREFIX, label, base=False)
+    return names
+
+
+def check_plants(figures, plants, name):
+    """Each planted state must read back its shift on every finger, or the alter missed."""
+    for label, offset in plants.items():
+        offset.check(figures, name, label)
 
 
 def output_lines(label):
     return ["op", "let vv = v(vo) - v(vmid)", f'echo "{label} = $&vv"']
 
 
-def dc_deck(corner, heaters, devices, plants):
+def dc_deck(corner, heaters, plants):
     """Heating, a planted offset and full scale of either sign at code 0, then the ambient pair."""
-    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base_lines(devices)
+    base, plant = plant_lines(plants)
+    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base
     lines += [gain.set_code(0, 0, 0, corner.vdd)] + output_lines("heat_base")
     lines += ["let ee = v(xcore.ea)", 'echo "ea_base = $&ee"', "let ee = v(xcore.eb)", 'echo "eb_base = $&ee"']
     for side, path in heaters.items():
@@ -91,7 +78,7 @@ def dc_deck(corner, heaters, devices, plants):
 
     # a planted input offset against heating, for the holds below and for make model-vs-circuit
     for label, offset in plants.items():
-        lines += plant_lines(devices, offset, label)
+        lines += plant[label]
         if offset.celsius:
             lines += output_lines(label)
 
@@ -106,12 +93,12 @@ def dc_deck(corner, heaters, devices, plants):
     return "\n".join(lines + [".endc"])
 
 
-def dc_expect(plants, count):
+def dc_expect(plants):
     names = ["heat_base", "ea_base", "eb_base", "reach_0", "reach_1", "ambient_cool", "ambient_warm"]
     names += [label for label, offset in plants.items() if offset.celsius]
     for side in ("a", "b"):
         names += [f"heat_{side}_{rise}" for rise in HEATING_C] + [f"e{side}_{rise}" for rise in HEATING_C]
-    return names + plant_expect(plants, count)
+    return names + plant_expect(plants)
 
 
 def check_temperatures(corner, name, count, ambient=True):
@@ -136,23 +123,28 @@ def hold_plants(netlist, offset_c, step_c, plant_c_per_c):
     return plants
 
 
-def levels_deck(corner, devices, holds):
+def hold_labels(holds):
+    return {f"hold_{sign}_{magnitude}": offset for (sign, magnitude), offset in holds.items()}
+
+
+def levels_deck(corner, holds):
     """Output at every code with the half unit off and on, each magnitude under its own hold."""
-    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base_lines(devices)
-    for (sign, magnitude), offset in holds.items():
-        lines += plant_lines(devices, offset, f"hold_{sign}_{magnitude}")
+    base, plant = plant_lines(hold_labels(holds))
+    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base
+    for sign, magnitude in holds:
+        lines += plant[f"hold_{sign}_{magnitude}"]
         for half, label in ((0, "level"), (1, "half")):
             lines += [gain.set_code(sign, magnitude, half, corner.vdd)] + output_lines(f"{label}_{sign}_{magnitude}")
     return "\n".join(lines + [".endc"])
 
 
-def held_levels(corner, devices, holds):
+def held_levels(corner, holds):
     """Output at every code under its hold, and the half unit's move, both in mV."""
-    plants = {f"hold_{sign}_{magnitude}": offset for (sign, magnitude), offset in holds.items()}
-    expect = [f"{label}_{s}_{m}" for label in ("level", "half") for s, m in holds] + plant_expect(plants, len(devices))
-    figures = hb.run_deck(corner, "model_levels", levels_deck(corner, devices, holds), expect, cells=())
+    plants = hold_labels(holds)
+    expect = [f"{label}_{s}_{m}" for label in ("level", "half") for s, m in holds] + plant_expect(plants)
+    figures = hb.run_deck(corner, "model_levels", levels_deck(corner, holds), expect, cells=())
     check_temperatures(corner, "model_levels", 2 * len(holds), ambient=False)
-    check_plants(figures, plants, len(devices))
+    check_plants(figures, plants, "model_levels")
     levels = [[1000 * figures[f"level_{s}_{m}"] for m in range(hm.MAGNITUDES)] for s in (0, 1)]
     half = [[1000 * (figures[f"half_{s}_{m}"] - figures[f"level_{s}_{m}"]) for m in range(hm.MAGNITUDES)]
             for s in (0, 1)]
@@ -245,13 +237,11 @@ def step_error_pct(model_mv, transistor_mv):
 
 def block_runs(corner, netlist, heaters):
     """Every parameter of the model, from this corner's own runs."""
-    devices = input_devices(netlist)
     plants = {label: hb.InputOffset(netlist, celsius)
               for label, celsius in (("plant_up", PLANT_C), ("plant_down", -PLANT_C), ("plant_off", 0.0))}
-    dc = hb.run_deck(corner, "model_dc", dc_deck(corner, heaters, devices, plants),
-                     dc_expect(plants, len(devices)), cells=())
+    dc = hb.run_deck(corner, "model_dc", dc_deck(corner, heaters, plants), dc_expect(plants), cells=())
     check_temperatures(corner, "model_dc", 1 + 2 * len(HEATING_C) + 2 + 2)
-    check_plants(dc, plants, len(devices))
+    check_plants(dc, plants, "model_dc")
 
     moves = {side: [1000 * (dc[f"e{side}_{rise}"] - dc[f"e{side}_base"]) for rise in HEATING_C]
              for side in heaters}
@@ -273,7 +263,7 @@ def block_runs(corner, netlist, heaters):
     offset_c = hm.pair_input_c(1000 * dc["heat_base"], gain_mean, scale)
     step_c = 1000 * (dc["reach_0"] - dc["reach_1"]) / (2 * (hm.MAGNITUDES - 1)) / gain_mean
     holds = hold_plants(netlist, offset_c, step_c, plant_c_per_c)
-    levels, half = held_levels(corner, devices, holds)
+    levels, half = held_levels(corner, holds)
 
     trials = comp_trials(corner)
     comp_offset_v = trip_point(trials, -TRIP_LIMIT_V, TRIP_LIMIT_V)

@@ -1,7 +1,7 @@
 Floorplans of the drawn blocks
 ==============================
 
-Three analog blocks are drawn: hv_core, hv_comp and hv_bias, each by one Magic script in ``layout/`` that places the kit's own device generators and wires them by hand. ``make layout`` runs the three scripts and writes ``build/layout/BLOCK.gds``; the drawing primitives that they share (rectangles, vias, wires, device placement, tap rings) are in ``layout/primitives.tcl``. Every bench of the project's configuration simulates the three extracted netlists (Magic, capacitance only), and each block has its own sign-off configuration in ``signoff/``. The level shifters and the output switch are not drawn, and no top level is drawn, so the wire loads between blocks stay the estimates of ``cells/hv_afe.spice`` (the output node, the bias lines and the code lines).
+Three analog blocks are drawn: hv_core, hv_comp and hv_bias, each by one Magic script in ``layout/`` that places the kit's own device generators and wires them by hand. ``make layout`` runs the three scripts and writes ``build/layout/BLOCK.gds``; the drawing primitives that they share (rectangles, vias, wires, device placement, tap rings, bus taps and row widths) are in ``layout/primitives.tcl``. Every bench of the project's configuration simulates the three extracted netlists (Magic, capacitance only), and each block has its own sign-off configuration in ``signoff/``. The level shifters and the output switch are not drawn, and no top level is drawn, so the wire loads between blocks stay the estimates of ``cells/hv_afe.spice`` (the output node, the bias lines and the code lines).
 
 The PNGs are made by ``layout/plot_layout.py`` with KLayout's Python module, for example ``python3 layout/plot_layout.py build/layout/hv_comp.gds doc/hv_comp_layout.png``, from the GDS that ``make layout`` wrote from the scripts committed with this page. They show nwell, deep nwell, diffusion, poly, the poly resistor implant, li, metal 1 to 4 and the MIM top plate.
 

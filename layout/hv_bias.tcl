@@ -31,13 +31,6 @@ proc channel {name ybase netlist} {
     return [expr {0.9 * 2 + 0.8 * ($i - 1)}]
 }
 
-proc tap {name net x} {
-    global bus busx
-    via2 $x $bus($name,$net)
-    lappend busx($name,$net) $x
-    return $bus($name,$net)
-}
-
 # Stubs from the rows above and below share a channel, so a clash of two nets stops the script
 proc stub {name net x y} {
     global stubs
@@ -86,13 +79,6 @@ proc channel_order {lower upper} {
     foreach net $lower {if {$net in $upper} {lappend order $net}}
     foreach net $upper {if {$net ni $lower} {lappend order $net}}
     return $order
-}
-
-proc row_width {row gap} {
-    global dev
-    set total 0.0
-    foreach entry $row {set total [expr {$total + $dev([lindex $entry 0],bw) + $gap}]}
-    return [expr {$total - $gap}]
 }
 
 proc row_depth {row} {
@@ -157,15 +143,6 @@ proc join_local {} {
     }
     array unset local
     array unset points
-}
-
-proc ring_tie {name net x} {
-    global bus
-    set y $bus($name,$net)
-    mcon $x $y
-    rect li [expr {$x - 0.2}] [expr {$y - 0.7}] [expr {$x + 0.2}] $y
-    via1 $x $y
-    tap $name $net $x
 }
 
 proc tap_strip {y_strip x1 x2 diff contact} {

@@ -56,13 +56,6 @@ proc channel {name ybase parts} {
     return [expr {0.9 * 2 + 0.7 * ($i - 1)}]
 }
 
-proc tap {name net x} {
-    global bus busx
-    via2 $x $bus($name,$net)
-    lappend busx($name,$net) $x
-    return $bus($name,$net)
-}
-
 proc stub {name net x y} {
     global edge
     tap $name $net $x
@@ -111,13 +104,6 @@ proc row_nets {row part} {
     return [lsort -unique $found]
 }
 
-proc row_width {row gap} {
-    global dev
-    set total 0.0
-    foreach entry $row {set total [expr {$total + $dev([lindex $entry 0],bw) + $gap}]}
-    return [expr {$total - $gap}]
-}
-
 proc row_depth {row} {
     global dev
     set below 0.0; set above 0.0
@@ -153,15 +139,6 @@ proc mos_row {row x0 cy gap below above} {
         }
         set x [expr {$x + $dev($key,bw) + $gap}]
     }
-}
-
-proc ring_tie {name net x} {
-    global bus
-    set y $bus($name,$net)
-    mcon $x $y
-    rect li [expr {$x - 0.2}] [expr {$y - 0.7}] [expr {$x + 0.2}] $y
-    via1 $x $y
-    tap $name $net $x
 }
 
 proc tap_strip {x1 x2 y diff contact} {

@@ -33,13 +33,6 @@ proc channel {name ybase netlist} {
     return [expr {0.9 * 2 + 0.8 * ($i - 1)}]
 }
 
-proc tap {name net x} {
-    global bus busx
-    via2 $x $bus($name,$net)
-    lappend busx($name,$net) $x
-    return $bus($name,$net)
-}
-
 proc stub {name net x y} {
     set y_bus [tap $name $net $x]
     vwire m2 $x $y $y_bus
@@ -65,13 +58,6 @@ proc row_nets {row part} {
         if {$part eq "gate"} {lappend found $gate} else {lappend found $drain $source}
     }
     return [lsort -unique $found]
-}
-
-proc row_width {row gap} {
-    global dev
-    set total 0.0
-    foreach entry $row {set total [expr {$total + $dev([lindex $entry 0],bw) + $gap}]}
-    return [expr {$total - $gap}]
 }
 
 proc row_depth {row} {
@@ -105,15 +91,6 @@ proc mos_row {row x0 cy gap below above} {
         stub $below $gate $cx $y_gate
         set x [expr {$x + $dev($key,bw) + $gap}]
     }
-}
-
-proc ring_tie {name net x} {
-    global bus
-    set y $bus($name,$net)
-    mcon $x $y
-    rect li [expr {$x - 0.2}] [expr {$y - 0.7}] [expr {$x + 0.2}] $y
-    via1 $x $y
-    tap $name $net $x
 }
 
 # MOS array: rows bottom up, a channel below and above each, one ring, one nwell for PMOS

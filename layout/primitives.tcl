@@ -81,3 +81,31 @@ proc ring {x1 y1 x2 y2 diff contact} {
     }
 }
 
+# helpers of the array scripts, which keep their buses in bus(CHANNEL,NET), their taps
+# in busx(CHANNEL,NET) and their device cells in dev()
+
+# a via2 from a stub onto its bus, remembered so that the bus spans it
+proc tap {name net x} {
+    global bus busx
+    via2 $x $bus($name,$net)
+    lappend busx($name,$net) $x
+    return $bus($name,$net)
+}
+
+# width of a row of device cells with this gap between them
+proc row_width {row gap} {
+    global dev
+    set total 0.0
+    foreach entry $row {set total [expr {$total + $dev([lindex $entry 0],bw) + $gap}]}
+    return [expr {$total - $gap}]
+}
+
+# a tap ring's li strip tied up to the ring's bus in a channel
+proc ring_tie {name net x} {
+    global bus
+    set y $bus($name,$net)
+    mcon $x $y
+    rect li [expr {$x - 0.2}] [expr {$y - 0.7}] [expr {$x + 0.2}] $y
+    via1 $x $y
+    tap $name $net $x
+}

@@ -364,38 +364,41 @@ def test_plant_that_did_nothing_fails():
 
 def plants_and_readback():
     plants = {"plant_up": hb.InputOffset(NETLIST, 2.0), "plant_off": hb.InputOffset(NETLIST, 0.0)}
-    figures = {f"{label}_delvto_{index}": offset.volts for label, offset in plants.items() for index in range(4)}
+    figures = {f"delvto_base_{index}": 0.001 * index for index in range(4)}
+    figures.update({f"{label}_{index}": 0.001 * index + offset.volts
+                    for label, offset in plants.items() for index in range(4)})
     return plants, figures
 
 
 def test_planted_offsets_read_back():
     plants, figures = plants_and_readback()
-    bench.check_plants(figures, plants, 4)
+    assert len(bench.plant_expect(plants)) == 3 * 4
+    bench.check_plants(figures, plants, "deck")
 
 
-@pytest.mark.parametrize("damage", ["missing", "moved", "no device"])
+@pytest.mark.parametrize("damage", ["missing", "moved", "no base"])
 def test_planted_offset_that_missed_fails(damage):
     plants, figures = plants_and_readback()
-    count = 4
     if damage == "missing":
-        del figures["plant_up_delvto_3"]
+        del figures["plant_up_3"]
     elif damage == "moved":
-        figures["plant_up_delvto_1"] = 0.0
+        figures["plant_up_1"] = 0.0
     else:
-        count = 0
+        del figures["delvto_base_2"]
     with pytest.raises(hb.BenchError):
-        bench.check_plants(figures, plants, count)
+        bench.check_plants(figures, plants, "deck")
 
 
 def test_levels_deck_holds_each_magnitude_before_its_two_codes(tmp_path):
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_VDD": "3.3", "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
-    devices = bench.input_devices(NETLIST)
-    deck = bench.levels_deck(hb.Corner(env), devices, bench.hold_plants(NETLIST, 0.2, 0.3, 1.0))
+    devices = hb.gate_devices(NETLIST, "xcore", "ea", "delvto")
+    deck = bench.levels_deck(hb.Corner(env), bench.hold_plants(NETLIST, 0.2, 0.3, 1.0))
     lines = deck.splitlines()
     assert lines.count("op") == 4 * hm.MAGNITUDES
     assert sum(line.startswith("alter @m.xcore.") for line in lines) == 2 * hm.MAGNITUDES * len(devices)
-    held = lines.index('echo "hold_1_7_delvto_0 = $&moved"')
+    assert sum(line.startswith("let delvto_base_") for line in lines) == len(devices)
+    held = lines.index('echo "hold_1_7_0 = $&hold_1_7_0"')
     assert lines.index('echo "level_1_7 = $&vv"') > held
     assert lines.index('echo "half_1_7 = $&vv"') > held
 

@@ -106,22 +106,27 @@ def test_planted_offset_shifts_every_finger_by_the_kit_slope():
     alters = [line for line in lines if line.startswith("alter")]
     assert [line.split()[1] for line in alters] == \
         [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x0", "x2", "x6", "x10")]
-    assert "let delvto_want_3 = delvto_base_3 + 1.246000e-02" in lines
+    assert "let delvto_set_want_3 = delvto_base_3 + 1.246000e-02" in lines
+    assert lines.index("let delvto_base_3 = " + alters[3].split()[1]) < lines.index(alters[0])
     assert len(offset.expect("xdut.xafe.xcore")) == 8
 
 
 def test_planted_offset_sign_follows_the_heated_side():
     assert hb.InputOffset(SCHEMATIC, -7.0).volts == pytest.approx(-0.01246)
-    assert "+ -1.246000e-02" in hb.InputOffset(SCHEMATIC, -7.0).lines("xcore")[1]
+    assert any(line.endswith("+ -1.246000e-02") for line in hb.InputOffset(SCHEMATIC, -7.0).lines("xcore"))
 
 
 def test_planted_offset_check_reads_back_each_device():
     offset = hb.InputOffset(EXTRACTED, 7.0)
     good = {"delvto_base_0": 0.003, "delvto_set_0": 0.01546,
             "delvto_base_1": -0.002, "delvto_set_1": 0.01046}
-    assert offset.check(good, "deck") == 2
+    good.update({"delvto_base_2": 0.0, "delvto_set_2": 0.01246, "delvto_base_3": 0.001, "delvto_set_3": 0.01346})
+    assert offset.check(good, "deck") == 4
+    assert offset.check({name.replace("delvto_set", "hold"): value for name, value in good.items()},
+                        "deck", "hold") == 4
     for missed in ({**good, "delvto_set_1": -0.002}, {**good, "delvto_set_0": 0.003 - 0.01246},
-                   {**good, "delvto_set_0": 0.003 + 2 * 0.01246}, {}):
+                   {**good, "delvto_set_0": 0.003 + 2 * 0.01246}, {},
+                   {name: value for name, value in good.items() if name != "delvto_set_3"}):
         with pytest.raises(hb.BenchError):
             offset.check(missed, "deck")
 
