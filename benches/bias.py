@@ -61,8 +61,8 @@ xdacrest5 vdda vbd dac_dump bias_dac8
 xdacrest6 vdda vbd dac_dump bias_dac8
 xdacrest7 vdda vbd dac_dump bias_dac8
 xdacrest8 vdda vbd dac_dump bias_dac6
-* vbd wiring inside the drawn hv_core, from its extraction (854 fF, 747 fF of it to vdda)
-cwire_vbd vbd vdda 0.85p
+* vbd wiring inside the drawn hv_core, from its extraction (860 fF, 751 fF of it to vdda)
+cwire_vbd vbd vdda 0.86p
 vdacstep dac_step 0 pwl(0 0 {ramp} 1.0)
 vdacdump dac_dump 0 pwl(0 0 {ramp} 1.0)
 

@@ -31,8 +31,9 @@ def print_parts(corner, run, code, sens):
 def main():
     corner = hb.Corner()
     parts = os.environ.get(PARTS) == "1"
+    both = "--single-ended" not in sys.argv[1:]
     run, code = hb.calibrate(corner, RAMP, "calib_cosim", offset_cycle=5,
-                             sense_cycles=SEARCH_CYCLES if parts else ())
+                             sense_cycles=SEARCH_CYCLES if parts else (), fd_search=both)
 
     # the gain of this very sample, from held runs that draw the same devices
     sens, _ = hb.held_sensitivity(corner, code, "calib_hold", calibrated_v=run["residual_v"])
@@ -45,6 +46,18 @@ def main():
     print(f"residual_c = {abs(1000 * run['residual_v'] / sens):.5g}")
     if parts:
         print_parts(corner, run, code, sens)
+    if not both:
+        return
+
+    code_fd = hb.fd_calibration(corner, run, RAMP, "calib_cosim")
+    sens_fd, _ = hb.held_sensitivity(corner, code_fd, "calib_hold_fd", calibrated_v=run["residual_fd_v"],
+                                     fd=True)
+    print(f"cal_steps_fd = {hb.steps_text(code_fd)}")
+    print(f"vout_diff_after_done_mv = {1000 * run['residual_fd_v']:.4g}")
+    print(f"common_mode_fd_mv = {1000 * run['common_fd_v']:.4g}")
+    print(f"sens_fd_mv_per_c = {sens_fd:.5g}")
+    print(f"offset_untrimmed_fd_c = {1000 * run['untrimmed_fd_v'] / sens_fd:.5g}")
+    print(f"residual_fd_c = {abs(1000 * run['residual_fd_v'] / sens_fd):.5g}")
 
 
 if __name__ == "__main__":

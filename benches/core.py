@@ -6,11 +6,11 @@ import gain
 import hvbench as hb
 
 # the bias and the comparator come from cells/ where signoff's netlist holds hv_core alone
-AROUND = ("hv_bias", "hv_comp")
+AROUND = ("hv_bias", "hv_cmpsel", "hv_comp")
 
 
 def deck_start(corner):
-    return [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), ".control", "set num_threads=1"]
+    return [gain.circuit(corner), ".control", "set num_threads=1"]
 
 
 def search_deck(corner):

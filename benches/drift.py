@@ -29,33 +29,52 @@ def planted_offset(corner):
     return offset
 
 
+def held_drift(corner, run, code, offset, fd):
+    """Offset and gain of the held code at every temperature, printed, and the worst drift in C/C."""
+    suffix = "_fd" if fd else ""
+    calibrated_v = run["residual_fd_v" if fd else "residual_v"]
+    offsets = {}
+    for temp in TEMPS:
+        label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
+        sens, held_v = hb.held_sensitivity(corner, code, f"drift_hold{suffix}_{label}",
+                                           calibrated_v=calibrated_v if temp == CAL_TEMP else None,
+                                           temp=temp, offset=offset, fd=fd)
+        offsets[temp] = 1000 * held_v / sens
+        print(f"offset{suffix}_c_at_{label} = {offsets[temp]:.5g}")
+        print(f"sens{suffix}_mv_per_c_at_{label} = {sens:.5g}")
+        if temp == CAL_TEMP:
+            gain = sens
+    return hb.worst_drift(offsets, CAL_TEMP), gain
+
+
 def main():
     corner = hb.Corner()
 
     # test stimulus only, never set in CI
     offset = planted_offset(corner)
+
+    # The differential mode's row is judged at the corners only, so a mismatch sample
+    # calibrates and holds the single-ended mode alone.
+    both = corner.sample is None
     run, code = hb.calibrate(corner, RAMP, "drift_calibrate", temp=CAL_TEMP,
-                             offset_cycle=5 if offset else None, offset=offset)
+                             offset_cycle=5 if offset else None, offset=offset, fd_search=both)
 
     # Every temperature holds the code through trim_load in the whole circuit, the topology
     # of the calibration, because a mismatch sample draws its devices in netlist order and
     # an hv_afe deck would be another sample. The gain comes from the same held runs.
-    offsets = {}
-    gains = {}
-    for temp in TEMPS:
-        label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
-        calibrated = run["residual_v"] if temp == CAL_TEMP else None
-        sens, held_v = hb.held_sensitivity(corner, code, f"drift_hold_{label}", calibrated_v=calibrated,
-                                           temp=temp, offset=offset)
-        gains[temp] = sens
-        offsets[temp] = 1000 * held_v / sens
-        print(f"offset_c_at_{label} = {offsets[temp]:.5g}")
-        print(f"sens_mv_per_c_at_{label} = {sens:.5g}")
-
+    drift, gain = held_drift(corner, run, code, offset, fd=False)
     if offset:
-        print(f"offset_untrimmed_c = {1000 * run['untrimmed_v'] / gains[CAL_TEMP]:.5g}")
+        print(f"offset_untrimmed_c = {1000 * run['untrimmed_v'] / gain:.5g}")
     print(f"cal_steps = {hb.steps_text(code)}")
-    print(f"drift_c_per_c = {hb.worst_drift(offsets, CAL_TEMP):.5g}")
+    print(f"drift_c_per_c = {drift:.5g}")
+
+    if both:
+        code_fd = hb.fd_calibration(corner, run, RAMP, "drift_calibrate")
+        drift_fd, gain_fd = held_drift(corner, run, code_fd, offset, fd=True)
+        if offset:
+            print(f"offset_untrimmed_fd_c = {1000 * run['untrimmed_fd_v'] / gain_fd:.5g}")
+        print(f"cal_steps_fd = {hb.steps_text(code_fd)}")
+        print(f"drift_fd_c_per_c = {drift_fd:.5g}")
 
 
 if __name__ == "__main__":

@@ -8,9 +8,9 @@ STROBE_AT = 4e-6
 STEP_C = 2.0
 
 
-def decision(corner, sign, magnitude):
+def decision(corner, sign, magnitude, fd=False):
     """One comparator decision: a strobe after the bias has settled, cmp read 300 ns later."""
-    body = hb.afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT)
+    body = hb.afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT, fd=int(fd))
     body += f"""
 .control
 set num_threads=1
@@ -18,19 +18,23 @@ tran 5n {STROBE_AT * 1e6 + 0.4}u
 meas tran cmp_level find v(cmp) at={STROBE_AT * 1e6 + 0.3}u
 echo "cmp_level = $&cmp_level"
 .endc"""
-    name = f"func_s{sign}_m{magnitude}"
+    name = f"func_{'fd_' if fd else ''}s{sign}_m{magnitude}"
     figures = hb.run_deck(corner, name, body, ["cmp_level"])
     return hb.logic_level(figures["cmp_level"], corner.vdig)
 
 
 def main():
     corner = hb.Corner()
-    sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m))
-
-    sens, vout_null = hb.sensitivity(corner, (sign, magnitude, 1), name="func_step", step=STEP_C)
-    print(f"null_steps = {hb.steps_text((sign, magnitude, 1))}")
-    print(f"null_offset_mv = {1000 * (vout_null - corner.vdd / 2):.4g}")
-    print(f"step_mv_per_c = {sens:.5g}")
+    for fd in (False, True):
+        suffix = "_fd" if fd else ""
+        sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m, fd))
+        code = (sign, magnitude, 1)
+        sens, null = hb.sensitivity(corner, code, name=f"func_step{suffix}", step=STEP_C, fd=fd)
+        # the single-ended output nulls against vmid, the differential one against voutn
+        offset = null if fd else null - corner.vdd / 2
+        print(f"null_steps{suffix} = {hb.steps_text(code)}")
+        print(f"null_offset{suffix}_mv = {1000 * offset:.4g}")
+        print(f"step{suffix}_mv_per_c = {sens:.5g}")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,13 @@ vsupply vdda 0 {vdd}
 vmid_source vmid_s 0 {vmid}
 rmid vmid_s vmid 1k
 xbias vdda 0 vbp vbn vbd hv_bias
-xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo hv_core
-xcomp vdda 0 vbn strobe vo vmid cmp hv_comp
+xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo fd_sel von hv_core
+xsel vdda 0 fd_sel vmid von inn hv_cmpsel
+xcomp vdda 0 vbn strobe vo inn cmp hv_comp
 cw_vo vo 0 20f
+cw_von von 0 20f
+cw_inn inn 0 10f
+vfd fd_sel 0 {fd}
 vstrobe strobe 0 0
 vsign sign 0 0
 vmag4 mag4 0 0
@@ -22,6 +26,11 @@ vmag0 mag0 0 0
 vhalf half 0 0
 """
 
+def circuit(corner, fd=False):
+    """The circuit above at the corner's supply, in the differential mode with fd."""
+    return CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2, fd=corner.vdd if fd else 0)
+
+
 PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
 
 
@@ -30,47 +39,51 @@ def set_code(sign, magnitude, half, vdd):
     return "\n".join(f"alter v{pin} dc = {levels[pin]}" for pin in PINS)
 
 
-def table_deck(corner):
-    lines = [CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), ".control", "set num_threads=1"]
+# the output as the comparator sees it in each mode
+OUTPUT = {False: "v(vo) - v(vmid)", True: "v(vo) - v(von)"}
+
+
+def table_deck(corner, fd=False):
+    lines = [circuit(corner, fd), ".control", "set num_threads=1"]
     for sign in (0, 1):
         for magnitude in range(32):
             for half in ((0, 1) if magnitude == 31 else (0,)):
                 lines += [set_code(sign, magnitude, half, corner.vdd), "op",
-                          f"let vv = v(vo) - v(vmid)",
+                          f"let vv = {OUTPUT[fd]}",
                           f'echo "vo_{sign}_{magnitude}_{half} = $&vv"']
     lines += [".endc"]
     return "\n".join(lines)
 
 
-def heating_deck(corner, codes):
+def heating_deck(corner, codes, fd=False):
     netlist = hb.netlist_text(corner)
     qa = hb.transducer_heater(netlist, "xcore", "ea")
     qb = hb.transducer_heater(netlist, "xcore", "eb")
-    lines = [CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), ".control", "set num_threads=1"]
+    lines = [circuit(corner, fd), ".control", "set num_threads=1"]
     for label, (sign, magnitude, half) in codes.items():
         lines += [set_code(sign, magnitude, half, corner.vdd),
-                  "op", "let v0 = v(vo)", "let e0 = v(xcore.ea)", "let f0 = v(xcore.eb)",
+                  "op", f"let v0 = {OUTPUT[fd]}", "let e0 = v(xcore.ea)", "let f0 = v(xcore.eb)",
                   f'echo "{label}_base = $&v0"', f'echo "{label}_ea0 = $&e0"',
                   f'echo "{label}_eb0 = $&f0"',
-                  f"alter {qa} = 1", "op", "let v1 = v(vo)", "let e1 = v(xcore.ea)",
+                  f"alter {qa} = 1", "op", f"let v1 = {OUTPUT[fd]}", "let e1 = v(xcore.ea)",
                   f'echo "{label}_a = $&v1"', f'echo "{label}_ea1 = $&e1"',
-                  f"alter {qa} = 0", f"alter {qb} = 1", "op", "let v2 = v(vo)",
+                  f"alter {qa} = 0", f"alter {qb} = 1", "op", f"let v2 = {OUTPUT[fd]}",
                   "let f2 = v(xcore.eb)",
                   f'echo "{label}_b = $&v2"', f'echo "{label}_eb2 = $&f2"', f"alter {qb} = 0"]
     lines += [".endc"]
     return "\n".join(lines)
 
 
-def main():
-    corner = hb.Corner()
-    cells = ("hv_bias", "hv_core", "hv_comp")
+def mode_figures(corner, fd):
+    """Sensitivity, asymmetries, DAC step and range in one output mode, at the code its own search finds."""
+    mode = "fd" if fd else "se"
     expect = [f"vo_{s}_{m}_0" for s in (0, 1) for m in range(32)] + ["vo_0_31_1", "vo_1_31_1"]
-    table = hb.run_deck(corner, "gain_table", table_deck(corner), expect, cells=())
+    table = hb.run_deck(corner, f"gain_table_{mode}", table_deck(corner, fd), expect, cells=())
 
     sign, magnitude = hb.sar_code(lambda s, m: int(table[f"vo_{s}_{m}_0"] > 0))
     codes = {"cal": (sign, magnitude, 1), "pos": (0, 31, 0), "neg": (1, 31, 0)}
     expect = [f"{c}_{k}" for c in codes for k in ("base", "a", "b", "ea0", "ea1", "eb0", "eb2")]
-    heat = hb.run_deck(corner, "gain_heat", heating_deck(corner, codes), expect, cells=())
+    heat = hb.run_deck(corner, f"gain_heat_{mode}", heating_deck(corner, codes, fd), expect, cells=())
 
     figures = {}
     for label in codes:
@@ -89,10 +102,27 @@ def main():
     reach_up = table["vo_0_31_1"] - table["vo_0_0_0"]
     reach_down = table["vo_1_0_0"] - table["vo_1_31_1"]
     figures["dac_range_c"] = 1000 * min(reach_up, reach_down) / sens
+    return figures, codes["cal"]
 
-    for name, value in figures.items():
+
+def main():
+    corner = hb.Corner()
+    single, code = mode_figures(corner, fd=False)
+    differential, code_fd = mode_figures(corner, fd=True)
+    for name, value in single.items():
         print(f"{name} = {value:.6g}")
-    print(f"cal_steps = {hb.steps_text(codes['cal'])}")
+    print(f"cal_steps = {hb.steps_text(code)}")
+    for name, value in differential.items():
+        print(f"{fd_name(name)} = {value:.6g}")
+    print(f"cal_steps_fd = {hb.steps_text(code_fd)}")
+
+
+def fd_name(name):
+    """The differential mode's figure name: _fd before the unit, as gain.asym_cal_fd_pct."""
+    for unit in ("_mv_per_c", "_pct", "_c"):
+        if name.endswith(unit):
+            return name[:-len(unit)] + "_fd" + unit
+    raise hb.BenchError(f"no unit in figure name {name}")
 
 
 if __name__ == "__main__":

@@ -43,6 +43,8 @@ class Corner:
         except KeyError as missing:
             raise BenchError(f"not run by signoff: {missing} is not set") from None
         self.name = env.get("SIGNOFF_CORNER", "")
+        # signoff sets a seed only for a mismatch sample
+        self.sample = env.get("SIGNOFF_SEED") or None
 
 
 def heater(instance):
@@ -355,14 +357,17 @@ def code_sources(sign, magnitude, half, level):
 AFE_PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
 
 
-def afe_circuit(corner, sign, magnitude, half, done, strobe_at=None, load="10p"):
-    """hv_afe with its code from pins through 1 kohm, vout loaded as the user may load it."""
+def afe_circuit(corner, sign, magnitude, half, done, strobe_at=None, load="10p", fd=0):
+    """hv_afe with its code and mode from pins through 1 kohm, the outputs loaded as the user may load them."""
     levels = code_sources(sign, magnitude, half, corner.vdig)
     levels["done"] = corner.vdig * done
+    levels["fd_sel"] = corner.vdig * fd
+    levels["done_fd"] = corner.vdig * done * fd
     lines = [f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
              f"vmid_source vmid_s 0 dc {corner.vdd / 2} ac 1", "rmid vmid_s vmid 1k",
-             "xafe vdda vdig 0 vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout hv_afe",
-             f"cload vout 0 {load}", "ccmp cmp 0 10f"]
+             "xafe vdda vdig 0 vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout "
+             "fd_sel done_fd voutn hv_afe",
+             f"cload vout 0 {load}", f"cloadn voutn 0 {load}", "ccmp cmp 0 10f"]
     for pin, volts in levels.items():
         lines += [f"v{pin} {pin}_s 0 {volts}", f"r{pin} {pin}_s {pin} 1k"]
     if strobe_at is None:
@@ -385,7 +390,7 @@ CODE_PINS = ("code5", "code4", "code3", "code2", "code1", "code0", "half", "done
 SAR_IMAGE = ROOT / "build/rtl/hv_sar.vvp"
 
 
-ANALOG_CELLS = ("hv_bias", "hv_core", "hv_comp", "hv_lsup", "hv_lsdn", "hv_outsw")
+ANALOG_CELLS = ("hv_bias", "hv_core", "hv_cmpsel", "hv_comp", "hv_lsup", "hv_lsdn", "hv_outsw")
 
 
 def defined_subckts(text):
@@ -423,26 +428,34 @@ def hunvelt_cells(corner):
     return schematic_cells(corner) + [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]
 
 
-def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD):
+def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, requests=(), clock_until=None):
     """hunvelt from a supply ramp: rst_n is released when both supplies are final.
 
     The clock runs through the ramp and reset, rising at every half microsecond
     mark, so the first edge after a release on a whole microsecond is cycle 1. It
     must run during reset, because Icarus applies the reset on a clock edge: the
     co-simulated rst_n starts at 0 with no falling edge. trim is (sign, magnitude,
-    half) from pins.
+    half) from pins. fd rises at fd_at (with the supplies when 0, never when None),
+    and cal_req is raised for two periods at each time in requests. With clock_until
+    the clock stays low after its last falling edge before that time.
     """
     release = ramp
     vdd, vdig = corner.vdd, corner.vdig
     lines = [f"vsupply vdda 0 pwl(0 0 {ramp} {vdd})",
              f"vlogic vdig 0 pwl(0 0 {ramp} {vdig})",
              f"vmid_source vmid_s 0 pwl(0 0 {ramp} {vdd / 2})", "rmid vmid_s vmid 1k",
-             f"vclock clk_s 0 pulse(0 {vdig} {CLOCK_PERIOD / 2} 1n 1n "
-             f"{CLOCK_PERIOD / 2 - 1e-9} {CLOCK_PERIOD})",
+             f"vclock clk_s 0 {clock_source(vdig, clock_until)}",
              "rclock clk_s clk 1k",
              f"vreset rst_s 0 pwl(0 0 {release} 0 {release + 1e-9} {vdig})",
              "rreset rst_s rst_n 1k",
-             "vrequest req_s 0 0", "rrequest req_s cal_req 1k"]
+             f"vrequest req_s 0 {pulses(requests, REQUEST_WIDTH, vdig)}", "rrequest req_s cal_req 1k"]
+    if fd_at is None:
+        lines += ["vfd fd_s 0 0"]
+    elif fd_at == 0:
+        lines += [f"vfd fd_s 0 pwl(0 0 {ramp} {vdig})"]
+    else:
+        lines += [f"vfd fd_s 0 pwl(0 0 {fd_at} 0 {fd_at + 1e-9} {vdig})"]
+    lines += ["rfd fd_s fd 1k"]
     pins = {"trim_load": 0, "trim_half": 0}
     pins.update({f"trim_code{bit}": 0 for bit in range(6)})
     if trim is not None:
@@ -455,10 +468,39 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD):
         lines += [f"v{pin} {pin}_s 0 pwl(0 0 {ramp} {vdig * level})", f"r{pin} {pin}_s {pin} 1k"]
     lines += ["xdut vdda vdig 0 clk rst_n cal_req trim_load trim_code5 trim_code4 trim_code3 "
               "trim_code2 trim_code1 trim_code0 trim_half vmid vout done code5 code4 code3 "
-              "code2 code1 code0 half hunvelt",
-              f"cload vout 0 {load}"]
+              "code2 code1 code0 half fd voutn hunvelt",
+              f"cload vout 0 {load}", f"cloadn voutn 0 {load}"]
     lines += [f"c{pin} {pin} 0 50f" for pin in CODE_PINS]
     return "\n".join(lines)
+
+
+REQUEST_WIDTH = 2 * CLOCK_PERIOD
+
+
+def clock_source(level, until=None):
+    """The clock, rising at every half microsecond mark, or only up to until."""
+    if until is None:
+        return f"pulse(0 {level} {CLOCK_PERIOD / 2} 1n 1n {CLOCK_PERIOD / 2 - 1e-9} {CLOCK_PERIOD})"
+    points = ["0 0"]
+    rise = CLOCK_PERIOD / 2
+    while rise + CLOCK_PERIOD / 2 <= until:
+        fall = rise + CLOCK_PERIOD / 2
+        points += [f"{rise:.9g} 0", f"{rise + 1e-9:.9g} {level}", f"{fall:.9g} {level}", f"{fall + 1e-9:.9g} 0"]
+        rise += CLOCK_PERIOD
+    return "pwl(" + " ".join(points) + ")"
+AFE_OF_HUNVELT = "xdut.xafe"
+CORE_OF_HUNVELT = AFE_OF_HUNVELT + ".xcore"
+
+
+def pulses(starts, width, level):
+    """A source that is 0 but for a pulse of this width at each start time."""
+    if not starts:
+        return "0"
+    points = ["0 0"]
+    for start in sorted(starts):
+        points += [f"{start:.9g} 0", f"{start + 1e-9:.9g} {level}", f"{start + width:.9g} {level}",
+                   f"{start + width + 1e-9:.9g} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def read_code(figures, supply, suffix=""):
@@ -484,23 +526,28 @@ def cycles_to_done(t_done, t_final, period=CLOCK_PERIOD):
     return math.ceil((t_done - t_final) / period - 1e-6)
 
 
-def sensitivity(corner, code, temp=None, name="sens", step=1.0, offset=None):
-    """Output step for heating xqa at a code held from pins, mV/C, from two operating points."""
+def sensitivity(corner, code, temp=None, name="sens", step=1.0, offset=None, fd=False):
+    """Output step for heating xqa at a code held from pins, mV/C, from two operating points.
+
+    The output is vout, or vout - voutn with fd. Returns the sensitivity and the output
+    before heating.
+    """
     sign, magnitude, half = code
     heater_path = transducer_heater(netlist_text(corner), "xafe.xcore", "ea")
     setup = "\n".join(["set num_threads=1"] + (offset.lines("xafe.xcore") if offset else []))
-    body = afe_circuit(corner, sign, magnitude, half, 1)
+    output = "v(vout) - v(voutn)" if fd else "v(vout)"
+    body = afe_circuit(corner, sign, magnitude, half, 1, fd=int(fd))
     body += f"""
 .control
 {setup}
 op
-let v0 = v(vout)
+let v0 = {output}
 let e0 = v(xafe.xcore.ea)
 echo "vout_base = $&v0"
 echo "ea_base = $&e0"
 alter {heater_path} = {step}
 op
-let v1 = v(vout)
+let v1 = {output}
 let e1 = v(xafe.xcore.ea)
 echo "vout_heated = $&v1"
 echo "ea_heated = $&e1"
@@ -516,78 +563,151 @@ echo "ea_heated = $&e1"
     return sens, figures["vout_base"]
 
 
+# A run that also calibrates the differential mode raises fd after the power-up search and a
+# cal_req before the single-ended read. The request is accepted two edges after it is seen,
+# just after that read, and the change of mode adds one wait cycle before the sign compare.
+FD_PIN_AT = 12.25e-6
+FD_REQUEST_AT = 12.75e-6
+FD_SIGN_STROBE = 17e-6
+FD_DONE = 22.5e-6
+FD_READ = 26.5e-6
+
+
 def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None, offset=None,
-              sense_cycles=()):
-    """hunvelt from a supply ramp through its power-up search.
+              sense_cycles=(), fd_search=False):
+    """hunvelt from a supply ramp through its power-up search, and with fd_search a second one.
 
     Returns the ngspice figures (t_done, residual_v read after done, the code pins
     with suffix _pin, untrimmed_v in offset_cycle and sensed_K_v in each of the
     sense_cycles, both just before the strobe) and the code as (sign, magnitude,
-    half), failing unless done and half are high.
+    half), failing unless done and half are high. With fd_search, fd rises after
+    done and a cal_req follows the read, so the same transient then holds the
+    differential search, read by fd_calibration.
     """
     t_read = ramp + 10.5e-6 + read_after
+    t_end = ramp + (FD_READ if fd_search else 10.5e-6 + read_after)
+    if fd_search and t_read > ramp + FD_REQUEST_AT + 2.5 * CLOCK_PERIOD:
+        raise BenchError(f"{name}: the single-ended read comes after the differential search has begun")
     lines = [".control", "set num_threads=1"]
-    lines += offset.lines("xdut.xafe.xcore") if offset else []
-    lines += ["save v(done) v(vout) v(vmid) v(xdut.xafe.vo) " + " ".join(f"v({p})" for p in CODE_PINS),
-              f"tran 10n {t_read + 0.5e-6}",
+    lines += offset.lines(CORE_OF_HUNVELT) if offset else []
+    saved = ["v(done)", "v(vout)", "v(vmid)", f"v({AFE_OF_HUNVELT}.vo)", "v(xdut.fd_mode)"]
+    saved += [f"v({p})" for p in CODE_PINS]
+    if fd_search:
+        saved += ["v(voutn)", f"v({AFE_OF_HUNVELT}.von)"]
+    lines += ["save " + " ".join(saved),
+              f"tran 10n {t_end + 0.5e-6}",
               f"meas tran t_done when v(done)={corner.vdig / 2} rise=1",
               'echo "t_done = $&t_done"',
               "let residual = v(vout) - v(vmid)",
               f"meas tran residual_v find residual at={t_read}",
-              'echo "residual_v = $&residual_v"']
-    expect = ["t_done", "residual_v"] + [p + "_pin" for p in CODE_PINS]
-    expect += offset.expect("xdut.xafe.xcore") if offset else []
+              'echo "residual_v = $&residual_v"',
+              f"meas tran fd_mode_pin find v(xdut.fd_mode) at={t_read}",
+              'echo "fd_mode_pin = $&fd_mode_pin"']
+    expect = ["t_done", "residual_v", "fd_mode_pin"] + [p + "_pin" for p in CODE_PINS]
+    expect += offset.expect(CORE_OF_HUNVELT) if offset else []
     if offset_cycle is not None:
         # the core output, in the given cycle just before its strobe
         t_offset = ramp + (offset_cycle - 0.1) * CLOCK_PERIOD
-        lines += ["let untrimmed = v(xdut.xafe.vo) - v(vmid)",
+        lines += [f"let untrimmed = v({AFE_OF_HUNVELT}.vo) - v(vmid)",
                   f"meas tran untrimmed_v find untrimmed at={t_offset}",
                   'echo "untrimmed_v = $&untrimmed_v"']
         expect.append("untrimmed_v")
     for cycle in sense_cycles:
-        lines += ["let sensed = v(xdut.xafe.vo) - v(vmid)",
+        lines += [f"let sensed = v({AFE_OF_HUNVELT}.vo) - v(vmid)",
                   f"meas tran sensed_{cycle}_v find sensed at={ramp + (cycle - 0.1) * CLOCK_PERIOD}",
                   f'echo "sensed_{cycle}_v = $&sensed_{cycle}_v"']
         expect.append(f"sensed_{cycle}_v")
-    lines += pin_prints(t_read, "_pin") + [".endc"]
-    body = hunvelt_circuit(corner, ramp) + "\n" + "\n".join(lines)
+    lines += pin_prints(t_read, "_pin")
+    if fd_search:
+        t_fd = ramp + FD_READ
+        lines += [f"meas tran t_undone_fd when v(done)={corner.vdig / 2} fall=1",
+                  'echo "t_undone_fd = $&t_undone_fd"',
+                  f"meas tran t_done_fd when v(done)={corner.vdig / 2} rise=2",
+                  'echo "t_done_fd = $&t_done_fd"',
+                  "let residual_diff = v(vout) - v(voutn)",
+                  f"meas tran residual_fd_v find residual_diff at={t_fd}",
+                  'echo "residual_fd_v = $&residual_fd_v"',
+                  "let common = (v(vout) + v(voutn)) / 2 - v(vmid)",
+                  f"meas tran common_fd_v find common at={t_fd}",
+                  'echo "common_fd_v = $&common_fd_v"',
+                  f"meas tran fd_mode_fd find v(xdut.fd_mode) at={t_fd}",
+                  'echo "fd_mode_fd = $&fd_mode_fd"',
+                  f"let untrimmed_diff = v({AFE_OF_HUNVELT}.vo) - v({AFE_OF_HUNVELT}.von)",
+                  f"meas tran untrimmed_fd_v find untrimmed_diff at={ramp + FD_SIGN_STROBE - 0.1 * CLOCK_PERIOD}",
+                  'echo "untrimmed_fd_v = $&untrimmed_fd_v"']
+        lines += pin_prints(t_fd, "_fd")
+        expect += ["t_undone_fd", "t_done_fd", "residual_fd_v", "common_fd_v", "fd_mode_fd",
+                   "untrimmed_fd_v"] + [p + "_fd" for p in CODE_PINS]
+    lines += [".endc"]
+    requests = (ramp + FD_REQUEST_AT,) if fd_search else ()
+    fd_at = ramp + FD_PIN_AT if fd_search else None
+    body = hunvelt_circuit(corner, ramp, fd_at=fd_at, requests=requests) + "\n" + "\n".join(lines)
     run = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
     if offset:
         offset.check(run, name)
+    # fd rose before this read, and an fd edge alone must leave the mode as it was
+    if logic_level(run["fd_mode_pin"], corner.vdig) != 0:
+        raise BenchError(f"{name}: fd_sel followed the fd pin without a cal_req")
     sign, magnitude, half, done = read_code(run, corner.vdig, "_pin")
     if not done or not half:
         raise BenchError(f"after the search done={done} and half={half}")
     return run, (sign, magnitude, half)
 
 
+def fd_calibration(corner, run, ramp, name):
+    """The differential search's code from a calibrate run with fd_search, checked for its timing."""
+    if logic_level(run["fd_mode_fd"], corner.vdig) != 1:
+        raise BenchError(f"{name}: fd_sel is low after fd and a cal_req")
+    if not ramp + FD_REQUEST_AT < run["t_undone_fd"] < ramp + FD_SIGN_STROBE:
+        raise BenchError(f"{name}: done fell at {run['t_undone_fd']} s, not on the accepted request")
+    if abs(run["t_done_fd"] - (ramp + FD_DONE)) > 0.25 * CLOCK_PERIOD:
+        raise BenchError(f"{name}: the differential search ended at {run['t_done_fd']} s, "
+                         f"not at {ramp + FD_DONE} s")
+    sign, magnitude, half, done = read_code(run, corner.vdig, "_fd")
+    if not done or not half:
+        raise BenchError(f"{name}: after the differential search done={done} and half={half}")
+    return sign, magnitude, half
+
+
 HOLD_READ = 6e-6
+HOLD_STEP = "25n"
+HOLD_CLOCK = 3e-6
 HOLD_AGREEMENT_MV = 2.0
-CORE = "xdut.xafe.xcore"
+CORE = CORE_OF_HUNVELT
 
 
-def held_run(corner, code, name, temp=None, heat=0.0, offset=None, ramp=1e-6):
+def held_run(corner, code, name, temp=None, heat=0.0, offset=None, ramp=1e-6, fd=False):
     """hunvelt with the code held from its trim pins and xqa heated by heat, read 6 us after the ramp.
 
     Its elements are the calibration deck's, in the same order, and only source levels
     and dtemp differ, so a mismatch sample draws exactly the devices it calibrated.
-    Returns the output offset from vmid, ea, and the code pins read back.
+    With fd the pin is high from power-up and the output is vout - voutn. Returns the
+    output offset (from vmid, or differential), ea, and the code pins read back.
     """
     read = ramp + HOLD_READ
     heater_path = transducer_heater(netlist_text(corner), CORE, "ea")
+    output = "v(vout) - v(voutn)" if fd else "v(vout) - v(vmid)"
     lines = [".control", "set num_threads=1",
              *(offset.lines(CORE) if offset else []),
              f"alter {heater_path} = {heat}",
-             f"save v(vout) v(vmid) v({CORE}.ea) " + " ".join(f"v({p})" for p in CODE_PINS),
+             f"save v(vout) v(vmid) v(voutn) v(xdut.fd_mode) v({CORE}.ea) "
+             + " ".join(f"v({p})" for p in CODE_PINS),
              # no comparator decision while the code is held, so 25 ns steps read the same offset
-             f"tran 25n {read + 0.5e-6}",
-             "let offset = v(vout) - v(vmid)",
+             f"tran {HOLD_STEP} {read + 0.5e-6}",
+             f"let offset = {output}",
              f"meas tran offset_v find offset at={read}",
              'echo "offset_v = $&offset_v"',
              f"meas tran ea_v find v({CORE}.ea) at={read}",
              'echo "ea_v = $&ea_v"',
+             f"meas tran fd_mode_pin find v(xdut.fd_mode) at={read}",
+             'echo "fd_mode_pin = $&fd_mode_pin"',
              *pin_prints(read, "_pin"), ".endc"]
-    body = hunvelt_circuit(corner, ramp, trim=code) + "\n" + "\n".join(lines)
-    expect = ["offset_v", "ea_v"] + [p + "_pin" for p in CODE_PINS]
+    # The trim code is applied on the third rising edge after the release and nothing moves
+    # after it, so the clock stops on the falling edge that follows: an edge costs the
+    # simulation some 40 time points and leaves the read untouched.
+    body = hunvelt_circuit(corner, ramp, trim=code, fd_at=0 if fd else None,
+                           clock_until=ramp + HOLD_CLOCK) + "\n" + "\n".join(lines)
+    expect = ["offset_v", "ea_v", "fd_mode_pin"] + [p + "_pin" for p in CODE_PINS]
     expect += offset.expect(CORE) if offset else []
     held = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
     if offset:
@@ -595,18 +715,20 @@ def held_run(corner, code, name, temp=None, heat=0.0, offset=None, ramp=1e-6):
     applied = read_code(held, corner.vdig, "_pin")
     if applied != tuple(code) + (1,):
         raise BenchError(f"{name}: the pins hold {applied}, not {code} with done")
+    if logic_level(held["fd_mode_pin"], corner.vdig) != int(fd):
+        raise BenchError(f"{name}: fd_sel is not {int(fd)}")
     return held
 
 
-def held_sensitivity(corner, code, name, calibrated_v=None, temp=None, offset=None):
+def held_sensitivity(corner, code, name, calibrated_v=None, temp=None, offset=None, fd=False):
     """Output step for xqa 1 C hotter, from two held runs of the calibrated sample, in mV/C.
 
     Returns the sensitivity and the held offset in volts. Where calibrated_v is given
     (the output the calibration left at this code), the held offset must agree with it,
     because a run that drew other devices would convert with another sample's gain.
     """
-    base = held_run(corner, code, f"{name}_base", temp=temp, offset=offset)
-    heated = held_run(corner, code, f"{name}_heated", temp=temp, heat=1.0, offset=offset)
+    base = held_run(corner, code, f"{name}_base", temp=temp, offset=offset, fd=fd)
+    heated = held_run(corner, code, f"{name}_heated", temp=temp, heat=1.0, offset=offset, fd=fd)
     check_heating(1000 * (heated["ea_v"] - base["ea_v"]), 1.0)
     sens = 1000 * (heated["offset_v"] - base["offset_v"])
     if sens <= 0:

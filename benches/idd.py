@@ -8,27 +8,40 @@ RAMP = 1e-6
 T_FROM = RAMP + 11.5e-6
 T_TO = T_FROM + 10e-6
 
+# then fd and a cal_req, and the same window after the differential search's done
+FD_AT = T_TO + 0.25e-6
+REQUEST_AT = T_TO + 0.75e-6
+T_FROM_FD = REQUEST_AT + 11.5e-6
+T_TO_FD = T_FROM_FD + 10e-6
+
 
 def main():
     corner = hb.Corner()
-    body = hb.hunvelt_circuit(corner, RAMP)
-    body += "\n" + "\n".join([
-        ".control", "set num_threads=1",
-        "save i(vsupply) " + " ".join(f"v({p})" for p in hb.CODE_PINS),
-        f"tran 10n {T_TO + 0.2e-6}",
-        f"meas tran supply_a avg i(vsupply) from={T_FROM} to={T_TO}",
-        'echo "supply_a = $&supply_a"',
-        *hb.pin_prints(T_FROM, "_from"),
-        *hb.pin_prints(T_TO, "_to"),
-        ".endc"])
-    expect = ["supply_a"] + [p + s for p in hb.CODE_PINS for s in ("_from", "_to")]
+    body = hb.hunvelt_circuit(corner, RAMP, fd_at=FD_AT, requests=(REQUEST_AT,))
+    windows = {"": (T_FROM, T_TO), "_fd": (T_FROM_FD, T_TO_FD)}
+    lines = [".control", "set num_threads=1",
+             "save i(vsupply) v(xdut.fd_mode) " + " ".join(f"v({p})" for p in hb.CODE_PINS),
+             f"tran 10n {T_TO_FD + 0.2e-6}"]
+    expect = []
+    for mode, (start, end) in windows.items():
+        lines += [f"meas tran supply{mode}_a avg i(vsupply) from={start} to={end}",
+                  f'echo "supply{mode}_a = $&supply{mode}_a"',
+                  f"meas tran fd_mode{mode} find v(xdut.fd_mode) at={start}",
+                  f'echo "fd_mode{mode} = $&fd_mode{mode}"',
+                  *hb.pin_prints(start, f"{mode}_from"), *hb.pin_prints(end, f"{mode}_to")]
+        expect += [f"supply{mode}_a", f"fd_mode{mode}"]
+        expect += [p + mode + s for p in hb.CODE_PINS for s in ("_from", "_to")]
+    body += "\n" + "\n".join(lines + [".endc"])
     run = hb.run_deck(corner, "idd_cosim", body, expect, cells=hb.hunvelt_cells(corner))
 
-    for suffix in ("_from", "_to"):
-        done = hb.read_code(run, corner.vdig, suffix)[3]
-        if not done:
-            raise hb.BenchError(f"done is low at the window's {suffix[1:]}")
-    print(f"ivdda_ua = {-1e6 * run['supply_a']:.5g}")
+    for mode in windows:
+        if hb.logic_level(run[f"fd_mode{mode}"], corner.vdig) != int(mode == "_fd"):
+            raise hb.BenchError(f"fd_sel is not {int(mode == '_fd')} in the window{mode}")
+        for end in ("_from", "_to"):
+            done = hb.read_code(run, corner.vdig, mode + end)[3]
+            if not done:
+                raise hb.BenchError(f"done is low at the window{mode}'s {end[1:]}")
+        print(f"ivdda{mode}_ua = {-1e6 * run[f'supply{mode}_a']:.5g}")
 
 
 if __name__ == "__main__":

@@ -67,7 +67,7 @@ def output_lines(label):
 def dc_deck(corner, heaters, plants):
     """Heating, a planted offset and full scale of either sign at code 0, then the ambient pair."""
     base, plant = plant_lines(plants)
-    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base
+    lines = [gain.circuit(corner), DC_START] + base
     lines += [gain.set_code(0, 0, 0, corner.vdd)] + output_lines("heat_base")
     lines += ["let ee = v(xcore.ea)", 'echo "ea_base = $&ee"', "let ee = v(xcore.eb)", 'echo "eb_base = $&ee"']
     for side, path in heaters.items():
@@ -130,7 +130,7 @@ def hold_labels(holds):
 def levels_deck(corner, holds):
     """Output at every code with the half unit off and on, each magnitude under its own hold."""
     base, plant = plant_lines(hold_labels(holds))
-    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START] + base
+    lines = [gain.circuit(corner), DC_START] + base
     for sign, magnitude in holds:
         lines += plant[f"hold_{sign}_{magnitude}"]
         for half, label in ((0, "level"), (1, "half")):
@@ -201,7 +201,7 @@ def trip_point(trials, low, high):
 
 
 def step_deck(corner, code, heaters):
-    lines = [gain.CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2), DC_START,
+    lines = [gain.circuit(corner), DC_START,
              gain.set_code(*code, corner.vdd), "op", "let vv = v(vo) - v(vmid)", 'echo "step_base = $&vv"',
              "let ee = v(xcore.ea)", 'echo "ea_base = $&ee"', "let ee = v(xcore.eb)", 'echo "eb_base = $&ee"']
     for side, path in heaters.items():

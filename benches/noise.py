@@ -84,22 +84,24 @@ def check_resistor_noise(corner):
         raise hb.BenchError(f"res_high_po makes {ratio:.2f} of its 4kTR noise in .noise")
 
 
-def afe_deck(corner, code, spectrum=None):
+def afe_deck(corner, code, spectrum=None, fd=False):
     """.noise of hv_afe from vmid to the core output at a code held from pins, optionally writing the spectrum.
 
-    sqrnoise keeps a device's negative power as a number, where the rms form gives nan.
+    The output is vo, or vo - von with fd. sqrnoise keeps a device's negative power as a
+    number, where the rms form gives nan.
     """
-    lines = [hb.afe_circuit(corner, *code, 1), ".control", "set num_threads=1", "set sqrnoise", "op",
-             "noise v(xafe.vo) vmid_source dec 20 1 10k 1"]
+    output = "v(xafe.vo, xafe.von)" if fd else "v(xafe.vo)"
+    lines = [hb.afe_circuit(corner, *code, 1, fd=int(fd)), ".control", "set num_threads=1", "set sqrnoise",
+             "op", f"noise {output} vmid_source dec 20 1 10k 1"]
     if spectrum:
         lines += ["setplot noise1", f"wrdata {spectrum} onoise_spectrum"]
     lines += ["setplot noise2", "let nn = sqrt(onoise_total)", 'echo "onoise_v = $&nn"', "print all", ".endc"]
     return "\n".join(lines)
 
 
-def afe_noise(corner, code, name, spectrum=None):
+def afe_noise(corner, code, name, spectrum=None, fd=False):
     """Output noise of hv_afe from 1 Hz to 10 kHz in V rms, and each device's power with the total."""
-    figures = hb.run_deck(corner, name, afe_deck(corner, code, spectrum), ["onoise_v"])
+    figures = hb.run_deck(corner, name, afe_deck(corner, code, spectrum, fd), ["onoise_v"])
     if not math.isfinite(figures["onoise_v"]) or figures["onoise_v"] <= 0:
         raise hb.BenchError(f"output noise reads {figures['onoise_v']}")
     devices, total = device_noise((corner.dir / f"{name}.log").read_text())
@@ -111,18 +113,20 @@ def afe_noise(corner, code, name, spectrum=None):
 def main():
     corner = hb.Corner()
     check_resistor_noise(corner)
-    onoise_v, devices, total = afe_noise(corner, MID_CODE, "noise_afe")
-    negative_pct, worst = negative_share(devices, total)
+    for fd in (False, True):
+        suffix = "_fd" if fd else ""
+        onoise_v, devices, total = afe_noise(corner, MID_CODE, f"noise_afe{suffix}", fd=fd)
+        negative_pct, worst = negative_share(devices, total)
 
-    sens, _ = hb.sensitivity(corner, MID_CODE, name="noise_sens")
-    print(f"sens_mv_per_c = {sens:.5g}")
-    print(f"onoise_uv_rms = {1e6 * onoise_v:.5g}")
-    print(f"noise_c_rms = {1000 * onoise_v / sens:.5g}")
-    print(f"noise_negative_pct = {negative_pct:.4g}")
-    if negative_pct > NEGATIVE_LIMIT_PCT:
-        shares = ", ".join(f"{name} {100 * devices[name] / total:.3g} %" for name in worst[:8])
-        raise hb.BenchError(f"negative device noise takes {negative_pct:.3g} % of the total "
-                            f"(limit {NEGATIVE_LIMIT_PCT} %): {shares}")
+        sens, _ = hb.sensitivity(corner, MID_CODE, name=f"noise_sens{suffix}", fd=fd)
+        print(f"sens{suffix}_mv_per_c = {sens:.5g}")
+        print(f"onoise{suffix}_uv_rms = {1e6 * onoise_v:.5g}")
+        print(f"noise{suffix}_c_rms = {1000 * onoise_v / sens:.5g}")
+        print(f"noise{suffix}_negative_pct = {negative_pct:.4g}")
+        if negative_pct > NEGATIVE_LIMIT_PCT:
+            shares = ", ".join(f"{name} {100 * devices[name] / total:.3g} %" for name in worst[:8])
+            raise hb.BenchError(f"negative device noise takes {negative_pct:.3g} % of the total "
+                                f"(limit {NEGATIVE_LIMIT_PCT} %): {shares}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * hv_core: transducers, symmetrical OTA, vdda/2 divider and injection DAC
-.subckt hv_core vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout
+.subckt hv_core vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von
 
 * transducers and their 5 uA feeds
 xqa vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -39,12 +39,44 @@ xm6b vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 xm6c vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 xm6d vout db vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
 
-* load resistor and vdda/2 divider, all 1.41 um res_high_po
+* second output stage, on only while fd_sel is high: the first stage's mirror image, so von moves
+* opposite to vout and the two signal currents into vref cancel; every device is a copy of its
+* twin in the first stage, so the two outputs match and their common mode stays near vref
+* db path, B = 4 copies of the load into the second stage's mirror
+xm9a pmn dbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm9b pmn dbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm9c pmn dbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm9d pmn dbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+
+* second stage's mirror, 1:1, sized as xm7 and xm8 for the same headroom at 3.0 V and 125 C
+xm11 pmn pmn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 ad=40 as=40 pd=161 ps=161
+xm12 von pmn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=80 l=8 ad=40 as=40 pd=161 ps=161
+
+* da path, B = 4 copies straight to von
+xm10a von dan vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm10b von dan vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm10c von dan vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+xm10d von dan vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=8 as=8 pd=33 ps=33
+
+* mode switches: the copies' gates follow da and db while fd_sel is high, and sit at vss with
+* the mirror's gate at vdda while it is low, so the stage carries no current in single-ended mode.
+* The gates draw no DC current, so the on resistance adds no offset; L=1 keeps the off leakage
+* from da and db into vss to picoamps at 125 C, and the two sides leak alike.
+xsda dan fd_sel da vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xsdb dbn fd_sel db vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xoda dan fd_sel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xodb dbn fd_sel_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+xopm pmn fd_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* load resistors and vdda/2 divider, all 1.41 um res_high_po; the second R_L matches the first
 xrl vout vref vss sky130_fd_pr__res_high_po w=1.41 l=290
+xrln von vref vss sky130_fd_pr__res_high_po w=1.41 l=290
 xrt vdda vref vss sky130_fd_pr__res_high_po w=1.41 l=700
 xrb vref vss vss sky130_fd_pr__res_high_po w=1.41 l=700
 
-* bit complements on vdda
+* bit and mode complements on vdda
+xin_fd fd_sel_b fd_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xip_fd fd_sel_b fd_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xin_sign sign_b sign vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xip_sign sign_b sign vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xin_mag4 mag4_b mag4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

@@ -8,16 +8,16 @@ cellname create hv_core
 load hv_core
 
 # trunk tracks: one vertical metal2 track a net, left of the arrays
-set nets {vss vdda vbp vbd ea eb tail da db pm vout vref dump inj
+set nets {vss vdda vbp vbd ea eb tail da db dan dbn pm pmn vout von vref dump inj
     g4 g3 g2 g1 g0 gh sign sign_b half half_b mag4 mag4_b mag3 mag3_b
-    mag2 mag2_b mag1 mag1_b mag0 mag0_b}
+    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b}
 set index 0
 foreach net $nets {
     set track($net) [expr {1.0 + 0.9 * $index}]
     set span($net) {}
     incr index
 }
-set x_ring [expr {$track(mag0_b) + 3.0}]
+set x_ring [expr {$track([lindex $nets end]) + 3.0}]
 set x_start [expr {$x_ring + 3.0}]
 set y 0.0
 
@@ -180,6 +180,8 @@ device p20l8 sky130_fd_pr__pfet_g5v0d10v5 w 20 l 8 nf 1 guard 0
 device n8l8 sky130_fd_pr__nfet_g5v0d10v5 w 8 l 8 nf 1 guard 0
 device p1l20 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 20 nf 1 guard 0
 device n1sw sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
+device n1l1 sky130_fd_pr__nfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
+device p1l1 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
 device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
 device r175 sky130_fd_pr__res_high_po_1p41 l 175 nx 1 guard 0
@@ -197,21 +199,29 @@ set dp {p25l2 vdda vdda vdda}
 set pair [list $dp $a $b $b $a $a $b $b $a $dp]
 mos_array pair [list $feeds $pair] 1.5 p
 
-# third mirror ABBA, four W=20 fingers a side
+# third mirror (a, b) and the second stage's (c, d) in one row, four W=20 fingers each,
+# ABCD DCBA twice, so all four share the row's centre and both stages see one gradient
 set a {p20l8 pm pm vdda}
 set b {p20l8 vout pm vdda}
+set c {p20l8 pmn pmn vdda}
+set d {p20l8 von pmn vdda}
 set dp {p20l8 vdda vdda vdda}
-mos_array mirror [list [list $dp $a $b $b $a $a $b $b $a $dp]] 1.5 p
+mos_array mirror [list [list $dp $a $b $c $d $d $c $b $a $a $b $c $d $d $c $b $a $dp]] 1.5 p
 
-# load diodes and B = 4 copies, W=8 fingers in two rows about one centre, dump diode at the ends
+# load diodes and both stages' B = 4 copies, W=8 fingers in two rows about one centre, dump
+# diode at the ends; each copy group sits at the same mean distance from the diodes
 set load_a {n8l8 da da vss}
 set load_b {n8l8 db db vss}
 set copy_a {n8l8 pm da vss}
 set copy_b {n8l8 vout db vss}
+set copy_c {n8l8 pmn dbn vss}
+set copy_d {n8l8 von dan vss}
 set dump {n8l8 dump dump vss}
 set dn {n8l8 vss vss vss}
-set lower [list $dn $dump $copy_a $copy_b $copy_a $copy_b $load_a $load_b $copy_b $copy_a $copy_b $copy_a $dn $dn]
-set upper [list $dn $dn $copy_b $copy_a $copy_b $copy_a $load_b $load_a $copy_a $copy_b $copy_a $copy_b $dump $dn]
+set side [list $copy_a $copy_b $copy_c $copy_d $copy_d $copy_c $copy_b $copy_a]
+set lower [concat [list $dn $dump] $side [list $load_a $load_b] $side [list $dn $dn]]
+set side [list $copy_b $copy_a $copy_d $copy_c $copy_c $copy_d $copy_a $copy_b]
+set upper [concat [list $dn $dn] $side [list $load_b $load_a] $side [list $dump $dn]]
 mos_array loads [list $lower $upper] 1.5 n
 
 # bit inverters and the NMOS steering switches
@@ -223,10 +233,15 @@ foreach bit {4 3 2 1 0 h} {
     lappend switches [list n1sw inj $control g$bit] [list n1sw dump ${control}_b g$bit]
 }
 lappend switches {n1sw da sign_b inj} {n1sw db sign inj}
+
+# mode switches side by side, so both sides leak alike, and the fd_sel inverter
+lappend switches {n1l1 dan fd_sel da} {n1l1 dbn fd_sel db} {n1l1 dan fd_sel_b vss} {n1l1 dbn fd_sel_b vss}
+lappend inverters {n1inv fd_sel_b fd_sel vss}
 mos_array switches_n [list $switches $inverters] 1.5 n
 
 set inverters {}
 foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend inverters [list p2inv ${bit}_b $bit vdda]}
+lappend inverters {p2inv fd_sel_b fd_sel vdda} {p1l1 pmn fd_sel vdda}
 mos_array inverters_p [list $inverters] 1.5 p
 
 # DAC: 8 x 8 units about one centre inside a ring of dummies; h is the half unit, x a spare dummy
@@ -253,13 +268,15 @@ for {set i 0} {$i < 8} {incr i} {
 lappend dac_rows [lrepeat 10 $dp]
 mos_array dac $dac_rows 1.5 p
 
-# R_L and the divider: horizontal segments, each row its cell and the nets at its left and
-# right ends. RT and RB are four 175 um segments each, interleaved about the centre, and
-# R_L is two 145 um halves at the outer rows. The segments are never bent, because Magic
-# extracts a generator's snake about 2 % short of its drawn length.
+# both R_L and the divider: horizontal segments, each row its cell and the nets at its left
+# and right ends. RT and RB are four 175 um segments each, interleaved about the centre, and
+# each R_L is two 145 um halves in the two outer rows at either end, ABBA, so the two share
+# the centre. The segments are never bent, because Magic extracts a generator's snake about
+# 2 % short of its drawn length.
 set segments {
     r175 vss  vss
     r145 vout rlm
+    r145 von  rlmn
     r175 vdda rt12
     r175 vref rb12
     r175 rb23 rb12
@@ -268,16 +285,17 @@ set segments {
     r175 rb23 rb34
     r175 vss  rb34
     r175 vref rt34
+    r145 vref rlmn
     r145 vref rlm
     r175 vss  vss
 }
-set left_tracks {vref vdda vss vout rt23 rb23}
-set right_tracks {rt12 rt34 rb12 rb34 rlm vss}
+set left_tracks {vref vdda vss vout von rt23 rb23}
+set right_tracks {rt12 rt34 rb12 rb34 rlm rlmn vss}
 set x_left [expr {$x_start + 8.0}]
 # a segment cell is its length plus 4.16 um of contact heads
 set x_right [expr {$x_left + 175 + 4.16}]
 set y_ring [expr {$y + 0.5}]
-set height [channel res [expr {$y + 2.0}] {vss vdda vref vout}]
+set height [channel res [expr {$y + 2.0}] {vss vdda vref vout von}]
 set y_segment [expr {$y + 2.0 + $height + 3.0}]
 foreach {key left_net right_net} $segments {
     set length [expr {$key eq "r175" ? 175 : 145}]
@@ -326,7 +344,7 @@ foreach net $nets {
     vwire m2 $track($net) [expr {$y_low - 1.0}] [expr {$y_high + 0.22}] 0.4
 }
 set index 1
-foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout} {
+foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von} {
     set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
     box values $track($net) $y_label $track($net) $y_label
     label $net c m2

@@ -5,7 +5,8 @@
 // resolves the five magnitude bits MSB first and applies the final code with the
 // half-step unit on. The comparator is strobed in the clock-low half of each
 // search cycle, and the search can be restarted by cal_req or overridden from pins
-// by trim_load.
+// by trim_load. The output mode fd is taken only when reset is released and when a
+// cal_req is accepted.
 module hv_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -14,10 +15,12 @@ module hv_sar (
     input  logic       trim_load,
     input  logic [5:0] trim_code,
     input  logic       trim_half,
+    input  logic       fd,
     output logic [5:0] code,
     output logic       half,
     output logic       strobe,
-    output logic       done
+    output logic       done,
+    output logic       fd_sel
 );
 
     localparam logic [3:0] SIGN_CYCLE = 4'd5;
@@ -33,6 +36,9 @@ module hv_sar (
     logic       request_seen;
     logic [1:0] done_sync;
     logic [1:0] trim_sync;
+    logic [1:0] fd_sync;
+    logic       released;
+    logic       accept;
     logic       trimming;
     logic [3:0] cycle;
     logic       searching;
@@ -56,11 +62,13 @@ module hv_sar (
             request_seen <= 1'b0;
             done_sync    <= 2'b00;
             trim_sync    <= 2'b00;
+            fd_sync      <= 2'b00;
         end else begin
             request_sync <= {request_sync[0], cal_req};
             request_seen <= request_sync[1];
             done_sync    <= {done_sync[0], done};
             trim_sync    <= {trim_sync[0], trim_load};
+            fd_sync      <= {fd_sync[0], fd};
         end
 
     // done is delayed as much as cal_req, so a request is judged by the state in
@@ -69,6 +77,24 @@ module hv_sar (
     assign trimming     = trim_sync[1];
     assign request_edge = request_sync[1] && !request_seen && done_sync[1];
     assign keep         = (cmp == code[5]);
+
+    // the sequencer takes a request only when idle and not overridden
+    assign accept = !trimming && cycle >= SIGN_CYCLE && !searching && request_edge;
+
+    // output mode
+    // An fd edge alone must not start a search, because the monitored block may be hot
+    // then and the search would null a real difference. So fd_sel moves only on the
+    // first edge out of reset and on an accepted request.
+    always_ff @(posedge clk or negedge core_rst_n)
+        if (!core_rst_n) begin
+            released <= 1'b0;
+            fd_sel   <= 1'b0;
+        end else if (!released) begin
+            released <= 1'b1;
+            fd_sel   <= fd_sync[1];
+        end else if (accept) begin
+            fd_sel   <= fd_sync[1];
+        end
 
     // sequence and search
     always_ff @(posedge clk or negedge core_rst_n)
@@ -105,9 +131,15 @@ module hv_sar (
                     done      <= 1'b1;
                 end
             end
-        end else if (request_edge) begin
-            cycle     <= SIGN_CYCLE;
-            searching <= 1'b1;
+        end else if (accept) begin
+            // A change of mode waits one cycle before the sign compare, for the
+            // second output stage to turn on or off.
+            if (fd_sync[1] == fd_sel) begin
+                cycle     <= SIGN_CYCLE;
+                searching <= 1'b1;
+            end else begin
+                cycle     <= SIGN_CYCLE - 4'd1;
+            end
             code      <= 6'b0;
             half      <= 1'b0;
             done      <= 1'b0;

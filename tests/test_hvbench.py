@@ -211,7 +211,7 @@ def test_schematic_cells_fill_in_what_the_netlist_lacks(tmp_path):
         pass
     Run.netlist = str(netlist)
     names = [pathlib.Path(path).stem for path in hb.schematic_cells(Run())]
-    assert names == ["hv_bias", "hv_core", "hv_lsdn", "hv_outsw"]
+    assert names == ["hv_bias", "hv_core", "hv_cmpsel", "hv_lsdn", "hv_outsw"]
     assert ".subckt hv_core" in hb.netlist_text(Run())
 
 
@@ -232,3 +232,62 @@ def test_extracted_cells_read_from_the_netlist_comments():
     assert hb.extracted_cells(text) == ["hv_bias", "hv_comp"]
     assert hb.extraction_text(text) == "hv_bias, hv_comp extracted, the other blocks as schematics"
     assert hb.extraction_text(".subckt hv_core a b\n.ends\n") == "every block as schematic"
+
+
+def signoff_environment(**extra):
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "d", "SIGNOFF_VDD": "3.3",
+           "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
+    env.update(extra)
+    return env
+
+
+def test_corner_knows_a_mismatch_sample_by_its_seed():
+    assert hb.Corner(signoff_environment()).sample is None
+    assert hb.Corner(signoff_environment(SIGNOFF_SEED="")).sample is None
+    assert hb.Corner(signoff_environment(SIGNOFF_SEED="7")).sample == "7"
+
+
+def test_stopped_clock_keeps_the_running_clock_edges():
+    source = hb.clock_source(1.8, 3e-6)
+    points = [float(word) for word in source[4:-1].split()]
+    times, levels = points[0::2], points[1::2]
+    assert times == sorted(times)
+    # rising at 0.5, 1.5 and 2.5 us, falling at 1, 2 and 3 us, then low
+    assert [t for t, v, w in zip(times[1:], levels, levels[1:]) if v == 0 and w == 1.8] == \
+        pytest.approx([0.501e-6, 1.501e-6, 2.501e-6])
+    assert [t for t, v, w in zip(times[1:], levels, levels[1:]) if v == 1.8 and w == 0] == \
+        pytest.approx([1.001e-6, 2.001e-6, 3.001e-6])
+    assert levels[-1] == 0
+    assert hb.clock_source(1.8).startswith("pulse(0 1.8 5e-07 1n 1n")
+
+
+def test_request_pulses_are_two_periods_wide():
+    assert hb.pulses((), hb.REQUEST_WIDTH, 1.8) == "0"
+    source = hb.pulses((13.75e-6,), hb.REQUEST_WIDTH, 1.8)
+    assert source == "pwl(0 0 1.375e-05 0 1.3751e-05 1.8 1.575e-05 1.8 1.5751e-05 0)"
+
+
+def fd_run(**changes):
+    run = {"fd_mode_fd": 1.8, "t_undone_fd": 1e-6 + 15.504e-6, "t_done_fd": 1e-6 + 22.504e-6}
+    run.update({key.replace("_pin", "_fd"): value for key, value in pin_volts(1, 5, 1, 1).items()})
+    run.update(changes)
+    return run
+
+
+def test_differential_search_read_from_its_own_pins():
+    corner = hb.Corner(signoff_environment())
+    assert hb.fd_calibration(corner, fd_run(), 1e-6, "calib") == (1, 5, 1)
+
+
+@pytest.mark.parametrize("changes", [
+    {"fd_mode_fd": 0.0},                      # the mode never changed
+    {"t_undone_fd": 1e-6 + 18.5e-6},          # done fell after the sign compare began
+    {"t_done_fd": 1e-6 + 21.504e-6},          # no wait cycle
+    {"t_done_fd": 1e-6 + 23.504e-6},          # a cycle late
+    {"done_fd": 0.0},                         # not done at the read
+    {"half_fd": 0.0},
+])
+def test_differential_search_out_of_step_fails(changes):
+    corner = hb.Corner(signoff_environment())
+    with pytest.raises(hb.BenchError):
+        hb.fd_calibration(corner, fd_run(**changes), 1e-6, "calib")

@@ -20,6 +20,10 @@ def case_names(lines):
     return {re.match(r"FAIL ([^:]+):", line).group(1) for line in lines}
 
 
+def quarters_text(quarters):
+    return f"{'-' if quarters < 0 else '+'}{abs(quarters) // 4}.{25 * (abs(quarters) % 4):02d} C"
+
+
 def planted(tmp_path, old, new):
     """A copy of the RTL with one slip, for the known answers below."""
     text = logic.RTL.read_text()
@@ -90,17 +94,23 @@ def test_reset_test_counts_an_output_left_out_of_reset(tmp_path):
     rtl = planted(tmp_path, "            half      <= 1'b0;\n            done      <= 1'b0;\n        end else if (trimming)",
                   "            done      <= 1'b0;\n        end else if (trimming)")
     count, lines = logic.read_count(logic.simulate(logic.RESET_TEST, tmp_path, rtl), "reset_unknowns")
-    assert count == 4
+    assert count == 5
     assert all(": half unknown from 501 ns" in line for line in lines)
+
+
+def test_reset_test_counts_a_mode_left_out_of_reset(tmp_path):
+    rtl = planted(tmp_path, "            released <= 1'b0;\n            fd_sel   <= 1'b0;\n",
+                  "            released <= 1'b0;\n")
+    count, lines = logic.read_count(logic.simulate(logic.RESET_TEST, tmp_path, rtl), "reset_unknowns")
+    assert count == 5
+    assert all(": fd_sel unknown from 501 ns" in line for line in lines)
 
 
 def test_bench_finds_keep_test_without_sign_at_every_offset_up_to_zero(tmp_path):
     rtl = planted(tmp_path, "assign keep         = (cmp == code[5]);", "assign keep         = cmp;")
     _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
     sweep = {name for name in case_names(lines) if name.startswith("power-up ")}
-    expected = {f"power-up {'-' if q < 0 else '+'}{abs(q) // 4}.{25 * (abs(q) % 4):02d} C"
-                for q in range(-34, 1)}
-    assert sweep == expected
+    assert sweep == {f"power-up {quarters_text(q)}" for q in range(-34, 1)}
 
 
 def test_bench_finds_strobe_in_clock_high_half(tmp_path):
@@ -109,6 +119,30 @@ def test_bench_finds_strobe_in_clock_high_half(tmp_path):
     assert "FAIL d_cosim start, clock through reset: cycle 5 after reset, clock high: " \
         "code 000000 half 0 done 0 strobe 1" in "\n".join(lines)
     assert count >= 69
+
+
+def test_bench_finds_mode_that_follows_the_pin(tmp_path):
+    rtl = planted(tmp_path, "        end else if (accept) begin\n            fd_sel   <= fd_sync[1];",
+                  "        end else begin\n            fd_sel   <= fd_sync[1];")
+    _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    failing = case_names(lines)
+    assert {"fd pulsed for 1 cycle while calibrated, fd_sel 0",
+            "fd pulsed for 6 cycles while calibrated, fd_sel 1",
+            "fd raised in wait cycle 1", "fd raised in search cycle 10",
+            "fd moved in cycle 3 after a cal_req",
+            "fd moved with trim_load high and after, fd_sel 0"} <= failing
+    assert all(name.startswith(("fd ", "mode change ", "cal_req in the wait ", "cal_req timing "))
+               for name in failing)
+
+
+def test_bench_finds_mode_change_without_its_wait(tmp_path):
+    rtl = planted(tmp_path, "if (fd_sync[1] == fd_sel) begin", "if (1'b1) begin")
+    _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    failing = case_names(lines)
+    changes = {f"mode change to fd_sel {(index + 1) % 2}, {quarters_text(6 * index - 33)}"
+               for index in range(12)}
+    assert changes <= failing
+    assert not any(name.startswith(("cal_req with fd_sel ", "fd high at reset release")) for name in failing)
 
 
 # the project's RTL

@@ -3,7 +3,7 @@
 // Reset test of hv_sar from the start that d_cosim gives it
 module hv_sar_reset_tb;
 
-    localparam int COPIES = 4;
+    localparam int COPIES = 5;
     localparam int PERIOD = 1000;
     localparam int FIRST_EDGE = PERIOD / 2;
     localparam int FINISH = 30 * PERIOD;
@@ -15,33 +15,39 @@ module hv_sar_reset_tb;
     int reset_unknowns = 0;
 
     function automatic string output_name(input int index);
-        string names [9] = '{"code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "code[5]",
-                             "half", "done", "strobe"};
+        string names [10] = '{"code[0]", "code[1]", "code[2]", "code[3]", "code[4]", "code[5]",
+                              "half", "done", "strobe", "fd_sel"};
         return names[index];
     endfunction
 
     // Each copy is released at its own time: after a single rising edge in reset,
     // in the clock-high half, in the clock-low half, and at the end of the 10 us
-    // supply ramp of the startup bench.
+    // supply ramp of the startup bench. The last copy has fd tied high from the
+    // start and is released in the clock-high half.
     for (genvar copy = 0; copy < COPIES; copy++) begin : copies
-        localparam int RELEASE = copy == 0 ? 1000 : copy == 1 ? 2250 : copy == 2 ? 3700 : 10000;
-        localparam int OFFSET_QUARTERS = copy == 0 ? 13 : copy == 1 ? -27 : copy == 2 ? 34 : -2;
+        localparam int RELEASE = copy == 0 ? 1000 : copy == 1 ? 2250 : copy == 2 ? 3700 :
+                                 copy == 3 ? 10000 : 4700;
+        localparam int OFFSET_QUARTERS = copy == 0 ? 13 : copy == 1 ? -27 : copy == 2 ? 34 :
+                                         copy == 3 ? -2 : 21;
+        localparam bit FD = copy == 4;
 
-        // every input at 0 without an event, and rst_n with no falling edge
+        // every input at its start value without an event, and rst_n with no falling edge
         logic       rst_n = 1'b0;
         logic       cal_req = 1'b0;
         logic       cmp = 1'b0;
         logic       trim_load = 1'b0;
         logic [5:0] trim_code = 6'b0;
         logic       trim_half = 1'b0;
+        logic       fd = FD;
         logic [5:0] code;
         logic       half;
         logic       strobe;
         logic       done;
+        logic       fd_sel;
 
         hv_sar dut (.clk(clk), .rst_n(rst_n), .cal_req(cal_req), .cmp(cmp), .trim_load(trim_load),
-                    .trim_code(trim_code), .trim_half(trim_half), .code(code), .half(half),
-                    .strobe(strobe), .done(done));
+                    .trim_code(trim_code), .trim_half(trim_half), .fd(fd), .code(code), .half(half),
+                    .strobe(strobe), .done(done), .fd_sel(fd_sel));
 
         initial #(RELEASE) rst_n = 1'b1;
 
@@ -60,13 +66,13 @@ module hv_sar_reset_tb;
         // Outputs stay unknown until the first rising edge, because the reset acts
         // on the clock. From there on every bit is checked at each change and every
         // 50 ns, and the time it was first seen unknown is kept.
-        logic [8:0] outputs;
-        int first_unknown [9];
+        logic [9:0] outputs;
+        int first_unknown [10];
 
-        assign outputs = {strobe, done, half, code};
+        assign outputs = {fd_sel, strobe, done, half, code};
 
         task automatic look();
-            for (int index = 0; index < 9; index++)
+            for (int index = 0; index < 10; index++)
                 if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1 && first_unknown[index] == 0)
                     first_unknown[index] = $time;
         endtask
@@ -85,10 +91,10 @@ module hv_sar_reset_tb;
 
         initial begin
             #(FINISH - 1);
-            for (int index = 0; index < 9; index++)
+            for (int index = 0; index < 10; index++)
                 if (first_unknown[index] != 0) begin
                     reset_unknowns++;
-                    $display("FAIL released at %0d ns: %s unknown from %0d ns", RELEASE,
+                    $display("FAIL released at %0d ns with fd %b: %s unknown from %0d ns", RELEASE, FD,
                              output_name(index), first_unknown[index]);
                 end
         end

@@ -9,10 +9,12 @@ module hv_sar_smoke_tb;
     logic       trim_load = 1'b0;
     logic [5:0] trim_code = 6'b0;
     logic       trim_half = 1'b0;
+    logic       fd = 1'b0;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
+    logic       fd_sel;
 
     hv_sar dut (.*);
 
@@ -94,7 +96,8 @@ module hv_sar_smoke_tb;
 
     initial begin
         rst_n = 1'b0;
-        #1 report("reset state", {code, half, strobe, done} === 9'b0, $sformatf("%b %b %b %b", code, half, strobe, done));
+        #1 report("reset state", {code, half, strobe, done, fd_sel} === 10'b0,
+                  $sformatf("%b %b %b %b %b", code, half, strobe, done, fd_sel));
 
         foreach (offsets[i]) power_up_case(offsets[i]);
 
@@ -134,6 +137,25 @@ module hv_sar_smoke_tb;
         #10;
         report("trim at reset", strobes == 0 && code === 6'b000111 && half === 1'b1 && done === 1'b1,
                $sformatf("strobes %0d code %b half %b done %b", strobes, code, half, done));
+
+        // fd alone leaves the mode, and the next cal_req takes it
+        trim_load = 1'b0;
+        repeat (4) @(posedge clk);
+        fd = 1'b1;
+        repeat (10) @(posedge clk);
+        #10;
+        report("fd alone", fd_sel === 1'b0 && code === 6'b000111 && done === 1'b1,
+               $sformatf("fd_sel %b code %b done %b", fd_sel, code, done));
+        offset = 12.3;
+        clear_counts();
+        @(posedge clk) #200 cal_req = 1'b1;
+        repeat (2) @(posedge clk);
+        #200 cal_req = 1'b0;
+        repeat (20) @(posedge clk);
+        #10;
+        report("fd by cal_req",
+               fd_sel === 1'b1 && strobes == 6 && code === expected(offset) && half && done && strobe_errors == 0,
+               $sformatf("fd_sel %b strobes %0d code %b half %b done %b", fd_sel, strobes, code, half, done));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -12,10 +12,12 @@ module hv_sar_tb;
     logic       trim_load = 1'b0;
     logic [5:0] trim_code = 6'b0;
     logic       trim_half = 1'b0;
+    logic       fd = 1'b0;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
+    logic       fd_sel;
 
     hv_sar dut (.*);
 
@@ -74,16 +76,17 @@ module hv_sar_tb;
 
     // pin samples
     // Each half of every cycle is sampled, indexed by rising edges from time 0.
-    logic [8:0] high_half [CYCLES];
-    logic [8:0] low_half [CYCLES];
+    logic [9:0] high_half [CYCLES];
+    logic [9:0] low_half [CYCLES];
     int cycle = 0;
 
-    function automatic logic [8:0] pins();
-        return {strobe, done, half, code};
+    function automatic logic [9:0] pins();
+        return {fd_sel, strobe, done, half, code};
     endfunction
 
-    function automatic string show(input logic [8:0] value);
-        return $sformatf("code %b half %b done %b strobe %b", value[5:0], value[6], value[7], value[8]);
+    function automatic string show(input logic [9:0] value);
+        return $sformatf("code %b half %b done %b strobe %b fd_sel %b", value[5:0], value[6], value[7],
+                         value[8], value[9]);
     endfunction
 
     always @(posedge clk) begin : sampler
@@ -126,22 +129,28 @@ module hv_sar_tb;
     endtask
 
     // Compare cycles first to last with one search whose sign compare falls in cycle
-    // start, with the pins at held before it (no search when start is 0). Cycles
-    // are printed counted from origin.
+    // start, with the pins at held before it (no search when start is 0). The search
+    // drives fd_sel to mode. A search that changed the mode (waited) has one cycle
+    // before its sign compare with the code at 0, done low and no strobe. Cycles are
+    // printed counted from origin.
     function automatic string compare(input int origin, input string from, input int first,
-                                      input int last, input int start, input logic [8:0] held,
-                                      input logic [5:0] result);
-        logic [8:0] high;
-        logic [8:0] low;
+                                      input int last, input int start, input logic [9:0] held,
+                                      input logic [5:0] result, input logic mode = 1'b0,
+                                      input bit waited = 0);
+        logic [9:0] high;
+        logic [9:0] low;
         for (int number = first; number <= last; number++) begin
-            if (start == 0 || number < start) begin
+            if (start == 0 || number < start - waited) begin
                 high = held;
                 low = held;
+            end else if (number < start) begin
+                high = {mode, 9'b0};
+                low = high;
             end else if (number < start + 6) begin
-                high = {3'b000, trial_code(result, number - start)};
-                low = {3'b100, trial_code(result, number - start)};
+                high = {mode, 3'b000, trial_code(result, number - start)};
+                low = {mode, 3'b100, trial_code(result, number - start)};
             end else begin
-                high = {3'b011, result};
+                high = {mode, 3'b011, result};
                 low = high;
             end
             if (high_half[number] !== high)
@@ -170,19 +179,28 @@ module hv_sar_tb;
         end
     endtask
 
-    // power-up search: sign in cycle 5, done in cycle 11, then nothing until last
-    function automatic string power_up_search(input int origin, input int last);
-        return compare(origin, "after reset", origin + 1, last, origin + 5, 9'b0, final_code());
+    // power-up search: sign in cycle 5, done in cycle 11, then nothing until last;
+    // fd_sel takes the mode in cycle 3, on the first edge after the internal reset
+    function automatic string power_up_search(input int origin, input int last, input logic mode = 1'b0);
+        string problem;
+        problem = compare(origin, "after reset", origin + 1, origin + 2, 0, 10'b0, 6'b0);
+        if (problem == "")
+            problem = compare(origin, "after reset", origin + 3, last, origin + 5, {mode, 9'b0}, final_code(),
+                              mode);
+        return problem;
     endfunction
 
-    // A request may wait up to three cycles in the synchroniser and edge detector.
-    function automatic string requested_search(input int raised, input int last, input logic [8:0] held,
-                                               input bit optional);
+    // A request may wait up to three cycles in the synchroniser and edge detector,
+    // and one more when it changes the mode.
+    function automatic string requested_search(input int raised, input int last, input logic [9:0] held,
+                                               input bit optional, input logic mode = 1'b0);
         int start;
-        start = first_strobe(raised + 1, raised + 3);
+        bit waited;
+        waited = mode !== held[9];
+        start = first_strobe(raised + 1 + waited, raised + 3 + waited);
         if (start == 0 && !optional)
-            return "no search within three cycles of cal_req";
-        return compare(raised, "after cal_req", raised + 1, last, start, held, final_code());
+            return {"no search within ", waited ? "four" : "three", " cycles of cal_req"};
+        return compare(raised, "after cal_req", raised + 1, last, start, held, final_code(), mode, waited);
     endfunction
 
     // cases
@@ -217,14 +235,14 @@ module hv_sar_tb;
         into_cycle(600);
         rst_n = 1'b0;
         into_cycle(1);
-        if (pins() !== 9'b0)
+        if (pins() !== 10'b0)
             problem = $sformatf("after a rising edge in reset: %s", show(pins()));
         into_cycle(phase);
         rst_n = 1'b1;
         origin = cycle;
     endtask
 
-    task automatic request(input int delay, input int width, output int raised, output logic [8:0] held);
+    task automatic request(input int delay, input int width, output int raised, output logic [9:0] held);
         into_cycle(delay);
         raised = cycle;
         held = high_half[raised];
@@ -239,7 +257,7 @@ module hv_sar_tb;
         begin_case(-13);
         problem = "";
         into_cycle(1);
-        if (pins() !== 9'b0)
+        if (pins() !== 10'b0)
             problem = $sformatf("after the first rising edge in reset: %s", show(pins()));
         into_cycle(1);
         into_cycle(PERIOD / 2);
@@ -264,7 +282,7 @@ module hv_sar_tb;
 
     task automatic requested(input int quarters);
         int raised;
-        logic [8:0] held;
+        logic [9:0] held;
         string problem;
         begin_case(quarters);
         request(300, 2 * PERIOD, raised, held);
@@ -279,7 +297,7 @@ module hv_sar_tb;
     task automatic request_width(input string name, input int delay, input int width, input bit optional,
                                  input int quarters);
         int raised;
-        logic [8:0] held;
+        logic [9:0] held;
         string problem;
         begin_case(quarters);
         request(delay, width, raised, held);
@@ -290,7 +308,7 @@ module hv_sar_tb;
 
     task automatic request_held(input int quarters);
         int raised;
-        logic [8:0] held;
+        logic [9:0] held;
         string problem;
         begin_case(quarters);
         request(300, 20 * PERIOD, raised, held);
@@ -344,7 +362,7 @@ module hv_sar_tb;
         int raised;
         int start;
         int last;
-        logic [8:0] held;
+        logic [9:0] held;
         string problem;
         begin_case(quarters);
         request(300, 2 * PERIOD, raised, held);
@@ -370,9 +388,9 @@ module hv_sar_tb;
         int origin;
         int start;
         int raised;
-        logic [8:0] held;
-        logic [8:0] first_trim;
-        logic [8:0] second_trim;
+        logic [9:0] held;
+        logic [9:0] first_trim;
+        logic [9:0] second_trim;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -385,8 +403,8 @@ module hv_sar_tb;
             pulse_reset(500, origin, problem);
             start = origin + 5;
         end
-        first_trim = {3'b010, 6'b010110};
-        second_trim = {3'b011, 6'b100011};
+        first_trim = {4'b0010, 6'b010110};
+        second_trim = {4'b0011, 6'b100011};
         if (problem == "") begin
             at_cycle(start + 2, 300);
             raised = cycle;
@@ -416,9 +434,9 @@ module hv_sar_tb;
     task automatic trim_through_reset();
         int origin;
         string problem;
-        logic [8:0] trimmed;
+        logic [9:0] trimmed;
         begin_case(29);
-        trimmed = {3'b011, 6'b000111};
+        trimmed = {4'b0011, 6'b000111};
         {trim_half, trim_code} = trimmed[6:0];
         trim_load = 1'b1;
         pulse_reset(750, origin, problem);
@@ -442,7 +460,7 @@ module hv_sar_tb;
                                    input int delay, input int quarters);
         int origin;
         int start;
-        logic [8:0] held;
+        logic [9:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -460,7 +478,7 @@ module hv_sar_tb;
             rst_n = 1'b0;
             offset_quarters = -quarters;
             into_cycle(1);
-            if (pins() !== 9'b0)
+            if (pins() !== 10'b0)
                 problem = $sformatf("after a rising edge in reset: %s", show(pins()));
             into_cycle(750);
             rst_n = 1'b1;
@@ -495,10 +513,344 @@ module hv_sar_tb;
         rst_n = 1'b1;
         origin = cycle;
         through_cycle(origin + 17);
-        problem = compare(first, "in reset", first, origin, 0, 9'b0, 6'b0);
+        problem = compare(first, "in reset", first, origin, 0, 10'b0, 6'b0);
         if (problem == "")
             problem = power_up_search(origin, origin + 17);
         finish_case("long reset, clock running, pins moving", problem);
+    endtask
+
+    // output mode
+    task automatic enter_mode(input logic mode, output string problem);
+        int raised;
+        logic [9:0] held;
+        problem = "";
+        fd = mode;
+        if (fd_sel === mode)
+            return;
+        request(300, 2 * PERIOD, raised, held);
+        through_cycle(raised + 16);
+        if (fd_sel !== mode || done !== 1'b1)
+            problem = $sformatf("fd_sel %b done %b after the cal_req that sets the mode", fd_sel, done);
+    endtask
+
+    // cal_req raised at least two cycles from now: the search that it starts must
+    // take fd as it is then
+    task automatic request_in_mode(input logic mode, inout string problem);
+        int raised;
+        logic [9:0] held;
+        if (problem != "")
+            return;
+        fd = mode;
+        into_cycle(10);
+        request(300, 2 * PERIOD, raised, held);
+        through_cycle(raised + 16);
+        problem = requested_search(raised, raised + 16, held, 0, mode);
+        if (problem != "")
+            problem = {"at the following cal_req: ", problem};
+    endtask
+
+    // fd away from the mode for width cycles while idle; a cal_req then keeps the mode
+    task automatic fd_pulse_idle(input string name, input logic mode, input int width, input int quarters);
+        int changed;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        enter_mode(mode, problem);
+        if (problem == "") begin
+            into_cycle(300);
+            changed = cycle;
+            held = high_half[changed];
+            fd = !mode;
+            at_cycle(changed + width, 300);
+            fd = mode;
+            through_cycle(changed + width + 12);
+            if (held[7] !== 1'b1)
+                problem = "not calibrated before the fd pulse";
+            else
+                problem = compare(changed, "after fd", changed + 1, changed + width + 12, 0, held, 6'b0);
+        end
+        request_in_mode(mode, problem);
+        finish_case(name, problem);
+    endtask
+
+    // fd set lead cycles ahead of cal_req (with it when lead is 0); the pins must hold
+    // until the request changes the mode
+    task automatic mode_change(input string name, input logic mode, input int lead, input int quarters);
+        int changed;
+        int raised;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        enter_mode(!mode, problem);
+        if (problem == "") begin
+            into_cycle(300);
+            changed = cycle;
+            held = high_half[changed];
+            fd = mode;
+            if (lead > 0) begin
+                at_cycle(changed + lead - 1, 10);
+                request(300, 2 * PERIOD, raised, held);
+            end else begin
+                raised = changed;
+                cal_req = 1'b1;
+                #(2 * PERIOD);
+                cal_req = 1'b0;
+            end
+            through_cycle(raised + 16);
+            problem = compare(changed, "after fd", changed + 1, raised, 0, held, 6'b0);
+            if (problem == "")
+                problem = requested_search(raised, raised + 16, held, 0, mode);
+        end
+        finish_case(name, problem);
+    endtask
+
+    // Five requests, fd kept, changed, kept, changed back and kept: a search that
+    // changes the mode must start one cycle later than one that keeps it, and every
+    // search that keeps it at the same time in either mode.
+    task automatic mode_round_trip(input logic mode, input int quarters);
+        logic modes [5];
+        int lags [5];
+        int raised;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        enter_mode(mode, problem);
+        modes = '{mode, !mode, !mode, mode, mode};
+        for (int index = 0; index < 5 && problem == ""; index++) begin
+            fd = modes[index];
+            at_cycle(cycle + 3, 10);
+            request(300, 2 * PERIOD, raised, held);
+            through_cycle(raised + 16);
+            problem = requested_search(raised, raised + 16, held, 0, modes[index]);
+            lags[index] = first_strobe(raised + 1, raised + 4) - raised;
+        end
+        if (problem == "" && (lags[1] != lags[0] + 1 || lags[2] != lags[0] || lags[3] != lags[0] + 1 ||
+                              lags[4] != lags[0]))
+            problem = $sformatf("sign compares %0d, %0d, %0d, %0d and %0d cycles after cal_req", lags[0],
+                                lags[1], lags[2], lags[3], lags[4]);
+        finish_case($sformatf("cal_req timing over a mode round trip from fd_sel %b", mode), problem);
+    endtask
+
+    task automatic requested_unchanged(input logic mode, input int quarters);
+        int raised;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        enter_mode(mode, problem);
+        if (problem == "") begin
+            at_cycle(cycle + 2, 10);
+            request(300, 2 * PERIOD, raised, held);
+            through_cycle(raised + 15);
+            problem = requested_search(raised, raised + 15, held, 0, mode);
+        end
+        finish_case($sformatf("cal_req with fd_sel %b kept, %s", mode, quarters_text(quarters)), problem);
+    endtask
+
+    task automatic power_up_fd_high(input int quarters, input int phase);
+        int origin;
+        string problem;
+        begin_case(quarters);
+        fd = 1'b1;
+        pulse_reset(phase, origin, problem);
+        through_cycle(origin + 17);
+        if (problem == "")
+            problem = power_up_search(origin, origin + 17, 1'b1);
+        finish_case({"fd high at reset release, ", quarters_text(quarters)}, problem);
+    endtask
+
+    // fd moved 300 ns into cycle change_cycle after the reset release, and back a cycle
+    // later when pulsed; with a cal_req raised with it when asked. The power-up
+    // search must keep the mode of the release, and only a later cal_req takes fd.
+    task automatic fd_after_reset(input string name, input logic mode, input int change_cycle,
+                                  input bit pulsed, input bit with_request, input int quarters);
+        int origin;
+        int last;
+        string problem;
+        begin_case(quarters);
+        fd = mode;
+        pulse_reset(750, origin, problem);
+        at_cycle(origin + change_cycle, 300);
+        fd = !mode;
+        if (with_request)
+            cal_req = 1'b1;
+        if (pulsed) begin
+            at_cycle(origin + change_cycle + 1, 300);
+            fd = mode;
+        end
+        if (with_request) begin
+            at_cycle(origin + change_cycle + 2, 300);
+            cal_req = 1'b0;
+        end
+        last = cycle + 10 > origin + 21 ? cycle + 10 : origin + 21;
+        through_cycle(last);
+        if (problem == "")
+            problem = power_up_search(origin, last, mode);
+        request_in_mode(fd, problem);
+        finish_case(name, problem);
+    endtask
+
+    // fd moved 300 ns into cycle change_cycle after a cal_req that keeps the mode,
+    // with a second cal_req raised with it when asked
+    task automatic fd_in_requested(input string name, input int change_cycle, input bit with_request,
+                                   input int quarters);
+        int raised;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        fd = fd_sel;
+        into_cycle(10);
+        request(300, 2 * PERIOD, raised, held);
+        at_cycle(raised + change_cycle, 300);
+        fd = !held[9];
+        if (with_request) begin
+            cal_req = 1'b1;
+            #(2 * PERIOD);
+            cal_req = 1'b0;
+        end
+        through_cycle(raised + 18);
+        problem = requested_search(raised, raised + 18, held, 0, held[9]);
+        request_in_mode(fd, problem);
+        finish_case(name, problem);
+    endtask
+
+    // fd moved 300 ns into cycle change_cycle after cal_req rose, while the request is
+    // still in its synchroniser. The search may take either mode, but fd_sel and the
+    // wait cycle must agree.
+    task automatic fd_near_request(input int change_cycle, input int quarters);
+        int raised;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        fd = fd_sel;
+        into_cycle(10);
+        into_cycle(300);
+        raised = cycle;
+        held = high_half[raised];
+        cal_req = 1'b1;
+        for (int number = raised + 1; number <= raised + 2; number++) begin
+            at_cycle(number, 300);
+            if (number == raised + change_cycle)
+                fd = !held[9];
+        end
+        cal_req = 1'b0;
+        through_cycle(raised + 16);
+        problem = requested_search(raised, raised + 16, held, 0, held[9]);
+        if (problem != "" && requested_search(raised, raised + 16, held, 0, !held[9]) == "")
+            problem = "";
+        if (problem != "")
+            problem = {"in neither mode: ", problem};
+        request_in_mode(fd, problem);
+        finish_case($sformatf("fd moved in cycle %0d after a cal_req", change_cycle), problem);
+    endtask
+
+    // a cal_req raised in the wait cycle of a mode change, with fd moved back
+    task automatic request_in_mode_wait(input logic mode, input int quarters);
+        int changed;
+        int raised;
+        int waiting;
+        logic [9:0] held;
+        string problem;
+        begin_case(quarters);
+        enter_mode(!mode, problem);
+        if (problem == "") begin
+            into_cycle(300);
+            changed = cycle;
+            fd = mode;
+            at_cycle(changed + 2, 300);
+            raised = cycle;
+            held = high_half[raised];
+            cal_req = 1'b1;
+            waiting = 0;
+            for (int number = raised + 1; number <= raised + 4 && waiting == 0; number++) begin
+                at_cycle(number, 300);
+                if (number == raised + 2)
+                    cal_req = 1'b0;
+                if (high_half[number][9] === mode)
+                    waiting = number;
+            end
+            cal_req = 1'b0;
+            if (waiting == 0) begin
+                problem = "fd_sel did not move within four cycles of cal_req";
+            end else begin
+                fd = !mode;
+                cal_req = 1'b1;
+                #(2 * PERIOD);
+                cal_req = 1'b0;
+            end
+            through_cycle(raised + 20);
+            if (problem == "")
+                problem = requested_search(raised, raised + 20, held, 0, mode);
+        end
+        request_in_mode(!mode, problem);
+        finish_case($sformatf("cal_req in the wait of a mode change to fd_sel %b, fd moved back", mode),
+                    problem);
+    endtask
+
+    // fd toggled in a reset of 12 cycles and left at released, with fd_sel high before it
+    task automatic fd_in_reset(input logic released, input int quarters);
+        int first;
+        int origin;
+        string problem;
+        begin_case(quarters);
+        enter_mode(1'b1, problem);
+        into_cycle(600);
+        rst_n = 1'b0;
+        first = cycle + 1;
+        for (int number = 1; number <= 9; number++) begin
+            at_cycle(first + number, 300);
+            fd = number % 2;
+        end
+        at_cycle(first + 10, 300);
+        fd = released;
+        at_cycle(first + 11, 750);
+        rst_n = 1'b1;
+        origin = cycle;
+        through_cycle(origin + 17);
+        if (problem == "")
+            problem = compare(first, "in reset", first, origin, 0, 10'b0, 6'b0);
+        if (problem == "")
+            problem = power_up_search(origin, origin + 17, released);
+        finish_case($sformatf("fd toggled in reset, %s at release", released ? "high" : "low"), problem);
+    endtask
+
+    // fd moved while trim_load is high, with a cal_req then too, and moved again
+    // after; fd_sel must keep the mode until a cal_req after trim_load falls
+    task automatic fd_in_trim(input int quarters);
+        int raised;
+        logic mode;
+        logic [9:0] trimmed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        mode = fd_sel;
+        fd = mode;
+        into_cycle(10);
+        into_cycle(300);
+        raised = cycle;
+        trimmed = {mode, 3'b011, 6'b110101};
+        {trim_half, trim_code} = trimmed[6:0];
+        trim_load = 1'b1;
+        at_cycle(raised + 3, 300);
+        fd = !mode;
+        at_cycle(raised + 5, 300);
+        cal_req = 1'b1;
+        at_cycle(raised + 7, 300);
+        cal_req = 1'b0;
+        fd = mode;
+        at_cycle(raised + 8, 300);
+        fd = !mode;
+        at_cycle(raised + 10, 300);
+        trim_load = 1'b0;
+        at_cycle(raised + 12, 300);
+        fd = mode;
+        at_cycle(raised + 13, 300);
+        fd = !mode;
+        through_cycle(raised + 24);
+        problem = compare(raised, "after trim_load", raised + 3, raised + 24, 0, trimmed, 6'b0);
+        trim_code = 6'b0;
+        trim_half = 1'b0;
+        request_in_mode(!mode, problem);
+        finish_case($sformatf("fd moved with trim_load high and after, fd_sel %b", mode), problem);
     endtask
 
     initial begin
@@ -545,6 +897,67 @@ module hv_sar_tb;
         reset_in_search("rst_n in the power-up search, strobe high", 0, 1, 650, -15);
         reset_in_search("rst_n in a requested search", 1, 4, 300, 31);
         long_reset();
+
+        // output mode
+        fd_pulse_idle("fd pulsed for 1 cycle while calibrated, fd_sel 0", 1'b0, 1, 19);
+        fd_pulse_idle("fd pulsed for 6 cycles while calibrated, fd_sel 0", 1'b0, 6, -19);
+
+        for (int change_cycle = 1; change_cycle <= 4; change_cycle++)
+            fd_after_reset($sformatf("fd raised in wait cycle %0d", change_cycle), 1'b0, change_cycle, 0, 0,
+                           9 * change_cycle - 23);
+        fd_after_reset("fd pulsed in wait cycle 2", 1'b0, 2, 1, 0, 12);
+        fd_after_reset("fd raised with cal_req in wait cycle 3", 1'b0, 3, 0, 1, -6);
+        for (int change_cycle = 5; change_cycle <= 10; change_cycle++)
+            fd_after_reset($sformatf("fd raised in search cycle %0d", change_cycle), 1'b0, change_cycle, 0, 0,
+                           29 - 5 * change_cycle);
+        fd_after_reset("fd pulsed in search cycle 7", 1'b0, 7, 1, 0, -22);
+        fd_after_reset("fd raised with cal_req in search cycle 6", 1'b0, 6, 0, 1, 25);
+
+        for (int quarters = -34; quarters <= 34; quarters += 4)
+            power_up_fd_high(quarters, 250 * (1 + (quarters + 36) % 3));
+        fd_after_reset("fd lowered in wait cycle 1 from high", 1'b1, 1, 0, 0, -3);
+        fd_after_reset("fd lowered in search cycle 8 from high", 1'b1, 8, 0, 0, 3);
+        fd_after_reset("fd lowered with cal_req in search cycle 9 from high", 1'b1, 9, 0, 1, 30);
+
+        fd_near_request(1, -25);
+        fd_near_request(2, 24);
+        for (int change_cycle = 3; change_cycle <= 8; change_cycle++)
+            fd_in_requested($sformatf("fd moved in cycle %0d after a cal_req", change_cycle), change_cycle, 0,
+                            6 * change_cycle - 31);
+        fd_in_requested("fd moved with a second cal_req in cycle 4 after a cal_req", 4, 1, 17);
+        fd_in_requested("fd moved with a second cal_req in cycle 7 after a cal_req", 7, 1, -17);
+
+        fd_pulse_idle("fd pulsed for 1 cycle while calibrated, fd_sel 1", 1'b1, 1, 27);
+        fd_pulse_idle("fd pulsed for 6 cycles while calibrated, fd_sel 1", 1'b1, 6, -27);
+
+        for (int index = 0; index < 12; index++) begin
+            logic mode;
+            int quarters;
+            mode = (index + 1) % 2;
+            quarters = 6 * index - 33;
+            mode_change($sformatf("mode change to fd_sel %b, %s", mode, quarters_text(quarters)), mode, 3,
+                        quarters);
+        end
+        mode_change("mode change to fd_sel 1 after 12 idle cycles", 1'b1, 12, 21);
+        mode_change("mode change to fd_sel 0 after 12 idle cycles", 1'b0, 12, -21);
+        mode_change("mode change to fd_sel 1 with fd and cal_req together", 1'b1, 0, -10);
+        mode_change("mode change to fd_sel 0 with fd and cal_req together", 1'b0, 0, 10);
+
+        for (int quarters = -31; quarters <= 31; quarters += 10) begin
+            requested_unchanged(1'b1, quarters);
+            requested_unchanged(1'b0, -quarters);
+        end
+        mode_round_trip(1'b0, 13);
+        mode_round_trip(1'b1, -13);
+
+        request_in_mode_wait(1'b1, 8);
+        request_in_mode_wait(1'b0, -8);
+
+        fd_in_trim(-29);
+        fd_in_trim(29);
+
+        fd_in_reset(1'b0, 4);
+        fd_in_reset(1'b1, -4);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
