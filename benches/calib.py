@@ -11,16 +11,18 @@ SEARCH_CYCLES = range(5, 11)
 
 
 def print_parts(corner, run, code, sens):
-    """The residual split into rounding, decision, DAC and settling, from held runs of this sample."""
+    """The residual split into rounding, decision, DAC and settling, from held codes of this sample."""
     sign, magnitude, _ = code
     if magnitude == 31:
         raise hb.BenchError("the residual parts need an interval above the result, and 31 is full scale")
     cycle_of = {0: 5}
     cycle_of.update({trial: 6 + index for index, trial in enumerate(hb.trial_codes(magnitude))})
+    trials = {"low": magnitude, "high": magnitude + 1}
+    held = hb.held_points(corner, {label: ((sign, trial, 0), False) for label, trial in trials.items()},
+                          "calib_hold_ends", heat=False)
     ends = {}
-    for label, trial in (("low", magnitude), ("high", magnitude + 1)):
-        held = hb.held_run(corner, (sign, trial, 0), f"calib_hold_{label}")
-        ends[label] = 1000 * held["offset_v"]
+    for label, trial in trials.items():
+        ends[label] = 1000 * held[f"{label}_base_v"]
         ends[f"sensed_{label}"] = 1000 * run[f"sensed_{cycle_of[trial]}_v"]
     parts = hb.residual_parts(1000 * run["residual_v"], ends["low"], ends["high"],
                               ends["sensed_low"], ends["sensed_high"], sens)
@@ -35,8 +37,15 @@ def main():
     run, code = hb.calibrate(corner, RAMP, "calib_cosim", offset_cycle=5,
                              sense_cycles=SEARCH_CYCLES if parts else (), fd_search=both)
 
-    # the gain of this very sample, from held runs that draw the same devices
-    sens, _ = hb.held_sensitivity(corner, code, "calib_hold", calibrated_v=run["residual_v"])
+    # the gain of this very sample in each mode, from held codes in a deck that draws the same devices
+    points = {"se": (code, False)}
+    calibrated = {"se": run["residual_v"]}
+    if both:
+        code_fd = hb.fd_calibration(corner, run, RAMP, "calib_cosim")
+        points["fd"] = (code_fd, True)
+        calibrated["fd"] = run["residual_fd_v"]
+    held = hb.held_sensitivities(corner, points, "calib_hold", calibrated=calibrated)
+    sens = held["se"][0]
 
     print(f"cal_steps = {hb.steps_text(code)}")
     print(f"cal_cycles_seen = {hb.cycles_to_done(run['t_done'], RAMP)}")
@@ -49,9 +58,7 @@ def main():
     if not both:
         return
 
-    code_fd = hb.fd_calibration(corner, run, RAMP, "calib_cosim")
-    sens_fd, _ = hb.held_sensitivity(corner, code_fd, "calib_hold_fd", calibrated_v=run["residual_fd_v"],
-                                     fd=True)
+    sens_fd = held["fd"][0]
     print(f"cal_steps_fd = {hb.steps_text(code_fd)}")
     print(f"vout_diff_after_done_mv = {1000 * run['residual_fd_v']:.4g}")
     print(f"common_mode_fd_mv = {1000 * run['common_fd_v']:.4g}")

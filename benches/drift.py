@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ambient drift: calibrate the whole circuit at 27 C, then hold that code from pins from -40 to 125 C."""
+"""Ambient drift: calibrate the whole circuit at 27 C, then hold that code from -40 to 125 C."""
 import os
 import sys
 
@@ -29,24 +29,6 @@ def planted_offset(corner):
     return offset
 
 
-def held_drift(corner, run, code, offset, fd):
-    """Offset and gain of the held code at every temperature, printed, and the worst drift in C/C."""
-    suffix = "_fd" if fd else ""
-    calibrated_v = run["residual_fd_v" if fd else "residual_v"]
-    offsets = {}
-    for temp in TEMPS:
-        label = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
-        sens, held_v = hb.held_sensitivity(corner, code, f"drift_hold{suffix}_{label}",
-                                           calibrated_v=calibrated_v if temp == CAL_TEMP else None,
-                                           temp=temp, offset=offset, fd=fd)
-        offsets[temp] = 1000 * held_v / sens
-        print(f"offset{suffix}_c_at_{label} = {offsets[temp]:.5g}")
-        print(f"sens{suffix}_mv_per_c_at_{label} = {sens:.5g}")
-        if temp == CAL_TEMP:
-            gain = sens
-    return hb.worst_drift(offsets, CAL_TEMP), gain
-
-
 def main():
     corner = hb.Corner()
 
@@ -58,23 +40,35 @@ def main():
     both = corner.sample is None
     run, code = hb.calibrate(corner, RAMP, "drift_calibrate", temp=CAL_TEMP,
                              offset_cycle=5 if offset else None, offset=offset, fd_search=both)
-
-    # Every temperature holds the code through trim_load in the whole circuit, the topology
-    # of the calibration, because a mismatch sample draws its devices in netlist order and
-    # an hv_afe deck would be another sample. The gain comes from the same held runs.
-    drift, gain = held_drift(corner, run, code, offset, fd=False)
-    if offset:
-        print(f"offset_untrimmed_c = {1000 * run['untrimmed_v'] / gain:.5g}")
-    print(f"cal_steps = {hb.steps_text(code)}")
-    print(f"drift_c_per_c = {drift:.5g}")
-
+    points = {"se": (code, False)}
+    calibrated = {"se": run["residual_v"]}
     if both:
-        code_fd = hb.fd_calibration(corner, run, RAMP, "drift_calibrate")
-        drift_fd, gain_fd = held_drift(corner, run, code_fd, offset, fd=True)
+        points["fd"] = (hb.fd_calibration(corner, run, RAMP, "drift_calibrate"), True)
+        calibrated["fd"] = run["residual_fd_v"]
+
+    # Every temperature holds the calibrated codes in the whole circuit, whose devices a
+    # mismatch sample draws in netlist order, so that an hv_afe deck would be another
+    # sample. The gain at each temperature comes from the same deck.
+    offsets = {label: {} for label in points}
+    gains = {label: {} for label in points}
+    for temp in TEMPS:
+        name = f"{temp:+.0f}".replace("+", "p").replace("-", "m")
+        held = hb.held_sensitivities(corner, points, f"drift_hold_{name}", temp=temp, offset=offset,
+                                     calibrated=calibrated if temp == CAL_TEMP else None)
+        for label, (sens, held_v) in held.items():
+            suffix = "_fd" if label == "fd" else ""
+            gains[label][temp] = sens
+            offsets[label][temp] = 1000 * held_v / sens
+            print(f"offset{suffix}_c_at_{name} = {offsets[label][temp]:.5g}")
+            print(f"sens{suffix}_mv_per_c_at_{name} = {sens:.5g}")
+
+    for label, (held_code, _) in points.items():
+        suffix = "_fd" if label == "fd" else ""
         if offset:
-            print(f"offset_untrimmed_fd_c = {1000 * run['untrimmed_fd_v'] / gain_fd:.5g}")
-        print(f"cal_steps_fd = {hb.steps_text(code_fd)}")
-        print(f"drift_fd_c_per_c = {drift_fd:.5g}")
+            untrimmed = run[f"untrimmed{suffix}_v"] / gains[label][CAL_TEMP]
+            print(f"offset_untrimmed{suffix}_c = {1000 * untrimmed:.5g}")
+        print(f"cal_steps{suffix} = {hb.steps_text(held_code)}")
+        print(f"drift{suffix}_c_per_c = {hb.worst_drift(offsets[label], CAL_TEMP):.5g}")
 
 
 if __name__ == "__main__":

@@ -428,7 +428,7 @@ def hunvelt_cells(corner):
     return schematic_cells(corner) + [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]
 
 
-def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, requests=(), clock_until=None):
+def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, requests=()):
     """hunvelt from a supply ramp: rst_n is released when both supplies are final.
 
     The clock runs through the ramp and reset, rising at every half microsecond
@@ -436,15 +436,15 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, reque
     must run during reset, because Icarus applies the reset on a clock edge: the
     co-simulated rst_n starts at 0 with no falling edge. trim is (sign, magnitude,
     half) from pins. fd rises at fd_at (with the supplies when 0, never when None),
-    and cal_req is raised for two periods at each time in requests. With clock_until
-    the clock stays low after its last falling edge before that time.
+    and cal_req is raised for two periods at each time in requests.
     """
     release = ramp
     vdd, vdig = corner.vdd, corner.vdig
     lines = [f"vsupply vdda 0 pwl(0 0 {ramp} {vdd})",
              f"vlogic vdig 0 pwl(0 0 {ramp} {vdig})",
              f"vmid_source vmid_s 0 pwl(0 0 {ramp} {vdd / 2})", "rmid vmid_s vmid 1k",
-             f"vclock clk_s 0 {clock_source(vdig, clock_until)}",
+             f"vclock clk_s 0 pulse(0 {vdig} {CLOCK_PERIOD / 2} 1n 1n "
+             f"{CLOCK_PERIOD / 2 - 1e-9} {CLOCK_PERIOD})",
              "rclock clk_s clk 1k",
              f"vreset rst_s 0 pwl(0 0 {release} 0 {release + 1e-9} {vdig})",
              "rreset rst_s rst_n 1k",
@@ -477,17 +477,6 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, reque
 REQUEST_WIDTH = 2 * CLOCK_PERIOD
 
 
-def clock_source(level, until=None):
-    """The clock, rising at every half microsecond mark, or only up to until."""
-    if until is None:
-        return f"pulse(0 {level} {CLOCK_PERIOD / 2} 1n 1n {CLOCK_PERIOD / 2 - 1e-9} {CLOCK_PERIOD})"
-    points = ["0 0"]
-    rise = CLOCK_PERIOD / 2
-    while rise + CLOCK_PERIOD / 2 <= until:
-        fall = rise + CLOCK_PERIOD / 2
-        points += [f"{rise:.9g} 0", f"{rise + 1e-9:.9g} {level}", f"{fall:.9g} {level}", f"{fall + 1e-9:.9g} 0"]
-        rise += CLOCK_PERIOD
-    return "pwl(" + " ".join(points) + ")"
 AFE_OF_HUNVELT = "xdut.xafe"
 CORE_OF_HUNVELT = AFE_OF_HUNVELT + ".xcore"
 
@@ -669,76 +658,125 @@ def fd_calibration(corner, run, ramp, name):
     return sign, magnitude, half
 
 
-HOLD_READ = 6e-6
-HOLD_STEP = "25n"
-HOLD_CLOCK = 3e-6
 HOLD_AGREEMENT_MV = 2.0
 CORE = CORE_OF_HUNVELT
+SAR_OUTPUTS = ("sar_code5", "sar_code4", "sar_code3", "sar_code2", "sar_code1", "sar_code0",
+               "sar_half", "sar_strobe", "sar_done", "sar_fd_sel")
 
 
-def held_run(corner, code, name, temp=None, heat=0.0, offset=None, ramp=1e-6, fd=False):
-    """hunvelt with the code held from its trim pins and xqa heated by heat, read 6 us after the ramp.
+def held_cells(corner):
+    """hunvelt with the SAR and its bridges taken out and a source on each of its outputs.
 
-    Its elements are the calibration deck's, in the same order, and only source levels
-    and dtemp differ, so a mismatch sample draws exactly the devices it calibrated.
-    With fd the pin is high from power-up and the output is vout - voutn. Returns the
-    output offset (from vmid, or differential), ea, and the code pins read back.
+    Every element but the XSPICE ones stays in its place, so a mismatch sample draws the
+    devices that it calibrated, and with no co-simulator a session may run one operating
+    point after another. The sources are vheld_<net>, set by alter.
     """
-    read = ramp + HOLD_READ
+    statements = []
+    dropped = False
+    for line in (CELLS / "hunvelt.spice").read_text().splitlines():
+        word = line.strip().lower()
+        if word.startswith("+") and dropped:
+            continue
+        dropped = bool(re.match(r"a\w*\s", word)) or word.startswith(".model hv_sar")
+        if not dropped:
+            statements.append(line)
+    text = "\n".join(statements) + "\n"
+    anchor = "* drivers into hv_afe"
+    if text.count(anchor) != 1 or "d_cosim" in text or re.search(r"^a\w*\s", text, re.M | re.I):
+        raise BenchError("hunvelt.spice no longer has the SAR where the held deck expects it")
+    sources = "\n".join(f"vheld_{net} {net} vss 0" for net in SAR_OUTPUTS)
+    text = text.replace(anchor, f"* the SAR's outputs held\n{sources}\n\n{anchor}")
+    copy = corner.dir / "hunvelt_held.spice"
+    copy.write_text(text)
+    return schematic_cells(corner) + [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]
+
+
+def held_circuit(corner, load=OUTPUT_LOAD):
+    """hunvelt's pins at DC: supplies final, reset released, clock low and no request."""
+    pins = {"clk": 0, "rst_n": 1, "cal_req": 0, "trim_load": 0, "trim_half": 0, "fd": 0}
+    pins.update({f"trim_code{bit}": 0 for bit in range(6)})
+    lines = [f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
+             f"vmid_source vmid_s 0 {corner.vdd / 2}", "rmid vmid_s vmid 1k"]
+    lines += [f"v{pin} {pin} 0 {corner.vdig * level}" for pin, level in pins.items()]
+    lines += ["xdut vdda vdig 0 clk rst_n cal_req trim_load trim_code5 trim_code4 trim_code3 "
+              "trim_code2 trim_code1 trim_code0 trim_half vmid vout done code5 code4 code3 "
+              "code2 code1 code0 half fd voutn hunvelt",
+              f"cload vout 0 {load}", f"cloadn voutn 0 {load}"]
+    lines += [f"c{pin} {pin} 0 50f" for pin in CODE_PINS]
+    return "\n".join(lines)
+
+
+def held_levels(code, fd, supply):
+    """The SAR's outputs as they stand once a search has ended at this code."""
+    sign, magnitude, half = code
+    bits = {"sar_code5": sign, "sar_half": half, "sar_strobe": 0, "sar_done": 1, "sar_fd_sel": int(fd)}
+    bits.update({f"sar_code{bit}": (magnitude >> bit) & 1 for bit in range(5)})
+    return {net: supply * bits[net] for net in SAR_OUTPUTS}
+
+
+def held_points(corner, points, name, temp=None, offset=None, heat=True):
+    """The whole circuit at each held code, in operating points of one session.
+
+    points maps a label to (code, fd). Each label prints its output (vout - vmid, or
+    vout - voutn with fd) as {label}_base_v, ea, the code pins and fd_sel, and with
+    heat the same with xqa 1 C hotter as {label}_heated_v.
+    """
     heater_path = transducer_heater(netlist_text(corner), CORE, "ea")
-    output = "v(vout) - v(voutn)" if fd else "v(vout) - v(vmid)"
-    lines = [".control", "set num_threads=1",
-             *(offset.lines(CORE) if offset else []),
-             f"alter {heater_path} = {heat}",
-             f"save v(vout) v(vmid) v(voutn) v(xdut.fd_mode) v({CORE}.ea) "
-             + " ".join(f"v({p})" for p in CODE_PINS),
-             # no comparator decision while the code is held, so 25 ns steps read the same offset
-             f"tran {HOLD_STEP} {read + 0.5e-6}",
-             f"let offset = {output}",
-             f"meas tran offset_v find offset at={read}",
-             'echo "offset_v = $&offset_v"',
-             f"meas tran ea_v find v({CORE}.ea) at={read}",
-             'echo "ea_v = $&ea_v"',
-             f"meas tran fd_mode_pin find v(xdut.fd_mode) at={read}",
-             'echo "fd_mode_pin = $&fd_mode_pin"',
-             *pin_prints(read, "_pin"), ".endc"]
-    # The trim code is applied on the third rising edge after the release and nothing moves
-    # after it, so the clock stops on the falling edge that follows: an edge costs the
-    # simulation some 40 time points and leaves the read untouched.
-    body = hunvelt_circuit(corner, ramp, trim=code, fd_at=0 if fd else None,
-                           clock_until=ramp + HOLD_CLOCK) + "\n" + "\n".join(lines)
-    expect = ["offset_v", "ea_v", "fd_mode_pin"] + [p + "_pin" for p in CODE_PINS]
-    expect += offset.expect(CORE) if offset else []
-    held = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
+    lines = [".control", "set num_threads=1", *(offset.lines(CORE) if offset else [])]
+    expect = offset.expect(CORE) if offset else []
+    for label, (code, fd) in points.items():
+        output = "v(vout) - v(voutn)" if fd else "v(vout) - v(vmid)"
+        lines += [f"alter v.xdut.vheld_{net} dc = {level}"
+                  for net, level in held_levels(code, fd, corner.vdig).items()]
+        states = [("base", 0.0)] + ([("heated", 1.0)] if heat else [])
+        for state, dtemp in states:
+            lines += [f"alter {heater_path} = {dtemp}", "op",
+                      f"let {label}_{state}_v = {output}", f'echo "{label}_{state}_v = $&{label}_{state}_v"',
+                      f"let {label}_{state}_ea = v({CORE}.ea)", f'echo "{label}_{state}_ea = $&{label}_{state}_ea"']
+            expect += [f"{label}_{state}_v", f"{label}_{state}_ea"]
+        for pin in CODE_PINS + ("xdut.fd_mode",):
+            figure = f"{pin.split('.')[-1]}_{label}"
+            lines += [f"let {figure} = v({pin})", f'echo "{figure} = $&{figure}"']
+            expect.append(figure)
+        lines += [f"alter {heater_path} = 0"]
+    body = held_circuit(corner) + "\n" + "\n".join(lines + [".endc"])
+    figures = run_here(corner, temp, name, body, expect, cells=held_cells(corner))
+    log = (corner.dir / f"{name}.log").read_text()
+    if re.search(r"transient op|no convergence|gmin stepping failed|source stepping failed", log, re.I):
+        raise BenchError(f"{name}: an operating point did not converge on its own (see {name}.log)")
     if offset:
-        offset.check(held, name)
-    applied = read_code(held, corner.vdig, "_pin")
-    if applied != tuple(code) + (1,):
-        raise BenchError(f"{name}: the pins hold {applied}, not {code} with done")
-    if logic_level(held["fd_mode_pin"], corner.vdig) != int(fd):
-        raise BenchError(f"{name}: fd_sel is not {int(fd)}")
-    return held
+        offset.check(figures, name)
+    for label, (code, fd) in points.items():
+        applied = read_code(figures, corner.vdig, f"_{label}")
+        if applied != tuple(code) + (1,):
+            raise BenchError(f"{name}: the pins read {applied}, not {code} with done")
+        if logic_level(figures[f"fd_mode_{label}"], corner.vdig) != int(fd):
+            raise BenchError(f"{name}: fd_sel is not {int(fd)} at {label}")
+    return figures
 
 
-def held_sensitivity(corner, code, name, calibrated_v=None, temp=None, offset=None, fd=False):
-    """Output step for xqa 1 C hotter, from two held runs of the calibrated sample, in mV/C.
+def held_sensitivities(corner, points, name, calibrated=None, temp=None, offset=None):
+    """Output step for xqa 1 C hotter at each held code, in mV/C, and the held output in volts.
 
-    Returns the sensitivity and the held offset in volts. Where calibrated_v is given
-    (the output the calibration left at this code), the held offset must agree with it,
-    because a run that drew other devices would convert with another sample's gain.
+    Returns a dict of label to (sensitivity, output). Where calibrated gives the output
+    that the calibration left at a label's code, the held output must agree with it,
+    because a deck that drew other devices would convert with another sample's gain.
     """
-    base = held_run(corner, code, f"{name}_base", temp=temp, offset=offset, fd=fd)
-    heated = held_run(corner, code, f"{name}_heated", temp=temp, heat=1.0, offset=offset, fd=fd)
-    check_heating(1000 * (heated["ea_v"] - base["ea_v"]), 1.0)
-    sens = 1000 * (heated["offset_v"] - base["offset_v"])
-    if sens <= 0:
-        raise BenchError(f"{name}: sensitivity {sens:.4g} mV/C has the wrong sign")
-    if calibrated_v is not None:
-        apart = 1000 * abs(base["offset_v"] - calibrated_v)
-        if apart > HOLD_AGREEMENT_MV:
-            raise BenchError(f"{name}: held output {1000 * base['offset_v']:.4g} mV is {apart:.3g} mV "
-                             f"from the calibrated {1000 * calibrated_v:.4g} mV")
-    return sens, base["offset_v"]
+    figures = held_points(corner, points, name, temp=temp, offset=offset)
+    results = {}
+    for label in points:
+        check_heating(1000 * (figures[f"{label}_heated_ea"] - figures[f"{label}_base_ea"]), 1.0)
+        sens = 1000 * (figures[f"{label}_heated_v"] - figures[f"{label}_base_v"])
+        if sens <= 0:
+            raise BenchError(f"{name}: sensitivity {sens:.4g} mV/C at {label} has the wrong sign")
+        held_v = figures[f"{label}_base_v"]
+        if calibrated and calibrated.get(label) is not None:
+            apart = 1000 * abs(held_v - calibrated[label])
+            if apart > HOLD_AGREEMENT_MV:
+                raise BenchError(f"{name}: held output {1000 * held_v:.4g} mV at {label} is {apart:.3g} mV "
+                                 f"from the calibrated {1000 * calibrated[label]:.4g} mV")
+        results[label] = (sens, held_v)
+    return results
 
 
 def trial_codes(magnitude):

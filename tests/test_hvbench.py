@@ -247,20 +247,6 @@ def test_corner_knows_a_mismatch_sample_by_its_seed():
     assert hb.Corner(signoff_environment(SIGNOFF_SEED="7")).sample == "7"
 
 
-def test_stopped_clock_keeps_the_running_clock_edges():
-    source = hb.clock_source(1.8, 3e-6)
-    points = [float(word) for word in source[4:-1].split()]
-    times, levels = points[0::2], points[1::2]
-    assert times == sorted(times)
-    # rising at 0.5, 1.5 and 2.5 us, falling at 1, 2 and 3 us, then low
-    assert [t for t, v, w in zip(times[1:], levels, levels[1:]) if v == 0 and w == 1.8] == \
-        pytest.approx([0.501e-6, 1.501e-6, 2.501e-6])
-    assert [t for t, v, w in zip(times[1:], levels, levels[1:]) if v == 1.8 and w == 0] == \
-        pytest.approx([1.001e-6, 2.001e-6, 3.001e-6])
-    assert levels[-1] == 0
-    assert hb.clock_source(1.8).startswith("pulse(0 1.8 5e-07 1n 1n")
-
-
 def test_request_pulses_are_two_periods_wide():
     assert hb.pulses((), hb.REQUEST_WIDTH, 1.8) == "0"
     source = hb.pulses((13.75e-6,), hb.REQUEST_WIDTH, 1.8)
@@ -291,3 +277,28 @@ def test_differential_search_out_of_step_fails(changes):
     corner = hb.Corner(signoff_environment())
     with pytest.raises(hb.BenchError):
         hb.fd_calibration(corner, fd_run(**changes), 1e-6, "calib")
+
+
+def test_held_copy_keeps_every_element_but_the_sar(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in hb.ANALOG_CELLS))
+    corner = hb.Corner(signoff_environment(SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path)))
+    cells = hb.held_cells(corner)
+    held = pathlib.Path(cells[-1]).read_text()
+    original = (hb.CELLS / "hunvelt.spice").read_text()
+
+    def elements(text, prefix):
+        return [name for _, line in hb.logical_lines(text) for name in [line.split()[0].lower()]
+                if name.startswith(prefix)]
+
+    assert elements(held, "x") == elements(original, "x")
+    assert elements(held, "a") == []
+    assert "d_cosim" not in held and "adc_bridge" not in held
+    assert sorted(elements(held, "vheld_")) == sorted(f"vheld_{net}" for net in hb.SAR_OUTPUTS)
+
+
+def test_held_levels_are_the_searched_code_with_done():
+    levels = hb.held_levels((1, 0b10110, 1), True, 1.8)
+    assert [levels[f"sar_code{bit}"] for bit in (5, 4, 3, 2, 1, 0)] == [1.8, 1.8, 0, 1.8, 1.8, 0]
+    assert (levels["sar_half"], levels["sar_done"], levels["sar_strobe"], levels["sar_fd_sel"]) == (1.8, 1.8, 0, 1.8)
+    assert hb.held_levels((0, 0, 1), False, 1.8)["sar_fd_sel"] == 0
