@@ -30,7 +30,7 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 
 # whole circuit at typical: the calibration, then the 2 C step from pins
 # benches/sim.toml holds the corner, cells and benches of signoff/hunvelt.toml and no row, so that
-# the rows of modes not built yet do not fail the README's first command
+# the second sensing pair's rows, not built yet, do not fail the README's first command
 sim: rtl layout
 	signoff sim benches/sim.toml calib --corner tt
 	signoff sim benches/sim.toml func --corner tt

@@ -40,12 +40,18 @@ Pins
    * - trim_code5..0, trim_half
      - in
      - sign, magnitude and half step applied while ``trim_load`` is high; held steady from before ``trim_load`` rises until two cycles after it falls
+   * - fd
+     - in
+     - output mode, 1 for the fully differential output; taken when reset is released and when a ``cal_req`` is accepted, never on its own edge
    * - vmid
      - in
      - mid-supply reference for the comparator
    * - vout
      - out
      - sensor output, connected only while ``done`` is high
+   * - voutn
+     - out
+     - second output of the differential mode, connected only while ``done`` is high in that mode, open in the single-ended mode
    * - done, code5..0, half
      - out
      - calibration finished, and the code applied (``code5`` is the sign)
@@ -72,7 +78,7 @@ Operating conditions
    * - clock frequency (MHz)
      - 1
      - 1
-   * - load on vout (pF)
+   * - load on vout and on voutn (pF)
      -
      - 2
    * - offset before trim that the calibration cancels (°C)
@@ -89,7 +95,7 @@ With the half step on, the correction lies in the middle of the interval that th
 Characteristics
 ---------------
 
-Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with the level shifters and the output switch as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 6c51f9d. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with hv_cmpsel, the level shifters and the output switches as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 39265fb. The table holds the single-ended mode, and the differential mode has its own section below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -103,15 +109,15 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - source
    * - sensitivity (mV/°C)
      - 60 to 120
-     - 82.65
+     - 82.64
      - 78.30
-     - 89.00
+     - 88.99
      - three extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
-     - 0.01
-     - 0.01
-     - 0.03
+     - 0.005
+     - 0.005
+     - 0.019
      - three extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
@@ -129,37 +135,37 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - ≤ 0.3
      - 0.042
      - 0.042
-     - 0.133
+     - 0.134
      - three extracted, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.004
-     - 0.185
+     - 0.009
+     - 0.205
      - three extracted, calib bench
    * - offset before trim (°C)
      - printed
      - 0.197
      - 0.050
-     - 0.312
+     - 0.311
      - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -2.34
-     - 2.03
+     - -2.71
+     - 3.23
      - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02 (stretch 0.005)
      - 0.00048
      - 0.00035
-     - 0.00070
+     - 0.00071
      - three extracted, drift bench
    * - ambient drift, 16 mismatch samples at tt (°C/°C)
      - ≤ 0.02
      -
-     - 0.00011
-     - 0.0015
+     - 0.00014
+     - 0.0023
      - three extracted, drift bench
    * - bias start-up and calibration (cycles of 1 MHz)
      - ≤ 16
@@ -178,7 +184,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 99.9
      -
      -
-     - three extracted, idd bench at tt
+     - three extracted, idd bench
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
      - 82.66
@@ -187,20 +193,20 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - three extracted, func bench
    * - bias settling after a 1 µs ramp (µs)
      - ≤ 16, and ≤ 3 before the first strobe (project row)
-     - 2.72
+     - 2.74
      - 2.60
-     - 2.72
+     - 2.74
      - extracted hv_bias, bias bench
    * - model against transistors, ±2 °C step (%)
      - ≤ 5
-     - 0.0069
-     - 0.0069
-     - 0.044
+     - 0.0071
+     - 0.0071
+     - 0.045
      - model and three extracted, model bench
    * - output against its best-fit line over ±3 °C (%)
      - ≤ 3 (stretch)
      - 0.0063
-     - 0.0060
+     - 0.0059
      - 0.0080
      - model, model bench
    * - half unit (steps), project rows
@@ -221,7 +227,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 8.36 (ss, 125 °C)
      - 9.93
      - three extracted, gain bench
-   * - logic testbench failures, outputs unknown after reset
+   * - logic testbench failures (255 cases), outputs unknown after reset
      - 0, 0
      - 0, 0
      -
@@ -229,17 +235,123 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - RTL in Icarus, logic bench
    * - SAR route violations, worst setup and hold slack (ns)
      - 0, ≥ 0
-     - 0, 8.23, 0.10
+     - 0, 8.44, 0.10
      -
      -
      - routed layout, flow bench
 
-The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 % (about 1e-12 % at tt in the CI run of 6c51f9d).
+The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 % (about 1e-12 % at tt in either mode in the CI run of 39265fb).
+
+Differential output
+-------------------
+
+With ``fd`` high the output is ``vout - voutn``. hv_core then turns on a second output stage, the mirror image of the first: four copies of each diode load and a second PMOS mirror drive ``von`` the opposite way to ``vo``, through a second R_L to the divider tap. The two signal currents into the tap cancel, so the gain is 2·B·gm1·R_L, 0.94 of the single-ended gain in the extracted circuit (77.3 against 82.6 mV/°C at tt). The comparator compares ``vo`` with ``von``, chosen by hv_cmpsel in place of ``vmid``, so the same search nulls ``vout - voutn``. In single-ended mode the second stage's gates are held off and it carries no current, so ``von`` rests at the tap and the single-ended gain and current are as they were. The stage takes 40 µA more.
+
+Each output is a resistive load to the tap, so the common mode needs no loop. It is the tap, near vdda/2, plus the two stages' current mismatch times R_L, and the DAC does not correct it. ``voutn`` is connected once ``done`` is high in differential mode, and is left open in single-ended mode.
+
+The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, and never on an edge of ``fd`` alone, because a search started by it could run while the monitored block is hot and would then null the real difference. To change the mode, set ``fd`` no later than ``cal_req`` rises and raise ``cal_req`` while ``done`` is high and the monitored block is idle. The request is accepted on the third rising clock edge. The search that changes the mode waits one cycle for the second stage to turn on or off, then takes the sign and five bits, and ``done`` rises 7 cycles after the accepting edge (6 when the mode stays). For example, with ``fd`` raised at any time after power-up, a ``cal_req`` raised 2 µs after ``done`` gives ``done`` again about 10 µs later, and ``voutn`` carries the differential output from then on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - parameter
+     - limit
+     - typical
+     - min
+     - max
+     - source
+   * - sensitivity, vout - voutn (mV/°C)
+     - 60 to 120
+     - 77.31
+     - 73.46
+     - 83.14
+     - three extracted, gain bench
+   * - gain asymmetry, calibrated code (%)
+     - ≤ 5
+     - 0.0003
+     - 0.0003
+     - 0.0006
+     - three extracted, gain bench
+   * - gain asymmetry, code +31 (%)
+     - ≤ 5
+     - 0.025
+     - 0.018
+     - 0.036
+     - three extracted, gain bench
+   * - gain asymmetry, code -31 (%)
+     - ≤ 5
+     - 0.025
+     - 0.019
+     - 0.036
+     - three extracted, gain bench
+   * - residual offset after calibration (°C)
+     - ≤ 0.3
+     - 0.155
+     - 0.149
+     - 0.160
+     - three extracted, calib bench
+   * - residual offset, 30 mismatch samples at tt (°C)
+     - ≤ 0.3
+     -
+     - 0.016
+     - 0.183
+     - three extracted, calib bench
+   * - offset before trim, 30 samples, 3σ bounds (°C)
+     - printed
+     -
+     - -2.94
+     - 3.05
+     - three extracted, calib bench
+   * - output common mode (vout + voutn)/2 - vmid after calibration (mV)
+     - printed
+     - 24.2
+     - 5.4
+     - 41.8
+     - three extracted, calib bench
+   * - output common mode, 30 mismatch samples at tt (mV)
+     - printed
+     -
+     - -12.1
+     - 56.0
+     - three extracted, calib bench
+   * - ambient drift after calibration at 27 °C (°C/°C)
+     - ≤ 0.02
+     - 0.00016
+     - 0.00013
+     - 0.00017
+     - three extracted, drift bench
+   * - input-referred noise, 1 Hz to 10 kHz (°C rms)
+     - ≤ 0.02
+     - 0.0064
+     -
+     -
+     - three extracted, .noise of vo - von at tt
+   * - analog supply current at 3.3 V after calibration (µA)
+     - ≤ 170
+     - 140.3
+     -
+     -
+     - three extracted, idd bench
+   * - 2 °C step through the whole circuit (mV/°C)
+     - 60 to 120
+     - 77.34
+     - 73.49
+     - 83.15
+     - three extracted, func bench
+   * - DAC step (°C)
+     - printed
+     - 0.308
+     - 0.297
+     - 0.317
+     - three extracted, gain bench
+
+The figures come from the same CI run as the table above, each from the differential search's own code: the calibration and drift benches hold both searches in one transient, the power-up search in single-ended mode and then ``fd`` and a ``cal_req``. On the nominal die the differential offset before trim is within 0.001 °C of zero at every corner, so the search ends at +0.5 steps and leaves half a step, the largest residual that the rounding allows.
 
 Model records
 -------------
 
-The model's records are too long for CI. ``make model-records-corners`` on commit 6c51f9d (with documents changed only) ran the model bench at each corner and wrote, from its parameters, the output over ±8 °C, the residual after the model's own calibration over 2001 offsets from -8.5 to +8.5 °C, and the noise spectrum.
+The model's records are too long for CI. ``make model-records-corners`` on commit 39265fb (with documents and comments changed only) ran the model bench at each corner and wrote, from its parameters, the output over ±8 °C, the residual after the model's own calibration over 2001 offsets from -8.5 to +8.5 °C, and the noise spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -273,7 +385,7 @@ The model's records are too long for CI. ``make model-records-corners`` on commi
      - 0.497 to 0.502
      - 0.494 to 0.502
 
-The model takes each code's level under an input offset planted to hold the output near mid, as in use (doc/design_notes.rst, "Model off its fitted code"). ``make model-vs-circuit`` on commit 6c51f9d calibrated the whole circuit and the model at 12 planted offsets from -8 to +8 °C: the codes agree at all 12 at tt and at 11 of 12 at ff_hot with 3.0 V, where the circuit ended one step away with a residual of 0.215 °C, still inside the limit.
+The model takes each code's level under an input offset planted to hold the output near mid, as in use (doc/design_notes.rst, "Model off its fitted code"). ``make model-vs-circuit`` on commit 6c51f9d calibrated the whole circuit and the model at 12 planted offsets from -8 to +8 °C: the codes agree at all 12 at tt and at 11 of 12 at ff_hot with 3.0 V, where the circuit ended one step away with a residual of 0.215 °C, still inside the limit. It was not run again after the second output stage was drawn.
 
 Curves
 ------
@@ -282,19 +394,19 @@ The plots are made by ``doc/plots.py`` from the bench logs of the runs named in 
 
 .. figure:: datasheet_transfer.png
 
-   Output against the temperature difference at the calibrated code, at the three corners (model, with its parameters from block runs on the three extracted blocks at each corner, ``make model-records-corners`` on commit 6c51f9d).
+   Output against the temperature difference at the calibrated code, at the three corners (model, with its parameters from block runs on the three extracted blocks at each corner, ``make model-records-corners`` on commit 39265fb).
 
 .. figure:: datasheet_residual.png
 
-   Residual offset after calibration against the offset before trim: the 30 mismatch samples of the whole circuit at tt (CI run of 6c51f9d), and the model's residual over 2001 offsets across the DAC range at tt. The residual is at most half a step plus the comparator's offset, except where a decision near its threshold goes the other way.
+   Residual offset after calibration against the offset before trim: the 30 mismatch samples of the whole circuit at tt and in differential mode (CI run of 39265fb), and the model's single-ended residual over 2001 offsets across the DAC range at tt. The residual is at most half a step plus the comparator's offset, except where a decision near its threshold goes the other way.
 
 .. figure:: datasheet_drift.png
 
-   Offset with the code held after one calibration at 27 °C, against the ambient temperature, at the three corners and on the 16 mismatch samples (drift bench, CI run of 6c51f9d).
+   Offset with the code held after one calibration at 27 °C, against the ambient temperature, in both modes at the three corners and in single-ended mode on the 16 mismatch samples (drift bench, CI run of 39265fb).
 
 .. figure:: datasheet_noise.png
 
-   Input-referred noise density at tt (``.noise`` on hv_afe with the three blocks extracted, model bench, ``make model-records-corners`` on commit 6c51f9d).
+   Input-referred noise density at tt (``.noise`` on hv_afe with the three blocks extracted, model bench, ``make model-records-corners`` on commit 39265fb).
 
 Layout
 ------
@@ -308,8 +420,8 @@ Three analog blocks are drawn, each by one Magic script that places the kit's de
      - size (µm)
      - matching
    * - hv_core
-     - 262.3 × 393.8
-     - transducers at the two ends, input pair, mirrors and loads common-centroid with dummies, DAC units in a symmetric 8 × 8 array, divider and R_L from identical segments
+     - 267.7 × 417.4
+     - transducers at the two ends, input pair, both stages' mirrors and loads common-centroid with dummies in shared arrays, DAC units in a symmetric 8 × 8 array, divider and both R_L from identical segments
    * - hv_comp
      - 56.0 × 157.8
      - preamp pair A B B A with dummies in its isolated p-well, StrongARM and SR latch mirrored about one axis, loads interleaved, MIM capacitors side by side
@@ -317,7 +429,7 @@ Three analog blocks are drawn, each by one Magic script that places the kit's de
      - 242.5 × 347.4
      - reference device between the two rows of degenerated units, R_B inside the R_D segments with dummies, follower pair side by side, 51 vbd units about one centre
 
-The level shifters, the output switch and the top level are not drawn, so the wire loads between blocks are estimates.
+hv_cmpsel, the level shifters, the output switches and the top level are not drawn, so the wire loads between blocks are estimates.
 
 .. figure:: hv_core_layout.png
 

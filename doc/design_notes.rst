@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the design, with its cause and the fix.
 
 Sensitivity read at less than half its value
 --------------------------------------------
@@ -411,3 +411,27 @@ In the CI run of commit 8cdd5cd the worst of the 30 mismatch samples at tt left 
 make sim stopped on the modes' rows
 -----------------------------------
 Once the lock held the rows of the two modes, ``signoff sim signoff/hunvelt.toml calib`` and ``func`` reported those rows as not measured and exited non-zero, so ``make sim``, the README's first command, failed at tt although every figure that it prints was there, and ``make test``, which runs it on a fresh copy, would have failed CI. ``signoff sim`` judges every row of a bench and does not read ``signoff/pending``. ``make sim``, ``make residual-parts`` and the two drift targets now run their benches through ``benches/sim.toml``, which holds the corner, cells and benches of the project's configuration and no row; a unit test holds it to them. Every row is still judged by ``signoff run`` in CI.
+
+Differential output: the mode follows the SAR, not the pin
+----------------------------------------------------------
+The fully differential output adds a second output stage to hv_core, the mirror image of the first, and the comparator then compares ``vo`` with ``von`` through hv_cmpsel. A first reading of the plan let the pin drive the stage, and then an ``fd`` edge would have moved the output while ``done`` was high, or started a search while the monitored block was hot, which nulls a real difference (design review, case 23). The SAR now takes ``fd`` only when reset is released and when it accepts a ``cal_req``, and drives ``fd_sel``. A request that changes the mode waits one cycle before its sign compare, because the second stage must turn on from zero current. By hand, its PMOS mirror gate (two W=80 L=8 devices, a few pF) slews about 1 V with 20 uA, which takes a large part of the 500 ns before the first strobe. The search has not been run without that wait cycle.
+
+voutn's switch closes on ``done`` and ``fd_sel`` together, through a sky130_fd_sc_hd__and2_1 on the logic side. On a change to the differential mode ``done`` falls on the same edge as ``fd_sel`` rises, so the gate could pass a runt pulse. In a tt calibration run the and2 output peaked at 0.75 mV and the level-shifted enable at 0.13 mV during that edge, so the switch never closed.
+
+Mismatch samples drawn anew
+---------------------------
+A mismatch sample draws its devices in netlist order, and the second output stage, hv_cmpsel, two level shifters and the second output switch add devices throughout the extracted netlists, so the 30 calibration samples and the 16 drift samples of the CI run of commit 39265fb are other dies than those of the earlier runs, although their seeds are the same. The worst single-ended residual of the 30 is now 0.205 °C (sample 27), against 0.185 °C before, and so 0.005 °C over the 0.2 °C that the entry above set as a goal. It is still under the 0.3 °C limit. The calibration bench with the parts printed, run on that sample's netlists from the CI run of commit b97917d (whose circuit and layout are those of 39265fb), split it into a rounding of 0.157 °C (this die has a larger step than the earlier worst sample), a decision part of 0.046 °C, a DAC part of 0.002 °C and 0.033 °C of settling. The character is that of the earlier worst sample, a decision moved by a few mV near the comparator's trip point, so the comparator was left as it is. The worst drift sample moved from 0.0015 to 0.0023 °C/°C, against a limit of 0.02. On the nominal dies of the three corners the single-ended figures moved from the CI run of commit 6457c41 by at most 0.005 mV/°C in gain, 0.001 °C in residual and offset, 0.015 percentage points in asymmetry, 1e-5 °C/°C in drift and 0.02 us in bias settling (the bias bench's load on vbd follows the new extraction, 860 fF against 854 fF).
+
+Flow constraints for the new ports
+----------------------------------
+The first flow run on the new SAR flagged ``fd`` with no input delay, ``fd_sel`` with no output delay, and the first synchroniser flop of ``fd`` as unconstrained. ``fd`` is now constrained like the other synchronised pins (a buf_2 driver, a 10 ns maximum delay and no hold check) and ``fd_sel`` like the code bits (450 ns before the strobe, held 20 ns after). The new and2 adds about 1.5 fF to the load on ``done``, so its load went from 0.030 to 0.032 pF.
+
+Untrimmed differential offset read in the wait cycle
+----------------------------------------------------
+The calibration bench first read the differential offset before trim 0.1 us before the wait cycle ended, not 0.1 us before the sign strobe, so it read the core output 0.9 us after the second stage turned on. The read now comes 0.1 us before the strobe, as for the single-ended search. Only this printed figure moved (on one mismatch sample from -2.14 to -2.20 °C), and no row uses it.
+
+Held codes as operating points
+------------------------------
+The first CI run with the differential mode (commit b97917d) took 11077 s of CPU time, 185 minutes, against the 150 that CI may use. The 33 calibration runs took 4878 s and the 19 drift runs 4339 s, timed from the first to the last file of each run folder. Each held code was its own transient from a supply ramp, because d_cosim allows one transient a session: four a calibration run and twelve (twenty-four at the corners) a drift run, each about 1000 time points of which 400 are the ramp. Stopping the clock once the trim code was applied saved a fifth of the points but only a tenth of the time, and a longer maximum step in the calibration transient saved nothing measurable, so neither was kept.
+
+The held codes now come from operating points. The bench writes a copy of hunvelt.spice with the SAR's co-simulator and bridges taken out and a source on each of its ten outputs, set to the searched code with ``done`` high. Every other element stays in its place, so a mismatch sample draws the same devices, and with no co-simulator one ngspice session runs every operating point: both modes, base and heated, at one temperature. On the fifth mismatch sample and at ss_cold and ff_hot the gains agreed with those of the held transients to four or five digits, and every held output agrees with its calibrated output within the 2 mV that the bench allows. The held outputs are now the settled values: the transient read 6 us after the ramp was still 77 uV (0.001 °C) short at 27 °C and up to 160 uV at 125 °C, so the printed offsets moved by that much and the drift figures by less than 1e-5 °C/°C. Each operating point needs ngspice's gmin stepping, and the bench fails if the log reports that one did not converge.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, and a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27 (row 25 is below, and rows 23, 24, 26 and 27 come with the modes). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, and a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27 (rows 23, 24, 25 and 27 are below, and row 26 comes with the second sensing pair). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +122,23 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - moderate
      - NMOS steering and sign switches with their bodies at vss, drawn in the NMOS array of hv_core.
      - Crossings run (make crossings, recorded). Calib bench at every corner and in the mismatch run (exists).
+   * - 23
+     - An edge of ``fd`` started a search on its own. At tt with xqa 3 C above xqb while the monitored block runs, that search nulls the real difference (a code near -10.5 steps), and once the block is idle the output reads -3.0 C, ten times the residual limit. Written at cycle 12, it also pushes ``done`` to about cycle 27.
+     - serious
+     - The SAR samples ``fd`` only when reset is released and when it accepts a ``cal_req``, and its own copy ``fd_sel`` drives the analog side. A change of mode is ``fd``, then ``cal_req`` while calibrated.
+     - Logic bench (exists): ``fd`` raised, lowered and pulsed while calibrated, in every wait cycle and in every search cycle of the power-up and of a requested search, with ``trim_load`` high and in reset, leaves the code, ``done`` and ``fd_sel`` as they were until an accepted ``cal_req``. Calib and drift benches (exist): ``fd`` rises after the power-up search and the single-ended output is read with ``fd_sel`` still low.
+   * - 24
+     - The ports gave ``fd`` and ``pair`` straight to hv_core. For ``fd``, the stage would switch two edges before the SAR knows, with ``done`` high. For ``pair``, the power-up search of pair 1 would run on pair 0's emitters and store pair 0's code.
+     - moderate
+     - hv_sar drives ``fd_sel`` through a level shifter to hv_core, hv_cmpsel and the second output switch. The pin reaches only the SAR, and ``fd_sel`` changes on the edge that applies the search's first trial. ``pair_sel`` comes with the second sensing pair.
+     - Logic bench (exists): ``fd_sel`` and the first trial (code 0, ``done`` low) change on the accepting edge, then one wait cycle, then the sign compare. Calib bench (exists): the differential residual at every corner and in the mismatch run comes from the differential search's own code. The pair's tests come with the second sensing pair.
    * - 25
      - Searching both pairs at power-up would end at cycle 16 of 16 with one wait cycle less, and a power-on reset released shortly after the supplies are final would make it 17. The shorter wait would also leave 0.85 us between a bias that settles in 2.65 us (tt, 125 C) and the first strobe.
      - moderate
      - Power-up searches only the selected pair, so the wait keeps its four cycles. The drawn bias is held to 3 us, well inside the 4.5 us before the first strobe in the worst clock phase.
      - Bias bench, project row bias_settle_search at 3 us on the extracted hv_bias at every corner and both ramps (exists). Startup bench with pair high comes with the second sensing pair.
+   * - 27
+     - The supply budget left out the second pair's feeds. In differential mode with them it is 99.8 + 40 + 10 = 149.8 uA at tt, not 140.
+     - minor
+     - The budget is stated as about 150 uA.
+     - Idd bench, row supply_current_fd at 170 uA in differential mode with pair 0 (exists). The second pair's feeds come with it.

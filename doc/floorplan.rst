@@ -8,7 +8,7 @@ The PNGs are made by ``layout/plot_layout.py`` with KLayout's Python module, for
 hv_core
 -------
 
-hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 262.3 µm wide and 393.8 µm tall (103,290 µm²), with transducer xqa at the bottom end and xqb at the top end, so the centres of the two transducers are 387 µm apart. Between them the arrays are stacked in this order, from xqa upwards: feeds, tail and input pair, third mirror, NMOS loads and copies, the NMOS steering switches with the NMOS halves of the bit inverters, the PMOS halves of the bit inverters, DAC, and the resistors.
+hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 267.7 µm wide and 417.4 µm tall (111,736 µm²), with transducer xqa at the bottom end and xqb at the top end. Between them the arrays are stacked in this order, from xqa upwards: feeds, tail and input pair, the two output mirrors, NMOS loads and both stages' copies, the NMOS steering and mode switches with the NMOS halves of the bit inverters, the PMOS halves of the bit inverters with the mode pull-up, DAC, and the resistors. The second output stage, which is on only in differential mode, sits in the same arrays as the first, so the two stages share every gradient.
 
 .. figure:: hv_core_layout.png
 
@@ -34,45 +34,45 @@ Every MOS is a single-finger generator cell with its own guard ring turned off. 
      - xm1 (A) and xm2 (B), four W=25 L=2 fingers each
      - one row, A B B A A B B A
      - one at each end
-   * - third mirror
-     - xm7 (A) and xm8 (B), four W=20 L=8 fingers each
-     - one row, A B B A A B B A
+   * - output mirrors
+     - xm7 (A) and xm8 (B) of the first stage, xm11 (C) and xm12 (D) of the second, four W=20 L=8 fingers each
+     - one row, A B C D D C B A A B C D D C B A
      - one at each end
    * - loads and copies
-     - xm3 and xm4 (two W=8 L=8 fingers each), xm5a-d and xm6a-d (two fingers each), xmd
-     - two rows of ten about one centre point, see below
+     - xm3 and xm4 (two W=8 L=8 fingers each), xm5a-d, xm6a-d, xm9a-d and xm10a-d (two fingers each), xmd
+     - two rows of eighteen about one centre point, see below
      - three a row, with the two xmd fingers at opposite ends
    * - DAC
      - 63 units W=1 L=20, each its own device
      - 8 × 8, each group symmetric about the centre, see below
      - a full ring of 36, plus one spare unit in the centre
    * - resistors
-     - R_L, RT and RB of res_high_po w=1.41
-     - twelve straight horizontal segments
+     - both R_L, RT and RB of res_high_po w=1.41
+     - fourteen straight horizontal segments
      - one segment at each end
 
-The loads are split into W=8 fingers so that every finger on the da side (xm3, xm5) and the db side (xm4, xm6) has the same size. The upper row is the lower one with the two sides swapped (5 and 6 stand for the xm5 and xm6 fingers, 3 and 4 for the loads):
+The loads are split into W=8 fingers so that every finger on the da side (xm3, xm5, xm10) and the db side (xm4, xm6, xm9) has the same size. On each side of the diodes the four copy groups run outwards in the order 5 6 9 10 10 9 6 5, so every group has the same mean distance from the diodes, and in the upper row the two groups of each stage swap places (5 and 6 stand for the xm5 and xm6 fingers, 9 and 10 for xm9 and xm10, 3 and 4 for the loads):
 
 .. code-block:: text
 
-   upper   6 5 6 5 4 3 5 6 5 6
-   lower   5 6 5 6 3 4 6 5 6 5
+   upper   6 5 10 9 9 10 5 6 4 3 6 5 10 9 9 10 5 6
+   lower   5 6 9 10 10 9 6 5 3 4 5 6 9 10 10 9 6 5
 
-Each of the four nets then has its centroid at the array's centre. The DAC units follow the table in the script (4 for mag4's 32 units down to 0 for mag0's 2, h for the half unit). mag4 takes the checkerboard, and each other group takes cells in pairs that are point-symmetric about the centre. The half unit and the spare dummy share the pair nearest the centre. Every unit stays a separate W=1 device because the kit's narrow-width terms would give one wide device a different current.
+Each of the six nets then has its centroid at the array's centre. The DAC units follow the table in the script (4 for mag4's 32 units down to 0 for mag0's 2, h for the half unit). mag4 takes the checkerboard, and each other group takes cells in pairs that are point-symmetric about the centre. The half unit and the spare dummy share the pair nearest the centre. Every unit stays a separate W=1 device because the kit's narrow-width terms would give one wide device a different current.
 
-R_L and the divider are made of segments, so that RT and RB come from identical pieces. RT and RB are four 175 µm segments each, in the order RT RB RB RT RT RB RB RT, which gives them a common centroid, and R_L is two 145 µm halves in the two outer rows. The segments are never bent, because Magic extracts a generator snake about 2 % short of its drawn length (29.34 µm for three 10 µm turns), which fails the 1 % size match. Each segment brings its own contact heads into the extracted netlist. In the kit's model this adds about 0.5 % to the divider and 0.4 % to R_L against the schematic's single devices.
+R_L and the divider are made of segments, so that RT and RB come from identical pieces. RT and RB are four 175 µm segments each, in the order RT RB RB RT RT RB RB RT, which gives them a common centroid, and each R_L is two 145 µm halves: the first stage's in the outermost rows at either end and the second stage's in the rows just inside them, so both have their centroid at the array's centre. The segments are never bent, because Magic extracts a generator snake about 2 % short of its drawn length (29.34 µm for three 10 µm turns), which fails the 1 % size match. Each segment brings its own contact heads into the extracted netlist. In the kit's model this adds about 0.5 % to the divider and 0.4 % to each R_L against the schematic's single devices.
 
 Wiring
 ~~~~~~
 
-Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of 34 tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. The ports and the probed nets (ea, eb, da, db, vref) are labelled on their trunk tracks in the top cell. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
+Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of 40 tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. The ports and the probed nets (ea, eb, da, db, vref) are labelled on their trunk tracks in the top cell. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
 
 The extracted netlist is flat and renumbers devices, so the transducers come out as, for example, ``X14 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40``. The benches find them by their emitter nets and heat them through ``@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]``.
 
 Checks
 ~~~~~~
 
-``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. In the CI run (``.ci/run`` on a clean clone) of commit 6c51f9d it gave the same figures as in the CI run of commit 8cdd5cd, which drew hv_core as it is now:
+``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. In the CI run (``.ci/run`` on a clean clone) of commit 39265fb, with the second output stage drawn and held off, it gave the same sensitivities as the CI run of commit 6c51f9d without that stage, within 0.001 mV/°C:
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +82,9 @@ Checks
    * - DRC, KLayout and Magic
      - no violation
    * - LVS
-     - 115 devices and 12 ports match
+     - 133 devices and 14 ports match
    * - wiring capacitance
-     - 5684 fF
+     - 6828 fF
    * - layout fault (a pair finger on the wrong side)
      - caught by LVS
 
@@ -141,7 +141,7 @@ hv_comp is drawn by ``layout/hv_comp.tcl``. The cell is 56.03 µm wide and 157.8
 
 The comparator's offset moves by about 2 mV for each fF of difference between x1 and x2 or between d1 and d2, so the latch is an exact mirror about one vertical axis that every array shares. Its internal nets (s, r, x1, x2, d1, d2) run on metal 2 trunks in a corridor on the axis, the buses of each channel mirror each other about strobe, foot and tail, and every stub crosses all the buses of its side of the channel, so both halves see the same crossings. The other nets reach a trunk of eleven tracks on the left edge; inp, inn and vbn stay in one channel each and are labelled on their buses. The load segments are never bent, for the reason given for hv_core, and each brings its own contact heads, so both loads extract about 3.7 % above the schematic's value, alike.
 
-The ``signoff run signoff/hv_comp.toml`` in the CI run of commit 6c51f9d gave:
+The ``signoff run signoff/hv_comp.toml`` in the CI run of commit 39265fb gave (its calibration bench runs the single-ended search only):
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The ``signoff run signoff/hv_comp.toml`` in the CI run of commit 6c51f9d gave:
    * - layout fault (the right regeneration device drawn with the left one's nets)
      - caught by LVS
    * - residual_offset, whole circuit with hv_comp extracted and every other block as schematic (°C), limit 0.3
-     - 0.042 (tt), 0.110 (ss_cold), 0.134 (ff_hot)
+     - 0.042 (tt), 0.110 (ss_cold), 0.135 (ff_hot)
 
 The comparator bench (``signoff sim signoff/hunvelt.toml comp``, one run a corner on the tree of commit 6c51f9d, run before it was committed with the same hv_comp script and benches) gives, for the extracted hv_comp against its schematic:
 
@@ -213,7 +213,7 @@ hv_bias is drawn by ``layout/hv_bias.tcl``. The cell is 242.52 µm wide and 347.
 
 The start-up, pull and boost nodes are each moved by well under 1 µA, so their wiring has to stay within a few fF of their devices: the small arrays are stacked and aligned left, and nets that an array keeps to itself are joined on metal 2 in a straight line. Every other net reaches a trunk on the left edge.
 
-The ``signoff run signoff/hv_bias.toml`` in the CI run of commit 6c51f9d gave:
+The ``signoff run signoff/hv_bias.toml`` in the CI run of commit 39265fb gave:
 
 .. list-table::
    :header-rows: 1
@@ -229,6 +229,6 @@ The ``signoff run signoff/hv_bias.toml`` in the CI run of commit 6c51f9d gave:
    * - layout fault
      - none listed for hv_bias
    * - bias_startup, settling after a 1 µs / 100 µs supply ramp (µs), limit 16
-     - 2.72 / 0 (tt), 2.60 / 0 (ss_cold), 2.65 / 0 (ff_hot)
+     - 2.74 / 0 (tt), 2.60 / 0 (ss_cold), 2.66 / 0 (ff_hot)
 
 The same bias bench runs in hunvelt.toml, where the project's own row bias_settle_search holds the settling to 3 µs, so that the bias has settled well before the first strobe of the power-up search, 4.5 µs after the supplies are final in the worst clock phase (design review, row 25). The design notes record how the drawn bias first settled in 8.5 µs and what brought it under 3 µs.

@@ -80,6 +80,8 @@ def residual(run, model, source):
     axis.plot(table[:, 0], np.abs(table[:, 5]), color="0.6", lw=0.8, label="model, tt, dense sweep")
     axis.plot([r["offset_untrimmed_c"] for r in runs], [r["residual_c"] for r in runs], "o",
               ms=4, label=f"whole circuit, {len(runs)} mismatch samples")
+    axis.plot([r["offset_untrimmed_fd_c"] for r in runs], [r["residual_fd_c"] for r in runs], "^",
+              ms=4, mfc="none", label="the same, differential mode")
     axis.axhline(0.3, color="tab:red", lw=0.8, ls="--", label="limit")
     axis.set_xlabel("offset before trim (°C)")
     axis.set_ylabel("residual offset (°C)")
@@ -97,8 +99,10 @@ def drift(run, source):
                   label="mismatch samples, tt" if index == 0 else None)
     for corner in CORNERS:
         found = figures(run / "drift" / corner / "command.log")
-        axis.plot(list(AMBIENT.values()), [found[f"offset_c_at_{key}"] for key in AMBIENT], "o-",
-                  ms=3, label=corner)
+        line, = axis.plot(list(AMBIENT.values()), [found[f"offset_c_at_{key}"] for key in AMBIENT], "o-",
+                          ms=3, label=corner)
+        axis.plot(list(AMBIENT.values()), [found[f"offset_fd_c_at_{key}"] for key in AMBIENT], "^--",
+                  ms=3, color=line.get_color(), label=f"{corner}, differential")
     axis.set_xlabel("ambient temperature (°C)")
     axis.set_ylabel("held-code offset (°C)")
     axis.grid(alpha=0.3)

@@ -7,15 +7,17 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 ## Block diagram
 
 ```
- vdig domain                         |  vdda domain
-                                     |
- clk -----> hv_sar ---strobe, sign, -----> 9x hv_lsup --strobe-------------> hv_comp
- rst_n ---> (Icarus   mag4..0, half,  |              --sign, mag, half----> hv_core
- cal_req -> through   done            |                                      xqa, xqb
- trim_* --> d_cosim)                  |                                      OTA, DAC
-              ^                       |              --done---> hv_outsw <-- vo
-              +------- hv_lsdn <---------- hv_comp <---- vo        |
-                                      |        ^ vmid              +-----> vout pin
+ vdig domain                          |  vdda domain
+                                      |
+ clk -----> hv_sar ---strobe, sign, ------> 11x hv_lsup --strobe-----------------> hv_comp
+ rst_n ---> (Icarus   mag4..0, half,  |                 --sign, mag, half------> hv_core
+ cal_req -> through   done, fd_sel    |                 --fd_sel---------------> xqa, xqb, OTA, DAC,
+ trim_* --> d_cosim)                  |                                          two output stages
+ fd ------>   ^                       |                 --done-------> hv_outsw <-- vo --> vout pin
+              |     done and fd_sel ----------------------------> hv_outsw <-- von --> voutn pin
+              |                       |
+              +------- hv_lsdn <---------- hv_comp <-- vo, inn <-- hv_cmpsel <-- vmid or von
+                                      |
                                       |  hv_bias --vbp, vbd--> hv_core
                                       |          --vbn-------> hv_comp
 ```
@@ -23,12 +25,13 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | block | file | contents |
 |---|---|---|
 | hv_bias | cells/hv_bias.spice, layout/hv_bias.tcl | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd`; drawn 242.5 µm × 347.4 µm, beta multiplier and R_B with R_D matched |
-| hv_core | cells/hv_core.spice, layout/hv_core.tcl | transducers with 5 µA feeds, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step; drawn common-centroid, 262.3 µm × 393.8 µm |
+| hv_core | cells/hv_core.spice, layout/hv_core.tcl | transducers with 5 µA feeds, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode; drawn common-centroid, 267.7 µm × 417.4 µm |
 | hv_comp | cells/hv_comp.spice, layout/hv_comp.tcl | NMOS preamp (gain about 7), StrongARM latch, SR latch; drawn 56.0 µm × 157.8 µm, the latch mirrored about one axis |
+| hv_cmpsel | cells/hv_cmpsel.spice | two transmission gates giving the comparator's reference input `vmid`, or `von` in differential mode |
 | hv_lsup, hv_lsdn | cells/hv_lsup.spice, cells/hv_lsdn.spice | level shifters, one instance per bit |
-| hv_outsw | cells/hv_outsw.spice | output switch, closed once `done` is high |
+| hv_outsw | cells/hv_outsw.spice | output switch, one for `vout`, closed once `done` is high, and one for `voutn`, closed once `done` is high in differential mode |
 | hv_afe, hunvelt | cells/hv_afe.spice, cells/hunvelt.spice | levels above: every analog block, then hv_afe with the SAR |
-| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, taken through the stock OpenROAD flow on sky130hd |
+| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, and the output mode `fd_sel`, taken through the stock OpenROAD flow on sky130hd |
 
 ## Pins of hunvelt
 
@@ -40,63 +43,95 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | cal_req | in | a rising edge while calibrated starts a new search; at least two clock periods wide (a narrower pulse starts one search or none), ignored during the wait cycles and during a search |
 | trim_load | in | level: while high, the code comes from `trim_code[5:0]` and `trim_half`, no search runs and `done` is high |
 | trim_code5..0, trim_half | in | sign, magnitude and half step used while `trim_load` is high |
+| fd | in | output mode, 1 for the fully differential output; taken only when reset is released and when a `cal_req` is accepted, so a change of mode is `fd` and then a `cal_req` while calibrated |
 | vmid | in | mid-supply reference for the comparator |
 | vout | out | sensor output, connected only while `done` is high; at most 2 pF of external load |
+| voutn | out | second output of the differential mode, connected only while `done` is high in that mode and left open in the single-ended mode; at most 2 pF of external load |
 | done, code5..0, half | out | calibration finished, and the code applied |
 
 The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB first, and asserts `done` at cycle 11 with the half step on.
 
+In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 7 cycles after the edge that accepts the request, against 6 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
+
+| event | mode searched | cycles to `done` |
+|---|---|---|
+| power-up | the one that `fd` selects when reset is released | 11 from the release |
+| `cal_req`, `fd` unchanged | the same | 6 from the accepting edge |
+| `fd` changed, then `cal_req` | the new one | 7 from the accepting edge |
+| `fd` changed alone | none, nothing changes | |
+
 ## Results
 
-Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with the level shifters and the output switch as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit 6c51f9d and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and all three end in SIGNOFF PASS; hunvelt.toml ends in SIGNOFF OPEN, because the 21 rows of the two modes that are not built yet stand in `signoff/pending`. doc/datasheet.rst has the curves.
+Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit 39265fb and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and all three end in SIGNOFF PASS; hunvelt.toml ends in SIGNOFF OPEN, because the 11 rows of the second sensing pair, which is not built yet, stand in `signoff/pending`. Every other row, single-ended and differential, is met. doc/datasheet.rst has the curves.
 
-"three extracted" below means hv_core, hv_comp and hv_bias extracted.
+"three extracted" below means hv_core, hv_comp and hv_bias extracted. The model and its rows cover the single-ended mode only.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| sensitivity (mV/°C) | 60 to 120 | 82.65 | 78.30 | 89.00 | gain | three extracted |
+| sensitivity (mV/°C) | 60 to 120 | 82.64 | 78.30 | 88.99 | gain | three extracted |
 | sensitivity of hv_core alone (mV/°C) | 60 to 120 | 82.64 | 78.28 | 89.00 | core (hv_core.toml) | extracted core, bias and comparator as schematics |
-| gain asymmetry, calibrated code (%) | ≤ 5 | 0.01 | 0.01 | 0.03 | gain | three extracted |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.005 | 0.016 | 0.019 | gain | three extracted |
 | gain asymmetry, code +31 (%) | ≤ 5 | 0.39 | 0.39 | 0.61 | gain | three extracted |
-| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.84 | 0.71 | gain | three extracted |
-| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.06 / 3.33 / 2.69 | gain | three extracted |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.84 | 0.73 | gain | three extracted |
+| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.05 / 3.32 / 2.69 | gain | three extracted |
 | DAC step (°C), printed | | 0.306 | 0.315 | 0.296 | gain | three extracted |
 | DAC range (°C), project row | ≥ 8 | 9.64 | 9.93 | 9.30 | gain | three extracted |
 | DAC range at 125 °C (°C), project rows | ≥ 8 | 8.80 | 8.36 | 9.17 (3.0 V) | gain | three extracted |
-| residual offset (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.133 | calib | three extracted |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.185 | | | calib | three extracted |
-| residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.134 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics |
-| offset before trim (°C), printed | | 0.197 | 0.050 | 0.312 | calib | three extracted |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.34 / 2.03 | | | calib | three extracted |
-| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00048 | 0.00070 | 0.00035 | drift | three extracted |
-| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0015 | | | drift | three extracted |
+| residual offset (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.134 | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.205 | | | calib | three extracted |
+| residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.135 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics |
+| offset before trim (°C), printed | | 0.197 | 0.050 | 0.311 | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.71 / 3.23 | | | calib | three extracted |
+| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00048 | 0.00071 | 0.00035 | drift | three extracted |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0023 | | | drift | three extracted |
 | calibration cycles | ≤ 16 | 11 | 11 | 11 | startup | three extracted |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | three extracted |
 | analog supply current (µA) | ≤ 170 | 99.9 | | | idd | three extracted |
 | 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.66 | 78.32 | 89.02 | func | three extracted |
-| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.72 / 0 | 2.60 / 0 | 2.65 / 0 | bias (hunvelt.toml and hv_bias.toml) | extracted bias |
-| bias settling before the first strobe, 1 µs / 100 µs ramp (µs), project row | ≤ 3 | 2.72 / 0 | 2.60 / 0 | 2.65 / 0 | bias | extracted bias |
-| model against transistors, ±2 °C step (%) | ≤ 5 | 0.0069 | 0.0073 | 0.044 | model | model and three extracted |
-| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0080 | 0.0060 | model | model |
+| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.74 / 0 | 2.60 / 0 | 2.66 / 0 | bias (hunvelt.toml and hv_bias.toml) | extracted bias |
+| bias settling before the first strobe, 1 µs / 100 µs ramp (µs), project row | ≤ 3 | 2.74 / 0 | 2.60 / 0 | 2.66 / 0 | bias | extracted bias |
+| model against transistors, ±2 °C step (%) | ≤ 5 | 0.0071 | 0.0075 | 0.045 | model | model and three extracted |
+| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0080 | 0.0059 | model | model |
 | worst residual over ±8 °C of offset (°C), project row | ≤ 0.3 | 0.159 | 0.163 | 0.155 | model | model |
 | half unit, smallest / largest (steps), project rows | 0.4 to 0.6 | 0.498 / 0.501 | 0.497 / 0.502 | 0.494 / 0.502 | model | model, DAC levels from three extracted |
-| logic testbench failures | 0 | 0 | | | logic | RTL, Icarus |
+| logic testbench failures (255 cases) | 0 | 0 | | | logic | RTL, Icarus |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL, Icarus |
 | detailed-route violations | 0 | 0 | | | flow | routed layout |
-| setup / hold slack, slow corner (ns) | ≥ 0 | 8.23 / 0.58 | | | flow | routed layout |
-| setup / hold slack, fast corner (ns) | ≥ 0 | 9.57 / 0.10 | | | flow | routed layout |
+| setup / hold slack, slow corner (ns) | ≥ 0 | 8.44 / 0.58 | | | flow | routed layout |
+| setup / hold slack, fast corner (ns) | ≥ 0 | 9.62 / 0.10 | | | flow | routed layout |
+
+The differential mode (`fd` high), each figure from that mode's own search:
+
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| sensitivity, vout - voutn (mV/°C) | 60 to 120 | 77.31 | 73.46 | 83.14 | gain | three extracted |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.0003 | 0.0003 | 0.0006 | gain | three extracted |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.025 | 0.018 | 0.036 | gain | three extracted |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.025 | 0.019 | 0.036 | gain | three extracted |
+| DAC step (°C), printed | | 0.308 | 0.317 | 0.297 | gain | three extracted |
+| residual offset (°C) | ≤ 0.3 | 0.155 | 0.160 | 0.149 | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.183 | | | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.94 / 3.05 | | | calib | three extracted |
+| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 24.2 | 5.4 | 41.8 | calib | three extracted |
+| output common mode, 30 samples, min / max (mV), printed | | -12.1 / 56.0 | | | calib | three extracted |
+| ambient drift (°C/°C) | ≤ 0.02 | 0.00016 | 0.00017 | 0.00013 | drift | three extracted |
+| noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0064 | | | noise | three extracted |
+| analog supply current (µA) | ≤ 170 | 140.3 | | | idd | three extracted |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 77.34 | 73.49 | 83.15 | func | three extracted |
+
+At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.090 °C in the differential mode and 0.091 °C in the single-ended one.
 
 | drawn block | size (µm) | DRC (KLayout and Magic) | LVS | wiring | layout fault |
 |---|---|---|---|---|---|
-| hv_core | 262.3 × 393.8 | no violation | 115 devices, 12 ports match | 5684 fF | a pair finger on the wrong side, caught by LVS |
+| hv_core | 267.7 × 417.4 | no violation | 133 devices, 14 ports match | 6828 fF | a pair finger on the wrong side, caught by LVS |
 | hv_comp | 56.0 × 157.8 | no violation | 35 devices, 7 ports match | 769 fF | a latch device drawn with the other half's nets, caught by LVS |
 | hv_bias | 242.5 × 347.4 | no violation | 93 devices, 5 ports match | 3879 fF | none |
 
-CI of commit 6c51f9d: `make test` took 1242 s of wall time and 7464 s (124 min) of CPU time on this 8-core machine, against 599 s and 60 CPU-minutes before this work. Timed from the first to the last file of each run folder, the 19 drift runs took about 61 minutes and the 33 calibration runs about 42, and everything else about 20. Each drift run now holds the code at six temperatures twice, with and without 1 °C of heating, so that its gain comes from the same mismatch draw, and each calibration run adds two such held runs; every whole-circuit run also carries the extracted hv_comp and hv_bias.
+CI of commit 39265fb: `make test` took 1174 s of wall time and 6562 s (109 min) of CPU time on this 8-core machine, against 1015 s and 100 CPU-minutes before the differential mode. Timed from the first to the last file of each run folder, the 33 calibration runs took about 52 minutes and the 19 drift runs about 26. Each calibration run now holds two searches in one transient, the power-up search in single-ended mode and then a `cal_req` in differential mode, and both modes' gains come from operating points of the same mismatch draw (doc/design_notes.rst, "Held codes as operating points"). The first CI run with the differential mode, on commit b97917d, still held each code in a transient of its own and took 185 CPU-minutes.
 
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
-The flow takes hv_sar (137 cells, 1632 µm² placed in a 70 µm × 70 µm die) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
+The flow takes hv_sar (2008 µm² of cells after routing, 57 % of a 70 µm × 70 µm die) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
 
 ## Running it
 
@@ -104,7 +139,7 @@ The whole circuit at typical, printing the calibration (code, residual, offset b
 
     make sim
 
-It runs the two benches through `benches/sim.toml`, which holds the corner, cells and benches of `signoff/hunvelt.toml` and none of its rows, so that the rows of the modes not built yet (which `signoff sim` on hunvelt.toml reports as not measured, with a non-zero exit) do not stop it. `make test` runs `make sim` once on a fresh copy of the checkout.
+It runs the two benches through `benches/sim.toml`, which holds the corner, cells and benches of `signoff/hunvelt.toml` and none of its rows. `signoff sim` on hunvelt.toml reports the rows of the second sensing pair, which is not built yet, as not measured and exits non-zero, and this keeps them from stopping `make sim`. `make test` runs `make sim` once on a fresh copy of the checkout.
 
 The tests and the sign-off, as CI runs them:
 
@@ -125,7 +160,7 @@ Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain -
 | `make model-vs-circuit` | the model's calibration against the whole circuit's at 12 planted input offsets across the DAC range, at tt and at ff_hot with 3.0 V (build/model-vs-circuit) |
 | `make model-records-corners` | the model's records at tt, ss_cold and ff_hot: output over ±8 °C, residual over 2001 untrimmed offsets, noise spectrum (build/model) |
 
-The last seven are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst. While the modes' rows are pending, each run of `make crossings` on a bench that holds one of them (gain, func, calib) ends with a non-zero status from `signoff sim`, because those rows are not measured; its figures are still printed.
+The last seven are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst. While the second pair's rows are pending, each run of `make crossings` on a bench that holds one of them (gain, func, calib, noise, drift) ends with a non-zero status from `signoff sim`, because those rows are not measured; its figures are still printed.
 
 `make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on the extracted hv_core, hv_comp and hv_bias), hv_core.toml (DRC, LVS and the sensitivity of the extracted hv_core alone), hv_comp.toml (DRC, LVS and the residual of the whole circuit with the extracted hv_comp) and hv_bias.toml (DRC, LVS and the bias start-up of the extracted hv_bias). `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
