@@ -99,9 +99,9 @@ def drift(run, source):
                   label="mismatch samples, tt" if index == 0 else None)
     for corner in CORNERS:
         found = figures(run / "drift" / corner / "command.log")
-        line, = axis.plot(list(AMBIENT.values()), [found[f"offset_c_at_{key}"] for key in AMBIENT], "o-",
-                          ms=3, label=corner)
-        axis.plot(list(AMBIENT.values()), [found[f"offset_fd_c_at_{key}"] for key in AMBIENT], "^--",
+        temps = list(AMBIENT.values())
+        line, = axis.plot(temps, [found[f"offset_c_at_{key}"] for key in AMBIENT], "o-", ms=3, label=corner)
+        axis.plot(temps, [found[f"offset_fd_c_at_{key}"] for key in AMBIENT], "^--",
                   ms=3, color=line.get_color(), label=f"{corner}, differential")
     axis.set_xlabel("ambient temperature (°C)")
     axis.set_ylabel("held-code offset (°C)")
