@@ -9,13 +9,14 @@ vsupply vdda 0 {vdd}
 vmid_source vmid_s 0 {vmid}
 rmid vmid_s vmid 1k
 xbias vdda 0 vbp vbn vbd hv_bias
-xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo fd_sel von hv_core
+xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo fd_sel von pair_sel hv_core
 xsel vdda 0 fd_sel vmid von inn hv_cmpsel
 xcomp vdda 0 vbn strobe vo inn cmp hv_comp
 cw_vo vo 0 20f
 cw_von von 0 20f
 cw_inn inn 0 10f
 vfd fd_sel 0 {fd}
+vpair pair_sel 0 {pair}
 vstrobe strobe 0 0
 vsign sign 0 0
 vmag4 mag4 0 0
@@ -26,9 +27,10 @@ vmag0 mag0 0 0
 vhalf half 0 0
 """
 
-def circuit(corner, fd=False):
-    """The circuit above at the corner's supply, in the differential mode with fd."""
-    return CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2, fd=corner.vdd if fd else 0)
+def circuit(corner, fd=False, pair=0):
+    """The circuit above at the corner's supply, in the differential mode with fd, on the given pair."""
+    return CIRCUIT.format(vdd=corner.vdd, vmid=corner.vdd / 2, fd=corner.vdd if fd else 0,
+                          pair=corner.vdd if pair else 0)
 
 
 PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")

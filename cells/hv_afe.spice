@@ -1,9 +1,9 @@
 * hv_afe: every analog block of the sensor, with estimated wire loads between blocks
 .subckt hv_afe vdda vdig vss vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout
-+ fd_sel done_fd voutn
++ fd_sel done_fd voutn pair_sel
 
 xbias vdda vss vbp vbn vbd hv_bias
-xcore vdda vss vbp vbd sign_h mag4_h mag3_h mag2_h mag1_h mag0_h half_h vo fd_sel_h von hv_core
+xcore vdda vss vbp vbd sign_h mag4_h mag3_h mag2_h mag1_h mag0_h half_h vo fd_sel_h von pair_sel_h hv_core
 xsel vdda vss fd_sel_h vmid von inn hv_cmpsel
 xcomp vdda vss vbn strobe_h vo inn cmp_h hv_comp
 xosw vdda vss done_h vo vout hv_outsw
@@ -22,6 +22,7 @@ xls_half vdig vdda vss half half_h hv_lsup
 xls_done vdig vdda vss done done_h hv_lsup
 xls_fd vdig vdda vss fd_sel fd_sel_h hv_lsup
 xls_done_fd vdig vdda vss done_fd done_fd_h hv_lsup
+xls_pair vdig vdda vss pair_sel pair_sel_h hv_lsup
 
 * down shifter
 xls_cmp vdda vdig vss cmp_h cmp hv_lsdn
@@ -46,6 +47,7 @@ cw_half half_h vss 10f
 cw_done done_h vss 10f
 cw_fd fd_sel_h vss 15f
 cw_done_fd done_fd_h vss 10f
+cw_pair pair_sel_h vss 15f
 cw_cmp cmp_h vss 10f
 
 .ends hv_afe

@@ -1,5 +1,5 @@
 * hv_core: transducers, symmetrical OTA, vdda/2 divider and injection DAC
-.subckt hv_core vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von
+.subckt hv_core vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von pair_sel
 
 * transducers and their 5 uA feeds
 xqa vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -7,13 +7,30 @@ xqb vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xfa ea vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xfb eb vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
+* second pair, always biased, so a change of pair has no thermal or start-up transient
+xqc vss vss ec sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqd vss vss ed sky130_fd_pr__pnp_05v5_W3p40L3p40
+xfc ec vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xfd ed vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* pair mux at the OTA gates, ea/eb with pair_sel low and ec/ed with it high
+* The emitters sit at 0.55 to 0.85 V, so an NMOS with its gate at vdda has 2.16 V of drive at
+* ss_cold and about 10 kohm on; with the pair's 0.5 pF of gate that settles a change of pair in
+* tens of ns, and its 4 fC of channel charge is shared alike by both sides. The gates draw no
+* current, so the on resistance adds no offset and its noise is about 1 uV rms. An off switch
+* sees only the few mV between two emitters, so its leakage at 125 C stays in the fA range.
+xpa ina pair_sel_b ea vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xpb inb pair_sel_b eb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xpc ina pair_sel ec vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xpd inb pair_sel ed vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
 * tail, 10 uA from two bias copies
 xta tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 xtb tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
 * input pair: wide for weak inversion, so gm1 tracks the bias, and 200 um2 for flicker noise
-xm1 da ea tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
-xm2 db eb tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
+xm1 da ina tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
+xm2 db inb tail vdda sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
 
 * diode loads, also the injection nodes
 * W=16 L=8 rather than W=8 L=16: same area for flicker and matching, half the vdsat,
@@ -74,7 +91,9 @@ xrln von vref vss sky130_fd_pr__res_high_po w=1.41 l=290
 xrt vdda vref vss sky130_fd_pr__res_high_po w=1.41 l=700
 xrb vref vss vss sky130_fd_pr__res_high_po w=1.41 l=700
 
-* bit and mode complements on vdda
+* bit, mode and pair complements on vdda
+xin_pair pair_sel_b pair_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xip_pair pair_sel_b pair_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xin_fd fd_sel_b fd_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xip_fd fd_sel_b fd_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xin_sign sign_b sign vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
