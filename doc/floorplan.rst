@@ -8,11 +8,13 @@ The PNGs are made by ``layout/plot_layout.py`` with KLayout's Python module, for
 hv_core
 -------
 
-hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 267.7 µm wide and 417.4 µm tall (111,736 µm²), with transducer xqa at the bottom end and xqb at the top end. Between them the arrays are stacked in this order, from xqa upwards: feeds, tail and input pair, the two output mirrors, NMOS loads and both stages' copies, the NMOS steering and mode switches with the NMOS halves of the bit inverters, the PMOS halves of the bit inverters with the mode pull-up, DAC, and the resistors. The second output stage, which is on only in differential mode, sits in the same arrays as the first, so the two stages share every gradient.
+hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 273.1 µm wide and 431.2 µm tall (117,758 µm²). Transducers xqa and xqc sit at the bottom end and xqb and xqd at the top end. Between the two ends the arrays are stacked in this order, from the bottom up: feeds, tail and input pair; the two output mirrors; NMOS loads and both stages' copies; the NMOS steering, mode and pair switches with the NMOS halves of the bit inverters; the PMOS halves of the bit inverters with the mode pull-up; DAC; resistors. The second output stage is on only in differential mode. It sits in the same arrays as the first, so the two stages share every gradient.
+
+The second sensing pair (xqc, xqd) is drawn as a copy of the first. At each end the two transducers sit side by side in the same orientation: the first pair's transducer on the left and the second pair's 10 µm to its right, in the same place at both ends. So each end holds one transducer of each pair, and each pair spans the full height of the cell. A gradient along the cell's height then reaches both pairs alike. A gradient across the cell moves both transducers of a pair by the same amount, because they sit at the same x, so it cancels in that pair's difference. Their feeds xfc and xfd go in the feeds row, just outside xfa and xfb, so that each pair's two feeds are mirror images about the row's centre and the tail stays in the middle. The four pair switches (xpa to xpd) stand side by side in the NMOS switch row, so the ina side and the inb side leak alike. The pair_sel inverter is drawn with the other bit inverters.
 
 .. figure:: hv_core_layout.png
 
-   hv_core as drawn (xqa at the bottom).
+   hv_core as drawn (xqa and xqc at the bottom, xqb and xqd at the top).
 
 Matched arrays
 ~~~~~~~~~~~~~~
@@ -26,14 +28,22 @@ Every MOS is a single-finger generator cell with its own guard ring turned off. 
      - devices
      - arrangement
      - dummies
+   * - transducers
+     - xqa, xqb (first pair), xqc, xqd (second pair), W3p40L3p40 PNP
+     - xqa and xqc side by side at the bottom end, xqb and xqd in the same places at the top end
+     - none
    * - feeds and tail
-     - xfa, xta, xtb, xfb (W=20 L=4)
-     - one row, fa ta tb fb, symmetric about the centre
+     - xfc, xfa, xta, xtb, xfb, xfd (W=20 L=4)
+     - one row, fc fa ta tb fb fd, symmetric about the centre
      - one at each end
    * - input pair
-     - xm1 (A) and xm2 (B), four W=25 L=2 fingers each
+     - xm1 (A, gate ina) and xm2 (B, gate inb), four W=25 L=2 fingers each
      - one row, A B B A A B B A
      - one at each end
+   * - pair switches
+     - xpa, xpb (gate pair_sel_b), xpc, xpd (gate pair_sel), W=2 L=0.5
+     - side by side in the NMOS switch row, pa pb pc pd
+     - none
    * - output mirrors
      - xm7 (A) and xm8 (B) of the first stage, xm11 (C) and xm12 (D) of the second, four W=20 L=8 fingers each
      - one row, A B C D D C B A A B C D D C B A
@@ -65,14 +75,14 @@ R_L and the divider are made of segments, so that RT and RB come from identical 
 Wiring
 ~~~~~~
 
-Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of 40 tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. The ports and the probed nets (ea, eb, da, db, vref) are labelled on their trunk tracks in the top cell. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
+Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of 46 tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. Where two stubs of one net land on their bus less than 0.7 µm apart, one patch of metal 2 and metal 3 covers both vias. This happens at both ends of the input pair's row, where each dummy's gate lands 0.4 µm from the inner terminal of the feed dummy below it, both on vdda. The ports and the probed nets (ea, eb, ec, ed, ina, inb, da, db, vref) are labelled on their trunk tracks in the top cell. pair_sel is port 15, after von. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
 
-The extracted netlist is flat and renumbers devices, so the transducers come out as, for example, ``X14 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40``. The benches find them by their emitter nets and heat them through ``@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]``.
+The extracted netlist is flat and renumbers devices, so the transducers come out as, for example, ``X14 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40``. The benches find them by their emitter nets (ea, eb, ec, ed) and heat them through ``@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]``. They find the input devices by their gate net ina.
 
 Checks
 ~~~~~~
 
-``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics, nulls it at its own code and heats each transducer by 1 °C in its own operating point. In the CI run (``.ci/run`` on a clean clone) of commit 39265fb, with the second output stage drawn and held off, it gave the same sensitivities as the CI run of commit 6c51f9d without that stage, within 0.001 mV/°C:
+``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics. It holds pair_sel low, nulls the core at its own code, and heats xqa and then xqb by 1 °C in its own operating point. The figures below are from ``signoff run signoff/hv_core.toml`` on a working copy, not CI: commit 9ff04b9 with the second pair drawn by this script, run with ``-j 2``. It ended in ``SIGNOFF PASS``. The sensitivities are the same as those of the CI run of commit 39265fb without the second pair, to the printed digit:
 
 .. list-table::
    :header-rows: 1
@@ -82,9 +92,9 @@ Checks
    * - DRC, KLayout and Magic
      - no violation
    * - LVS
-     - 133 devices and 14 ports match
+     - 143 devices and 15 ports match
    * - wiring capacitance
-     - 6828 fF
+     - 7244 fF
    * - layout fault (a pair finger on the wrong side)
      - caught by LVS
 
@@ -107,6 +117,8 @@ Checks
      - 1, 0
      - 1, 0
      - 1, 1
+
+No bench of the project heats the second pair yet. One hand-made deck, not in the project, took the core bench's tt deck on the extracted netlist at the same code, with pair_sel high, and heated xqc and then xqd by 1 °C. It gave +82.63 and -82.64 mV on vout. With pair_sel low, the same heating left vout unchanged to the printed 10 µV.
 
 hv_comp
 -------

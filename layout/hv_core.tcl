@@ -8,9 +8,9 @@ cellname create hv_core
 load hv_core
 
 # trunk tracks: one vertical metal2 track a net, left of the arrays
-set nets {vss vdda vbp vbd ea eb tail da db dan dbn pm pmn vout von vref dump inj
+set nets {vss vdda vbp vbd ea eb ec ed ina inb tail da db dan dbn pm pmn vout von vref dump inj
     g4 g3 g2 g1 g0 gh sign sign_b half half_b mag4 mag4_b mag3 mag3_b
-    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b}
+    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b pair_sel pair_sel_b}
 set index 0
 foreach net $nets {
     set track($net) [expr {1.0 + 0.9 * $index}]
@@ -33,8 +33,20 @@ proc channel {name ybase netlist} {
     return [expr {0.9 * 2 + 0.8 * ($i - 1)}]
 }
 
+# a metal2 stub onto its bus; where two stubs of one bus land less than 0.7 um apart, as the
+# input pair's dummy gates and the feed dummies' inner terminals do on vdda, one patch of
+# metal2 and metal3 covers both vias, so that no notch is left between their pads
 proc stub {name net x y} {
-    set y_bus [tap $name $net $x]
+    global bus busx
+    set y_bus $bus($name,$net)
+    foreach x_other $busx($name,$net) {
+        set distance [expr {abs($x_other - $x)}]
+        if {$distance > 0.0 && $distance < 0.7} {
+            rect m2 [expr {min($x, $x_other) - 0.22}] [expr {$y_bus - 0.22}] [expr {max($x, $x_other) + 0.22}] [expr {$y_bus + 0.22}]
+            rect m3 [expr {min($x, $x_other) - 0.2}] [expr {$y_bus - 0.2}] [expr {max($x, $x_other) + 0.2}] [expr {$y_bus + 0.2}]
+        }
+    }
+    tap $name $net $x
     vwire m2 $x $y $y_bus
 }
 
@@ -146,30 +158,36 @@ proc mos_array {name rows gap kind} {
     ring_tie $name.$count $supply $x_ring
 }
 
-# transducer and its channel, on the given side of the cell; the kit's cell has the emitter
-# on metal1 at its centre and the base and collector rings on li, tied here on the right
-proc transducer {name side} {
+# transducers side by side at one end of the cell, all in one orientation, with one channel
+# on the given side; each entry is a name and its emitter net, the first entry leftmost. The
+# kit's cell has the emitter on metal1 at its centre and the base and collector rings on li,
+# tied here on the right.
+proc transducers {name entries side} {
     global y x_start
-    set x0 [expr {$x_start + 20.0}]
+    set emitters {}
+    foreach {cell emitter} $entries {lappend emitters $emitter}
     if {$side eq "above"} {
         set y_cell [expr {$y + 1.0}]
         set y [expr {$y_cell + 8.0}]
-        set height [channel $name $y [list vss [expr {$name eq "xqa" ? "ea" : "eb"}]]]
+        set height [channel $name $y [concat vss $emitters]]
         set y_next [expr {$y + $height + 2.0}]
     } else {
-        set height [channel $name [expr {$y + 1.0}] [list vss [expr {$name eq "xqa" ? "ea" : "eb"}]]]
+        set height [channel $name [expr {$y + 1.0}] [concat vss $emitters]]
         set y_cell [expr {$y + 1.0 + $height + 2.0}]
         set y_next [expr {$y_cell + 8.0}]
     }
-    box values $x0 $y_cell $x0 $y_cell
-    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
-    set emitter [expr {$name eq "xqa" ? "ea" : "eb"}]
-    rect li [expr {$x0 + 5.5}] [expr {$y_cell + 3.0}] [expr {$x0 + 6.5}] [expr {$y_cell + 3.7}]
-    via1 [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
-    stub $name $emitter [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
-    mcon [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
-    via1 [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
-    stub $name vss [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    set x0 [expr {$x_start + 20.0}]
+    foreach {cell emitter} $entries {
+        box values $x0 $y_cell $x0 $y_cell
+        magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $cell
+        rect li [expr {$x0 + 5.5}] [expr {$y_cell + 3.0}] [expr {$x0 + 6.5}] [expr {$y_cell + 3.7}]
+        via1 [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
+        stub $name $emitter [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
+        mcon [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+        via1 [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+        stub $name vss [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+        set x0 [expr {$x0 + 10.0}]
+    }
     set y $y_next
 }
 
@@ -180,6 +198,7 @@ device p20l8 sky130_fd_pr__pfet_g5v0d10v5 w 20 l 8 nf 1 guard 0
 device n8l8 sky130_fd_pr__nfet_g5v0d10v5 w 8 l 8 nf 1 guard 0
 device p1l20 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 20 nf 1 guard 0
 device n1sw sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
+device n2sw sky130_fd_pr__nfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
 device n1l1 sky130_fd_pr__nfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p1l1 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
@@ -187,14 +206,17 @@ device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
 device r175 sky130_fd_pr__res_high_po_1p41 l 175 nx 1 guard 0
 device r145 sky130_fd_pr__res_high_po_1p41 l 145 nx 1 guard 0
 
-# transducer xqa at the bottom end
-transducer xqa above
+# transducers xqa and xqc at the bottom end, xqc on the right; xqb and xqd take the same
+# places at the top end, so each end holds one transducer of each pair
+transducers xqa {xqa ea xqc ec} above
 
-# feeds and tail, then the input pair ABBA with dummies
+# feeds and tail, then the input pair ABBA with dummies; the second pair's feeds sit outside
+# the first pair's, so each pair's two feeds are mirror images about the row's centre
 set dp {p20l4 vdda vdda vdda}
-set feeds [list $dp {p20l4 ea vbp vdda} {p20l4 tail vbp vdda} {p20l4 tail vbp vdda} {p20l4 eb vbp vdda} $dp]
-set a {p25l2 da ea tail}
-set b {p25l2 db eb tail}
+set feeds [list $dp {p20l4 ec vbp vdda} {p20l4 ea vbp vdda} {p20l4 tail vbp vdda} {p20l4 tail vbp vdda} \
+    {p20l4 eb vbp vdda} {p20l4 ed vbp vdda} $dp]
+set a {p25l2 da ina tail}
+set b {p25l2 db inb tail}
 set dp {p25l2 vdda vdda vdda}
 set pair [list $dp $a $b $b $a $a $b $b $a $dp]
 mos_array pair [list $feeds $pair] 1.5 p
@@ -237,11 +259,15 @@ lappend switches {n1sw da sign_b inj} {n1sw db sign inj}
 # mode switches side by side, so both sides leak alike, and the fd_sel inverter
 lappend switches {n1l1 dan fd_sel da} {n1l1 dbn fd_sel db} {n1l1 dan fd_sel_b vss} {n1l1 dbn fd_sel_b vss}
 lappend inverters {n1inv fd_sel_b fd_sel vss}
+
+# pair switches side by side, so both sides leak alike, and the pair_sel inverter
+lappend switches {n2sw ina pair_sel_b ea} {n2sw inb pair_sel_b eb} {n2sw ina pair_sel ec} {n2sw inb pair_sel ed}
+lappend inverters {n1inv pair_sel_b pair_sel vss}
 mos_array switches_n [list $switches $inverters] 1.5 n
 
 set inverters {}
 foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend inverters [list p2inv ${bit}_b $bit vdda]}
-lappend inverters {p2inv fd_sel_b fd_sel vdda} {p1l1 pmn fd_sel vdda}
+lappend inverters {p2inv fd_sel_b fd_sel vdda} {p1l1 pmn fd_sel vdda} {p2inv pair_sel_b pair_sel vdda}
 mos_array inverters_p [list $inverters] 1.5 p
 
 # DAC: 8 x 8 units about one centre inside a ring of dummies; h is the half unit, x a spare dummy
@@ -331,8 +357,8 @@ ring $x_ring $y_ring [expr {$x_right + 8.0}] $y_top mvpsd mvpsc
 ring_tie res vss $x_ring
 set y [expr {$y_top + 1.5}]
 
-# transducer xqb at the top end
-transducer xqb below
+# transducers xqb and xqd at the top end, in the places of xqa and xqc
+transducers xqb {xqb eb xqd ed} below
 
 close_channels
 
@@ -344,14 +370,14 @@ foreach net $nets {
     vwire m2 $track($net) [expr {$y_low - 1.0}] [expr {$y_high + 0.22}] 0.4
 }
 set index 1
-foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von} {
+foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von pair_sel} {
     set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
     box values $track($net) $y_label $track($net) $y_label
     label $net c m2
     port make $index
     incr index
 }
-foreach net {ea eb da db vref} {
+foreach net {ea eb ec ed ina inb da db vref} {
     set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
     box values $track($net) $y_label $track($net) $y_label
     label $net c m2
