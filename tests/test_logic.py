@@ -91,10 +91,13 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 # known answers from planted slips
 
 def test_reset_test_counts_an_output_left_out_of_reset(tmp_path):
-    rtl = planted(tmp_path, "            half      <= 1'b0;\n            done      <= 1'b0;\n        end else if (trimming)",
-                  "            done      <= 1'b0;\n        end else if (trimming)")
+    rtl = planted(tmp_path,
+                  "            half      <= 1'b0;\n            done      <= 1'b0;\n"
+                  "            pair_sel  <= 1'b0;\n            both      <= 1'b0;\n",
+                  "            done      <= 1'b0;\n"
+                  "            pair_sel  <= 1'b0;\n            both      <= 1'b0;\n")
     count, lines = logic.read_count(logic.simulate(logic.RESET_TEST, tmp_path, rtl), "reset_unknowns")
-    assert count == 5
+    assert count == 6
     assert all(": half unknown from 501 ns" in line for line in lines)
 
 
@@ -102,8 +105,17 @@ def test_reset_test_counts_a_mode_left_out_of_reset(tmp_path):
     rtl = planted(tmp_path, "            released <= 1'b0;\n            fd_sel   <= 1'b0;\n",
                   "            released <= 1'b0;\n")
     count, lines = logic.read_count(logic.simulate(logic.RESET_TEST, tmp_path, rtl), "reset_unknowns")
-    assert count == 5
+    assert count == 6
     assert all(": fd_sel unknown from 501 ns" in line for line in lines)
+
+
+def test_reset_test_counts_pair_flags_left_out_of_reset(tmp_path):
+    rtl = planted(tmp_path, "            valid     <= 2'b00;\n", "")
+    count, lines = logic.read_count(logic.simulate(logic.RESET_TEST, tmp_path, rtl), "reset_unknowns")
+    assert count == 2
+    assert {line.split(": ")[1] for line in lines} == {"half unknown from 20500 ns",
+                                                       "done unknown from 20500 ns"}
+    assert all(line.startswith("FAIL released at 5700 ns with fd 0 and pair 1:") for line in lines)
 
 
 def test_bench_finds_keep_test_without_sign_at_every_offset_up_to_zero(tmp_path):
@@ -143,6 +155,56 @@ def test_bench_finds_mode_change_without_its_wait(tmp_path):
                for index in range(12)}
     assert changes <= failing
     assert not any(name.startswith(("cal_req with fd_sel ", "fd high at reset release")) for name in failing)
+
+
+# Cases added with the second sensing pair. A slip in the pair logic must fail only these.
+PAIR_CASES = ("pair ", "code and pair_sel ", "fd and pair ", "cal_req with done low ",
+              "cal_req with offsets ", "rst_n in pair 1 ", "trim_load in pair 1 ",
+              "second cal_req in pair 1 ", "second cal_req in the wait between the pairs ")
+
+
+def test_bench_finds_pair_sel_that_ignores_an_idle_change(tmp_path):
+    rtl = planted(tmp_path, "        end else if (selected != pair_sel) begin\n",
+                  "        end else if (1'b0) begin\n")
+    _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    failing = case_names(lines)
+    assert {"pair raised while idle to a pair with a code",
+            "pair lowered while idle to a pair with no code",
+            "pair raised in search cycle 10",
+            "pair lowered in pair 1 step 5 of a requested search",
+            "code and pair_sel on one edge, idle between two codes",
+            "fd and pair moved together while idle, to a pair with a code",
+            "pair moved with trim_load high and with its fall"} <= failing
+    assert all(name.startswith(PAIR_CASES) for name in failing)
+
+
+def test_bench_finds_an_idle_change_that_ignores_the_valid_flag(tmp_path):
+    rtl = planted(tmp_path,
+                  "            code     <= valid[selected] ? kept[selected] : 6'b0;\n"
+                  "            half     <= valid[selected];\n"
+                  "            done     <= valid[selected];\n        end\n\n",
+                  "            code     <= kept[selected];\n"
+                  "            half     <= 1'b1;\n"
+                  "            done     <= 1'b1;\n        end\n\n")
+    _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    failing = case_names(lines)
+    assert {"pair raised while idle to a pair with no code",
+            "pair lowered while idle to a pair with no code",
+            "code and pair_sel on one edge, idle to a pair with no code",
+            "fd and pair moved together while idle, to a pair with no code",
+            "cal_req with done low on a pair with no code"} <= failing
+    assert not failing & {"pair raised while idle to a pair with a code",
+                          "pair lowered while idle to a pair with a code"}
+    assert all(name.startswith(PAIR_CASES) for name in failing)
+
+
+def test_bench_finds_a_request_check_on_done(tmp_path):
+    rtl = planted(tmp_path, "idle_sync    <= {idle_sync[0], idle};", "idle_sync    <= {idle_sync[0], done};")
+    _, lines = logic.read_count(logic.simulate(logic.TESTBENCH, tmp_path, rtl), "failures")
+    failing = case_names(lines)
+    assert {"cal_req with done low on a pair with no code",
+            "cal_req with done low on a pair with no code, mode change"} <= failing
+    assert all(name.startswith(PAIR_CASES) for name in failing)
 
 
 # the project's RTL

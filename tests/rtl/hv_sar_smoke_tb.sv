@@ -10,22 +10,25 @@ module hv_sar_smoke_tb;
     logic [5:0] trim_code = 6'b0;
     logic       trim_half = 1'b0;
     logic       fd = 1'b0;
+    logic       pair = 1'b0;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
     logic       fd_sel;
+    logic       pair_sel;
 
     hv_sar dut (.*);
 
     always #500 clk = ~clk;
 
-    // ideal comparator, offset in LSB, decision held from the strobe
+    // ideal comparator, offset of each pair in LSB, decision held from the strobe
     real offset = 0.0;
+    real second_offset = 0.0;
     real level;
     always @(posedge strobe) begin
         level = (code[5] ? 1.0 : -1.0) * (code[4:0] + (half ? 0.5 : 0.0));
-        cmp <= (offset - level > 0.0);
+        cmp <= ((pair_sel ? second_offset : offset) - level > 0.0);
     end
 
     // edge count since the last reset release, and the cycles that strobed
@@ -96,19 +99,33 @@ module hv_sar_smoke_tb;
 
     initial begin
         rst_n = 1'b0;
-        #1 report("reset state", {code, half, strobe, done, fd_sel} === 10'b0,
-                  $sformatf("%b %b %b %b %b", code, half, strobe, done, fd_sel));
+        #1 report("reset state", {code, half, strobe, done, fd_sel, pair_sel} === 11'b0,
+                  $sformatf("%b %b %b %b %b %b", code, half, strobe, done, fd_sel, pair_sel));
 
         foreach (offsets[i]) power_up_case(offsets[i]);
 
-        // cal_req held high for many cycles starts exactly one search
+        // cal_req held high for many cycles starts exactly one search of each pair
         offset = -5.4;
+        second_offset = 9.1;
         clear_counts();
         @(posedge clk) #200 cal_req = 1'b1;
         repeat (30) @(posedge clk);
         #10;
-        report("held cal_req", strobes == 6 && code === expected(offset) && half && done && strobe_errors == 0,
+        report("held cal_req",
+               strobes == 12 && code === expected(offset) && half && done && strobe_errors == 0,
                $sformatf("strobes %0d code %b half %b done %b", strobes, code, half, done));
+
+        // each pair keeps its own code
+        pair = 1'b1;
+        repeat (4) @(posedge clk);
+        #10;
+        report("pair 1 kept", pair_sel === 1'b1 && code === expected(second_offset) && half && done &&
+               strobes == 12, $sformatf("pair_sel %b code %b half %b done %b", pair_sel, code, half, done));
+        pair = 1'b0;
+        repeat (4) @(posedge clk);
+        #10;
+        report("pair 0 kept", pair_sel === 1'b0 && code === expected(offset) && half && done && strobes == 12,
+               $sformatf("pair_sel %b code %b half %b done %b", pair_sel, code, half, done));
         cal_req = 1'b0;
         repeat (4) @(posedge clk);
 
@@ -154,8 +171,31 @@ module hv_sar_smoke_tb;
         repeat (20) @(posedge clk);
         #10;
         report("fd by cal_req",
-               fd_sel === 1'b1 && strobes == 6 && code === expected(offset) && half && done && strobe_errors == 0,
+               fd_sel === 1'b1 && strobes == 12 && code === expected(offset) && half && done &&
+               strobe_errors == 0,
                $sformatf("fd_sel %b strobes %0d code %b half %b done %b", fd_sel, strobes, code, half, done));
+
+        // After a reset on pair 0, pair 1 has no code: done stays low until a cal_req,
+        // which must still be taken.
+        second_offset = -20.2;
+        restart_from_reset();
+        repeat (14) @(posedge clk);
+        pair = 1'b1;
+        repeat (4) @(posedge clk);
+        #10;
+        report("pair with no code", pair_sel === 1'b1 && code === 6'b0 && half === 1'b0 && done === 1'b0,
+               $sformatf("pair_sel %b code %b half %b done %b", pair_sel, code, half, done));
+        clear_counts();
+        @(posedge clk) #200 cal_req = 1'b1;
+        repeat (2) @(posedge clk);
+        #200 cal_req = 1'b0;
+        repeat (20) @(posedge clk);
+        #10;
+        report("cal_req with done low",
+               pair_sel === 1'b1 && strobes == 12 && code === expected(second_offset) && half && done &&
+               strobe_errors == 0,
+               $sformatf("pair_sel %b strobes %0d code %b half %b done %b", pair_sel, strobes, code, half,
+                         done));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

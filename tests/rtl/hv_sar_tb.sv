@@ -13,51 +13,53 @@ module hv_sar_tb;
     logic [5:0] trim_code = 6'b0;
     logic       trim_half = 1'b0;
     logic       fd = 1'b0;
+    logic       pair = 1'b0;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
     logic       fd_sel;
+    logic       pair_sel;
 
     hv_sar dut (.*);
 
     localparam int PERIOD = 1000;
-    localparam int CYCLES = 16384;
+    localparam int CYCLES = 32768;
 
     always #(PERIOD / 2) clk = ~clk;
 
     // comparator
-    // The hidden offset is in quarter degrees and the DAC step is taken as 0.27 C.
+    // Each pair has its own hidden offset in quarter degrees, and the DAC step is taken as 0.27 C.
     // Both are counted in units of 0.005 C, so a tie is exact and reads as not above.
-    int offset_quarters = 0;
+    int offset_quarters [2];
 
     // Icarus 13 reads $isunknown of a concatenation of automatic arguments as 1, so
     // the arguments are joined in a variable first.
-    function automatic logic above(input logic [5:0] trial, input logic trial_half);
-        logic [6:0] applied;
+    function automatic logic above(input logic which, input logic [5:0] trial, input logic trial_half);
+        logic [7:0] applied;
         int correction;
-        applied = {trial, trial_half};
+        applied = {which, trial, trial_half};
         if ($isunknown(applied))
             return 1'bx;
         correction = 54 * trial[4:0] + 27 * trial_half;
         if (!trial[5])
             correction = -correction;
-        return 50 * offset_quarters - correction > 0;
+        return 50 * offset_quarters[which] - correction > 0;
     endfunction
 
     always @(posedge strobe)
-        cmp <= above(code, half);
+        cmp <= above(pair_sel, code, half);
 
     // reference model
     // The search keeps the largest magnitude at which the output stays on the side
     // that the sign compare found, so a plain scan gives the final code.
-    function automatic logic [5:0] final_code();
+    function automatic logic [5:0] final_code(input logic which);
         logic sign;
         int   magnitude;
-        sign = above(6'b0, 1'b0);
+        sign = above(which, 6'b0, 1'b0);
         magnitude = 0;
         for (int trial = 1; trial < 32; trial++)
-            if (above({sign, trial[4:0]}, 1'b0) === sign)
+            if (above(which, {sign, trial[4:0]}, 1'b0) === sign)
                 magnitude = trial;
         return {sign, magnitude[4:0]};
     endfunction
@@ -75,18 +77,20 @@ module hv_sar_tb;
     endfunction
 
     // pin samples
-    // Each half of every cycle is sampled, indexed by rising edges from time 0.
-    logic [9:0] high_half [CYCLES];
-    logic [9:0] low_half [CYCLES];
+    // Each half of every cycle is sampled, indexed by rising edges from time 0, and
+    // the pair pin is kept as each edge found it.
+    logic [10:0] high_half [CYCLES];
+    logic [10:0] low_half [CYCLES];
+    logic        pair_at_edge [CYCLES];
     int cycle = 0;
 
-    function automatic logic [9:0] pins();
-        return {fd_sel, strobe, done, half, code};
+    function automatic logic [10:0] pins();
+        return {pair_sel, fd_sel, strobe, done, half, code};
     endfunction
 
-    function automatic string show(input logic [9:0] value);
-        return $sformatf("code %b half %b done %b strobe %b fd_sel %b", value[5:0], value[6], value[7],
-                         value[8], value[9]);
+    function automatic string show(input logic [10:0] value);
+        return $sformatf("code %b half %b done %b strobe %b fd_sel %b pair_sel %b", value[5:0], value[6],
+                         value[7], value[8], value[9], value[10]);
     endfunction
 
     always @(posedge clk) begin : sampler
@@ -95,9 +99,16 @@ module hv_sar_tb;
         now = cycle;
         if (now >= CYCLES)
             $fatal(1, "bench ran past %0d cycles", CYCLES);
+        pair_at_edge[now] = pair;
         #200 high_half[now] = pins();
         #500 low_half[now] = pins();
     end
+
+    // The pair synchroniser hands the sequencer at each edge the pin as the edge two
+    // before found it.
+    function automatic logic selected_at(input int number);
+        return number > 2 ? pair_at_edge[number - 2] : 1'b0;
+    endfunction
 
     // The strobe may only be high in a clock-low half with done low. Checked 1 ns
     // after every change, so only zero-width races go unseen.
@@ -106,6 +117,25 @@ module hv_sar_tb;
     always @(strobe or clk or done)
         #1 if (cycle > 0 && strobe !== 1'b0 && !(strobe === 1'b1 && clk === 1'b0 && done === 1'b0))
             strobe_faults++;
+
+    // pair_sel and code moves
+    // Every move of pair_sel is counted, and so is every one that code made at the
+    // same instant, for the cases that need both on one edge.
+    int pair_moves = 0;
+    int joint_moves = 0;
+    realtime code_moved = -1.0;
+
+    always @(code)
+        code_moved = $realtime;
+
+    always @(pair_sel) begin : pair_move
+        realtime moved;
+        moved = $realtime;
+        #1;
+        pair_moves++;
+        if (code_moved == moved)
+            joint_moves++;
+    end
 
     // timing
     task automatic into_cycle(input int delay);
@@ -128,39 +158,82 @@ module hv_sar_tb;
             into_cycle(10);
     endtask
 
-    // Compare cycles first to last with one search whose sign compare falls in cycle
-    // start, with the pins at held before it (no search when start is 0). The search
-    // drives fd_sel to mode. A search that changed the mode (waited) has one cycle
-    // before its sign compare with the code at 0, done low and no strobe. Cycles are
-    // printed counted from origin.
-    function automatic string compare(input int origin, input string from, input int first,
-                                      input int last, input int start, input logic [9:0] held,
-                                      input logic [5:0] result, input logic mode = 1'b0,
-                                      input bit waited = 0);
-        logic [9:0] high;
-        logic [9:0] low;
+    // expected pins
+    // A case fills the pins it expects in each half cycle and then compares a span of
+    // the samples with them. The codes come from the offsets in force when it checks.
+    logic [10:0] want_high [CYCLES];
+    logic [10:0] want_low [CYCLES];
+
+    function automatic void want(input int first, input int last, input logic [10:0] value);
+        for (int number = first; number <= last && number < CYCLES; number++) begin
+            want_high[number] = value;
+            want_low[number] = value;
+        end
+    endfunction
+
+    // one pair's sign compare in cycle start and its five magnitude trials
+    function automatic void want_search(input int start, input logic which, input logic mode);
+        logic [5:0] result;
+        logic [5:0] trial;
+        result = final_code(which);
+        for (int step = 0; step < 6; step++) begin
+            trial = trial_code(result, step);
+            want_high[start + step] = {which, mode, 3'b000, trial};
+            want_low[start + step] = {which, mode, 3'b100, trial};
+        end
+    endfunction
+
+    // A requested search has pair 0's sign compare in cycle start, one cycle with the
+    // code at 0 and no strobe while pair_sel moves to pair 1, then pair 1's search. A
+    // mode change adds a cycle like it ahead of start, still on pair 0. Returns the
+    // cycle in which done is back.
+    function automatic int want_requested(input int start, input logic mode, input bit waited);
+        if (waited)
+            want(start - 1, start - 1, {1'b0, mode, 9'b0});
+        want_search(start, 1'b0, mode);
+        want(start + 6, start + 6, {1'b1, mode, 9'b0});
+        want_search(start + 7, 1'b1, mode);
+        return start + 13;
+    endfunction
+
+    // While idle, each edge applies the pair that the pin selects: its code with the
+    // half step and done when coded has its bit, else code 0 with done low.
+    function automatic void want_idle(input int first, input int last, input logic mode,
+                                      input logic [1:0] coded);
+        logic which;
         for (int number = first; number <= last; number++) begin
-            if (start == 0 || number < start - waited) begin
-                high = held;
-                low = held;
-            end else if (number < start) begin
-                high = {mode, 9'b0};
-                low = high;
-            end else if (number < start + 6) begin
-                high = {mode, 3'b000, trial_code(result, number - start)};
-                low = {mode, 3'b100, trial_code(result, number - start)};
-            end else begin
-                high = {mode, 3'b011, result};
-                low = high;
-            end
-            if (high_half[number] !== high)
+            which = selected_at(number);
+            if (coded[which])
+                want(number, number, {which, mode, 3'b011, final_code(which)});
+            else
+                want(number, number, {which, mode, 9'b0});
+        end
+    endfunction
+
+    // the first sample off the expected pins, with cycles printed counted from origin
+    function automatic string check(input int origin, input string from, input int first, input int last);
+        for (int number = first; number <= last; number++) begin
+            if (high_half[number] !== want_high[number])
                 return $sformatf("cycle %0d %s, clock high: %s, expected %s", number - origin, from,
-                                 show(high_half[number]), show(high));
-            if (low_half[number] !== low)
+                                 show(high_half[number]), show(want_high[number]));
+            if (low_half[number] !== want_low[number])
                 return $sformatf("cycle %0d %s, clock low: %s, expected %s", number - origin, from,
-                                 show(low_half[number]), show(low));
+                                 show(low_half[number]), show(want_low[number]));
         end
         return "";
+    endfunction
+
+    // Compare cycles first to last with one requested search whose pair 0 sign compare
+    // falls in cycle start, with the pins at held before it (no search when start is
+    // 0). The search drives fd_sel to mode, and waited adds the wait of a mode change.
+    // After done, both pairs hold codes and the pin picks the one applied.
+    function automatic string compare(input int origin, input string from, input int first,
+                                      input int last, input int start, input logic [10:0] held,
+                                      input logic mode = 1'b0, input bit waited = 0);
+        want(first, last, held);
+        if (start != 0)
+            want_idle(want_requested(start, mode, waited), last, mode, 2'b11);
+        return check(origin, from, first, last);
     endfunction
 
     function automatic int first_strobe(input int first, input int last);
@@ -179,20 +252,22 @@ module hv_sar_tb;
         end
     endtask
 
-    // power-up search: sign in cycle 5, done in cycle 11, then nothing until last;
-    // fd_sel takes the mode in cycle 3, on the first edge after the internal reset
+    // Power-up search: sign in cycle 5, done in cycle 11, then idle until last. fd_sel
+    // and pair_sel are taken in cycle 3, on the first edge after the internal reset, and
+    // only the pair taken then has a code after the search.
     function automatic string power_up_search(input int origin, input int last, input logic mode = 1'b0);
-        string problem;
-        problem = compare(origin, "after reset", origin + 1, origin + 2, 0, 10'b0, 6'b0);
-        if (problem == "")
-            problem = compare(origin, "after reset", origin + 3, last, origin + 5, {mode, 9'b0}, final_code(),
-                              mode);
-        return problem;
+        logic which;
+        which = selected_at(origin + 3);
+        want(origin + 1, origin + 2, 11'b0);
+        want(origin + 3, origin + 4, {which, mode, 9'b0});
+        want_search(origin + 5, which, mode);
+        want_idle(origin + 11, last, mode, which ? 2'b10 : 2'b01);
+        return check(origin, "after reset", origin + 1, last);
     endfunction
 
     // A request may wait up to three cycles in the synchroniser and edge detector,
     // and one more when it changes the mode.
-    function automatic string requested_search(input int raised, input int last, input logic [9:0] held,
+    function automatic string requested_search(input int raised, input int last, input logic [10:0] held,
                                                input bit optional, input logic mode = 1'b0);
         int start;
         bit waited;
@@ -200,7 +275,7 @@ module hv_sar_tb;
         start = first_strobe(raised + 1 + waited, raised + 3 + waited);
         if (start == 0 && !optional)
             return {"no search within ", waited ? "four" : "three", " cycles of cal_req"};
-        return compare(raised, "after cal_req", raised + 1, last, start, held, final_code(), mode, waited);
+        return compare(raised, "after cal_req", raised + 1, last, start, held, mode, waited);
     endfunction
 
     // cases
@@ -213,9 +288,26 @@ module hv_sar_tb;
         return $sformatf("%s%0d.%02d C", quarters < 0 ? "-" : "+", size / 4, 25 * (size % 4));
     endfunction
 
-    task automatic begin_case(input int quarters);
-        offset_quarters = quarters;
+    // Pair 1's offset is a fixed shuffle of pair 0's, so that a sweep of one pair's
+    // offsets sweeps the other's too.
+    function automatic int partner(input int quarters);
+        return ((quarters + 34) % 69 + 69) % 69 * 29 % 69 - 34;
+    endfunction
+
+    task automatic set_offsets(input int first, input int second);
+        offset_quarters[0] = first;
+        offset_quarters[1] = second;
+    endtask
+
+    task automatic begin_pairs(input int first, input int second);
+        set_offsets(first, second);
         strobe_faults = 0;
+        pair_moves = 0;
+        joint_moves = 0;
+    endtask
+
+    task automatic begin_case(input int quarters);
+        begin_pairs(quarters, partner(quarters));
     endtask
 
     task automatic finish_case(input string name, input string problem);
@@ -235,14 +327,14 @@ module hv_sar_tb;
         into_cycle(600);
         rst_n = 1'b0;
         into_cycle(1);
-        if (pins() !== 10'b0)
+        if (pins() !== 11'b0)
             problem = $sformatf("after a rising edge in reset: %s", show(pins()));
         into_cycle(phase);
         rst_n = 1'b1;
         origin = cycle;
     endtask
 
-    task automatic request(input int delay, input int width, output int raised, output logic [9:0] held);
+    task automatic request(input int delay, input int width, output int raised, output logic [10:0] held);
         into_cycle(delay);
         raised = cycle;
         held = high_half[raised];
@@ -257,7 +349,7 @@ module hv_sar_tb;
         begin_case(-13);
         problem = "";
         into_cycle(1);
-        if (pins() !== 10'b0)
+        if (pins() !== 11'b0)
             problem = $sformatf("after the first rising edge in reset: %s", show(pins()));
         into_cycle(1);
         into_cycle(PERIOD / 2);
@@ -282,13 +374,13 @@ module hv_sar_tb;
 
     task automatic requested(input int quarters);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 15);
+        through_cycle(raised + 22);
         if (held[7] === 1'b1)
-            problem = requested_search(raised, raised + 15, held, 0);
+            problem = requested_search(raised, raised + 22, held, 0);
         else
             problem = "not calibrated before cal_req";
         finish_case({"cal_req ", quarters_text(quarters)}, problem);
@@ -297,23 +389,23 @@ module hv_sar_tb;
     task automatic request_width(input string name, input int delay, input int width, input bit optional,
                                  input int quarters);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         request(delay, width, raised, held);
-        through_cycle(raised + 15);
-        problem = requested_search(raised, raised + 15, held, optional);
+        through_cycle(raised + 22);
+        problem = requested_search(raised, raised + 22, held, optional);
         finish_case(name, problem);
     endtask
 
     task automatic request_held(input int quarters);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         request(300, 20 * PERIOD, raised, held);
-        through_cycle(raised + 28);
-        problem = requested_search(raised, raised + 28, held, 0);
+        through_cycle(raised + 35);
+        problem = requested_search(raised, raised + 35, held, 0);
         finish_case("cal_req held across done", problem);
     endtask
 
@@ -362,7 +454,7 @@ module hv_sar_tb;
         int raised;
         int start;
         int last;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         request(300, 2 * PERIOD, raised, held);
@@ -375,9 +467,9 @@ module hv_sar_tb;
             cal_req = 1'b1;
             #(width);
             cal_req = 1'b0;
-            last = cycle + 10;
+            last = cycle + 10 > start + 19 ? cycle + 10 : start + 19;
             through_cycle(last);
-            problem = compare(raised, "after the first cal_req", raised + 1, last, start, held, final_code());
+            problem = compare(raised, "after the first cal_req", raised + 1, last, start, held);
         end
         finish_case(name, problem);
     endtask
@@ -388,9 +480,9 @@ module hv_sar_tb;
         int origin;
         int start;
         int raised;
-        logic [9:0] held;
-        logic [9:0] first_trim;
-        logic [9:0] second_trim;
+        logic [10:0] held;
+        logic [10:0] first_trim;
+        logic [10:0] second_trim;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -403,8 +495,8 @@ module hv_sar_tb;
             pulse_reset(500, origin, problem);
             start = origin + 5;
         end
-        first_trim = {4'b0010, 6'b010110};
-        second_trim = {4'b0011, 6'b100011};
+        first_trim = {5'b00010, 6'b010110};
+        second_trim = {5'b00011, 6'b100011};
         if (problem == "") begin
             at_cycle(start + 2, 300);
             raised = cycle;
@@ -415,18 +507,18 @@ module hv_sar_tb;
             at_cycle(raised + 10, 300);
             trim_load = 1'b0;
             through_cycle(raised + 22);
-            problem = compare(raised, "after trim_load", raised + 3, raised + 5, 0, first_trim, 6'b0);
+            problem = compare(raised, "after trim_load", raised + 3, raised + 5, 0, first_trim);
             if (problem == "")
-                problem = compare(raised, "after trim_load", raised + 9, raised + 22, 0, second_trim, 6'b0);
+                problem = compare(raised, "after trim_load", raised + 9, raised + 22, 0, second_trim);
             for (int number = raised + 1; number <= raised + 8 && problem == ""; number++)
                 if ($isunknown(high_half[number]) || $isunknown(low_half[number]))
                     problem = $sformatf("cycle %0d after trim_load: unknown pins", number - raised);
         end
         if (problem == "") begin
-            offset_quarters = -quarters;
+            set_offsets(-quarters, partner(-quarters));
             request(300, 2 * PERIOD, raised, held);
-            through_cycle(raised + 15);
-            problem = requested_search(raised, raised + 15, second_trim, 0);
+            through_cycle(raised + 22);
+            problem = requested_search(raised, raised + 22, second_trim, 0);
         end
         finish_case(name, problem);
     endtask
@@ -434,15 +526,15 @@ module hv_sar_tb;
     task automatic trim_through_reset();
         int origin;
         string problem;
-        logic [9:0] trimmed;
+        logic [10:0] trimmed;
         begin_case(29);
-        trimmed = {4'b0011, 6'b000111};
+        trimmed = {5'b00011, 6'b000111};
         {trim_half, trim_code} = trimmed[6:0];
         trim_load = 1'b1;
         pulse_reset(750, origin, problem);
         through_cycle(origin + 16);
         if (problem == "")
-            problem = compare(origin, "after reset", origin + 3, origin + 16, 0, trimmed, 6'b0);
+            problem = compare(origin, "after reset", origin + 3, origin + 16, 0, trimmed);
         for (int number = origin + 1; number <= origin + 2 && problem == ""; number++)
             if (high_half[number][8] !== 1'b0 || low_half[number][8] !== 1'b0)
                 problem = $sformatf("cycle %0d after reset: strobe %b %b", number - origin,
@@ -460,7 +552,7 @@ module hv_sar_tb;
                                    input int delay, input int quarters);
         int origin;
         int start;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -476,9 +568,9 @@ module hv_sar_tb;
         if (problem == "") begin
             at_cycle(start + step, delay);
             rst_n = 1'b0;
-            offset_quarters = -quarters;
+            set_offsets(-quarters, partner(-quarters));
             into_cycle(1);
-            if (pins() !== 10'b0)
+            if (pins() !== 11'b0)
                 problem = $sformatf("after a rising edge in reset: %s", show(pins()));
             into_cycle(750);
             rst_n = 1'b1;
@@ -513,7 +605,7 @@ module hv_sar_tb;
         rst_n = 1'b1;
         origin = cycle;
         through_cycle(origin + 17);
-        problem = compare(first, "in reset", first, origin, 0, 10'b0, 6'b0);
+        problem = compare(first, "in reset", first, origin, 0, 11'b0);
         if (problem == "")
             problem = power_up_search(origin, origin + 17);
         finish_case("long reset, clock running, pins moving", problem);
@@ -522,13 +614,13 @@ module hv_sar_tb;
     // output mode
     task automatic enter_mode(input logic mode, output string problem);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         problem = "";
         fd = mode;
         if (fd_sel === mode)
             return;
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 16);
+        through_cycle(raised + 23);
         if (fd_sel !== mode || done !== 1'b1)
             problem = $sformatf("fd_sel %b done %b after the cal_req that sets the mode", fd_sel, done);
     endtask
@@ -537,14 +629,14 @@ module hv_sar_tb;
     // take fd as it is then
     task automatic request_in_mode(input logic mode, inout string problem);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         if (problem != "")
             return;
         fd = mode;
         into_cycle(10);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 16);
-        problem = requested_search(raised, raised + 16, held, 0, mode);
+        through_cycle(raised + 23);
+        problem = requested_search(raised, raised + 23, held, 0, mode);
         if (problem != "")
             problem = {"at the following cal_req: ", problem};
     endtask
@@ -552,7 +644,7 @@ module hv_sar_tb;
     // fd away from the mode for width cycles while idle; a cal_req then keeps the mode
     task automatic fd_pulse_idle(input string name, input logic mode, input int width, input int quarters);
         int changed;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(mode, problem);
@@ -567,7 +659,7 @@ module hv_sar_tb;
             if (held[7] !== 1'b1)
                 problem = "not calibrated before the fd pulse";
             else
-                problem = compare(changed, "after fd", changed + 1, changed + width + 12, 0, held, 6'b0);
+                problem = compare(changed, "after fd", changed + 1, changed + width + 12, 0, held);
         end
         request_in_mode(mode, problem);
         finish_case(name, problem);
@@ -578,7 +670,7 @@ module hv_sar_tb;
     task automatic mode_change(input string name, input logic mode, input int lead, input int quarters);
         int changed;
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(!mode, problem);
@@ -596,10 +688,10 @@ module hv_sar_tb;
                 #(2 * PERIOD);
                 cal_req = 1'b0;
             end
-            through_cycle(raised + 16);
-            problem = compare(changed, "after fd", changed + 1, raised, 0, held, 6'b0);
+            through_cycle(raised + 23);
+            problem = compare(changed, "after fd", changed + 1, raised, 0, held);
             if (problem == "")
-                problem = requested_search(raised, raised + 16, held, 0, mode);
+                problem = requested_search(raised, raised + 23, held, 0, mode);
         end
         finish_case(name, problem);
     endtask
@@ -611,7 +703,7 @@ module hv_sar_tb;
         logic modes [5];
         int lags [5];
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(mode, problem);
@@ -620,8 +712,8 @@ module hv_sar_tb;
             fd = modes[index];
             at_cycle(cycle + 3, 10);
             request(300, 2 * PERIOD, raised, held);
-            through_cycle(raised + 16);
-            problem = requested_search(raised, raised + 16, held, 0, modes[index]);
+            through_cycle(raised + 23);
+            problem = requested_search(raised, raised + 23, held, 0, modes[index]);
             lags[index] = first_strobe(raised + 1, raised + 4) - raised;
         end
         if (problem == "" && (lags[1] != lags[0] + 1 || lags[2] != lags[0] || lags[3] != lags[0] + 1 ||
@@ -633,15 +725,15 @@ module hv_sar_tb;
 
     task automatic requested_unchanged(input logic mode, input int quarters);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(mode, problem);
         if (problem == "") begin
             at_cycle(cycle + 2, 10);
             request(300, 2 * PERIOD, raised, held);
-            through_cycle(raised + 15);
-            problem = requested_search(raised, raised + 15, held, 0, mode);
+            through_cycle(raised + 22);
+            problem = requested_search(raised, raised + 22, held, 0, mode);
         end
         finish_case($sformatf("cal_req with fd_sel %b kept, %s", mode, quarters_text(quarters)), problem);
     endtask
@@ -694,7 +786,7 @@ module hv_sar_tb;
     task automatic fd_in_requested(input string name, input int change_cycle, input bit with_request,
                                    input int quarters);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         fd = fd_sel;
@@ -707,8 +799,8 @@ module hv_sar_tb;
             #(2 * PERIOD);
             cal_req = 1'b0;
         end
-        through_cycle(raised + 18);
-        problem = requested_search(raised, raised + 18, held, 0, held[9]);
+        through_cycle(raised + 25);
+        problem = requested_search(raised, raised + 25, held, 0, held[9]);
         request_in_mode(fd, problem);
         finish_case(name, problem);
     endtask
@@ -718,7 +810,7 @@ module hv_sar_tb;
     // wait cycle must agree.
     task automatic fd_near_request(input int change_cycle, input int quarters);
         int raised;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         fd = fd_sel;
@@ -733,9 +825,9 @@ module hv_sar_tb;
                 fd = !held[9];
         end
         cal_req = 1'b0;
-        through_cycle(raised + 16);
-        problem = requested_search(raised, raised + 16, held, 0, held[9]);
-        if (problem != "" && requested_search(raised, raised + 16, held, 0, !held[9]) == "")
+        through_cycle(raised + 23);
+        problem = requested_search(raised, raised + 23, held, 0, held[9]);
+        if (problem != "" && requested_search(raised, raised + 23, held, 0, !held[9]) == "")
             problem = "";
         if (problem != "")
             problem = {"in neither mode: ", problem};
@@ -748,7 +840,7 @@ module hv_sar_tb;
         int changed;
         int raised;
         int waiting;
-        logic [9:0] held;
+        logic [10:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(!mode, problem);
@@ -777,9 +869,9 @@ module hv_sar_tb;
                 #(2 * PERIOD);
                 cal_req = 1'b0;
             end
-            through_cycle(raised + 20);
+            through_cycle(raised + 27);
             if (problem == "")
-                problem = requested_search(raised, raised + 20, held, 0, mode);
+                problem = requested_search(raised, raised + 27, held, 0, mode);
         end
         request_in_mode(!mode, problem);
         finish_case($sformatf("cal_req in the wait of a mode change to fd_sel %b, fd moved back", mode),
@@ -807,7 +899,7 @@ module hv_sar_tb;
         origin = cycle;
         through_cycle(origin + 17);
         if (problem == "")
-            problem = compare(first, "in reset", first, origin, 0, 10'b0, 6'b0);
+            problem = compare(first, "in reset", first, origin, 0, 11'b0);
         if (problem == "")
             problem = power_up_search(origin, origin + 17, released);
         finish_case($sformatf("fd toggled in reset, %s at release", released ? "high" : "low"), problem);
@@ -818,7 +910,7 @@ module hv_sar_tb;
     task automatic fd_in_trim(input int quarters);
         int raised;
         logic mode;
-        logic [9:0] trimmed;
+        logic [10:0] trimmed;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -827,7 +919,7 @@ module hv_sar_tb;
         into_cycle(10);
         into_cycle(300);
         raised = cycle;
-        trimmed = {mode, 3'b011, 6'b110101};
+        trimmed = {1'b0, mode, 3'b011, 6'b110101};
         {trim_half, trim_code} = trimmed[6:0];
         trim_load = 1'b1;
         at_cycle(raised + 3, 300);
@@ -846,11 +938,453 @@ module hv_sar_tb;
         at_cycle(raised + 13, 300);
         fd = !mode;
         through_cycle(raised + 24);
-        problem = compare(raised, "after trim_load", raised + 3, raised + 24, 0, trimmed, 6'b0);
+        problem = compare(raised, "after trim_load", raised + 3, raised + 24, 0, trimmed);
         trim_code = 6'b0;
         trim_half = 1'b0;
         request_in_mode(!mode, problem);
         finish_case($sformatf("fd moved with trim_load high and after, fd_sel %b", mode), problem);
+    endtask
+
+    // sensing pairs
+
+    // cal_req with the pair pin at which, so that both pairs get codes of the present offsets
+    task automatic calibrate(input logic which, inout string problem);
+        int raised;
+        logic [10:0] held;
+        if (problem != "")
+            return;
+        pair = which;
+        fd = fd_sel;
+        at_cycle(cycle + 4, 10);
+        request(300, 2 * PERIOD, raised, held);
+        through_cycle(raised + 20);
+        problem = requested_search(raised, raised + 20, held, 0, held[9]);
+        if (problem != "")
+            problem = {"at the cal_req before: ", problem};
+    endtask
+
+    // reset with the pair pin at which and fd at mode, so that only that pair has a code
+    task automatic restart(input logic which, input logic mode, inout string problem);
+        int origin;
+        string found;
+        pair = which;
+        fd = mode;
+        pulse_reset(750, origin, found);
+        through_cycle(origin + 12);
+        if (found == "")
+            found = power_up_search(origin, origin + 12, mode);
+        if (problem == "" && found != "")
+            problem = {"at the power-up before: ", found};
+    endtask
+
+    task automatic power_up_pair_high(input int quarters, input int phase, input logic mode);
+        int origin;
+        string problem;
+        begin_pairs(-quarters, quarters);
+        pair = 1'b1;
+        fd = mode;
+        pulse_reset(phase, origin, problem);
+        through_cycle(origin + 17);
+        if (problem == "")
+            problem = power_up_search(origin, origin + 17, mode);
+        finish_case($sformatf("pair%s high at reset release, %s", mode ? " and fd" : "",
+                              quarters_text(quarters)), problem);
+    endtask
+
+    task automatic requested_pairs(input int first, input int second, input logic which);
+        int raised;
+        logic [10:0] held;
+        string problem;
+        begin_pairs(first, second);
+        pair = which;
+        fd = fd_sel;
+        at_cycle(cycle + 4, 10);
+        request(300, 2 * PERIOD, raised, held);
+        through_cycle(raised + 22);
+        problem = requested_search(raised, raised + 22, held, 0, held[9]);
+        finish_case($sformatf("cal_req with offsets %s and %s, pair %0d", quarters_text(first),
+                              quarters_text(second), which), problem);
+    endtask
+
+    // pair moved 300 ns into cycle change_cycle after the reset release, and back a
+    // cycle later when pulsed
+    task automatic pair_after_reset(input string name, input logic from, input int change_cycle,
+                                    input bit pulsed, input int quarters);
+        int origin;
+        string problem;
+        begin_case(quarters);
+        pair = from;
+        fd = 1'b0;
+        pulse_reset(750, origin, problem);
+        at_cycle(origin + change_cycle, 300);
+        pair = !from;
+        if (pulsed) begin
+            at_cycle(origin + change_cycle + 1, 300);
+            pair = from;
+        end
+        through_cycle(origin + 20);
+        if (problem == "")
+            problem = power_up_search(origin, origin + 20);
+        finish_case(name, problem);
+    endtask
+
+    function automatic string search_step(input int step);
+        if (step < 0)
+            return "the mode wait";
+        if (step < 6)
+            return $sformatf("pair 0 step %0d", step);
+        if (step == 6)
+            return "the wait between the pairs";
+        return $sformatf("pair 1 step %0d", step - 7);
+    endfunction
+
+    // Pair moved away from from 300 ns into step of a requested search, counted from
+    // pair 0's sign compare (step -1 is the wait of a mode change), and back a cycle
+    // later when pulsed. A fresh case starts from a power-up, so that pair 1 has no
+    // code before the search.
+    task automatic pair_in_requested(input string name, input logic from, input int step, input bit pulsed,
+                                     input bit fresh, input int quarters);
+        int raised;
+        int start;
+        logic mode;
+        logic [10:0] held;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        if (fresh)
+            restart(1'b0, fd_sel, problem);
+        else
+            calibrate(from, problem);
+        mode = step < 0 ? !fd_sel : fd_sel;
+        pair = from;
+        fd = mode;
+        at_cycle(cycle + 4, 10);
+        request(300, 2 * PERIOD, raised, held);
+        start = raised + 3 + (step < 0);
+        at_cycle(start + step, 300);
+        pair = !from;
+        if (pulsed) begin
+            at_cycle(start + step + 1, 300);
+            pair = from;
+        end
+        through_cycle(start + 20);
+        if (problem == "")
+            problem = requested_search(raised, start + 20, held, 0, mode);
+        finish_case(name, problem);
+    endtask
+
+    // pair moved to the other pair while idle and back 8 cycles later; coded runs a
+    // cal_req first, else a power-up on from leaves the other pair with no code
+    task automatic pair_idle(input string name, input logic from, input bit coded, input int quarters);
+        int changed;
+        logic mode;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        if (coded)
+            calibrate(from, problem);
+        else
+            restart(from, fd_sel, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        changed = cycle;
+        pair = !from;
+        at_cycle(changed + 8, 300);
+        pair = from;
+        through_cycle(changed + 16);
+        want_idle(changed, changed + 16, mode, coded ? 2'b11 : from ? 2'b10 : 2'b01);
+        if (problem == "")
+            problem = check(changed, "after pair", changed, changed + 16);
+        finish_case(name, problem);
+    endtask
+
+    // Pair moved while idle, from pair 0 and back, between two different codes or to a
+    // pair with no code: pair_sel must move on the same edges as code.
+    task automatic pair_code_idle(input string name, input bit coded, input int first, input int second);
+        int changed;
+        logic mode;
+        string problem;
+        begin_pairs(first, second);
+        problem = "";
+        if (coded)
+            calibrate(1'b0, problem);
+        else
+            restart(1'b0, fd_sel, problem);
+        if (problem == "" && (coded ? final_code(0) == final_code(1) : final_code(0) == 6'b0))
+            problem = "the case needs code to move with pair_sel";
+        mode = fd_sel;
+        into_cycle(300);
+        changed = cycle;
+        pair_moves = 0;
+        joint_moves = 0;
+        pair = 1'b1;
+        at_cycle(changed + 6, 300);
+        pair = 1'b0;
+        through_cycle(changed + 12);
+        want_idle(changed, changed + 12, mode, coded ? 2'b11 : 2'b01);
+        if (problem == "")
+            problem = check(changed, "after pair", changed, changed + 12);
+        if (problem == "" && (pair_moves != 2 || joint_moves != 2))
+            problem = $sformatf("pair_sel moved %0d times, %0d of them with code", pair_moves, joint_moves);
+        finish_case(name, problem);
+    endtask
+
+    // A cal_req on pair 1, with the pin lowered in pair 1's search: pair_sel moves on
+    // the accepting edge, at the end of pair 0 and at the end, and code every time
+    // with it.
+    task automatic pair_code_requested(input string name, input int first, input int second);
+        int raised;
+        logic [10:0] held;
+        string problem;
+        begin_pairs(first, second);
+        problem = "";
+        calibrate(1'b1, problem);
+        into_cycle(10);
+        pair_moves = 0;
+        joint_moves = 0;
+        request(300, 2 * PERIOD, raised, held);
+        at_cycle(raised + 13, 300);
+        pair = 1'b0;
+        through_cycle(raised + 22);
+        if (problem == "")
+            problem = requested_search(raised, raised + 22, held, 0, held[9]);
+        if (problem == "" && (pair_moves != 3 || joint_moves != 3))
+            problem = $sformatf("pair_sel moved %0d times, %0d of them with code", pair_moves, joint_moves);
+        finish_case(name, problem);
+    endtask
+
+    // fd and pair moved together while idle: the pair change acts as alone, and fd
+    // waits for the next cal_req, which takes it with the wait of a mode change
+    task automatic fd_with_pair_idle(input string name, input bit coded, input int quarters);
+        int changed;
+        logic mode;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        if (coded)
+            calibrate(1'b0, problem);
+        else
+            restart(1'b0, fd_sel, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        changed = cycle;
+        fd = !mode;
+        pair = 1'b1;
+        through_cycle(changed + 12);
+        want_idle(changed, changed + 12, mode, coded ? 2'b11 : 2'b01);
+        if (problem == "")
+            problem = check(changed, "after fd and pair", changed, changed + 12);
+        request_in_mode(!mode, problem);
+        finish_case(name, problem);
+    endtask
+
+    // fd and pair moved together in step 3 of pair 0 in a requested search
+    task automatic fd_with_pair_requested(input string name, input int quarters);
+        int raised;
+        logic mode;
+        logic [10:0] held;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b0, problem);
+        mode = fd_sel;
+        into_cycle(10);
+        request(300, 2 * PERIOD, raised, held);
+        at_cycle(raised + 6, 300);
+        fd = !mode;
+        pair = 1'b1;
+        through_cycle(raised + 23);
+        if (problem == "")
+            problem = requested_search(raised, raised + 23, held, 0, mode);
+        request_in_mode(!mode, problem);
+        finish_case(name, problem);
+    endtask
+
+    // cal_req while pair 1, with no code since reset, holds done low: the request
+    // must still be accepted, and done returns 13 edges after the accepting edge, 14
+    // with a mode change
+    task automatic request_uncoded(input string name, input bit mode_change, input int quarters);
+        int raised;
+        int back;
+        logic mode;
+        logic [10:0] held;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        restart(1'b0, fd_sel, problem);
+        pair = 1'b1;
+        mode = fd_sel ^ mode_change;
+        fd = mode;
+        at_cycle(cycle + 4, 10);
+        request(300, 2 * PERIOD, raised, held);
+        through_cycle(raised + 24);
+        if (problem == "" && (held[10] !== 1'b1 || held[7] !== 1'b0))
+            problem = $sformatf("no pair without a code before cal_req: %s", show(held));
+        if (problem == "")
+            problem = requested_search(raised, raised + 24, held, 0, mode);
+        back = 0;
+        for (int number = raised + 1; number <= raised + 24 && back == 0; number++)
+            if (high_half[number][7] === 1'b1)
+                back = number;
+        if (problem == "" && back != raised + 3 + 13 + (mode !== held[9]))
+            problem = $sformatf("done back %0d edges after the accepting edge", back - raised - 3);
+        finish_case(name, problem);
+    endtask
+
+    // pair toggled in a reset of 12 cycles and left at released
+    task automatic pair_in_reset(input logic released, input int quarters);
+        int first;
+        int origin;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        into_cycle(600);
+        rst_n = 1'b0;
+        first = cycle + 1;
+        for (int number = 1; number <= 9; number++) begin
+            at_cycle(first + number, 300);
+            pair = number % 2;
+        end
+        at_cycle(first + 10, 300);
+        pair = released;
+        at_cycle(first + 11, 750);
+        rst_n = 1'b1;
+        origin = cycle;
+        through_cycle(origin + 17);
+        problem = compare(first, "in reset", first, origin, 0, 11'b0);
+        if (problem == "")
+            problem = power_up_search(origin, origin + 17, fd);
+        finish_case($sformatf("pair toggled in reset, %s at release", released ? "high" : "low"), problem);
+    endtask
+
+    // Rst_n asserted delay ns into step of pair 1's search, with the pair pin moved to
+    // released in reset. After the power-up the pin goes to the other pair, which has
+    // a code from before the reset that the reset must have cleared.
+    task automatic reset_in_pair_one(input string name, input int step, input int delay, input logic released,
+                                     input int quarters);
+        int origin;
+        int start;
+        logic [10:0] held;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b0, problem);
+        request(300, 2 * PERIOD, origin, held);
+        wait_for_search(origin, start);
+        if (problem == "" && start == 0)
+            problem = "no search within three cycles of cal_req";
+        if (start != 0) begin
+            at_cycle(start + 7 + step, delay);
+            rst_n = 1'b0;
+            set_offsets(-quarters, partner(-quarters));
+            pair = released;
+            into_cycle(1);
+            if (problem == "" && pins() !== 11'b0)
+                problem = $sformatf("after a rising edge in reset: %s", show(pins()));
+            into_cycle(750);
+            rst_n = 1'b1;
+            origin = cycle;
+            at_cycle(origin + 13, 300);
+            pair = !released;
+            through_cycle(origin + 22);
+            if (problem == "")
+                problem = power_up_search(origin, origin + 22, fd);
+        end
+        finish_case(name, problem);
+    endtask
+
+    // Pair moved twice while trim_load is high, and once more after it falls, or with
+    // its fall when late. pair_sel follows the pin, the trimmed code stays until the
+    // first change after trim, and that change applies a code that trim must not have
+    // written.
+    task automatic pair_in_trim(input string name, input bit late, input int quarters);
+        int raised;
+        int last;
+        int moved;
+        logic mode;
+        logic [10:0] held;
+        logic [10:0] trimmed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b0, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        raised = cycle;
+        held = high_half[raised];
+        trimmed = {1'b0, mode, 3'b011, 6'b101101};
+        {trim_half, trim_code} = trimmed[6:0];
+        trim_load = 1'b1;
+        at_cycle(raised + 4, 300);
+        pair = 1'b1;
+        at_cycle(raised + 7, 300);
+        pair = 1'b0;
+        at_cycle(raised + 10, 300);
+        trim_load = 1'b0;
+        if (late)
+            pair = 1'b1;
+        if (!late) begin
+            at_cycle(raised + 16, 300);
+            pair = 1'b1;
+        end
+        at_cycle(raised + 22, 300);
+        pair = 1'b0;
+        last = raised + 30;
+        through_cycle(last);
+        trim_code = 6'b0;
+        trim_half = 1'b0;
+        moved = raised + 13;
+        while (moved <= last && selected_at(moved) == selected_at(raised + 12))
+            moved++;
+        want(raised + 1, raised + 2, held);
+        for (int number = raised + 3; number < moved; number++)
+            want(number, number, {selected_at(number), trimmed[9:0]});
+        want_idle(moved, last, mode, 2'b11);
+        if (problem == "")
+            problem = check(raised, "after trim_load", raised + 1, last);
+        finish_case(name, problem);
+    endtask
+
+    // trim_load raised in pair 1 step 2 of a requested search after a power-up on
+    // pair 0: pair 0 keeps the code of its finished part, and pair 1 stays without one
+    task automatic trim_in_pair_one(input int quarters);
+        int raised;
+        int start;
+        int last;
+        logic mode;
+        logic [10:0] held;
+        logic [10:0] trimmed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        restart(1'b0, fd_sel, problem);
+        mode = fd_sel;
+        request(300, 2 * PERIOD, raised, held);
+        wait_for_search(raised, start);
+        if (problem == "" && start == 0)
+            problem = "no search within three cycles of cal_req";
+        if (start != 0) begin
+            at_cycle(start + 9, 300);
+            raised = cycle;
+            trimmed = {1'b0, mode, 3'b011, 6'b010011};
+            {trim_half, trim_code} = trimmed[6:0];
+            trim_load = 1'b1;
+            at_cycle(raised + 8, 300);
+            trim_load = 1'b0;
+            at_cycle(raised + 14, 300);
+            pair = 1'b1;
+            at_cycle(raised + 20, 300);
+            pair = 1'b0;
+            last = raised + 28;
+            through_cycle(last);
+            trim_code = 6'b0;
+            trim_half = 1'b0;
+            want(raised + 3, raised + 16, trimmed);
+            want_idle(raised + 17, last, mode, 2'b01);
+            if (problem == "")
+                problem = check(raised, "after trim_load", raised + 3, last);
+        end
+        finish_case("trim_load in pair 1 step 2 of a requested search", problem);
     endtask
 
     initial begin
@@ -888,6 +1422,11 @@ module hv_sar_tb;
         request_after_reset("cal_req from search cycle 10 held across done", 10, 15 * PERIOD, -14);
         request_in_requested("second cal_req in step 2 of a requested search", 2, 2 * PERIOD, 33);
         request_in_requested("second cal_req in step 5 of a requested search, held", 5, 15 * PERIOD, -33);
+        request_in_requested("second cal_req in the wait between the pairs of a requested search", 6,
+                             2 * PERIOD, 12);
+        request_in_requested("second cal_req in pair 1 step 2 of a requested search", 9, 2 * PERIOD, -12);
+        request_in_requested("second cal_req in pair 1 step 5 of a requested search, held", 12, 15 * PERIOD,
+                             28);
 
         trim_in_search("trim_load in the power-up search", 0, 23);
         trim_in_search("trim_load in a requested search", 1, -17);
@@ -958,6 +1497,73 @@ module hv_sar_tb;
 
         fd_in_reset(1'b0, 4);
         fd_in_reset(1'b1, -4);
+
+        // sensing pairs
+        for (int quarters = -34; quarters <= 34; quarters += 4)
+            power_up_pair_high(quarters, 250 * (1 + (quarters + 36) % 3), 1'b0);
+        power_up_pair_high(19, 750, 1'b1);
+        power_up_pair_high(-26, 250, 1'b1);
+        pair_in_reset(1'b1, 11);
+        pair_in_reset(1'b0, -11);
+
+        requested_pairs(20, -20, 1'b0);
+        requested_pairs(-20, 20, 1'b1);
+        requested_pairs(34, -34, 1'b0);
+        requested_pairs(-34, 34, 1'b1);
+        requested_pairs(1, -1, 1'b0);
+        requested_pairs(-1, 1, 1'b1);
+        requested_pairs(13, -29, 1'b1);
+        requested_pairs(-31, 7, 1'b0);
+
+        pair_idle("pair raised while idle to a pair with a code", 1'b0, 1, 23);
+        pair_idle("pair lowered while idle to a pair with a code", 1'b1, 1, -23);
+        pair_idle("pair raised while idle to a pair with no code", 1'b0, 0, -9);
+        pair_idle("pair lowered while idle to a pair with no code", 1'b1, 0, 9);
+
+        for (int change_cycle = 1; change_cycle <= 4; change_cycle++)
+            pair_after_reset($sformatf("pair raised in wait cycle %0d", change_cycle), 1'b0, change_cycle, 0,
+                             11 * change_cycle - 27);
+        for (int change_cycle = 5; change_cycle <= 10; change_cycle++)
+            pair_after_reset($sformatf("pair raised in search cycle %0d", change_cycle), 1'b0, change_cycle,
+                             0, 33 - 6 * change_cycle);
+        for (int change_cycle = 1; change_cycle <= 4; change_cycle++)
+            pair_after_reset($sformatf("pair pulsed in wait cycle %0d", change_cycle), 1'b0, change_cycle, 1,
+                             27 - 11 * change_cycle);
+        for (int change_cycle = 5; change_cycle <= 10; change_cycle++)
+            pair_after_reset($sformatf("pair pulsed in search cycle %0d", change_cycle), 1'b0, change_cycle,
+                             1, 6 * change_cycle - 33);
+        pair_after_reset("pair lowered in search cycle 7", 1'b1, 7, 0, 18);
+        pair_after_reset("pair lowered in search cycle 10", 1'b1, 10, 0, -24);
+
+        for (int step = -1; step <= 12; step++)
+            pair_in_requested({"pair raised to a pair with no code in ", search_step(step),
+                               " of a requested search"}, 1'b0, step, 0, 1, 5 * step - 29);
+        for (int step = -1; step <= 12; step++)
+            pair_in_requested({"pair pulsed in ", search_step(step), " of a requested search"}, 1'b0, step,
+                              1, 0, 31 - 4 * step);
+        for (int step = -1; step <= 12; step++)
+            pair_in_requested({"pair lowered in ", search_step(step), " of a requested search"}, 1'b1, step,
+                              0, 0, 3 * step - 17);
+
+        pair_code_idle("code and pair_sel on one edge, idle between two codes", 1, 13, -22);
+        pair_code_idle("code and pair_sel on one edge, idle to a pair with no code", 0, -17, 30);
+        pair_code_requested("code and pair_sel on one edge through a requested search", -17, 22);
+
+        fd_with_pair_idle("fd and pair moved together while idle, to a pair with a code", 1, 27);
+        fd_with_pair_idle("fd and pair moved together while idle, to a pair with no code", 0, -27);
+        fd_with_pair_requested("fd and pair moved together in a requested search", 15);
+
+        request_uncoded("cal_req with done low on a pair with no code", 0, 21);
+        request_uncoded("cal_req with done low on a pair with no code, mode change", 1, -21);
+
+        reset_in_pair_one("rst_n in pair 1 step 2 of a requested search, pair low at release", 2, 300, 1'b0,
+                          26);
+        reset_in_pair_one("rst_n in pair 1 step 4 of a requested search, strobe high, pair high at release",
+                          4, 650, 1'b1, -26);
+
+        pair_in_trim("pair moved with trim_load high and after", 0, 17);
+        pair_in_trim("pair moved with trim_load high and with its fall", 1, -17);
+        trim_in_pair_one(-6);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
