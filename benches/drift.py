@@ -35,16 +35,12 @@ def main():
     # test stimulus only, never set in CI
     offset = planted_offset(corner)
 
-    # The differential mode's row is judged at the corners only, so a mismatch sample
-    # calibrates and holds the single-ended mode alone.
-    both = corner.sample is None
-    run, code = hb.calibrate(corner, RAMP, "drift_calibrate", temp=CAL_TEMP,
-                             offset_cycle=5 if offset else None, offset=offset, fd_search=both)
-    points = {"se": (code, False)}
-    calibrated = {"se": run["residual_v"]}
-    if both:
-        points["fd"] = (hb.fd_calibration(corner, run, RAMP, "drift_calibrate"), True)
-        calibrated["fd"] = run["residual_fd_v"]
+    # The rows of the other modes are judged at the corners only, so a mismatch sample
+    # calibrates and holds the single-ended mode on pair 0 alone.
+    plan = hb.power_up() if corner.sample else hb.SAMPLE_PLAN
+    run, codes = hb.calibrate(corner, RAMP, "drift_calibrate", plan, temp=CAL_TEMP, offset=offset)
+    points = {label: (codes[label], search.fd, search.pair) for label, search in plan.searches.items()}
+    calibrated = {label: run[f"{label}_residual_v"] for label in plan.searches}
 
     # Every temperature holds the calibrated codes in the whole circuit, whose devices a
     # mismatch sample draws in netlist order, so that an hv_afe deck would be another
@@ -56,19 +52,19 @@ def main():
         held = hb.held_sensitivities(corner, points, f"drift_hold_{name}", temp=temp, offset=offset,
                                      calibrated=calibrated if temp == CAL_TEMP else None)
         for label, (sens, held_v) in held.items():
-            suffix = "_fd" if label == "fd" else ""
+            end = hb.mode_suffix(label)
             gains[label][temp] = sens
             offsets[label][temp] = 1000 * held_v / sens
-            print(f"offset{suffix}_c_at_{name} = {offsets[label][temp]:.5g}")
-            print(f"sens{suffix}_mv_per_c_at_{name} = {sens:.5g}")
+            print(f"offset{end}_c_at_{name} = {offsets[label][temp]:.5g}")
+            print(f"sens{end}_mv_per_c_at_{name} = {sens:.5g}")
 
-    for label, (held_code, _) in points.items():
-        suffix = "_fd" if label == "fd" else ""
+    for label, (held_code, _, _) in points.items():
+        end = hb.mode_suffix(label)
         if offset:
-            untrimmed = run[f"untrimmed{suffix}_v"] / gains[label][CAL_TEMP]
-            print(f"offset_untrimmed{suffix}_c = {1000 * untrimmed:.5g}")
-        print(f"cal_steps{suffix} = {hb.steps_text(held_code)}")
-        print(f"drift{suffix}_c_per_c = {hb.worst_drift(offsets[label], CAL_TEMP):.5g}")
+            untrimmed = run[f"{label}_untrimmed_v"] / gains[label][CAL_TEMP]
+            print(f"offset_untrimmed{end}_c = {1000 * untrimmed:.5g}")
+        print(f"cal_steps{end} = {hb.steps_text(held_code)}")
+        print(f"drift{end}_c_per_c = {hb.worst_drift(offsets[label], CAL_TEMP):.5g}")
 
 
 if __name__ == "__main__":

@@ -8,9 +8,9 @@ STROBE_AT = 4e-6
 STEP_C = 2.0
 
 
-def decision(corner, sign, magnitude, fd=False):
+def decision(corner, sign, magnitude, fd=False, pair=0):
     """One comparator decision: a strobe after the bias has settled, cmp read 300 ns later."""
-    body = hb.afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT, fd=int(fd))
+    body = hb.afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT, fd=int(fd), pair=pair)
     body += f"""
 .control
 set num_threads=1
@@ -18,18 +18,18 @@ tran 5n {STROBE_AT * 1e6 + 0.4}u
 meas tran cmp_level find v(cmp) at={STROBE_AT * 1e6 + 0.3}u
 echo "cmp_level = $&cmp_level"
 .endc"""
-    name = f"func_{'fd_' if fd else ''}s{sign}_m{magnitude}"
+    name = f"func_{'fd_' if fd else ''}{'pair1_' if pair else ''}s{sign}_m{magnitude}"
     figures = hb.run_deck(corner, name, body, ["cmp_level"])
     return hb.logic_level(figures["cmp_level"], corner.vdig)
 
 
 def main():
     corner = hb.Corner()
-    for fd in (False, True):
-        suffix = "_fd" if fd else ""
-        sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m, fd))
+    for label, fd, pair in (("se", False, 0), ("fd", True, 0), ("pair1", False, 1), ("fd_pair1", True, 1)):
+        suffix = hb.mode_suffix(label)
+        sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m, fd, pair))
         code = (sign, magnitude, 1)
-        sens, null = hb.sensitivity(corner, code, name=f"func_step{suffix}", step=STEP_C, fd=fd)
+        sens, null = hb.sensitivity(corner, code, name=f"func_step{suffix}", step=STEP_C, fd=fd, pair=pair)
         # the single-ended output nulls against vmid, the differential one against voutn
         offset = null if fd else null - corner.vdd / 2
         print(f"null_steps{suffix} = {hb.steps_text(code)}")

@@ -45,8 +45,8 @@ def set_code(sign, magnitude, half, vdd):
 OUTPUT = {False: "v(vo) - v(vmid)", True: "v(vo) - v(von)"}
 
 
-def table_deck(corner, fd=False):
-    lines = [circuit(corner, fd), ".control", "set num_threads=1"]
+def table_deck(corner, fd=False, pair=0):
+    lines = [circuit(corner, fd, pair), ".control", "set num_threads=1"]
     for sign in (0, 1):
         for magnitude in range(32):
             for half in ((0, 1) if magnitude == 31 else (0,)):
@@ -57,35 +57,40 @@ def table_deck(corner, fd=False):
     return "\n".join(lines)
 
 
-def heating_deck(corner, codes, fd=False):
+# the emitters of each pair's two transducers (xqa and xqb, or xqc and xqd)
+EMITTERS = {0: ("ea", "eb"), 1: ("ec", "ed")}
+
+
+def heating_deck(corner, codes, fd=False, pair=0):
     netlist = hb.netlist_text(corner)
-    qa = hb.transducer_heater(netlist, "xcore", "ea")
-    qb = hb.transducer_heater(netlist, "xcore", "eb")
-    lines = [circuit(corner, fd), ".control", "set num_threads=1"]
+    first, second = EMITTERS[pair]
+    qa = hb.transducer_heater(netlist, "xcore", first)
+    qb = hb.transducer_heater(netlist, "xcore", second)
+    lines = [circuit(corner, fd, pair), ".control", "set num_threads=1"]
     for label, (sign, magnitude, half) in codes.items():
         lines += [set_code(sign, magnitude, half, corner.vdd),
-                  "op", f"let v0 = {OUTPUT[fd]}", "let e0 = v(xcore.ea)", "let f0 = v(xcore.eb)",
+                  "op", f"let v0 = {OUTPUT[fd]}", f"let e0 = v(xcore.{first})", f"let f0 = v(xcore.{second})",
                   f'echo "{label}_base = $&v0"', f'echo "{label}_ea0 = $&e0"',
                   f'echo "{label}_eb0 = $&f0"',
-                  f"alter {qa} = 1", "op", f"let v1 = {OUTPUT[fd]}", "let e1 = v(xcore.ea)",
+                  f"alter {qa} = 1", "op", f"let v1 = {OUTPUT[fd]}", f"let e1 = v(xcore.{first})",
                   f'echo "{label}_a = $&v1"', f'echo "{label}_ea1 = $&e1"',
                   f"alter {qa} = 0", f"alter {qb} = 1", "op", f"let v2 = {OUTPUT[fd]}",
-                  "let f2 = v(xcore.eb)",
+                  f"let f2 = v(xcore.{second})",
                   f'echo "{label}_b = $&v2"', f'echo "{label}_eb2 = $&f2"', f"alter {qb} = 0"]
     lines += [".endc"]
     return "\n".join(lines)
 
 
-def mode_figures(corner, fd):
-    """Sensitivity, asymmetries, DAC step and range in one output mode, at the code its own search finds."""
-    mode = "fd" if fd else "se"
+def mode_figures(corner, fd, pair=0):
+    """Sensitivity, asymmetries, DAC step and range in one output mode and pair, at the code its own search finds."""
+    mode = ("fd" if fd else "se") + ("_pair1" if pair else "")
     expect = [f"vo_{s}_{m}_0" for s in (0, 1) for m in range(32)] + ["vo_0_31_1", "vo_1_31_1"]
-    table = hb.run_deck(corner, f"gain_table_{mode}", table_deck(corner, fd), expect, cells=())
+    table = hb.run_deck(corner, f"gain_table_{mode}", table_deck(corner, fd, pair), expect, cells=())
 
     sign, magnitude = hb.sar_code(lambda s, m: int(table[f"vo_{s}_{m}_0"] > 0))
     codes = {"cal": (sign, magnitude, 1), "pos": (0, 31, 0), "neg": (1, 31, 0)}
     expect = [f"{c}_{k}" for c in codes for k in ("base", "a", "b", "ea0", "ea1", "eb0", "eb2")]
-    heat = hb.run_deck(corner, f"gain_heat_{mode}", heating_deck(corner, codes, fd), expect, cells=())
+    heat = hb.run_deck(corner, f"gain_heat_{mode}", heating_deck(corner, codes, fd, pair), expect, cells=())
 
     figures = {}
     for label in codes:
@@ -109,21 +114,18 @@ def mode_figures(corner, fd):
 
 def main():
     corner = hb.Corner()
-    single, code = mode_figures(corner, fd=False)
-    differential, code_fd = mode_figures(corner, fd=True)
-    for name, value in single.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cal_steps = {hb.steps_text(code)}")
-    for name, value in differential.items():
-        print(f"{fd_name(name)} = {value:.6g}")
-    print(f"cal_steps_fd = {hb.steps_text(code_fd)}")
+    for label, fd, pair in (("se", False, 0), ("fd", True, 0), ("pair1", False, 1)):
+        figures, code = mode_figures(corner, fd, pair)
+        for name, value in figures.items():
+            print(f"{mode_name(name, label)} = {value:.6g}")
+        print(f"cal_steps{hb.mode_suffix(label)} = {hb.steps_text(code)}")
 
 
-def fd_name(name):
-    """The differential mode's figure name: _fd before the unit, as gain.asym_cal_fd_pct."""
+def mode_name(name, label):
+    """A figure's name in a mode: the mode's suffix before the unit, as gain.asym_cal_fd_pct."""
     for unit in ("_mv_per_c", "_pct", "_c"):
         if name.endswith(unit):
-            return name[:-len(unit)] + "_fd" + unit
+            return name[:-len(unit)] + hb.mode_suffix(label) + unit
     raise hb.BenchError(f"no unit in figure name {name}")
 
 

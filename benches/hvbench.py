@@ -1,4 +1,5 @@
 """Deck building, ngspice runs and the measurements shared by the command benches."""
+import collections
 import math
 import os
 import pathlib
@@ -184,14 +185,14 @@ def extraction_text(text):
 
 
 class InputOffset:
-    """A test stimulus: delvto of the input device on ea moved as if xqa ran celsius hotter.
+    """A test stimulus: delvto of the input device on ina moved as if xqa (or xqc) ran celsius hotter.
 
     A pfet's delvto adds to its gate drive like a gate lowered by the same voltage,
     and heating xqa lowers ea by the kit slope, so +1 C is +1.78 mV of delvto. The
     kit's own delvto (corner and mismatch) is read in the deck and the shift added.
     """
 
-    def __init__(self, netlist, celsius, gate="ea"):
+    def __init__(self, netlist, celsius, gate="ina"):
         if not math.isfinite(celsius):
             raise BenchError(f"planted offset {celsius} C")
         self.celsius = celsius
@@ -261,7 +262,7 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(corner, name, body, expect, cells=("hv_afe",), timeout=600):
+def run_deck(corner, name, body, expect, cells=("hv_afe",), timeout=1800):
     """Write a deck on the signoff header and cells, run ngspice, return its figures."""
     deck = corner.dir / f"{name}.sp"
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
@@ -357,16 +358,17 @@ def code_sources(sign, magnitude, half, level):
 AFE_PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
 
 
-def afe_circuit(corner, sign, magnitude, half, done, strobe_at=None, load="10p", fd=0):
-    """hv_afe with its code and mode from pins through 1 kohm, the outputs loaded as the user may load them."""
+def afe_circuit(corner, sign, magnitude, half, done, strobe_at=None, load="10p", fd=0, pair=0):
+    """hv_afe with its code, mode and pair from pins through 1 kohm, the outputs loaded as the user may load them."""
     levels = code_sources(sign, magnitude, half, corner.vdig)
     levels["done"] = corner.vdig * done
     levels["fd_sel"] = corner.vdig * fd
     levels["done_fd"] = corner.vdig * done * fd
+    levels["pair_sel"] = corner.vdig * pair
     lines = [f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
              f"vmid_source vmid_s 0 dc {corner.vdd / 2} ac 1", "rmid vmid_s vmid 1k",
              "xafe vdda vdig 0 vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout "
-             "fd_sel done_fd voutn hv_afe",
+             "fd_sel done_fd voutn pair_sel hv_afe",
              f"cload vout 0 {load}", f"cloadn voutn 0 {load}", "ccmp cmp 0 10f"]
     for pin, volts in levels.items():
         lines += [f"v{pin} {pin}_s 0 {volts}", f"r{pin} {pin}_s {pin} 1k"]
@@ -428,14 +430,27 @@ def hunvelt_cells(corner):
     return schematic_cells(corner) + [str(STD_CELLS), str(CELLS / "hv_afe.spice"), str(copy)]
 
 
-def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, requests=()):
+def pin_source(edges, ramp, level):
+    """A pwl for a logic pin: the first edge's level from the start of the supply ramp, then 1 ns edges."""
+    (first, start), rest = edges[0], edges[1:]
+    if first != 0 or any(later <= earlier for (earlier, _), (later, _) in zip(edges, edges[1:])):
+        raise BenchError(f"pin edges {edges} do not start at 0 and rise in time")
+    points = [f"0 0 {ramp:.9g} {level * start:.9g}"]
+    previous = start
+    for time, value in rest:
+        points += [f"{time:.9g} {level * previous:.9g}", f"{time + 1e-9:.9g} {level * value:.9g}"]
+        previous = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd=((0, 0),), pair=((0, 0),), requests=()):
     """hunvelt from a supply ramp: rst_n is released when both supplies are final.
 
     The clock runs through the ramp and reset, rising at every half microsecond
     mark, so the first edge after a release on a whole microsecond is cycle 1. It
     must run during reset, because Icarus applies the reset on a clock edge: the
     co-simulated rst_n starts at 0 with no falling edge. trim is (sign, magnitude,
-    half) from pins. fd rises at fd_at (with the supplies when 0, never when None),
+    half) from pins. fd and pair are (time, level) edges in seconds, the first at 0,
     and cal_req is raised for two periods at each time in requests.
     """
     release = ramp
@@ -448,14 +463,9 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, reque
              "rclock clk_s clk 1k",
              f"vreset rst_s 0 pwl(0 0 {release} 0 {release + 1e-9} {vdig})",
              "rreset rst_s rst_n 1k",
-             f"vrequest req_s 0 {pulses(requests, REQUEST_WIDTH, vdig)}", "rrequest req_s cal_req 1k"]
-    if fd_at is None:
-        lines += ["vfd fd_s 0 0"]
-    elif fd_at == 0:
-        lines += [f"vfd fd_s 0 pwl(0 0 {ramp} {vdig})"]
-    else:
-        lines += [f"vfd fd_s 0 pwl(0 0 {fd_at} 0 {fd_at + 1e-9} {vdig})"]
-    lines += ["rfd fd_s fd 1k"]
+             f"vrequest req_s 0 {pulses(requests, REQUEST_WIDTH, vdig)}", "rrequest req_s cal_req 1k",
+             f"vfd fd_s 0 {pin_source(list(fd), ramp, vdig)}", "rfd fd_s fd 1k",
+             f"vpair pair_s 0 {pin_source(list(pair), ramp, vdig)}", "rpair pair_s pair 1k"]
     pins = {"trim_load": 0, "trim_half": 0}
     pins.update({f"trim_code{bit}": 0 for bit in range(6)})
     if trim is not None:
@@ -468,7 +478,7 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd_at=None, reque
         lines += [f"v{pin} {pin}_s 0 pwl(0 0 {ramp} {vdig * level})", f"r{pin} {pin}_s {pin} 1k"]
     lines += ["xdut vdda vdig 0 clk rst_n cal_req trim_load trim_code5 trim_code4 trim_code3 "
               "trim_code2 trim_code1 trim_code0 trim_half vmid vout done code5 code4 code3 "
-              "code2 code1 code0 half fd voutn hunvelt",
+              "code2 code1 code0 half fd voutn pair hunvelt",
               f"cload vout 0 {load}", f"cloadn voutn 0 {load}"]
     lines += [f"c{pin} {pin} 0 50f" for pin in CODE_PINS]
     return "\n".join(lines)
@@ -515,29 +525,34 @@ def cycles_to_done(t_done, t_final, period=CLOCK_PERIOD):
     return math.ceil((t_done - t_final) / period - 1e-6)
 
 
-def sensitivity(corner, code, temp=None, name="sens", step=1.0, offset=None, fd=False):
-    """Output step for heating xqa at a code held from pins, mV/C, from two operating points.
+# emitter of the transducer that each pair heats, xqa or xqc
+HEATED = {0: "ea", 1: "ec"}
+
+
+def sensitivity(corner, code, temp=None, name="sens", step=1.0, offset=None, fd=False, pair=0):
+    """Output step for heating the pair's first transducer at a code held from pins, mV/C, from two operating points.
 
     The output is vout, or vout - voutn with fd. Returns the sensitivity and the output
     before heating.
     """
     sign, magnitude, half = code
-    heater_path = transducer_heater(netlist_text(corner), "xafe.xcore", "ea")
+    emitter = HEATED[pair]
+    heater_path = transducer_heater(netlist_text(corner), "xafe.xcore", emitter)
     setup = "\n".join(["set num_threads=1"] + (offset.lines("xafe.xcore") if offset else []))
     output = "v(vout) - v(voutn)" if fd else "v(vout)"
-    body = afe_circuit(corner, sign, magnitude, half, 1, fd=int(fd))
+    body = afe_circuit(corner, sign, magnitude, half, 1, fd=int(fd), pair=pair)
     body += f"""
 .control
 {setup}
 op
 let v0 = {output}
-let e0 = v(xafe.xcore.ea)
+let e0 = v(xafe.xcore.{emitter})
 echo "vout_base = $&v0"
 echo "ea_base = $&e0"
 alter {heater_path} = {step}
 op
 let v1 = {output}
-let e1 = v(xafe.xcore.ea)
+let e1 = v(xafe.xcore.{emitter})
 echo "vout_heated = $&v1"
 echo "ea_heated = $&e1"
 .endc"""
@@ -552,116 +567,210 @@ echo "ea_heated = $&e1"
     return sens, figures["vout_base"]
 
 
-# A run that also calibrates the differential mode raises fd after the power-up search and a
-# cal_req before the single-ended read. The request is accepted two edges after it is seen,
-# just after that read, and the change of mode adds one wait cycle before the sign compare.
-FD_PIN_AT = 12.25e-6
-FD_REQUEST_AT = 12.75e-6
-FD_SIGN_STROBE = 17e-6
-FD_DONE = 22.5e-6
-FD_READ = 26.5e-6
+# Whole-circuit calibration runs. A search is read by its label, which is also the suffix of
+# its figures: se (single-ended, pair 0), fd (differential, pair 0), pair1 and fd_pair1. Times
+# are in microseconds from the end of the supply ramp, where rst_n is released.
+Search = collections.namedtuple("Search", "label fd pair strobe done read")
 
 
-def calibrate(corner, ramp, name, read_after=4e-6, offset_cycle=None, temp=None, offset=None,
-              sense_cycles=(), fd_search=False):
-    """hunvelt from a supply ramp through its power-up search, and with fd_search a second one.
+class Plan:
+    """Pins and searches of one calibration transient.
 
-    Returns the ngspice figures (t_done, residual_v read after done, the code pins
-    with suffix _pin, untrimmed_v in offset_cycle and sensed_K_v in each of the
-    sense_cycles, both just before the strobe) and the code as (sign, magnitude,
-    half), failing unless done and half are high. With fd_search, fd rises after
-    done and a cal_req follows the read, so the same transient then holds the
-    differential search, read by fd_calibration.
+    fd and pair are (time, level) edges, the first at time 0 with the level from the
+    start of the ramp; requests are the times at which cal_req rises for two periods;
+    done is every (time, level) edge that done must make, on its clock edge, and
+    pair_applied the clock edge that applies a change of pair. Each search has the
+    time of its sign strobe, of the done edge that ends it and of its read.
     """
-    t_read = ramp + 10.5e-6 + read_after
-    t_end = ramp + (FD_READ if fd_search else 10.5e-6 + read_after)
-    if fd_search and t_read > ramp + FD_REQUEST_AT + 2.5 * CLOCK_PERIOD:
-        raise BenchError(f"{name}: the single-ended read comes after the differential search has begun")
+
+    def __init__(self, searches, fd, pair, requests, done, end, pair_applied=None):
+        self.searches = {search.label: search for search in searches}
+        self.fd, self.pair, self.requests, self.done, self.end = fd, pair, requests, done, end
+        self.pair_applied = pair_applied
+
+
+def power_up(label="se", fd=False, pair=0, read_after=4.0):
+    """The power-up search alone, in the mode and on the pair that the pins select at reset release."""
+    search = Search(label, fd, pair, 5.0, 10.5, 10.5 + read_after)
+    return Plan([search], [(0, int(fd))], [(0, pair)], [], [(10.5, 1)], search.read + 0.5)
+
+
+# The power-up search runs in differential mode on pair 0. fd then falls and a cal_req
+# searches both pairs single-ended, with a wait cycle for the change of mode and one between
+# the pairs, and pair then rises, which applies pair 1's code with done held high. Each read
+# comes 3.9 us after the edge that applies its code, about six time constants of vout into its
+# 2 pF, and before the next accepting edge or change of pair.
+SAMPLE_PLAN = Plan([Search("fd", True, 0, 5.0, 10.5, 14.4),
+                    Search("se", False, 0, 16.0, 28.5, 32.4),
+                    Search("pair1", False, 1, 23.0, 28.5, 36.4)],
+                   fd=[(0, 1), (11.25, 0)], pair=[(0, 0), (29.75, 1)], requests=[11.75],
+                   done=[(10.5, 1), (14.5, 0), (28.5, 1)], end=36.9, pair_applied=32.5)
+
+# as above, then fd and a second cal_req on pair 1, which searches both pairs differentially
+# and applies pair 1's code
+CORNER_PLAN = Plan(list(SAMPLE_PLAN.searches.values()) + [Search("fd_pair1", True, 1, 45.0, 50.5, 54.4)],
+                   fd=SAMPLE_PLAN.fd + [(33.25, 1)], pair=SAMPLE_PLAN.pair,
+                   requests=SAMPLE_PLAN.requests + [33.75],
+                   done=SAMPLE_PLAN.done + [(36.5, 0), (50.5, 1)], end=54.9,
+                   pair_applied=SAMPLE_PLAN.pair_applied)
+
+# a change of pair is read from the pin edge until vout stays within this band of its final value
+PAIR_STEP_BAND_V = 1e-3
+
+
+def mode_suffix(label):
+    """The suffix of a search's figures: none for the single-ended mode on pair 0."""
+    return "" if label == "se" else f"_{label}"
+
+
+def output_expression(fd):
+    return "v(vout) - v(voutn)" if fd else "v(vout) - v(vmid)"
+
+
+def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=None):
+    """hunvelt from a supply ramp through the searches of a plan, in one transient.
+
+    Returns the ngspice figures and a dict of label to the code (sign, magnitude, half)
+    that each search left, read from the pins at its read time, failing unless done
+    and half are high there, the mode and pair selects are the search's own, and done
+    made exactly the plan's edges. The figures hold {label}_residual_v (the output of
+    the search's mode at its read), {label}_untrimmed_v (the core output just before
+    its sign strobe), common_{label}_v in differential mode, and with sense (a label)
+    sensed_K_v just before the strobe of that search's trial K (0 for the sign).
+    """
+    at = lambda time: ramp + time * 1e-6
     lines = [".control", "set num_threads=1"]
     lines += offset.lines(CORE_OF_HUNVELT) if offset else []
-    saved = ["v(done)", "v(vout)", "v(vmid)", f"v({AFE_OF_HUNVELT}.vo)", "v(xdut.fd_mode)"]
-    saved += [f"v({p})" for p in CODE_PINS]
-    if fd_search:
-        saved += ["v(voutn)", f"v({AFE_OF_HUNVELT}.von)"]
-    lines += ["save " + " ".join(saved),
-              f"tran 10n {t_end + 0.5e-6}",
-              f"meas tran t_done when v(done)={corner.vdig / 2} rise=1",
-              'echo "t_done = $&t_done"',
-              "let residual = v(vout) - v(vmid)",
-              f"meas tran residual_v find residual at={t_read}",
-              'echo "residual_v = $&residual_v"',
-              f"meas tran fd_mode_pin find v(xdut.fd_mode) at={t_read}",
-              'echo "fd_mode_pin = $&fd_mode_pin"']
-    expect = ["t_done", "residual_v", "fd_mode_pin"] + [p + "_pin" for p in CODE_PINS]
-    expect += offset.expect(CORE_OF_HUNVELT) if offset else []
-    if offset_cycle is not None:
-        # the core output, in the given cycle just before its strobe
-        t_offset = ramp + (offset_cycle - 0.1) * CLOCK_PERIOD
-        lines += [f"let untrimmed = v({AFE_OF_HUNVELT}.vo) - v(vmid)",
-                  f"meas tran untrimmed_v find untrimmed at={t_offset}",
-                  'echo "untrimmed_v = $&untrimmed_v"']
-        expect.append("untrimmed_v")
-    for cycle in sense_cycles:
-        lines += [f"let sensed = v({AFE_OF_HUNVELT}.vo) - v(vmid)",
-                  f"meas tran sensed_{cycle}_v find sensed at={ramp + (cycle - 0.1) * CLOCK_PERIOD}",
-                  f'echo "sensed_{cycle}_v = $&sensed_{cycle}_v"']
-        expect.append(f"sensed_{cycle}_v")
-    lines += pin_prints(t_read, "_pin")
-    if fd_search:
-        t_fd = ramp + FD_READ
-        lines += [f"meas tran t_undone_fd when v(done)={corner.vdig / 2} fall=1",
-                  'echo "t_undone_fd = $&t_undone_fd"',
-                  f"meas tran t_done_fd when v(done)={corner.vdig / 2} rise=2",
-                  'echo "t_done_fd = $&t_done_fd"',
-                  "let residual_diff = v(vout) - v(voutn)",
-                  f"meas tran residual_fd_v find residual_diff at={t_fd}",
-                  'echo "residual_fd_v = $&residual_fd_v"',
-                  "let common = (v(vout) + v(voutn)) / 2 - v(vmid)",
-                  f"meas tran common_fd_v find common at={t_fd}",
-                  'echo "common_fd_v = $&common_fd_v"',
-                  f"meas tran fd_mode_fd find v(xdut.fd_mode) at={t_fd}",
-                  'echo "fd_mode_fd = $&fd_mode_fd"',
-                  f"let untrimmed_diff = v({AFE_OF_HUNVELT}.vo) - v({AFE_OF_HUNVELT}.von)",
-                  f"meas tran untrimmed_fd_v find untrimmed_diff at={ramp + FD_SIGN_STROBE - 0.1 * CLOCK_PERIOD}",
-                  'echo "untrimmed_fd_v = $&untrimmed_fd_v"']
-        lines += pin_prints(t_fd, "_fd")
-        expect += ["t_undone_fd", "t_done_fd", "residual_fd_v", "common_fd_v", "fd_mode_fd",
-                   "untrimmed_fd_v"] + [p + "_fd" for p in CODE_PINS]
+    saved = ["v(done)", "v(vout)", "v(voutn)", "v(vmid)", f"v({AFE_OF_HUNVELT}.vo)",
+             f"v({AFE_OF_HUNVELT}.von)", "v(xdut.fd_mode)", "v(xdut.pair_mode)"]
+    saved += [f"v({pin})" for pin in CODE_PINS]
+    lines += ["save " + " ".join(saved), f"tran 10n {at(plan.end)}"]
+    expect = offset.expect(CORE_OF_HUNVELT) if offset else []
+
+    # done edges, each on its clock edge, and the level a quarter period either side
+    counts = {0: 0, 1: 0}
+    for index, (time, level) in enumerate(plan.done):
+        counts[level] += 1
+        edge = "rise" if level else "fall"
+        lines += [f"meas tran t_done_{index} when v(done)={corner.vdig / 2} {edge}={counts[level]}",
+                  f'echo "t_done_{index} = $&t_done_{index}"']
+        for side, shift in (("before", -0.25), ("after", 0.25)):
+            lines += [f"meas tran done_{side}_{index} find v(done) at={at(time + shift)}",
+                      f'echo "done_{side}_{index} = $&done_{side}_{index}"']
+        expect += [f"t_done_{index}", f"done_before_{index}", f"done_after_{index}"]
+
+    for label, search in plan.searches.items():
+        output = output_expression(search.fd)
+        core = f"v({AFE_OF_HUNVELT}.vo) - " + (f"v({AFE_OF_HUNVELT}.von)" if search.fd else "v(vmid)")
+        lines += [f"let output_{label} = {output}",
+                  f"meas tran {label}_residual_v find output_{label} at={at(search.read)}",
+                  f'echo "{label}_residual_v = $&{label}_residual_v"',
+                  f"let core_{label} = {core}",
+                  f"meas tran {label}_untrimmed_v find core_{label} at={at(search.strobe - 0.1)}",
+                  f'echo "{label}_untrimmed_v = $&{label}_untrimmed_v"']
+        for select in ("fd_mode", "pair_mode"):
+            lines += [f"meas tran {select}_{label} find v(xdut.{select}) at={at(search.read)}",
+                      f'echo "{select}_{label} = $&{select}_{label}"']
+        expect += [f"{label}_residual_v", f"{label}_untrimmed_v", f"fd_mode_{label}", f"pair_mode_{label}"]
+        if search.fd:
+            lines += [f"let common_{label} = (v(vout) + v(voutn)) / 2 - v(vmid)",
+                      f"meas tran common_{label}_v find common_{label} at={at(search.read)}",
+                      f'echo "common_{label}_v = $&common_{label}_v"']
+            expect.append(f"common_{label}_v")
+        lines += pin_prints(at(search.read), f"_{label}")
+        expect += [pin + f"_{label}" for pin in CODE_PINS]
+        if sense == label:
+            core_node = f"core_{label}"
+            for trial in range(6):
+                lines += [f"meas tran sensed_{trial}_v find {core_node} at={at(search.strobe + trial - 0.1)}",
+                          f'echo "sensed_{trial}_v = $&sensed_{trial}_v"']
+                expect.append(f"sensed_{trial}_v")
+    if len(plan.pair) > 1:
+        lines += [f"wrdata {name}_vout.txt v(vout)"]
     lines += [".endc"]
-    requests = (ramp + FD_REQUEST_AT,) if fd_search else ()
-    fd_at = ramp + FD_PIN_AT if fd_search else None
-    body = hunvelt_circuit(corner, ramp, fd_at=fd_at, requests=requests) + "\n" + "\n".join(lines)
-    run = run_here(corner, temp, name, body, expect, cells=hunvelt_cells(corner))
+
+    absolute = lambda edges: [(at(time) if time else 0, level) for time, level in edges]
+    body = hunvelt_circuit(corner, ramp, fd=absolute(plan.fd), pair=absolute(plan.pair),
+                           requests=[at(time) for time in plan.requests])
+    run = run_here(corner, temp, name, body + "\n" + "\n".join(lines), expect, cells=hunvelt_cells(corner))
     if offset:
         offset.check(run, name)
-    # fd rose before this read, and an fd edge alone must leave the mode as it was
-    if logic_level(run["fd_mode_pin"], corner.vdig) != 0:
-        raise BenchError(f"{name}: fd_sel followed the fd pin without a cal_req")
-    sign, magnitude, half, done = read_code(run, corner.vdig, "_pin")
-    if not done or not half:
-        raise BenchError(f"after the search done={done} and half={half}")
-    return run, (sign, magnitude, half)
+    return run, searched_codes(corner, run, ramp, plan, name)
 
 
-def fd_calibration(corner, run, ramp, name):
-    """The differential search's code from a calibrate run with fd_search, checked for its timing."""
-    if logic_level(run["fd_mode_fd"], corner.vdig) != 1:
-        raise BenchError(f"{name}: fd_sel is low after fd and a cal_req")
-    if not ramp + FD_REQUEST_AT < run["t_undone_fd"] < ramp + FD_SIGN_STROBE:
-        raise BenchError(f"{name}: done fell at {run['t_undone_fd']} s, not on the accepted request")
-    if abs(run["t_done_fd"] - (ramp + FD_DONE)) > 0.25 * CLOCK_PERIOD:
-        raise BenchError(f"{name}: the differential search ended at {run['t_done_fd']} s, "
-                         f"not at {ramp + FD_DONE} s")
-    sign, magnitude, half, done = read_code(run, corner.vdig, "_fd")
-    if not done or not half:
-        raise BenchError(f"{name}: after the differential search done={done} and half={half}")
-    return sign, magnitude, half
+def searched_codes(corner, run, ramp, plan, name):
+    """Each search's code from a calibrate run, checked for done's edges and both selects."""
+    at = lambda time: ramp + time * 1e-6
+    for index, (time, level) in enumerate(plan.done):
+        if abs(run[f"t_done_{index}"] - at(time)) > 0.25 * CLOCK_PERIOD:
+            raise BenchError(f"{name}: done {'rose' if level else 'fell'} at {run[f't_done_{index}']:.4g} s, "
+                             f"not at {at(time):.4g} s")
+        if (logic_level(run[f"done_before_{index}"], corner.vdig), logic_level(run[f"done_after_{index}"],
+                                                                              corner.vdig)) != (1 - level, level):
+            raise BenchError(f"{name}: done is not {1 - level} then {level} about {at(time):.4g} s")
+
+    codes = {}
+    for label, search in plan.searches.items():
+        for select, want in (("fd_mode", int(search.fd)), ("pair_mode", search.pair)):
+            if logic_level(run[f"{select}_{label}"], corner.vdig) != want:
+                raise BenchError(f"{name}: {select} is not {want} at the read of {label}")
+        sign, magnitude, half, done = read_code(run, corner.vdig, f"_{label}")
+        if not done or not half:
+            raise BenchError(f"{name}: at the read of {label} done={done} and half={half}")
+        codes[label] = (sign, magnitude, half)
+    return codes
+
+
+def settle_time(samples, start, end, band):
+    """Time from start until the value stays within band of its value at end.
+
+    samples is a list of (time, value) in time order. The answer is 0 if it never
+    leaves the band after start.
+    """
+    window = [(time, value) for time, value in samples if start <= time <= end]
+    if len(window) < 2 or samples[-1][0] < end or not band > 0:
+        raise BenchError(f"no samples from {start} to {end} s to settle in")
+    final = window[-1][1]
+    outside = [time for time, value in window if abs(value - final) > band]
+    return max(outside) - start if outside else 0.0
+
+
+def read_wrdata(path):
+    """(time, value) pairs from an ngspice wrdata file of one vector."""
+    samples = []
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            time, value = float(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise BenchError(f"{path} line {number}: not a time and a value: {line!r}") from None
+        samples.append((time, value))
+    if any(later[0] < earlier[0] for earlier, later in zip(samples, samples[1:])):
+        raise BenchError(f"{path}: times out of order")
+    return samples
+
+
+def pair_step(corner, run_name, ramp, plan):
+    """vout after the plan's change of pair: its settling from the clock edge that applies the
+    pair, the same from the pin edge (with the synchroniser), and its largest move, in s and V."""
+    at = lambda time: ramp + time * 1e-6
+    (edge, _), applied, read = plan.pair[1], at(plan.pair_applied), at(plan.searches["pair1"].read)
+    samples = read_wrdata(corner.dir / f"{run_name}_vout.txt")
+    settle = settle_time(samples, applied, read, PAIR_STEP_BAND_V)
+    window = [value for time, value in samples if applied <= time <= read]
+    return settle, applied - at(edge) + settle, max(abs(value - window[-1]) for value in window)
 
 
 HOLD_AGREEMENT_MV = 2.0
 CORE = CORE_OF_HUNVELT
 SAR_OUTPUTS = ("sar_code5", "sar_code4", "sar_code3", "sar_code2", "sar_code1", "sar_code0",
-               "sar_half", "sar_strobe", "sar_done", "sar_fd_sel")
+               "sar_half", "sar_strobe", "sar_done", "sar_fd_sel", "sar_pair_sel")
 
 
 def held_cells(corner):
@@ -693,23 +802,24 @@ def held_cells(corner):
 
 def held_circuit(corner, load=OUTPUT_LOAD):
     """hunvelt's pins at DC: supplies final, reset released, clock low and no request."""
-    pins = {"clk": 0, "rst_n": 1, "cal_req": 0, "trim_load": 0, "trim_half": 0, "fd": 0}
+    pins = {"clk": 0, "rst_n": 1, "cal_req": 0, "trim_load": 0, "trim_half": 0, "fd": 0, "pair": 0}
     pins.update({f"trim_code{bit}": 0 for bit in range(6)})
     lines = [f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
              f"vmid_source vmid_s 0 {corner.vdd / 2}", "rmid vmid_s vmid 1k"]
     lines += [f"v{pin} {pin} 0 {corner.vdig * level}" for pin, level in pins.items()]
     lines += ["xdut vdda vdig 0 clk rst_n cal_req trim_load trim_code5 trim_code4 trim_code3 "
               "trim_code2 trim_code1 trim_code0 trim_half vmid vout done code5 code4 code3 "
-              "code2 code1 code0 half fd voutn hunvelt",
+              "code2 code1 code0 half fd voutn pair hunvelt",
               f"cload vout 0 {load}", f"cloadn voutn 0 {load}"]
     lines += [f"c{pin} {pin} 0 50f" for pin in CODE_PINS]
     return "\n".join(lines)
 
 
-def held_levels(code, fd, supply):
+def held_levels(code, fd, supply, pair=0):
     """The SAR's outputs as they stand once a search has ended at this code."""
     sign, magnitude, half = code
-    bits = {"sar_code5": sign, "sar_half": half, "sar_strobe": 0, "sar_done": 1, "sar_fd_sel": int(fd)}
+    bits = {"sar_code5": sign, "sar_half": half, "sar_strobe": 0, "sar_done": 1, "sar_fd_sel": int(fd),
+            "sar_pair_sel": pair}
     bits.update({f"sar_code{bit}": (magnitude >> bit) & 1 for bit in range(5)})
     return {net: supply * bits[net] for net in SAR_OUTPUTS}
 
@@ -717,28 +827,31 @@ def held_levels(code, fd, supply):
 def held_points(corner, points, name, temp=None, offset=None, heat=True):
     """The whole circuit at each held code, in operating points of one session.
 
-    points maps a label to (code, fd). Each label prints its output (vout - vmid, or
-    vout - voutn with fd) as {label}_base_v, ea, the code pins and fd_sel, and with
-    heat the same with xqa 1 C hotter as {label}_heated_v.
+    points maps a label to (code, fd, pair). Each label prints its output (vout - vmid,
+    or vout - voutn with fd) as {label}_base_v, the heated transducer's emitter, the code
+    pins and both selects, and with heat the same with that transducer (xqa, or xqc on
+    pair 1) 1 C hotter as {label}_heated_v.
     """
-    heater_path = transducer_heater(netlist_text(corner), CORE, "ea")
+    netlist = netlist_text(corner)
+    heaters = {pair: transducer_heater(netlist, CORE, emitter) for pair, emitter in HEATED.items()}
     lines = [".control", "set num_threads=1", *(offset.lines(CORE) if offset else [])]
     expect = offset.expect(CORE) if offset else []
-    for label, (code, fd) in points.items():
-        output = "v(vout) - v(voutn)" if fd else "v(vout) - v(vmid)"
+    for label, (code, fd, pair) in points.items():
         lines += [f"alter v.xdut.vheld_{net} dc = {level}"
-                  for net, level in held_levels(code, fd, corner.vdig).items()]
+                  for net, level in held_levels(code, fd, corner.vdig, pair).items()]
         states = [("base", 0.0)] + ([("heated", 1.0)] if heat else [])
         for state, dtemp in states:
-            lines += [f"alter {heater_path} = {dtemp}", "op",
-                      f"let {label}_{state}_v = {output}", f'echo "{label}_{state}_v = $&{label}_{state}_v"',
-                      f"let {label}_{state}_ea = v({CORE}.ea)", f'echo "{label}_{state}_ea = $&{label}_{state}_ea"']
-            expect += [f"{label}_{state}_v", f"{label}_{state}_ea"]
-        for pin in CODE_PINS + ("xdut.fd_mode",):
+            lines += [f"alter {heaters[pair]} = {dtemp}", "op",
+                      f"let {label}_{state}_v = {output_expression(fd)}",
+                      f'echo "{label}_{state}_v = $&{label}_{state}_v"',
+                      f"let {label}_{state}_emitter = v({CORE}.{HEATED[pair]})",
+                      f'echo "{label}_{state}_emitter = $&{label}_{state}_emitter"']
+            expect += [f"{label}_{state}_v", f"{label}_{state}_emitter"]
+        for pin in CODE_PINS + ("xdut.fd_mode", "xdut.pair_mode"):
             figure = f"{pin.split('.')[-1]}_{label}"
             lines += [f"let {figure} = v({pin})", f'echo "{figure} = $&{figure}"']
             expect.append(figure)
-        lines += [f"alter {heater_path} = 0"]
+        lines += [f"alter {heaters[pair]} = 0"]
     body = held_circuit(corner) + "\n" + "\n".join(lines + [".endc"])
     figures = run_here(corner, temp, name, body, expect, cells=held_cells(corner))
     log = (corner.dir / f"{name}.log").read_text()
@@ -746,17 +859,18 @@ def held_points(corner, points, name, temp=None, offset=None, heat=True):
         raise BenchError(f"{name}: an operating point did not converge on its own (see {name}.log)")
     if offset:
         offset.check(figures, name)
-    for label, (code, fd) in points.items():
+    for label, (code, fd, pair) in points.items():
         applied = read_code(figures, corner.vdig, f"_{label}")
         if applied != tuple(code) + (1,):
             raise BenchError(f"{name}: the pins read {applied}, not {code} with done")
-        if logic_level(figures[f"fd_mode_{label}"], corner.vdig) != int(fd):
-            raise BenchError(f"{name}: fd_sel is not {int(fd)} at {label}")
+        for select, want in (("fd_mode", int(fd)), ("pair_mode", pair)):
+            if logic_level(figures[f"{select}_{label}"], corner.vdig) != want:
+                raise BenchError(f"{name}: {select} is not {want} at {label}")
     return figures
 
 
 def held_sensitivities(corner, points, name, calibrated=None, temp=None, offset=None):
-    """Output step for xqa 1 C hotter at each held code, in mV/C, and the held output in volts.
+    """Output step for the heated transducer 1 C hotter at each held code, in mV/C, and the held output in volts.
 
     Returns a dict of label to (sensitivity, output). Where calibrated gives the output
     that the calibration left at a label's code, the held output must agree with it,
@@ -765,7 +879,7 @@ def held_sensitivities(corner, points, name, calibrated=None, temp=None, offset=
     figures = held_points(corner, points, name, temp=temp, offset=offset)
     results = {}
     for label in points:
-        check_heating(1000 * (figures[f"{label}_heated_ea"] - figures[f"{label}_base_ea"]), 1.0)
+        check_heating(1000 * (figures[f"{label}_heated_emitter"] - figures[f"{label}_base_emitter"]), 1.0)
         sens = 1000 * (figures[f"{label}_heated_v"] - figures[f"{label}_base_v"])
         if sens <= 0:
             raise BenchError(f"{name}: sensitivity {sens:.4g} mV/C at {label} has the wrong sign")

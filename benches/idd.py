@@ -8,16 +8,16 @@ RAMP = 1e-6
 T_FROM = RAMP + 11.5e-6
 T_TO = T_FROM + 10e-6
 
-# then fd and a cal_req, and the same window after the differential search's done
+# then fd and a cal_req, and the same window once the differential searches of both pairs are done
 FD_AT = T_TO + 0.25e-6
 REQUEST_AT = T_TO + 0.75e-6
-T_FROM_FD = REQUEST_AT + 11.5e-6
+T_FROM_FD = REQUEST_AT + 18.5e-6
 T_TO_FD = T_FROM_FD + 10e-6
 
 
 def main():
     corner = hb.Corner()
-    body = hb.hunvelt_circuit(corner, RAMP, fd_at=FD_AT, requests=(REQUEST_AT,))
+    body = hb.hunvelt_circuit(corner, RAMP, fd=[(0, 0), (FD_AT, 1)], requests=(REQUEST_AT,))
     windows = {"": (T_FROM, T_TO), "_fd": (T_FROM_FD, T_TO_FD)}
     lines = [".control", "set num_threads=1",
              "save i(vsupply) v(xdut.fd_mode) " + " ".join(f"v({p})" for p in hb.CODE_PINS),

@@ -16,9 +16,9 @@ TABLE = "model_check.txt"
 def circuit(corner, netlist, celsius, index):
     """Code, residual and gain of the whole circuit calibrated with this offset planted."""
     offset = hb.InputOffset(netlist, celsius)
-    run, code = hb.calibrate(corner, RAMP, f"check_calibrate_{index}", offset=offset)
-    sens, _ = hb.sensitivity(corner, code, name=f"check_sens_{index}", offset=offset)
-    return {"code": code, "residual_c": 1000 * run["residual_v"] / sens, "gain": sens}
+    run, codes = hb.calibrate(corner, RAMP, f"check_calibrate_{index}", hb.power_up(), offset=offset)
+    sens, _ = hb.sensitivity(corner, codes["se"], name=f"check_sens_{index}", offset=offset)
+    return {"code": codes["se"], "residual_c": 1000 * run["se_residual_v"] / sens, "gain": sens}
 
 
 def parting_mv(model, input_c, code, model_code):

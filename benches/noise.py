@@ -84,14 +84,14 @@ def check_resistor_noise(corner):
         raise hb.BenchError(f"res_high_po makes {ratio:.2f} of its 4kTR noise in .noise")
 
 
-def afe_deck(corner, code, spectrum=None, fd=False):
+def afe_deck(corner, code, spectrum=None, fd=False, pair=0):
     """.noise of hv_afe from vmid to the core output at a code held from pins, optionally writing the spectrum.
 
     The output is vo, or vo - von with fd. sqrnoise keeps a device's negative power as a
     number, where the rms form gives nan.
     """
     output = "v(xafe.vo, xafe.von)" if fd else "v(xafe.vo)"
-    lines = [hb.afe_circuit(corner, *code, 1, fd=int(fd)), ".control", "set num_threads=1", "set sqrnoise",
+    lines = [hb.afe_circuit(corner, *code, 1, fd=int(fd), pair=pair), ".control", "set num_threads=1", "set sqrnoise",
              "op", f"noise {output} vmid_source dec 20 1 10k 1"]
     if spectrum:
         lines += ["setplot noise1", f"wrdata {spectrum} onoise_spectrum"]
@@ -99,9 +99,9 @@ def afe_deck(corner, code, spectrum=None, fd=False):
     return "\n".join(lines)
 
 
-def afe_noise(corner, code, name, spectrum=None, fd=False):
+def afe_noise(corner, code, name, spectrum=None, fd=False, pair=0):
     """Output noise of hv_afe from 1 Hz to 10 kHz in V rms, and each device's power with the total."""
-    figures = hb.run_deck(corner, name, afe_deck(corner, code, spectrum, fd), ["onoise_v"])
+    figures = hb.run_deck(corner, name, afe_deck(corner, code, spectrum, fd, pair), ["onoise_v"])
     if not math.isfinite(figures["onoise_v"]) or figures["onoise_v"] <= 0:
         raise hb.BenchError(f"output noise reads {figures['onoise_v']}")
     devices, total = device_noise((corner.dir / f"{name}.log").read_text())
@@ -113,12 +113,12 @@ def afe_noise(corner, code, name, spectrum=None, fd=False):
 def main():
     corner = hb.Corner()
     check_resistor_noise(corner)
-    for fd in (False, True):
-        suffix = "_fd" if fd else ""
-        onoise_v, devices, total = afe_noise(corner, MID_CODE, f"noise_afe{suffix}", fd=fd)
+    for label, fd, pair in (("se", False, 0), ("fd", True, 0), ("pair1", False, 1)):
+        suffix = hb.mode_suffix(label)
+        onoise_v, devices, total = afe_noise(corner, MID_CODE, f"noise_afe{suffix}", fd=fd, pair=pair)
         negative_pct, worst = negative_share(devices, total)
 
-        sens, _ = hb.sensitivity(corner, MID_CODE, name=f"noise_sens{suffix}", fd=fd)
+        sens, _ = hb.sensitivity(corner, MID_CODE, name=f"noise_sens{suffix}", fd=fd, pair=pair)
         print(f"sens{suffix}_mv_per_c = {sens:.5g}")
         print(f"onoise{suffix}_uv_rms = {1e6 * onoise_v:.5g}")
         print(f"noise{suffix}_c_rms = {1000 * onoise_v / sens:.5g}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, and a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27 (rows 23, 24, 25 and 27 are below, and row 26 comes with the second sensing pair). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, and a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -130,15 +130,20 @@ The plan was reviewed before design work by hand calculation from the kit's mode
    * - 24
      - The ports gave ``fd`` and ``pair`` straight to hv_core. For ``fd``, the stage would switch two edges before the SAR knows, with ``done`` high. For ``pair``, the power-up search of pair 1 would run on pair 0's emitters and store pair 0's code.
      - moderate
-     - hv_sar drives ``fd_sel`` through a level shifter to hv_core, hv_cmpsel and the second output switch. The pin reaches only the SAR, and ``fd_sel`` changes on the edge that applies the search's first trial. ``pair_sel`` comes with the second sensing pair.
-     - Logic bench (exists): ``fd_sel`` and the first trial (code 0, ``done`` low) change on the accepting edge, then one wait cycle, then the sign compare. Calib bench (exists): the differential residual at every corner and in the mismatch run comes from the differential search's own code. The pair's tests come with the second sensing pair.
+     - hv_sar drives ``fd_sel`` and ``pair_sel`` through level shifters to hv_core (and ``fd_sel`` to hv_cmpsel and the second output switch). The pins reach only the SAR. ``fd_sel`` changes on the edge that applies the search's first trial, and ``pair_sel`` on the edge that applies the pair's code.
+     - Logic bench (exists): ``fd_sel`` and the first trial (code 0, ``done`` low) change on the accepting edge, then one wait cycle, then the sign compare. A change of ``pair`` applies the kept code and ``pair_sel`` on one edge, idle or at the end of a search, with a code or without one. Calib bench (exists): each residual at every corner and in the mismatch run comes from its own mode's and pair's search, and the pins must show the searched pair's select at each read.
    * - 25
      - Searching both pairs at power-up would end at cycle 16 of 16 with one wait cycle less, and a power-on reset released shortly after the supplies are final would make it 17. The shorter wait would also leave 0.85 us between a bias that settles in 2.65 us (tt, 125 C) and the first strobe.
      - moderate
      - Power-up searches only the selected pair, so the wait keeps its four cycles. The drawn bias is held to 3 us, well inside the 4.5 us before the first strobe in the worst clock phase.
-     - Bias bench, project row bias_settle_search at 3 us on the extracted hv_bias at every corner and both ramps (exists). Startup bench with pair high comes with the second sensing pair.
+     - Bias bench, project row bias_settle_search at 3 us on the extracted hv_bias at every corner and both ramps (exists). Startup bench (exists): a power-up with ``pair`` low and one with it high, the row calibration_cycles on the later of the two. Logic bench (exists): power-up with ``pair`` high searches pair 1 only and ends at cycle 11.
+   * - 26
+     - "Every row holds in every mode" was not locked for pair 1 (no drift or noise row) or for the differential mode with pair 1, although pair 1 has its own held code, feeds and switches.
+     - moderate
+     - Rows ambient_drift_pair1, noise_pair1, residual_offset_fd_pair1 and function_fd_pair1 are locked, beside the pair-1 rows of sensitivity, asymmetry, residual and function.
+     - Drift bench at every corner on pair 1's own code, noise bench at tt on pair 1, calib bench with a cal_req that searches both pairs in each mode, func bench nulled on pair 1 in both modes (all exist).
    * - 27
      - The supply budget left out the second pair's feeds. In differential mode with them it is 99.8 + 40 + 10 = 149.8 uA at tt, not 140.
      - minor
      - The budget is stated as about 150 uA.
-     - Idd bench, row supply_current_fd at 170 uA in differential mode with pair 0 (exists). The second pair's feeds come with it.
+     - Idd bench, row supply_current_fd at 170 uA in differential mode with all four transducers biased (exists).

@@ -253,30 +253,94 @@ def test_request_pulses_are_two_periods_wide():
     assert source == "pwl(0 0 1.375e-05 0 1.3751e-05 1.8 1.575e-05 1.8 1.5751e-05 0)"
 
 
-def fd_run(**changes):
-    run = {"fd_mode_fd": 1.8, "t_undone_fd": 1e-6 + 15.504e-6, "t_done_fd": 1e-6 + 22.504e-6}
-    run.update({key.replace("_pin", "_fd"): value for key, value in pin_volts(1, 5, 1, 1).items()})
+def plan_run(plan, ramp=1e-6, **changes):
+    """Figures of a calibrate run that went exactly as the plan says, each search ending at -5.5 steps."""
+    run = {}
+    for index, (time, level) in enumerate(plan.done):
+        run[f"t_done_{index}"] = ramp + time * 1e-6 + 4e-9
+        run[f"done_before_{index}"], run[f"done_after_{index}"] = 1.8 * (1 - level), 1.8 * level
+    for label, search in plan.searches.items():
+        run[f"fd_mode_{label}"], run[f"pair_mode_{label}"] = 1.8 * search.fd, 1.8 * search.pair
+        run.update({key.replace("_pin", f"_{label}"): value for key, value in pin_volts(1, 5, 1, 1).items()})
     run.update(changes)
     return run
 
 
-def test_differential_search_read_from_its_own_pins():
+def test_every_search_read_from_its_own_pins():
     corner = hb.Corner(signoff_environment())
-    assert hb.fd_calibration(corner, fd_run(), 1e-6, "calib") == (1, 5, 1)
+    for plan in (hb.power_up(), hb.SAMPLE_PLAN, hb.CORNER_PLAN):
+        assert hb.searched_codes(corner, plan_run(plan), 1e-6, plan, "calib") == \
+            {label: (1, 5, 1) for label in plan.searches}
+
+
+def test_plans_search_each_mode_and_pair_once():
+    assert {(s.fd, s.pair) for s in hb.CORNER_PLAN.searches.values()} == {(0, 0), (1, 0), (0, 1), (1, 1)}
+    assert set(hb.SAMPLE_PLAN.searches) == {"se", "fd", "pair1"}
+    assert [hb.mode_suffix(label) for label in hb.CORNER_PLAN.searches] == ["_fd", "", "_pair1", "_fd_pair1"]
+    # each read comes well after its search is done and before done moves again
+    for plan in (hb.SAMPLE_PLAN, hb.CORNER_PLAN):
+        for search in plan.searches.values():
+            assert search.strobe < search.done < search.done + 2.5 < search.read < plan.end
+            assert not any(search.done < time < search.read for time, _ in plan.done)
 
 
 @pytest.mark.parametrize("changes", [
-    {"fd_mode_fd": 0.0},                      # the mode never changed
-    {"t_undone_fd": 1e-6 + 18.5e-6},          # done fell after the sign compare began
-    {"t_done_fd": 1e-6 + 21.504e-6},          # no wait cycle
-    {"t_done_fd": 1e-6 + 23.504e-6},          # a cycle late
-    {"done_fd": 0.0},                         # not done at the read
+    {"fd_mode_se": 1.8},                      # the mode did not change on the request
+    {"pair_mode_pair1": 0.0},                 # the pair change was not applied
+    {"pair_mode_se": 1.8},                    # pair_sel followed the pin before its synchroniser
+    {"t_done_1": 1e-6 + 18.5e-6},             # done fell after the sign compare began
+    {"t_done_2": 1e-6 + 27.504e-6},           # no wait cycle between the pairs
+    {"t_done_2": 1e-6 + 29.504e-6},           # a cycle late
+    {"done_after_2": 0.0},                    # done did not stay up
+    {"done_pair1": 0.0},                      # not done at the read
     {"half_fd": 0.0},
 ])
-def test_differential_search_out_of_step_fails(changes):
+def test_search_out_of_step_fails(changes):
     corner = hb.Corner(signoff_environment())
     with pytest.raises(hb.BenchError):
-        hb.fd_calibration(corner, fd_run(**changes), 1e-6, "calib")
+        hb.searched_codes(corner, plan_run(hb.SAMPLE_PLAN, **changes), 1e-6, hb.SAMPLE_PLAN, "calib")
+
+
+def test_pair_applied_on_the_third_rising_edge_after_the_pin():
+    # rising edges fall on every half microsecond after the release on a whole microsecond
+    for plan in (hb.SAMPLE_PLAN, hb.CORNER_PLAN):
+        edge = plan.pair[1][0]
+        assert plan.pair_applied == math.ceil(edge - 0.5) + 0.5 + 2
+        assert plan.searches["se"].read < plan.pair_applied < plan.searches["pair1"].read
+
+
+def test_pin_source_ramps_then_steps():
+    assert hb.pin_source([(0, 1)], 1e-6, 1.8) == "pwl(0 0 1e-06 1.8)"
+    assert hb.pin_source([(0, 0), (5e-6, 1), (9e-6, 0)], 1e-6, 1.8) == \
+        "pwl(0 0 1e-06 0 5e-06 0 5.001e-06 1.8 9e-06 1.8 9.001e-06 0)"
+    for edges in ([(1e-6, 1)], [(0, 0), (5e-6, 1), (4e-6, 0)]):
+        with pytest.raises(hb.BenchError):
+            hb.pin_source(edges, 1e-6, 1.8)
+
+
+def test_settle_time_is_the_last_exit_from_the_band():
+    samples = [(t * 1e-9, 0.0) for t in range(0, 100)] + [(100e-9, 0.02), (150e-9, 0.005), (200e-9, 0.0015)]
+    samples += [(t * 1e-9, 0.0002) for t in range(250, 1001, 50)]
+    assert hb.settle_time(samples, 50e-9, 1000e-9, 1e-3) == pytest.approx(150e-9)
+    assert hb.settle_time(samples, 250e-9, 1000e-9, 1e-3) == 0.0
+    # a band ten times wider is left only at the 20 mV point
+    assert hb.settle_time(samples, 50e-9, 1000e-9, 1e-2) == pytest.approx(50e-9)
+    for start, end in ((0, 2e-6), (2e-6, 3e-6)):
+        with pytest.raises(hb.BenchError):
+            hb.settle_time(samples, start, end, 1e-3)
+
+
+def test_wrdata_read_back_and_garbled(tmp_path):
+    good = tmp_path / "vout.txt"
+    good.write_text(" 0.000000e+00  1.65e+00\n 1.0e-08  1.66e+00\n")
+    assert hb.read_wrdata(good) == [(0.0, 1.65), (1e-8, 1.66)]
+    for text in (" 0 1.65\n 1e-8\n", " 1e-8 1.6\n 0 1.65\n", " 0 x\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(hb.BenchError):
+            hb.read_wrdata(bad)
+    with pytest.raises(hb.BenchError):
+        hb.read_wrdata(tmp_path / "missing.txt")
 
 
 def test_held_copy_keeps_every_element_but_the_sar(tmp_path):
@@ -302,3 +366,5 @@ def test_held_levels_are_the_searched_code_with_done():
     assert [levels[f"sar_code{bit}"] for bit in (5, 4, 3, 2, 1, 0)] == [1.8, 1.8, 0, 1.8, 1.8, 0]
     assert (levels["sar_half"], levels["sar_done"], levels["sar_strobe"], levels["sar_fd_sel"]) == (1.8, 1.8, 0, 1.8)
     assert hb.held_levels((0, 0, 1), False, 1.8)["sar_fd_sel"] == 0
+    assert hb.held_levels((0, 0, 1), False, 1.8)["sar_pair_sel"] == 0
+    assert hb.held_levels((0, 0, 1), True, 1.8, pair=1)["sar_pair_sel"] == 1.8

@@ -392,7 +392,7 @@ def test_planted_offset_that_missed_fails(damage):
 def test_levels_deck_holds_each_magnitude_before_its_two_codes(tmp_path):
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_VDD": "3.3", "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
-    devices = hb.gate_devices(NETLIST, "xcore", "ea", "delvto")
+    devices = hb.gate_devices(NETLIST, "xcore", "ina", "delvto")
     deck = bench.levels_deck(hb.Corner(env), bench.hold_plants(NETLIST, 0.2, 0.3, 1.0))
     lines = deck.splitlines()
     assert lines.count("op") == 4 * hm.MAGNITUDES

@@ -29,25 +29,35 @@ def test_extracted_transducers_found_by_emitter():
         "@q.xcore.x17.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
     assert hb.transducer_heater(EXTRACTED, "xcore", "eb") == \
         "@q.xcore.x5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
+    assert hb.transducer_heater(EXTRACTED, "xcore", "ec") == \
+        "@q.xcore.x15.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
+    assert hb.transducer_heater(EXTRACTED, "xcore", "ed") == \
+        "@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
 
 
-def test_schematic_gate_devices_skip_the_decoy_and_the_feeds():
-    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "ea", "delvto") == \
+def test_schematic_gate_devices_skip_the_decoy_feeds_and_switches():
+    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "ina", "delvto") == \
         [f"@m.xafe.xcore.xm1.{INNER_PFET}"]
-    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "eb", "delvto") == \
+    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "inb", "delvto") == \
         [f"@m.xafe.xcore.xm2.{INNER_PFET}"]
+    # the emitters now reach the pair only through the switches
+    with pytest.raises(hb.BenchError):
+        hb.gate_devices(SCHEMATIC, "xafe.xcore", "ea", "delvto")
 
 
 def test_extracted_fingers_found_by_gate_across_continuations():
-    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "ea", "delvto")
+    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "ina", "delvto")
     assert found == [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x0", "x2", "x6", "x10")]
-    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "eb", "delvto")
+    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "inb", "delvto")
     assert found == [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x1", "x3", "x9", "x11")]
 
 
 def test_find_instances_by_terminal_position():
     assert hb.find_instances(EXTRACTED, hb.PFET, 0, "ea") == ["x7"]
     assert hb.find_instances(EXTRACTED, hb.PFET, 2, "ea") == []
+    # the extraction may put a switch's emitter side on either diffusion
+    assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 2, "ea") == ["x12"]
+    assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 0, "ec") == ["x13"]
     assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 1, "da") == ["x8"]
 
 
@@ -80,7 +90,7 @@ def test_garbled_line_fails():
 @pytest.mark.parametrize("old, new", [
     (".ends hv_core", ""),
     ("w=100 l=2 ad=50", "w= l=2 ad=50"),
-    ("xm1 da ea tail", "xm1 da ea tail {"),
+    ("xm1 da ina tail", "xm1 da ina tail {"),
     ("* hv_core cut down", "+ hv_core cut down"),
     ("\n* transducers and their feeds", "\n.subckt inner a b"),
     ("xqb vss vss eb sky130_fd_pr__pnp_05v5_W3p40L3p40", "xqb sky130_fd_pr__pnp_05v5_W3p40L3p40"),

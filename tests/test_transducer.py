@@ -16,7 +16,7 @@ DECK = f"""transducer heating
 .include {ROOT}/cells/hv_core.spice
 vsupply vdda 0 3.3
 xbias vdda 0 vbp vbn vbd hv_bias
-xcore vdda 0 vbp vbd 0 0 0 0 0 0 0 vo 0 von hv_core
+xcore vdda 0 vbp vbd 0 0 0 0 0 0 0 vo 0 von 0 hv_core
 .control
 set num_threads=1
 op
@@ -30,6 +30,13 @@ let a1 = v(xcore.ea)
 let b1 = v(xcore.eb)
 echo "ea_heated = $&a1"
 echo "eb_heated = $&b1"
+alter {HEATER.format("xqa")} = 0
+alter {HEATER.format("xqc")} = 1
+op
+let a2 = v(xcore.ea)
+let c0 = v(xcore.ec)
+echo "ea_back = $&a2"
+echo "ec_heated = $&c0"
 .endc
 .end
 """
@@ -46,9 +53,9 @@ def volts(tmp_path_factory):
     figures = {}
     for line in run.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        if name in ("ea_base", "eb_base", "ea_heated", "eb_heated"):
+        if name in ("ea_base", "eb_base", "ea_heated", "eb_heated", "ea_back", "ec_heated"):
             figures[name] = float(value)
-    assert len(figures) == 4, run.stdout
+    assert len(figures) == 6, run.stdout
     return figures
 
 
@@ -59,3 +66,9 @@ def test_heated_transducer_follows_kit_slope(volts):
 
 def test_other_transducer_stays(volts):
     assert abs(1000 * (volts["eb_heated"] - volts["eb_base"])) < 0.05
+
+
+def test_second_pair_heats_on_its_own(volts):
+    # xqc sits at the same bias as xqa, so heating it leaves ea where it was before
+    assert 1000 * (volts["ec_heated"] - volts["ea_back"]) == pytest.approx(-1.78, rel=0.10)
+    assert abs(1000 * (volts["ea_back"] - volts["ea_base"])) < 0.05

@@ -1,6 +1,6 @@
 # Hunvelt
 
-Hunvelt is a self-calibrating differential temperature sensor IP on SKY130. Two diode-connected `pnp_05v5` transducers sit at the two points of a die whose temperature difference we want, and a symmetrical three-current-mirror OTA turns the difference of their emitter-base voltages into a single-ended output around mid-supply, at about 83 mV per °C. The analog side runs on 3.0 to 3.6 V and the logic on 1.6 to 1.95 V.
+Hunvelt is a self-calibrating differential temperature sensor IP on SKY130. Two diode-connected `pnp_05v5` transducers sit at the two points of a die whose temperature difference we want, and a symmetrical three-current-mirror OTA turns the difference of their emitter-base voltages into a single-ended output around mid-supply, at about 83 mV per °C. A second pair of transducers senses a second pair of points, and the pin `pair` selects which pair drives the OTA. The analog side runs on 3.0 to 3.6 V and the logic on 1.6 to 1.95 V.
 
 Offset is cancelled by injecting a binary-weighted current into the diode load of one OTA branch or the other, never by trimming a transducer or one half of the input pair. Each transducer and each pair device keeps its own bias, so the gain to either transducer stays the same at every code. A SAR written in SystemVerilog sets the sign-magnitude code at power-up and again on `cal_req`, comparing the output with a mid-supply reference through a preamp and a StrongARM latch. The technique follows *Automatic DC Offset Cancellation in Built-in Differential Temperature Sensors* (M. Mashayekhi, Universitat Politècnica de Catalunya, 2012), Sections 5.2 and 5.3, on the OTA of *Differential Temperature Sensors in 0.35 µm CMOS Technology* (E. Aldrete-Vidrio, D. Mateo, J. Altet, THERMINIC 2005), Section 3.
 
@@ -9,11 +9,12 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 ```
  vdig domain                          |  vdda domain
                                       |
- clk -----> hv_sar ---strobe, sign, ------> 11x hv_lsup --strobe-----------------> hv_comp
+ clk -----> hv_sar ---strobe, sign, ------> 12x hv_lsup --strobe-----------------> hv_comp
  rst_n ---> (Icarus   mag4..0, half,  |                 --sign, mag, half------> hv_core
- cal_req -> through   done, fd_sel    |                 --fd_sel---------------> xqa, xqb, OTA, DAC,
- trim_* --> d_cosim)                  |                                          two output stages
- fd ------>   ^                       |                 --done-------> hv_outsw <-- vo --> vout pin
+ cal_req -> through   done, fd_sel,   |                 --fd_sel, pair_sel-----> xqa..xqd, pair mux,
+ trim_* --> d_cosim)  pair_sel        |                                          OTA, DAC, two
+ fd, pair ->  ^                       |                                          output stages
+              |                       |                 --done-------> hv_outsw <-- vo --> vout pin
               |     done and fd_sel ----------------------------> hv_outsw <-- von --> voutn pin
               |                       |
               +------- hv_lsdn <---------- hv_comp <-- vo, inn <-- hv_cmpsel <-- vmid or von
@@ -25,13 +26,13 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | block | file | contents |
 |---|---|---|
 | hv_bias | cells/hv_bias.spice, layout/hv_bias.tcl | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd`; drawn 242.5 µm × 347.4 µm, beta multiplier and R_B with R_D matched |
-| hv_core | cells/hv_core.spice, layout/hv_core.tcl | transducers with 5 µA feeds, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode; drawn common-centroid, 267.7 µm × 417.4 µm |
+| hv_core | cells/hv_core.spice, layout/hv_core.tcl | two pairs of transducers with 5 µA feeds, an NMOS mux that gives the OTA gates one pair or the other, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode; drawn common-centroid, 273.1 µm × 431.2 µm |
 | hv_comp | cells/hv_comp.spice, layout/hv_comp.tcl | NMOS preamp (gain about 7), StrongARM latch, SR latch; drawn 56.0 µm × 157.8 µm, the latch mirrored about one axis |
 | hv_cmpsel | cells/hv_cmpsel.spice | two transmission gates giving the comparator's reference input `vmid`, or `von` in differential mode |
 | hv_lsup, hv_lsdn | cells/hv_lsup.spice, cells/hv_lsdn.spice | level shifters, one instance per bit |
 | hv_outsw | cells/hv_outsw.spice | output switch, one for `vout`, closed once `done` is high, and one for `voutn`, closed once `done` is high in differential mode |
 | hv_afe, hunvelt | cells/hv_afe.spice, cells/hunvelt.spice | levels above: every analog block, then hv_afe with the SAR |
-| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, and the output mode `fd_sel`, taken through the stock OpenROAD flow on sky130hd |
+| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, a kept code and valid flag for each pair, the output mode `fd_sel` and the pair select `pair_sel`, taken through the stock OpenROAD flow on sky130hd |
 
 ## Pins of hunvelt
 
@@ -40,25 +41,28 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | vdda, vdig, vss | supply | 3.0 to 3.6 V analog, 1.6 to 1.95 V logic, ground |
 | clk | in | 1 MHz clock, running through reset |
 | rst_n | in | low until both supplies are final, across at least one rising clock edge |
-| cal_req | in | a rising edge while calibrated starts a new search; at least two clock periods wide (a narrower pulse starts one search or none), ignored during the wait cycles and during a search |
+| cal_req | in | a rising edge while idle starts a search of both pairs, pair 0 first; at least two clock periods wide (a narrower pulse starts one search or none), ignored during the wait cycles and during a search |
 | trim_load | in | level: while high, the code comes from `trim_code[5:0]` and `trim_half`, no search runs and `done` is high |
 | trim_code5..0, trim_half | in | sign, magnitude and half step used while `trim_load` is high |
 | fd | in | output mode, 1 for the fully differential output; taken only when reset is released and when a `cal_req` is accepted, so a change of mode is `fd` and then a `cal_req` while calibrated |
+| pair | in | sensing pair, 0 for xqa and xqb, 1 for xqc and xqd; taken after its two-flop synchroniser, and during a search at the search's end |
 | vmid | in | mid-supply reference for the comparator |
 | vout | out | sensor output, connected only while `done` is high; at most 2 pF of external load |
 | voutn | out | second output of the differential mode, connected only while `done` is high in that mode and left open in the single-ended mode; at most 2 pF of external load |
-| done, code5..0, half | out | calibration finished, and the code applied |
+| done, code5..0, half | out | the applied pair has a code and no search runs, and the code applied |
 
-The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB first, and asserts `done` at cycle 11 with the half step on.
+The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB first, and asserts `done` at cycle 11 with the half step on. At power-up only the pair that `pair` selects when reset is released is searched, so calibration still ends at cycle 11. A `cal_req` searches both pairs, pair 0 first, with one wait cycle between them, and then applies the code of the pair that `pair` selects. The SAR keeps each pair's code, and a change of `pair` applies the other pair's code and `pair_sel` on one clock edge, the third after the pin moves, with `done` staying high. A change to a pair that has had no search since reset holds `done` low, and the output switches open, until the next `cal_req`.
 
-In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 7 cycles after the edge that accepts the request, against 6 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
+In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 14 cycles after the edge that accepts the request, against 13 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
 
-| event | mode searched | cycles to `done` |
+| event | mode and pairs searched | cycles to `done` |
 |---|---|---|
-| power-up | the one that `fd` selects when reset is released | 11 from the release |
-| `cal_req`, `fd` unchanged | the same | 6 from the accepting edge |
-| `fd` changed, then `cal_req` | the new one | 7 from the accepting edge |
+| power-up | the mode that `fd` selects and the pair that `pair` selects when reset is released | 11 from the release |
+| `cal_req`, `fd` unchanged | the same mode, pair 0 then pair 1 | 13 from the accepting edge |
+| `fd` changed, then `cal_req` | the new mode, pair 0 then pair 1 | 14 from the accepting edge |
 | `fd` changed alone | none, nothing changes | |
+| `pair` changed, the new pair has a code | none, its code is applied with `done` high | 3 rising edges from the pin |
+| `pair` changed, the new pair has no code | none, `done` low until a `cal_req` | 13 or 14 from the request's accepting edge |
 
 ## Results
 
@@ -139,7 +143,7 @@ The whole circuit at typical, printing the calibration (code, residual, offset b
 
     make sim
 
-It runs the two benches through `benches/sim.toml`, which holds the corner, cells and benches of `signoff/hunvelt.toml` and none of its rows. `signoff sim` on hunvelt.toml reports the rows of the second sensing pair, which is not built yet, as not measured and exits non-zero, and this keeps them from stopping `make sim`. `make test` runs `make sim` once on a fresh copy of the checkout.
+It runs the two benches through `benches/sim.toml`, which holds the corner, cells and benches of `signoff/hunvelt.toml` and none of its rows, so it prints the figures of the nominal die without the 30 mismatch samples that the rows at tt would ask for. `make test` runs `make sim` once on a fresh copy of the checkout.
 
 The tests and the sign-off, as CI runs them:
 
@@ -160,7 +164,7 @@ Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain -
 | `make model-vs-circuit` | the model's calibration against the whole circuit's at 12 planted input offsets across the DAC range, at tt and at ff_hot with 3.0 V (build/model-vs-circuit) |
 | `make model-records-corners` | the model's records at tt, ss_cold and ff_hot: output over ±8 °C, residual over 2001 untrimmed offsets, noise spectrum (build/model) |
 
-The last seven are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst. While the second pair's rows are pending, each run of `make crossings` on a bench that holds one of them (gain, func, calib, noise, drift) ends with a non-zero status from `signoff sim`, because those rows are not measured; its figures are still printed.
+The last seven are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst.
 
 `make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on the extracted hv_core, hv_comp and hv_bias), hv_core.toml (DRC, LVS and the sensitivity of the extracted hv_core alone), hv_comp.toml (DRC, LVS and the residual of the whole circuit with the extracted hv_comp) and hv_bias.toml (DRC, LVS and the bias start-up of the extracted hv_bias). `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
