@@ -14,11 +14,11 @@ xfc ec vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=
 xfd ed vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
 * pair mux at the OTA gates, ea/eb with pair_sel low and ec/ed with it high
-* The emitters sit at 0.55 to 0.85 V, so an NMOS with its gate at vdda has 2.16 V of drive at
-* ss_cold and about 10 kohm on; with the pair's 0.5 pF of gate that settles a change of pair in
-* tens of ns, and its 4 fC of channel charge is shared alike by both sides. The gates draw no
-* current, so the on resistance adds no offset and its noise is about 1 uV rms. An off switch
-* sees only the few mV between two emitters, so its leakage at 125 C stays in the fA range.
+* The emitters sit at 0.55 to 0.85 V, so with its gate at vdda each NMOS has 2.15 V of drive and
+* 1.5 kohm on at ss_cold. With the pair's 0.13 pF of gate and the emitter's 5 kohm a change of
+* pair settles in a few ns, and the 4 fC of channel charge is gone as fast. The gates draw no
+* current, so the on resistance adds no offset. An off switch sees only the mV between two
+* emitters, and its junctions leak about 20 pA at 125 C (ff), under 1 uV on an emitter.
 xpa ina pair_sel_b ea vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xpb inb pair_sel_b eb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xpc ina pair_sel ec vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5

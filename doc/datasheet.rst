@@ -33,7 +33,7 @@ Pins
      - held low until both supplies are final, across at least one rising clock edge
    * - cal_req
      - in
-     - a rising edge while calibrated starts a new search; at least two clock periods wide, ignored during the wait cycles and during a search
+     - a rising edge while idle starts a search of both pairs; at least two clock periods wide, ignored during the wait cycles and during a search
    * - trim_load
      - in
      - level; while high the code comes from ``trim_code5..0`` and ``trim_half``, no search runs and ``done`` is high
@@ -43,6 +43,9 @@ Pins
    * - fd
      - in
      - output mode, 1 for the fully differential output; taken when reset is released and when a ``cal_req`` is accepted, never on its own edge
+   * - pair
+     - in
+     - sensing pair, 0 for xqa and xqb, 1 for xqc and xqd; applied three rising edges after it moves, or at the end of a search
    * - vmid
      - in
      - mid-supply reference for the comparator
@@ -54,7 +57,7 @@ Pins
      - second output of the differential mode, connected only while ``done`` is high in that mode, open in the single-ended mode
    * - done, code5..0, half
      - out
-     - calibration finished, and the code applied (``code5`` is the sign)
+     - the selected pair has a code and no search runs, and the code applied (``code5`` is the sign)
 
 Operating conditions
 --------------------
@@ -88,7 +91,7 @@ Operating conditions
 Sequence
 --------
 
-``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle, takes the sign at code 0 in cycle 5, resolves the five magnitude bits MSB first in cycles 6 to 10, and in cycle 11 applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, and it is never strobed after ``done``. ``vout`` is connected once ``done`` is high. A ``cal_req`` after ``done`` restarts at cycle 5 with ``done`` low, because the bias is already up.
+``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle, takes the sign at code 0 in cycle 5, resolves the five magnitude bits MSB first in cycles 6 to 10, and in cycle 11 applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, and it is never strobed after ``done``. ``vout`` is connected once ``done`` is high. At power-up only the pair that ``pair`` selects when reset is released is searched. A ``cal_req`` after ``done`` searches both pairs without the wait, because the bias is already up, and ``done`` rises 13 cycles after the edge that accepts it. The second sensing pair has its own section below.
 
 With the half step on, the correction lies in the middle of the interval that the search found, so the quantisation residual is at most half a step. For example, an offset of +1.0 °C at a step of 0.30 °C gives a code of sign 1, magnitude 3, and a correction of -3.5 steps (-1.05 °C), leaving -0.05 °C.
 
@@ -249,7 +252,7 @@ With ``fd`` high the output is ``vout - voutn``. hv_core then turns on a second 
 
 Each output is a resistive load to the tap, so the common mode needs no loop. It is the tap, near vdda/2, plus the two stages' current mismatch times R_L, and the DAC does not correct it. ``voutn`` is connected once ``done`` is high in differential mode, and is left open in single-ended mode.
 
-The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, and never on an edge of ``fd`` alone, because a search started by it could run while the monitored block is hot and would then null the real difference. To change the mode, set ``fd`` no later than ``cal_req`` rises and raise ``cal_req`` while ``done`` is high and the monitored block is idle. The request is accepted on the third rising clock edge. The search that changes the mode waits one cycle for the second stage to turn on or off, then takes the sign and five bits, and ``done`` rises 7 cycles after the accepting edge (6 when the mode stays). For example, with ``fd`` raised at any time after power-up, a ``cal_req`` raised 2 µs after ``done`` gives ``done`` again about 10 µs later, and ``voutn`` carries the differential output from then on.
+The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, and never on an edge of ``fd`` alone, because a search started by it could run while the monitored block is hot and would then null the real difference. To change the mode, set ``fd`` no later than ``cal_req`` rises and raise ``cal_req`` while ``done`` is high and the monitored block is idle. The request is accepted on the third rising clock edge. The search that changes the mode waits one cycle for the second stage to turn on or off, then takes the sign and five bits, and ``done`` rises 14 cycles after the accepting edge (13 when the mode stays), because a request searches both pairs. For example, with ``fd`` raised at any time after power-up, a ``cal_req`` raised 2 µs after ``done`` gives ``done`` again about 17 µs later, and ``voutn`` carries the differential output from then on.
 
 .. list-table::
    :header-rows: 1

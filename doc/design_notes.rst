@@ -435,3 +435,31 @@ Held codes as operating points
 The first CI run with the differential mode (commit b97917d) took 11077 s of CPU time, 185 minutes, against the 150 that CI may use. The 33 calibration runs took 4878 s and the 19 drift runs 4339 s, timed from the first to the last file of each run folder. Each held code was its own transient from a supply ramp, because d_cosim allows one transient a session: four a calibration run and twelve (twenty-four at the corners) a drift run, each about 1000 time points of which 400 are the ramp. Stopping the clock once the trim code was applied saved a fifth of the points but only a tenth of the time, and a longer maximum step in the calibration transient saved nothing measurable, so neither was kept.
 
 The held codes now come from operating points. The bench writes a copy of hunvelt.spice with the SAR's co-simulator and bridges taken out and a source on each of its ten outputs, set to the searched code with ``done`` high. Every other element stays in its place, so a mismatch sample draws the same devices, and with no co-simulator one ngspice session runs every operating point: both modes, base and heated, at one temperature. On the fifth mismatch sample and at ss_cold and ff_hot the gains agreed with those of the held transients to four or five digits, and every held output agrees with its calibrated output within the 2 mV that the bench allows. The held outputs are now the settled values: the transient read 6 us after the ramp was still 77 uV (0.001 °C) short at 27 °C and up to 160 uV at 125 °C, so the printed offsets moved by that much and the drift figures by less than 1e-5 °C/°C. Each operating point needs ngspice's gmin stepping, and the bench fails if the log reports that one did not converge.
+
+Second pair's mux at the OTA gates
+----------------------------------
+The second pair switches the OTA gates, not the transducers, so all four transducers stay biased and a change of pair is only a step at the OTA input. The four NMOS switches are W=2 L=0.5 with their gates at vdda or vss. They carry no DC current, so their on resistance adds no offset and nothing to the drift, and on the extracted core at tt the pair-1 figures of the gain, func, noise and drift benches on the nominal die came out the same as pair 0's to the printed digit. The input pair's gates moved from ea and eb to new nets ina and inb, so the bench stimulus that plants an input offset now finds the input devices by the gate net ina, and the test netlists in tests/cases were given the mux.
+
+Requests while done is low
+--------------------------
+The SAR judged a ``cal_req`` by a synchronised copy of ``done``, so that a request raised in the last search cycles would not start a second search. With two pairs, a change to a pair that has had no search since reset holds ``done`` low, and such a request would then never be accepted. The request check now uses a synchronised copy of the idle state (no search and no wait cycle), which equals ``done`` everywhere else. The logic bench has cases for a request accepted with ``done`` low on either pair, and a planted return to the old check fails them.
+
+A request searches both pairs
+-----------------------------
+A ``cal_req`` now takes 13 cycles (14 with a change of mode), because it searches pair 0, waits one cycle while the OTA input steps to pair 1 at code 0, and then searches pair 1. The 255 cases of the logic bench that held a request expected 6 or 7 cycles, and 145 of them failed on the first RTL with the new search before the testbench's model was given both searches. The idd bench's window after the differential request moved from 11.5 to 18.5 us after the request for the same reason.
+
+Whole-circuit runs past ngspice's time guard
+--------------------------------------------
+The first runs of the calibration and idd benches with the new plan stopped at the 600 s guard that the benches put on each ngspice run. Those were run with the mismatch samples of two benches and five other benches at once, about 24 processes on 8 cores, where a 55 us transient took three times its time alone. The guard is there to stop a hung run, not to judge speed, so it is now 1800 s.
+
+Output step at a change of pair read from the done step
+-------------------------------------------------------
+The first cut of the calibration bench read the output step of a change of pair from the ``pair`` edge, which came 0.25 us after ``done`` rose, so it read the tail of the output's own settling after ``done`` and printed 9.9 mV. The pin now moves 1.25 us after ``done``, the step is read from the clock edge that applies the pair's code, and the settling time from the pin edge adds the synchroniser's 2.75 us. On the nominal die at tt the output then moves by 0.2 mV and never leaves the 1 mV band.
+
+Settling read that dropped its last sample
+------------------------------------------
+The first ``settle_time`` asked for a sample at exactly the end of its window, and its unit test failed because 1000 × 1e-9 is a hair above 1e-6 in floating point. The window now needs samples past its end, which a transient that runs beyond the read always has, and the settling is judged on the samples inside it.
+
+Metal 3 notch between two vdda vias in hv_core
+----------------------------------------------
+The wider feeds row (six devices and two dummies) moved the input pair's row so that each pair dummy's gate stub landed 0.405 um from the inner terminal of the feed dummy below it, both on the vdda bus. The two via pads left a 0.005 um gap, which KLayout (m3.2, 4 errors) and Magic (8 errors) flagged as metal 3 spacing. The layout script now covers two stubs of one bus that land less than 0.7 um apart with one patch of metal 2 and metal 3.
