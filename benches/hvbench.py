@@ -614,6 +614,9 @@ CORNER_PLAN = Plan(list(SAMPLE_PLAN.searches.values()) + [Search("fd_pair1", Tru
                    done=SAMPLE_PLAN.done + [(36.5, 0), (50.5, 1)], end=54.9,
                    pair_applied=SAMPLE_PLAN.pair_applied)
 
+# relative tolerance of the calibration transient, whose figures are decisions and settled levels
+SEARCH_RELTOL = 1e-3
+
 # a change of pair is read from the pin edge until vout stays within this band of its final value
 PAIR_STEP_BAND_V = 1e-3
 
@@ -639,7 +642,11 @@ def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=None):
     sensed_K_v just before the strobe of that search's trial K (0 for the sign).
     """
     at = lambda time: ramp + time * 1e-6
-    lines = [".control", "set num_threads=1"]
+    # This transient decides codes and reads settled levels; the held codes' operating points
+    # keep the project's reltol of 1e-4. With 1e-3 here a mismatch sample at tt made the same
+    # three codes and the same reads to 0.1 uV, with 40 % fewer time points and 2.7 times less
+    # CPU time (doc/design_notes.rst, "Calibration transient at a reltol of 1e-3").
+    lines = [".control", "set num_threads=1", f"option reltol={SEARCH_RELTOL}"]
     lines += offset.lines(CORE_OF_HUNVELT) if offset else []
     saved = ["v(done)", "v(vout)", "v(voutn)", "v(vmid)", f"v({AFE_OF_HUNVELT}.vo)",
              f"v({AFE_OF_HUNVELT}.von)", "v(xdut.fd_mode)", "v(xdut.pair_mode)"]

@@ -463,3 +463,11 @@ The first ``settle_time`` asked for a sample at exactly the end of its window, a
 Metal 3 notch between two vdda vias in hv_core
 ----------------------------------------------
 The wider feeds row (six devices and two dummies) moved the input pair's row so that each pair dummy's gate stub landed 0.405 um from the inner terminal of the feed dummy below it, both on the vdda bus. The two via pads left a 0.005 um gap, which KLayout (m3.2, 4 errors) and Magic (8 errors) flagged as metal 3 spacing. The layout script now covers two stubs of one bus that land less than 0.7 um apart with one patch of metal 2 and metal 3.
+
+CI past its CPU budget with the second pair
+-------------------------------------------
+The first CI run with the second pair (commit 4490fbe) ended in SIGNOFF PASS for every configuration, but ``make test`` took 2144 s of wall time and 12206 s of CPU time, 203 minutes against the 150 that CI may use. The calibration transient had grown to hold three searches on a mismatch sample (37.9 us from the ramp) and four at a corner (55.9 us). Each deck of that run, rerun alone on an idle machine, took 138 s of CPU for a calibration sample, 177 s for a calibration corner, 131 s and 58 s for the drift bench's corner and sample transients, 70 s for each of the startup bench's two power-ups and 146 s for the idd bench; under CI's eight parallel runs each took about 1.3 to 1.7 times as long. A sample's transient had 12112 time points, about 300 for each microsecond of searching and 150 to 200 for each idle microsecond, most of them within a few ns of the clock edges with steps down to 2 ps.
+
+Calibration transient at a reltol of 1e-3
+-----------------------------------------
+The calibration transient (calib, drift and startup benches) now runs at a relative tolerance of 1e-3, set in its own control block, while every held code's operating point, and every other bench, keeps the project's 1e-4. The transient's figures are the comparator's decisions and output levels read after they have settled, and the gains, drift and noise come from operating points. On mismatch sample 1 at tt the transient took 7445 time points in place of 12112 and 51 s of CPU in place of 136 s alone. ``signoff sim signoff/hunvelt.toml calib --corner tt`` then ran the nominal die and the 30 mismatch samples at tt, and against the CI run of commit 4490fbe every search of all 31 dies kept its code, every residual and offset before trim moved by at most 1e-6 °C, and the output step at the change of pair, read from the waveform, moved by at most 0.09 mV and its settling time by at most 9 ns. That run took 2912 s of CPU for the 31 dies with their held codes.
