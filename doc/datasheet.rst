@@ -98,7 +98,7 @@ With the half step on, the correction lies in the middle of the interval that th
 Characteristics
 ---------------
 
-Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with hv_cmpsel, the level shifters and the output switches as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 39265fb. The table holds the single-ended mode, and the differential mode has its own section below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with hv_cmpsel, the level shifters and the output switches as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit b9dca0b. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -136,27 +136,27 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - three extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
-     - 0.042
-     - 0.042
+     - 0.043
+     - 0.043
      - 0.134
      - three extracted, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.009
-     - 0.205
+     - 0.007
+     - 0.184
      - three extracted, calib bench
    * - offset before trim (°C)
      - printed
      - 0.197
      - 0.050
-     - 0.311
+     - 0.313
      - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -2.71
-     - 3.23
+     - -1.99
+     - 2.21
      - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02 (stretch 0.005)
@@ -167,8 +167,8 @@ Every analog figure below comes from benches that simulate the extracted netlist
    * - ambient drift, 16 mismatch samples at tt (°C/°C)
      - ≤ 0.02
      -
-     - 0.00014
-     - 0.0023
+     - 0.00029
+     - 0.0030
      - three extracted, drift bench
    * - bias start-up and calibration (cycles of 1 MHz)
      - ≤ 16
@@ -184,7 +184,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - three extracted, .noise at tt
    * - analog supply current at 3.3 V after calibration (µA)
      - ≤ 170
-     - 99.9
+     - 110.1
      -
      -
      - three extracted, idd bench
@@ -230,7 +230,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 8.36 (ss, 125 °C)
      - 9.93
      - three extracted, gain bench
-   * - logic testbench failures (255 cases), outputs unknown after reset
+   * - logic testbench failures (369 cases), outputs unknown after reset
      - 0, 0
      - 0, 0
      -
@@ -238,12 +238,12 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - RTL in Icarus, logic bench
    * - SAR route violations, worst setup and hold slack (ns)
      - 0, ≥ 0
-     - 0, 8.44, 0.10
+     - 0, 8.22, 0.10
      -
      -
      - routed layout, flow bench
 
-The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 % (about 1e-12 % at tt in either mode in the CI run of 39265fb).
+The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 %. In the CI run of commit b9dca0b it was 0.0042 % at tt in the single-ended mode and 0.0043 % in the differential one, against about 1e-12 % before the pair switches, which are such devices in series with the OTA gates.
 
 Differential output
 -------------------
@@ -297,26 +297,26 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.016
-     - 0.183
+     - 0.006
+     - 0.218
      - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -2.94
-     - 3.05
+     - -2.29
+     - 2.05
      - three extracted, calib bench
    * - output common mode (vout + voutn)/2 - vmid after calibration (mV)
      - printed
-     - 24.2
-     - 5.4
-     - 41.8
+     - 23.8
+     - 4.8
+     - 41.6
      - three extracted, calib bench
    * - output common mode, 30 mismatch samples at tt (mV)
      - printed
      -
-     - -12.1
-     - 56.0
+     - -12.8
+     - 58.1
      - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
@@ -332,7 +332,7 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
      - three extracted, .noise of vo - von at tt
    * - analog supply current at 3.3 V after calibration (µA)
      - ≤ 170
-     - 140.3
+     - 150.6
      -
      -
      - three extracted, idd bench
@@ -349,7 +349,151 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
      - 0.317
      - three extracted, gain bench
 
-The figures come from the same CI run as the table above, each from the differential search's own code: the calibration and drift benches hold both searches in one transient, the power-up search in single-ended mode and then ``fd`` and a ``cal_req``. On the nominal die the differential offset before trim is within 0.001 °C of zero at every corner, so the search ends at +0.5 steps and leaves half a step, the largest residual that the rounding allows.
+The figures come from the same CI run as the table above, each from the differential search's own code on the first pair. The calibration and drift benches hold every search in one transient: the power-up search in differential mode, then ``fd`` low and a ``cal_req`` that searches both pairs single-ended, a change of pair, and at the corners ``fd`` high and a second ``cal_req``. On the nominal die the differential offset before trim is within 0.001 °C of zero at every corner, so the search ends at +0.5 steps and leaves half a step, the largest residual that the rounding allows.
+
+Second sensing pair
+-------------------
+
+Transducers xqc and xqd sense a second pair of points, each with its own 5 µA feed. All four transducers stay biased in every mode, and four NMOS switches (W = 2 µm, L = 0.5 µm) connect the OTA's input gates to xqa and xqb or to xqc and xqd under ``pair_sel``. The switches carry no current, so their on-resistance (1.5 kΩ at ss_cold) adds no offset, gain error or drift, and a change of pair is only a step at the OTA's input. In hv_core each end holds one transducer of each pair side by side, so each pair spans the full height of the cell (doc/floorplan.rst). The second pair's feeds add 10 µA to the supply current.
+
+The pin ``pair`` selects the pair, 0 for xqa and xqb and 1 for xqc and xqd. The SAR keeps a code and a valid flag for each pair and drives ``pair_sel`` through a level shifter, so the analog side never sees the pin. At power-up it searches only the pair that ``pair`` selects when reset is released, and calibration still ends at cycle 11. A ``cal_req`` searches both pairs in the mode that ``fd`` selects, pair 0 first, with one wait cycle between them while the OTA input steps to pair 1, and then applies the selected pair's code. To calibrate both pairs, raise ``cal_req`` once while both monitored blocks are idle. To read the other pair, change ``pair``: after its two-flop synchroniser the other pair's code and ``pair_sel`` are applied on one clock edge, with ``done`` high. ``code5..0`` and ``half`` always show the code applied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - pairs searched
+     - ``done`` and the output
+   * - power-up
+     - the pair that ``pair`` selects when reset is released
+     - ``done`` rises at cycle 11
+   * - ``cal_req``
+     - pair 0, one wait cycle, then pair 1, in the mode that ``fd`` selects
+     - ``done`` low from the accepting edge; it rises 13 cycles later (14 with a change of mode) with the selected pair's code
+   * - ``pair`` changed, the new pair has a code
+     - none
+     - its code and ``pair_sel`` are applied on the third rising edge after the pin moves; ``done`` stays high
+   * - ``pair`` changed, the new pair has had no search since reset
+     - none
+     - ``done`` falls on the third rising edge and the output switches open, until a ``cal_req``
+   * - ``pair`` changed during a search
+     - the search goes on
+     - the change is applied at the search's end, as above
+
+The figures below come from the CI run of commit b9dca0b, each from the second pair's own search. At each corner the calibration transient holds a power-up search in differential mode on pair 0, a ``cal_req`` that searches both pairs single-ended, a change of pair, and a ``cal_req`` that searches both pairs differentially; a mismatch sample runs the first three. On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each figure equals the first pair's to the printed digit, and a change of pair moves the output by a fraction of a mV. The time from the ``pair`` edge is then the synchroniser's 2.75 µs, after which the output never leaves the 1 mV band. In the mismatch samples each pair's transducers, feeds and switches are their own draw and the two codes differ; the output steps by up to 34.6 mV and is within 1 mV of its final value 1.43 µs after the edge that applies the new code. The drift of the second pair is judged at the corners; the 16 drift samples run the first pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - parameter
+     - limit
+     - typical
+     - min
+     - max
+     - source
+   * - sensitivity (mV/°C)
+     - 60 to 120
+     - 82.64
+     - 78.30
+     - 88.99
+     - three extracted, gain bench
+   * - gain asymmetry, calibrated code (%)
+     - ≤ 5
+     - 0.005
+     - 0.005
+     - 0.019
+     - three extracted, gain bench
+   * - gain asymmetry, code +31 (%)
+     - ≤ 5
+     - 0.39
+     - 0.39
+     - 0.61
+     - three extracted, gain bench
+   * - gain asymmetry, code -31 (%)
+     - ≤ 5
+     - 0.65
+     - 0.65
+     - 0.84
+     - three extracted, gain bench
+   * - residual offset after calibration (°C)
+     - ≤ 0.3
+     - 0.043
+     - 0.043
+     - 0.134
+     - three extracted, calib bench
+   * - residual offset, 30 mismatch samples at tt (°C)
+     - ≤ 0.3
+     -
+     - 0.001
+     - 0.179
+     - three extracted, calib bench
+   * - offset before trim, 30 samples, 3σ bounds (°C); the first pair's are -1.99 and 2.21
+     - printed
+     -
+     - -2.06
+     - 2.28
+     - three extracted, calib bench
+   * - ambient drift after calibration at 27 °C (°C/°C)
+     - ≤ 0.02
+     - 0.00048
+     - 0.00035
+     - 0.00071
+     - three extracted, drift bench
+   * - input-referred noise, 1 Hz to 10 kHz (°C rms)
+     - ≤ 0.02
+     - 0.0065
+     -
+     -
+     - three extracted, .noise at tt
+   * - 2 °C step through the whole circuit (mV/°C)
+     - 60 to 120
+     - 82.66
+     - 78.32
+     - 89.02
+     - three extracted, func bench
+   * - residual offset after calibration, differential mode (°C)
+     - ≤ 0.3
+     - 0.154
+     - 0.149
+     - 0.159
+     - three extracted, calib bench
+   * - 2 °C step through the whole circuit, differential mode (mV/°C)
+     - 60 to 120
+     - 77.34
+     - 73.49
+     - 83.15
+     - three extracted, func bench
+   * - bias start-up and calibration with ``pair`` high (cycles of 1 MHz)
+     - ≤ 16
+     - 11
+     - 11
+     - 11
+     - three extracted, startup bench
+   * - output step at a change of pair, nominal die (mV)
+     - printed
+     - 0.20
+     - 0.17
+     - 0.28
+     - three extracted, calib bench
+   * - output step at a change of pair, 30 mismatch samples at tt (mV)
+     - printed
+     -
+     - 1.44
+     - 34.6
+     - three extracted, calib bench
+   * - from the ``pair`` edge until ``vout`` stays within 1 mV of its final value, nominal die (µs)
+     - printed
+     - 2.75
+     - 2.75
+     - 2.75
+     - three extracted, calib bench
+   * - the same, 30 mismatch samples at tt (µs)
+     - printed
+     -
+     - 2.86
+     - 4.18
+     - three extracted, calib bench
 
 Model records
 -------------
@@ -423,8 +567,8 @@ Three analog blocks are drawn, each by one Magic script that places the kit's de
      - size (µm)
      - matching
    * - hv_core
-     - 267.7 × 417.4
-     - transducers at the two ends, input pair, both stages' mirrors and loads common-centroid with dummies in shared arrays, DAC units in a symmetric 8 × 8 array, divider and both R_L from identical segments
+     - 273.1 × 431.2
+     - one transducer of each pair at each end, the two pairs side by side, input pair, both stages' mirrors and loads common-centroid with dummies in shared arrays, DAC units in a symmetric 8 × 8 array, divider and both R_L from identical segments
    * - hv_comp
      - 56.0 × 157.8
      - preamp pair A B B A with dummies in its isolated p-well, StrongARM and SR latch mirrored about one axis, loads interleaved, MIM capacitors side by side
@@ -436,7 +580,7 @@ hv_cmpsel, the level shifters, the output switches and the top level are not dra
 
 .. figure:: hv_core_layout.png
 
-   hv_core as drawn by ``layout/hv_core.tcl`` (xqa at the bottom).
+   hv_core as drawn by ``layout/hv_core.tcl`` (xqa and xqc at the bottom, xqb and xqd at the top).
 
 .. figure:: hv_comp_layout.png
 

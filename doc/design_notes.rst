@@ -471,3 +471,7 @@ The first CI run with the second pair (commit 4490fbe) ended in SIGNOFF PASS for
 Calibration transient at a reltol of 1e-3
 -----------------------------------------
 The calibration transient (calib, drift and startup benches) now runs at a relative tolerance of 1e-3, set in its own control block, while every held code's operating point, and every other bench, keeps the project's 1e-4. The transient's figures are the comparator's decisions and output levels read after they have settled, and the gains, drift and noise come from operating points. On mismatch sample 1 at tt the transient took 7445 time points in place of 12112 and 51 s of CPU in place of 136 s alone. ``signoff sim signoff/hunvelt.toml calib --corner tt`` then ran the nominal die and the 30 mismatch samples at tt, and against the CI run of commit 4490fbe every search of all 31 dies kept its code, every residual and offset before trim moved by at most 1e-6 °C, and the output step at the change of pair, read from the waveform, moved by at most 0.09 mV and its settling time by at most 9 ns. That run took 2912 s of CPU for the 31 dies with their held codes.
+
+Mismatch samples redrawn by the second pair
+-------------------------------------------
+The second pair's transducers, feeds, switches and shifter add devices throughout the netlists, so the 30 calibration samples and the 16 drift samples of the CI run of commit b9dca0b are other dies than those of 39265fb, with the same seeds. The worst single-ended residual of the 30 fell from 0.205 °C to 0.184 °C (sample 26) and the worst differential one rose from 0.183 °C to 0.218 °C (sample 14, a code of +3.5 steps on an offset of -0.87 °C, one step past the interval that holds the offset: a decision near its trip point). The second pair's worst is 0.179 °C (sample 13). The spread of the single-ended offset before trim narrowed from 3σ bounds of -2.71 and 3.23 °C to -1.99 and 2.21 °C, which is within what 30 draws allow. The worst drift sample moved from 0.0023 to 0.0030 °C/°C. The noise bench's share of negative noise from fully-on 5 V NMOS devices rose from about 1e-12 % to 0.004 %, because the pair switches are such devices at the OTA gates; the bench fails above 1 %.

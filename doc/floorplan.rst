@@ -82,7 +82,7 @@ The extracted netlist is flat and renumbers devices, so the transducers come out
 Checks
 ~~~~~~
 
-``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics. It holds pair_sel low, nulls the core at its own code, and heats xqa and then xqb by 1 °C in its own operating point. The figures below are from ``signoff run signoff/hv_core.toml`` on a working copy, not CI: commit 9ff04b9 with the second pair drawn by this script, run with ``-j 2``. It ended in ``SIGNOFF PASS``. The sensitivities are the same as those of the CI run of commit 39265fb without the second pair, to the printed digit:
+``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics. It holds pair_sel low, nulls the core at its own code, and heats xqa and then xqb by 1 °C in its own operating point. The figures below are from ``signoff run signoff/hv_core.toml`` in the CI run (``.ci/run`` on a clean clone) of commit b9dca0b, with the second pair drawn by this script. It ended in ``SIGNOFF PASS``. The sensitivities are the same as those of the CI run of commit 39265fb without the second pair, to the printed digit:
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +118,7 @@ Checks
      - 1, 0
      - 1, 1
 
-No bench of the project heats the second pair yet. One hand-made deck, not in the project, took the core bench's tt deck on the extracted netlist at the same code, with pair_sel high, and heated xqc and then xqd by 1 °C. It gave +82.63 and -82.64 mV on vout. With pair_sel low, the same heating left vout unchanged to the printed 10 µV.
+The core bench heats the first pair only. The gain bench of hunvelt.toml heats xqc and then xqd with pair_sel high, on the same extracted netlist with hv_comp and hv_bias extracted too, and in the same CI run it gave the second pair the first pair's sensitivity and gain asymmetry at every corner to the printed digit (doc/datasheet.rst, "Second sensing pair").
 
 hv_comp
 -------

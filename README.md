@@ -66,9 +66,9 @@ In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the c
 
 ## Results
 
-Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit 39265fb and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and all three end in SIGNOFF PASS; hunvelt.toml ends in SIGNOFF OPEN, because the 11 rows of the second sensing pair, which is not built yet, stand in `signoff/pending`. Every other row, single-ended and differential, is met. doc/datasheet.rst has the curves.
+Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit b9dca0b and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs; all four end in SIGNOFF PASS. `signoff/pending` lists the five blocks that are not drawn yet (hv_lsup, hv_lsdn, hv_outsw, hv_cmpsel and the top level hv_afe), whose locked limits belong to a later issue. doc/datasheet.rst has the curves.
 
-"three extracted" below means hv_core, hv_comp and hv_bias extracted. The model and its rows cover the single-ended mode only.
+"three extracted" below means hv_core, hv_comp and hv_bias extracted. The first table holds the single-ended mode on the first pair (xqa and xqb). The model and its rows cover that mode and pair only.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
@@ -81,16 +81,16 @@ Every analog bench simulates the extracted netlists of the three drawn blocks, h
 | DAC step (°C), printed | | 0.306 | 0.315 | 0.296 | gain | three extracted |
 | DAC range (°C), project row | ≥ 8 | 9.64 | 9.93 | 9.30 | gain | three extracted |
 | DAC range at 125 °C (°C), project rows | ≥ 8 | 8.80 | 8.36 | 9.17 (3.0 V) | gain | three extracted |
-| residual offset (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.134 | calib | three extracted |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.205 | | | calib | three extracted |
+| residual offset (°C) | ≤ 0.3 | 0.043 | 0.109 | 0.134 | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.184 | | | calib | three extracted |
 | residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.135 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics |
-| offset before trim (°C), printed | | 0.197 | 0.050 | 0.311 | calib | three extracted |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.71 / 3.23 | | | calib | three extracted |
+| offset before trim (°C), printed | | 0.197 | 0.050 | 0.313 | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -1.99 / 2.21 | | | calib | three extracted |
 | ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00048 | 0.00071 | 0.00035 | drift | three extracted |
-| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0023 | | | drift | three extracted |
-| calibration cycles | ≤ 16 | 11 | 11 | 11 | startup | three extracted |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0030 | | | drift | three extracted |
+| calibration cycles, power-up on either pair | ≤ 16 | 11 | 11 | 11 | startup | three extracted |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | three extracted |
-| analog supply current (µA) | ≤ 170 | 99.9 | | | idd | three extracted |
+| analog supply current (µA) | ≤ 170 | 110.1 | | | idd | three extracted |
 | 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.66 | 78.32 | 89.02 | func | three extracted |
 | bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.74 / 0 | 2.60 / 0 | 2.66 / 0 | bias (hunvelt.toml and hv_bias.toml) | extracted bias |
 | bias settling before the first strobe, 1 µs / 100 µs ramp (µs), project row | ≤ 3 | 2.74 / 0 | 2.60 / 0 | 2.66 / 0 | bias | extracted bias |
@@ -98,13 +98,13 @@ Every analog bench simulates the extracted netlists of the three drawn blocks, h
 | linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0080 | 0.0059 | model | model |
 | worst residual over ±8 °C of offset (°C), project row | ≤ 0.3 | 0.159 | 0.163 | 0.155 | model | model |
 | half unit, smallest / largest (steps), project rows | 0.4 to 0.6 | 0.498 / 0.501 | 0.497 / 0.502 | 0.494 / 0.502 | model | model, DAC levels from three extracted |
-| logic testbench failures (255 cases) | 0 | 0 | | | logic | RTL, Icarus |
+| logic testbench failures (369 cases) | 0 | 0 | | | logic | RTL, Icarus |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL, Icarus |
 | detailed-route violations | 0 | 0 | | | flow | routed layout |
-| setup / hold slack, slow corner (ns) | ≥ 0 | 8.44 / 0.58 | | | flow | routed layout |
-| setup / hold slack, fast corner (ns) | ≥ 0 | 9.62 / 0.10 | | | flow | routed layout |
+| setup / hold slack, slow corner (ns) | ≥ 0 | 8.22 / 0.58 | | | flow | routed layout |
+| setup / hold slack, fast corner (ns) | ≥ 0 | 9.59 / 0.10 | | | flow | routed layout |
 
-The differential mode (`fd` high), each figure from that mode's own search:
+The differential mode (`fd` high) on the first pair, each figure from that mode's own search:
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
@@ -114,28 +114,50 @@ The differential mode (`fd` high), each figure from that mode's own search:
 | gain asymmetry, code -31 (%) | ≤ 5 | 0.025 | 0.019 | 0.036 | gain | three extracted |
 | DAC step (°C), printed | | 0.308 | 0.317 | 0.297 | gain | three extracted |
 | residual offset (°C) | ≤ 0.3 | 0.155 | 0.160 | 0.149 | calib | three extracted |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.183 | | | calib | three extracted |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.94 / 3.05 | | | calib | three extracted |
-| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 24.2 | 5.4 | 41.8 | calib | three extracted |
-| output common mode, 30 samples, min / max (mV), printed | | -12.1 / 56.0 | | | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.218 | | | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.29 / 2.05 | | | calib | three extracted |
+| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 23.8 | 4.8 | 41.6 | calib | three extracted |
+| output common mode, 30 samples, min / max (mV), printed | | -12.8 / 58.1 | | | calib | three extracted |
 | ambient drift (°C/°C) | ≤ 0.02 | 0.00016 | 0.00017 | 0.00013 | drift | three extracted |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0064 | | | noise | three extracted |
-| analog supply current (µA) | ≤ 170 | 140.3 | | | idd | three extracted |
+| analog supply current (µA) | ≤ 170 | 150.6 | | | idd | three extracted |
 | 2 °C step, whole circuit (mV/°C) | 60 to 120 | 77.34 | 73.49 | 83.15 | func | three extracted |
 
-At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.090 °C in the differential mode and 0.091 °C in the single-ended one.
+At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.071 °C in the differential mode and 0.087 °C in the single-ended one.
+
+The second pair (`pair` high, xqc and xqd), each figure from that pair's own search in its mode:
+
+| row | limit | tt | ss_cold | ff_hot | bench | from |
+|---|---|---|---|---|---|---|
+| sensitivity (mV/°C) | 60 to 120 | 82.64 | 78.30 | 88.99 | gain | three extracted |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.005 | 0.016 | 0.019 | gain | three extracted |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.39 | 0.39 | 0.61 | gain | three extracted |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.84 | 0.73 | gain | three extracted |
+| residual offset (°C) | ≤ 0.3 | 0.043 | 0.109 | 0.134 | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.179 | | | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed beside the first pair's -1.99 / 2.21 | | -2.06 / 2.28 | | | calib | three extracted |
+| ambient drift (°C/°C) | ≤ 0.02 | 0.00048 | 0.00071 | 0.00035 | drift | three extracted |
+| noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | three extracted |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.66 | 78.32 | 89.02 | func | three extracted |
+| residual offset, differential mode (°C) | ≤ 0.3 | 0.154 | 0.159 | 0.149 | calib | three extracted |
+| 2 °C step, whole circuit, differential mode (mV/°C) | 60 to 120 | 77.34 | 73.49 | 83.15 | func | three extracted |
+| calibration cycles, power-up with `pair` high | ≤ 16 | 11 | 11 | 11 | startup | three extracted |
+| output step at a change of pair, single-ended (mV), printed | | 0.20 | 0.17 | 0.28 | calib | three extracted |
+| from the `pair` edge until vout stays within 1 mV of its final value (µs), printed | | 2.75 | 2.75 | 2.75 | calib | three extracted |
+
+On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each pair-1 figure equals the pair-0 figure to the printed digit, and a change of pair moves the output by a fraction of a mV: the time from the pin is the synchroniser's 2.75 µs, after which the new code is applied and the output never leaves the 1 mV band. In the 30 mismatch samples each pair's transducers, feeds and switches are their own draw, so the two pairs' codes differ; the output then steps by up to 34.6 mV (sample 21) and is within 1 mV of its final value 1.43 µs after the applying edge, 4.18 µs after the pin edge. The first pair's drift samples (16) are the only drift samples; the second pair's drift row is judged at the corners.
 
 | drawn block | size (µm) | DRC (KLayout and Magic) | LVS | wiring | layout fault |
 |---|---|---|---|---|---|
-| hv_core | 267.7 × 417.4 | no violation | 133 devices, 14 ports match | 6828 fF | a pair finger on the wrong side, caught by LVS |
+| hv_core | 273.1 × 431.2 | no violation | 143 devices, 15 ports match | 7244 fF | a pair finger on the wrong side, caught by LVS |
 | hv_comp | 56.0 × 157.8 | no violation | 35 devices, 7 ports match | 769 fF | a latch device drawn with the other half's nets, caught by LVS |
 | hv_bias | 242.5 × 347.4 | no violation | 93 devices, 5 ports match | 3879 fF | none |
 
-CI of commit 39265fb: `make test` took 1174 s of wall time and 6562 s (109 min) of CPU time on this 8-core machine, against 1015 s and 100 CPU-minutes before the differential mode. Timed from the first to the last file of each run folder, the 33 calibration runs took about 52 minutes and the 19 drift runs about 26. Each calibration run now holds two searches in one transient, the power-up search in single-ended mode and then a `cal_req` in differential mode, and both modes' gains come from operating points of the same mismatch draw (doc/design_notes.rst, "Held codes as operating points"). The first CI run with the differential mode, on commit b97917d, still held each code in a transient of its own and took 185 CPU-minutes.
+CI of commit b9dca0b: `make test` took 1011 s of wall time and 5735 s (96 min) of CPU time on this 8-core machine, against 1174 s and 109 CPU-minutes before the second pair. The first CI run with the second pair, on commit 4490fbe, took 2144 s and 203 CPU-minutes: each calibration run now holds three searches on a mismatch sample and four at a corner, and the startup bench powers up twice. The calibration transient, whose figures are decisions and settled levels, now runs at a reltol of 1e-3 while every operating point keeps 1e-4; between the two runs every figure of hunvelt.toml kept its value but one, which moved by 1e-6 °C (doc/design_notes.rst, "Calibration transient at a reltol of 1e-3").
 
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
-The flow takes hv_sar (2008 µm² of cells after routing, 57 % of a 70 µm × 70 µm die) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
+The flow takes hv_sar (3088 µm² of cells after routing, 435 µm² of them fill cells, 88 % of the 3523 µm² core of a 70 µm × 70 µm die) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
 
 ## Running it
 
@@ -180,6 +202,6 @@ The project also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Magi
 | flow/ | the OpenROAD flow's configuration, constraints and script for hv_sar |
 | model/ | the Python model of errors and noise, and its records |
 | benches/ | ngspice decks and the Python command benches, with their shared `hvbench.py`; crossings.toml adds the corners of the crossings run |
-| signoff/ | hunvelt, hv_core, hv_comp and hv_bias .limits.toml (copies of the locked limits), hunvelt.toml, hv_core.toml, hv_comp.toml, hv_bias.toml, pending |
+| signoff/ | copies of the locked limits (.limits.toml of hunvelt, hv_core, hv_comp and hv_bias, and of hv_afe, hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw, which are not drawn yet), hunvelt.toml, hv_core.toml, hv_comp.toml, hv_bias.toml, pending |
 | tests/ | unit tests, the SAR testbenches (`tests/rtl`), fault patches (`tests/faults`) and project-written inputs (`tests/cases`) |
 | doc/ | datasheet.rst and its plots (made by plots.py), floorplan.rst, design_review.rst, design_notes.rst |
