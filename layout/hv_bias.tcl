@@ -213,16 +213,9 @@ proc pnp {name emitter} {
     global y x_start
     set x0 [expr {$x_start + 20.0}]
     set y_cell [expr {$y + 1.0}]
-    box values $x0 $y_cell $x0 $y_cell
-    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
     set y [expr {$y_cell + 8.0}]
     set height [channel $name $y [list vss $emitter]]
-    rect li [expr {$x0 + 5.5}] [expr {$y_cell + 3.0}] [expr {$x0 + 6.5}] [expr {$y_cell + 3.7}]
-    via1 [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
-    stub $name $emitter [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
-    mcon [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
-    via1 [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
-    stub $name vss [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    pnp_cell $name $name $emitter $x0 $y_cell
     set y [expr {$y + $height + 2.0}]
 }
 

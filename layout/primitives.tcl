@@ -67,6 +67,19 @@ proc place {key cx cy {orient 0}} {
     getcell $dev($key,def) $orient child 0 0 parent $cx $cy
 }
 
+# PNP transducer cell at x0 y_cell, its emitter and its base (at vss) brought up by the
+# calling script's stub onto the buses of channel name
+proc pnp_cell {name cell emitter x0 y_cell} {
+    box values $x0 $y_cell $x0 $y_cell
+    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $cell
+    rect li [expr {$x0 + 5.5}] [expr {$y_cell + 3.0}] [expr {$x0 + 6.5}] [expr {$y_cell + 3.7}]
+    via1 [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
+    stub $name $emitter [expr {$x0 + 3.35}] [expr {$y_cell + 3.35}]
+    mcon [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    via1 [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+    stub $name vss [expr {$x0 + 6.38}] [expr {$y_cell + 3.35}]
+}
+
 # guard ring on the centre line x1 y1 x2 y2, tied to its supply bus on the left side
 proc ring {x1 y1 x2 y2 diff contact} {
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {

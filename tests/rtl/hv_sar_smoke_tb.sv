@@ -81,6 +81,16 @@ module hv_sar_smoke_tb;
         #2200 rst_n = 1'b1;
     endtask
 
+    // a cal_req two cycles wide, then time for a search of both pairs and a mode change
+    task automatic short_request();
+        clear_counts();
+        @(posedge clk) #200 cal_req = 1'b1;
+        repeat (2) @(posedge clk);
+        #200 cal_req = 1'b0;
+        repeat (20) @(posedge clk);
+        #10;
+    endtask
+
     task automatic power_up_case(input real value);
         string detail;
         offset = value;
@@ -164,12 +174,7 @@ module hv_sar_smoke_tb;
         report("fd alone", fd_sel === 1'b0 && code === 6'b000111 && done === 1'b1,
                $sformatf("fd_sel %b code %b done %b", fd_sel, code, done));
         offset = 12.3;
-        clear_counts();
-        @(posedge clk) #200 cal_req = 1'b1;
-        repeat (2) @(posedge clk);
-        #200 cal_req = 1'b0;
-        repeat (20) @(posedge clk);
-        #10;
+        short_request();
         report("fd by cal_req",
                fd_sel === 1'b1 && strobes == 12 && code === expected(offset) && half && done &&
                strobe_errors == 0,
@@ -185,12 +190,7 @@ module hv_sar_smoke_tb;
         #10;
         report("pair with no code", pair_sel === 1'b1 && code === 6'b0 && half === 1'b0 && done === 1'b0,
                $sformatf("pair_sel %b code %b half %b done %b", pair_sel, code, half, done));
-        clear_counts();
-        @(posedge clk) #200 cal_req = 1'b1;
-        repeat (2) @(posedge clk);
-        #200 cal_req = 1'b0;
-        repeat (20) @(posedge clk);
-        #10;
+        short_request();
         report("cal_req with done low",
                pair_sel === 1'b1 && strobes == 12 && code === expected(second_offset) && half && done &&
                strobe_errors == 0,

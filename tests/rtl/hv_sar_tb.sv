@@ -878,22 +878,26 @@ module hv_sar_tb;
                     problem);
     endtask
 
-    // fd toggled in a reset of 12 cycles and left at released, with fd_sel high before it
-    task automatic fd_in_reset(input logic released, input int quarters);
+    // fd, or pair when toggle_pair, toggled in a reset of 12 cycles and left at released;
+    // for fd, with fd_sel high before it
+    task automatic pin_in_reset(input bit toggle_pair, input logic released, input int quarters);
         int first;
         int origin;
         string problem;
         begin_case(quarters);
-        enter_mode(1'b1, problem);
+        problem = "";
+        if (!toggle_pair)
+            enter_mode(1'b1, problem);
         into_cycle(600);
         rst_n = 1'b0;
         first = cycle + 1;
-        for (int number = 1; number <= 9; number++) begin
+        for (int number = 1; number <= 10; number++) begin
             at_cycle(first + number, 300);
-            fd = number % 2;
+            if (toggle_pair)
+                pair = number < 10 ? number % 2 : released;
+            else
+                fd = number < 10 ? number % 2 : released;
         end
-        at_cycle(first + 10, 300);
-        fd = released;
         at_cycle(first + 11, 750);
         rst_n = 1'b1;
         origin = cycle;
@@ -901,8 +905,9 @@ module hv_sar_tb;
         if (problem == "")
             problem = compare(first, "in reset", first, origin, 0, 11'b0);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17, released);
-        finish_case($sformatf("fd toggled in reset, %s at release", released ? "high" : "low"), problem);
+            problem = power_up_search(origin, origin + 17, fd);
+        finish_case($sformatf("%s toggled in reset, %s at release", toggle_pair ? "pair" : "fd",
+                              released ? "high" : "low"), problem);
     endtask
 
     // fd moved while trim_load is high, with a cal_req then too, and moved again
@@ -1073,6 +1078,19 @@ module hv_sar_tb;
         finish_case(name, problem);
     endtask
 
+    // Idle on pair which, both pairs coded by a cal_req when coded, else after a power-up
+    // on which alone; then mode is fd_sel and changed the cycle of a change 300 ns in.
+    task automatic idle_start(input logic which, input bit coded, inout string problem, output logic mode,
+                              output int changed);
+        if (coded)
+            calibrate(which, problem);
+        else
+            restart(which, fd_sel, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        changed = cycle;
+    endtask
+
     // pair moved to the other pair while idle and back 8 cycles later; coded runs a
     // cal_req first, else a power-up on from leaves the other pair with no code
     task automatic pair_idle(input string name, input logic from, input bit coded, input int quarters);
@@ -1081,13 +1099,7 @@ module hv_sar_tb;
         string problem;
         begin_case(quarters);
         problem = "";
-        if (coded)
-            calibrate(from, problem);
-        else
-            restart(from, fd_sel, problem);
-        mode = fd_sel;
-        into_cycle(300);
-        changed = cycle;
+        idle_start(from, coded, problem, mode, changed);
         pair = !from;
         at_cycle(changed + 8, 300);
         pair = from;
@@ -1106,15 +1118,9 @@ module hv_sar_tb;
         string problem;
         begin_pairs(first, second);
         problem = "";
-        if (coded)
-            calibrate(1'b0, problem);
-        else
-            restart(1'b0, fd_sel, problem);
+        idle_start(1'b0, coded, problem, mode, changed);
         if (problem == "" && (coded ? final_code(0) == final_code(1) : final_code(0) == 6'b0))
             problem = "the case needs code to move with pair_sel";
-        mode = fd_sel;
-        into_cycle(300);
-        changed = cycle;
         pair_moves = 0;
         joint_moves = 0;
         pair = 1'b1;
@@ -1161,13 +1167,7 @@ module hv_sar_tb;
         string problem;
         begin_case(quarters);
         problem = "";
-        if (coded)
-            calibrate(1'b0, problem);
-        else
-            restart(1'b0, fd_sel, problem);
-        mode = fd_sel;
-        into_cycle(300);
-        changed = cycle;
+        idle_start(1'b0, coded, problem, mode, changed);
         fd = !mode;
         pair = 1'b1;
         through_cycle(changed + 12);
@@ -1231,31 +1231,6 @@ module hv_sar_tb;
         finish_case(name, problem);
     endtask
 
-    // pair toggled in a reset of 12 cycles and left at released
-    task automatic pair_in_reset(input logic released, input int quarters);
-        int first;
-        int origin;
-        string problem;
-        begin_case(quarters);
-        problem = "";
-        into_cycle(600);
-        rst_n = 1'b0;
-        first = cycle + 1;
-        for (int number = 1; number <= 9; number++) begin
-            at_cycle(first + number, 300);
-            pair = number % 2;
-        end
-        at_cycle(first + 10, 300);
-        pair = released;
-        at_cycle(first + 11, 750);
-        rst_n = 1'b1;
-        origin = cycle;
-        through_cycle(origin + 17);
-        problem = compare(first, "in reset", first, origin, 0, 11'b0);
-        if (problem == "")
-            problem = power_up_search(origin, origin + 17, fd);
-        finish_case($sformatf("pair toggled in reset, %s at release", released ? "high" : "low"), problem);
-    endtask
 
     // Rst_n asserted delay ns into step of pair 1's search, with the pair pin moved to
     // released in reset. After the power-up the pin goes to the other pair, which has
@@ -1495,16 +1470,16 @@ module hv_sar_tb;
         fd_in_trim(-29);
         fd_in_trim(29);
 
-        fd_in_reset(1'b0, 4);
-        fd_in_reset(1'b1, -4);
+        pin_in_reset(1'b0, 1'b0, 4);
+        pin_in_reset(1'b0, 1'b1, -4);
 
         // sensing pairs
         for (int quarters = -34; quarters <= 34; quarters += 4)
             power_up_pair_high(quarters, 250 * (1 + (quarters + 36) % 3), 1'b0);
         power_up_pair_high(19, 750, 1'b1);
         power_up_pair_high(-26, 250, 1'b1);
-        pair_in_reset(1'b1, 11);
-        pair_in_reset(1'b0, -11);
+        pin_in_reset(1'b1, 1'b1, 11);
+        pin_in_reset(1'b1, 1'b0, -11);
 
         requested_pairs(20, -20, 1'b0);
         requested_pairs(-20, 20, 1'b1);
