@@ -153,7 +153,7 @@ On the nominal die the two pairs are drawn alike and have no mismatch, so at the
 | hv_comp | 56.0 × 157.8 | no violation | 35 devices, 7 ports match | 769 fF | a latch device drawn with the other half's nets, caught by LVS |
 | hv_bias | 242.5 × 347.4 | no violation | 93 devices, 5 ports match | 3879 fF | none |
 
-CI of commit b9dca0b: `make test` took 1011 s of wall time and 5735 s (96 min) of CPU time on this 8-core machine, against 1174 s and 109 CPU-minutes before the second pair. The first CI run with the second pair, on commit 4490fbe, took 2144 s and 203 CPU-minutes: each calibration run now holds three searches on a mismatch sample and four at a corner, and the startup bench powers up twice. The calibration transient, whose figures are decisions and settled levels, now runs at a reltol of 1e-3 while every operating point keeps 1e-4; between the two runs every figure of hunvelt.toml kept its value but one, which moved by 1e-6 °C (doc/design_notes.rst, "Calibration transient at a reltol of 1e-3").
+CI of commit b9dca0b: `make test` took 1011 s of wall time and 5735 s (96 min) of CPU time on this 8-core machine, against 1174 s and 109 CPU-minutes before the second pair. The first CI run with the second pair, on commit 4490fbe, took 2144 s and 203 CPU-minutes: each calibration run now holds three searches on a mismatch sample and four at a corner, and the startup bench powers up twice. The calibration transient, whose figures are decisions and settled levels, now runs at a reltol of 1e-3 while every operating point keeps 1e-4; between the two runs every figure of hunvelt.toml kept its value but one, which moved by 1e-6 °C (doc/design_notes.rst, "Calibration transient at a reltol of 1e-3"). Two later CI runs of the same benches, on commits 02d30d1 and 2d20b74, printed the same 234 figures of hunvelt.toml and took 108 and 127 CPU-minutes, so the CPU time of one piece of work varies by a third from run to run on this machine.
 
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
