@@ -31,7 +31,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdda 10
 vbiasmeter vdda vdda_bias 0
 
-xbias vdda_bias 0 vbp vbn vbd hv_bias
+xbias vdda_bias 0 vbp vbn vbd vdda_bias hv_bias
 
 * vbp load: replica pair device and 12 hv_core mirrors
 * The replica's gate and drain nodes ramp with the supply so that no junction is forward biased before vdda is up.

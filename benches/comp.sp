@@ -9,7 +9,7 @@ vana vdda 0 {vdd}
 vdg vdig 0 {vdig}
 
 * bias from the IP's own block
-xbias vdda 0 vbp vbn vbd hv_bias
+xbias vdda 0 vbp vbn vbd vdda hv_bias
 
 * strobe, high in the second half of each cycle, through hv_lsup
 vclk clk 0 pulse(0 {vdig} 0.5u 1n 1n {0.5u-1n} {period})

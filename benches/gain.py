@@ -8,8 +8,8 @@ CIRCUIT = """
 vsupply vdda 0 {vdd}
 vmid_source vmid_s 0 {vmid}
 rmid vmid_s vmid 1k
-xbias vdda 0 vbp vbn vbd hv_bias
-xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo fd_sel von pair_sel hv_core
+xbias vdda 0 vbp vbn vbd vdda hv_bias
+xcore vdda 0 vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vo fd_sel von pair_sel vdda hv_core
 xsel vdda 0 fd_sel vmid von inn hv_cmpsel
 xcomp vdda 0 vbn strobe vo inn cmp hv_comp
 cw_vo vo 0 20f

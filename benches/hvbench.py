@@ -361,14 +361,15 @@ AFE_PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
 def afe_circuit(corner, sign, magnitude, half, done, strobe_at=None, load="10p", fd=0, pair=0):
     """hv_afe with its code, mode and pair from pins through 1 kohm, the outputs loaded as the user may load them."""
     levels = code_sources(sign, magnitude, half, corner.vdig)
-    levels["done"] = corner.vdig * done
+    levels["connect"] = corner.vdig * done
     levels["fd_sel"] = corner.vdig * fd
-    levels["done_fd"] = corner.vdig * done * fd
+    levels["connect_fd"] = corner.vdig * done * fd
     levels["pair_sel"] = corner.vdig * pair
+    levels["ena_sel"] = corner.vdig
     lines = [f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
              f"vmid_source vmid_s 0 dc {corner.vdd / 2} ac 1", "rmid vmid_s vmid 1k",
-             "xafe vdda vdig 0 vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout "
-             "fd_sel done_fd voutn pair_sel hv_afe",
+             "xafe vdda vdig 0 vmid strobe sign mag4 mag3 mag2 mag1 mag0 half connect cmp vout "
+             "fd_sel connect_fd voutn pair_sel ena_sel hv_afe",
              f"cload vout 0 {load}", f"cloadn voutn 0 {load}", "ccmp cmp 0 10f"]
     for pin, volts in levels.items():
         lines += [f"v{pin} {pin}_s 0 {volts}", f"r{pin} {pin}_s {pin} 1k"]
@@ -443,14 +444,15 @@ def pin_source(edges, ramp, level):
     return "pwl(" + " ".join(points) + ")"
 
 
-def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd=((0, 0),), pair=((0, 0),), requests=()):
+def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd=((0, 0),), pair=((0, 0),), requests=(),
+                    ena=((0, 1),)):
     """hunvelt from a supply ramp: rst_n is released when both supplies are final.
 
     The clock runs through the ramp and reset, rising at every half microsecond
     mark, so the first edge after a release on a whole microsecond is cycle 1. It
     must run during reset, because Icarus applies the reset on a clock edge: the
     co-simulated rst_n starts at 0 with no falling edge. trim is (sign, magnitude,
-    half) from pins. fd and pair are (time, level) edges in seconds, the first at 0,
+    half) from pins. fd, pair and ena are (time, level) edges in seconds, the first at 0,
     and cal_req is raised for two periods at each time in requests.
     """
     release = ramp
@@ -465,7 +467,8 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd=((0, 0),), pai
              "rreset rst_s rst_n 1k",
              f"vrequest req_s 0 {pulses(requests, REQUEST_WIDTH, vdig)}", "rrequest req_s cal_req 1k",
              f"vfd fd_s 0 {pin_source(list(fd), ramp, vdig)}", "rfd fd_s fd 1k",
-             f"vpair pair_s 0 {pin_source(list(pair), ramp, vdig)}", "rpair pair_s pair 1k"]
+             f"vpair pair_s 0 {pin_source(list(pair), ramp, vdig)}", "rpair pair_s pair 1k",
+             f"vena ena_s 0 {pin_source(list(ena), ramp, vdig)}", "rena ena_s ena 1k"]
     pins = {"trim_load": 0, "trim_half": 0}
     pins.update({f"trim_code{bit}": 0 for bit in range(6)})
     if trim is not None:
@@ -478,7 +481,7 @@ def hunvelt_circuit(corner, ramp, trim=None, load=OUTPUT_LOAD, fd=((0, 0),), pai
         lines += [f"v{pin} {pin}_s 0 pwl(0 0 {ramp} {vdig * level})", f"r{pin} {pin}_s {pin} 1k"]
     lines += ["xdut vdda vdig 0 clk rst_n cal_req trim_load trim_code5 trim_code4 trim_code3 "
               "trim_code2 trim_code1 trim_code0 trim_half vmid vout done code5 code4 code3 "
-              "code2 code1 code0 half fd voutn pair hunvelt",
+              "code2 code1 code0 half fd voutn pair ena hunvelt",
               f"cload vout 0 {load}", f"cloadn voutn 0 {load}"]
     lines += [f"c{pin} {pin} 0 50f" for pin in CODE_PINS]
     return "\n".join(lines)
@@ -777,7 +780,7 @@ def pair_step(corner, run_name, ramp, plan):
 HOLD_AGREEMENT_MV = 2.0
 CORE = CORE_OF_HUNVELT
 SAR_OUTPUTS = ("sar_code5", "sar_code4", "sar_code3", "sar_code2", "sar_code1", "sar_code0",
-               "sar_half", "sar_strobe", "sar_done", "sar_fd_sel", "sar_pair_sel")
+               "sar_half", "sar_strobe", "sar_done", "sar_fd_sel", "sar_pair_sel", "sar_ena_sel", "sar_connect")
 
 
 def held_cells(corner):
@@ -809,14 +812,14 @@ def held_cells(corner):
 
 def held_circuit(corner, load=OUTPUT_LOAD):
     """hunvelt's pins at DC: supplies final, reset released, clock low and no request."""
-    pins = {"clk": 0, "rst_n": 1, "cal_req": 0, "trim_load": 0, "trim_half": 0, "fd": 0, "pair": 0}
+    pins = {"clk": 0, "rst_n": 1, "cal_req": 0, "trim_load": 0, "trim_half": 0, "fd": 0, "pair": 0, "ena": 1}
     pins.update({f"trim_code{bit}": 0 for bit in range(6)})
     lines = [f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
              f"vmid_source vmid_s 0 {corner.vdd / 2}", "rmid vmid_s vmid 1k"]
     lines += [f"v{pin} {pin} 0 {corner.vdig * level}" for pin, level in pins.items()]
     lines += ["xdut vdda vdig 0 clk rst_n cal_req trim_load trim_code5 trim_code4 trim_code3 "
               "trim_code2 trim_code1 trim_code0 trim_half vmid vout done code5 code4 code3 "
-              "code2 code1 code0 half fd voutn pair hunvelt",
+              "code2 code1 code0 half fd voutn pair ena hunvelt",
               f"cload vout 0 {load}", f"cloadn voutn 0 {load}"]
     lines += [f"c{pin} {pin} 0 50f" for pin in CODE_PINS]
     return "\n".join(lines)
@@ -826,7 +829,7 @@ def held_levels(code, fd, supply, pair=0):
     """The SAR's outputs as they stand once a search has ended at this code."""
     sign, magnitude, half = code
     bits = {"sar_code5": sign, "sar_half": half, "sar_strobe": 0, "sar_done": 1, "sar_fd_sel": int(fd),
-            "sar_pair_sel": pair}
+            "sar_pair_sel": pair, "sar_ena_sel": 1, "sar_connect": 1}
     bits.update({f"sar_code{bit}": (magnitude >> bit) & 1 for bit in range(5)})
     return {net: supply * bits[net] for net in SAR_OUTPUTS}
 

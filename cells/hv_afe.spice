@@ -1,14 +1,14 @@
 * hv_afe: every analog block of the sensor, with estimated wire loads between blocks
-.subckt hv_afe vdda vdig vss vmid strobe sign mag4 mag3 mag2 mag1 mag0 half done cmp vout
-+ fd_sel done_fd voutn pair_sel
+.subckt hv_afe vdda vdig vss vmid strobe sign mag4 mag3 mag2 mag1 mag0 half connect cmp vout
++ fd_sel connect_fd voutn pair_sel ena_sel
 
-xbias vdda vss vbp vbn vbd hv_bias
-xcore vdda vss vbp vbd sign_h mag4_h mag3_h mag2_h mag1_h mag0_h half_h vo fd_sel_h von pair_sel_h hv_core
+xbias vdda vss vbp vbn vbd ena_sel_h hv_bias
+xcore vdda vss vbp vbd sign_h mag4_h mag3_h mag2_h mag1_h mag0_h half_h vo fd_sel_h von pair_sel_h ena_sel_h hv_core
 xsel vdda vss fd_sel_h vmid von inn hv_cmpsel
 xcomp vdda vss vbn strobe_h vo inn cmp_h hv_comp
-xosw vdda vss done_h vo vout hv_outsw
-* voutn is driven once done is high in differential mode (done_fd is done and fd_sel)
-xoswn vdda vss done_fd_h von voutn hv_outsw
+xosw vdda vss connect_h vo vout hv_outsw
+* voutn is driven while connect is high in differential mode (connect_fd is connect and fd_sel)
+xoswn vdda vss connect_fd_h von voutn hv_outsw
 
 * up shifters, one per bit
 xls_strobe vdig vdda vss strobe strobe_h hv_lsup
@@ -19,10 +19,11 @@ xls_mag2 vdig vdda vss mag2 mag2_h hv_lsup
 xls_mag1 vdig vdda vss mag1 mag1_h hv_lsup
 xls_mag0 vdig vdda vss mag0 mag0_h hv_lsup
 xls_half vdig vdda vss half half_h hv_lsup
-xls_done vdig vdda vss done done_h hv_lsup
+xls_connect vdig vdda vss connect connect_h hv_lsup
 xls_fd vdig vdda vss fd_sel fd_sel_h hv_lsup
-xls_done_fd vdig vdda vss done_fd done_fd_h hv_lsup
+xls_connect_fd vdig vdda vss connect_fd connect_fd_h hv_lsup
 xls_pair vdig vdda vss pair_sel pair_sel_h hv_lsup
+xls_ena vdig vdda vss ena_sel ena_sel_h hv_lsup
 
 * down shifter
 xls_cmp vdda vdig vss cmp_h cmp hv_lsdn
@@ -44,10 +45,11 @@ cw_mag2 mag2_h vss 10f
 cw_mag1 mag1_h vss 10f
 cw_mag0 mag0_h vss 10f
 cw_half half_h vss 10f
-cw_done done_h vss 10f
+cw_connect connect_h vss 10f
 cw_fd fd_sel_h vss 15f
-cw_done_fd done_fd_h vss 10f
+cw_connect_fd connect_fd_h vss 10f
 cw_pair pair_sel_h vss 15f
+cw_ena ena_sel_h vss 15f
 cw_cmp cmp_h vss 10f
 
 .ends hv_afe

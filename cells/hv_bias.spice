@@ -1,6 +1,6 @@
 * hv_bias: constant-gm beta multiplier, start-up and temperature-flat DAC reference
 
-.subckt hv_bias vdda vss vbp vbn vbd
+.subckt hv_bias vdda vss vbp vbn vbd ena_sel
 
 * beta multiplier
 * The reference and degenerated devices run at the OTA pair's density (5 uA per W=100, L=2),
@@ -28,7 +28,10 @@ XSTARTPULL2 pull vbn vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.121
 * cent of I_B. The loop then could fall back and be kicked again, so 2 fF more on startup moved
 * the settling at tt from 2.0 to 2.9 us.
 XSTARTSENSE startup vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTARTINJECT pgate startup vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTARTINJECT pgate startup inject vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The injector's path is opened in sleep, where the pull-ups hold startup high: a clamp on startup
+* would draw their 0.6 to 0.8 uA. Twice the injector's width, so it does not slow the start.
+XSTARTGATE inject ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC reference, I_D = VEB/R_D + alpha*I_B
 XPEMIT follow vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 1 uA into the PNP
@@ -119,5 +122,20 @@ XPDAC48 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 
 XPDAC49 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDAC50 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDAC51 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down
+* With ena_sel low the PMOS gate lines sit at vdda and vbn at vss, so every mirror of the sensor is
+* off and vdda carries leakage only. Each switch is off while the sensor runs and carries no current
+* then: W=1 L=1 leaks a few pA at 125 C on fast devices, against the microamps on each line, and its
+* gate adds under 3 fF. A parked line has no DC load, so the on resistance, tens of kohm, only sets a
+* release of well under a microsecond. boost is parked too, or with vbd at vdda the boost device
+* could turn on from a floating gate and pull vbd against its switch.
+XENAN ena_b ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ complement on vdda
+XENAP ena_b ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSLEEPG pgate ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLEEPP vbp ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLEEPD vbd ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLEEPB boost ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLEEPN vbn ena_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends hv_bias

@@ -1,5 +1,5 @@
 * hv_core: transducers, symmetrical OTA, vdda/2 divider and injection DAC
-.subckt hv_core vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von pair_sel
+.subckt hv_core vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von pair_sel ena_sel
 
 * transducers and their 5 uA feeds
 xqa vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -88,8 +88,16 @@ xopm pmn fd_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=
 * load resistors and vdda/2 divider, all 1.41 um res_high_po; the second R_L matches the first
 xrl vout vref vss sky130_fd_pr__res_high_po w=1.41 l=290
 xrln von vref vss sky130_fd_pr__res_high_po w=1.41 l=290
-xrt vdda vref vss sky130_fd_pr__res_high_po w=1.41 l=700
-xrb vref vss vss sky130_fd_pr__res_high_po w=1.41 l=700
+xrt vdda rtop vss sky130_fd_pr__res_high_po w=1.41 l=700
+xrb rbot vss vss sky130_fd_pr__res_high_po w=1.41 l=700
+
+* power-down: the divider cut by a matched switch in each leg, so no path is left while ena_sel is
+* low. Both are NMOS beside vref, at the same gate drive and the same 10 uA, so their on resistance
+* (0.4 kohm at ss_cold, a quarter of a percent of a leg) and its temperature coefficient cancel in
+* the ratio, within 0.03 mV of vref. A switch in one leg only would move vref by half its 4 mV drop.
+* Off, each leaks about 1 nA at 125 C on fast devices.
+xent rtop ena_sel vref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
+xenb vref ena_sel rbot vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
 
 * bit, mode and pair complements on vdda
 xin_pair pair_sel_b pair_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

@@ -1,13 +1,23 @@
 `timescale 1ns/1ps
 
-// Offset search and sequencer for the Hunvelt sensor. After reset it waits four
-// clock cycles for the analog side to settle, takes the sign at code 0, then
-// resolves the five magnitude bits MSB first and applies the final code with the
-// half-step unit on, for the sensing pair selected at reset release. A cal_req
-// searches both pairs, pair 0 first, and each pair keeps its own code, which is
-// applied whenever that pair is selected. The output mode fd is taken only when
-// reset is released and when a cal_req is accepted; trim_load overrides the code
-// from pins.
+// Offset search, sequencer and power state of the Hunvelt sensor. After reset it waits four
+// clock cycles for the analog side to settle, takes the sign at code 0, then resolves the five
+// magnitude bits MSB first and applies the final code with the half-step unit on, for the sensing
+// pair selected at reset release. The first magnitude trial moves the output by 16 steps, so it
+// gets a second cycle to settle before its strobe; the others get one. A cal_req searches both
+// pairs, pair 0 first, and each pair keeps its own code, which is applied whenever that pair is
+// selected. The output mode fd is taken only when reset is released and when a cal_req is
+// accepted; trim_load overrides the code from pins.
+//
+// ena puts the analog side to sleep through ena_sel once the power-up search has ended, which
+// runs whatever ena is. A search works on its trial code and writes a pair's kept code, its valid
+// flag and the mode it was found in only when that pair's search ends, so one that ena cuts short
+// leaves the previous code. A wake never searches: it applies the selected pair's kept code, closes
+// the output switches (connect) at once and raises done after WAKE_WAIT cycles.
+//
+// cycles from the edge that releases rst_n (power-up) or accepts a cal_req:
+//   power-up: sign strobe in cycle 5, the 16-step trial applied in 6 and strobed in 7, the
+//   trials of 8, 4, 2 and 1 steps strobed in 8 to 11, done on the edge that starts cycle 12
 module hv_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,16 +28,25 @@ module hv_sar (
     input  logic       trim_half,
     input  logic       fd,
     input  logic       pair,
+    input  logic       ena,
     output logic [5:0] code,
     output logic       half,
     output logic       strobe,
     output logic       done,
     output logic       fd_sel,
-    output logic       pair_sel
+    output logic       pair_sel,
+    output logic       ena_sel,
+    output logic       connect
 );
 
     localparam logic [3:0] SIGN_CYCLE = 4'd5;
-    localparam logic [3:0] LAST_CYCLE = 4'd11;
+    localparam logic [3:0] LAST_CYCLE = 4'd12;
+
+    // trials that get a second cycle before their strobe
+    localparam logic [4:0] LONG_TRIALS = 5'b10000;
+
+    // cycles from a wake to done: the bias restarts and the output and the pin settle
+    localparam logic [2:0] WAKE_WAIT = 3'd4;
 
     // The reset synchroniser uses up the first two edges after rst_n rises, so
     // the cycle count leaves reset at 2 and the next edge starts cycle 3.
@@ -41,12 +60,18 @@ module hv_sar (
     logic [1:0] trim_sync;
     logic [1:0] fd_sync;
     logic [1:0] pair_sync;
+    logic [1:0] ena_sync;
     logic       released;
     logic       accept;
     logic       trimming;
+    logic       awake;
     logic [3:0] cycle;
     logic       searching;
+    logic       paused;
+    logic       powered;
+    logic [2:0] hold;
     logic [4:0] trial;
+    logic [4:0] next_trial;
     logic       keep;
     logic       request_edge;
     logic       idle;
@@ -54,6 +79,9 @@ module hv_sar (
     logic       both;
     logic [5:0] kept [2];
     logic [1:0] valid;
+    logic [1:0] kept_fd;
+    logic       usable;
+    logic [5:0] stored;
     logic [5:0] found;
 
     // reset release
@@ -74,6 +102,7 @@ module hv_sar (
             trim_sync    <= 2'b00;
             fd_sync      <= 2'b00;
             pair_sync    <= 2'b00;
+            ena_sync     <= 2'b00;
         end else begin
             request_sync <= {request_sync[0], cal_req};
             request_seen <= request_sync[1];
@@ -81,15 +110,18 @@ module hv_sar (
             trim_sync    <= {trim_sync[0], trim_load};
             fd_sync      <= {fd_sync[0], fd};
             pair_sync    <= {pair_sync[0], pair};
+            ena_sync     <= {ena_sync[0], ena};
         end
 
     // The idle flag is delayed as much as cal_req, so a request is judged by the
     // state in which the pin was sampled. A request raised in the last two search
     // cycles would otherwise leave the synchroniser after the search and start a
     // second one. Idle, not done, because a pair with no code yet holds done low
-    // and must still take a request.
-    assign idle         = cycle >= SIGN_CYCLE && !searching;
+    // and must still take a request. Asleep or in the wait after a wake the
+    // sensor is not idle, so a cal_req then is ignored.
+    assign idle         = cycle >= SIGN_CYCLE && !searching && !paused && ena_sel && hold == 3'd0;
     assign trimming     = trim_sync[1];
+    assign awake        = ena_sync[1];
     assign request_edge = request_sync[1] && !request_seen && idle_sync[1];
     assign keep         = (cmp == code[5]);
     assign selected     = pair_sync[1];
@@ -97,8 +129,14 @@ module hv_sar (
     // the sequencer takes a request only when idle and not overridden
     assign accept = !trimming && idle && request_edge;
 
-    // the code that the last magnitude trial leaves
-    assign found = {code[5], keep ? code[4:0] : code[4:0] & ~trial};
+    // the code that the last magnitude trial leaves, and the next trial
+    assign found      = {code[5], keep ? code[4:0] : code[4:0] & ~trial};
+    assign next_trial = trial == 5'b0 ? 5'b10000 : trial >> 1;
+
+    // A kept code is applied only in the mode that found it: a cal_req that changed the mode and
+    // was cut short leaves the other pair with a code of the old mode, which waits for a cal_req.
+    assign usable = valid[selected] && kept_fd[selected] == fd_sel;
+    assign stored = usable ? kept[selected] : 6'b0;
 
     // output mode
     // An fd edge alone must not start a search, because the monitored block may be hot
@@ -115,28 +153,64 @@ module hv_sar (
             fd_sel   <= fd_sync[1];
         end
 
-    // sequence and search
+    // sequence, search and power state
+    // ena_sel is high through reset and the power-up search, so that search always runs and
+    // ends within the start-up row; after it, ena_sel follows the synchronised ena.
     always_ff @(posedge clk or negedge core_rst_n)
         if (!core_rst_n) begin
             cycle     <= RESET_CYCLE;
             searching <= 1'b0;
+            paused    <= 1'b0;
+            powered   <= 1'b0;
+            hold      <= 3'd0;
             trial     <= 5'b0;
             code      <= 6'b0;
             half      <= 1'b0;
             done      <= 1'b0;
+            connect   <= 1'b0;
+            ena_sel   <= 1'b1;
             pair_sel  <= 1'b0;
             both      <= 1'b0;
             kept[0]   <= 6'b0;
             kept[1]   <= 6'b0;
             valid     <= 2'b00;
+            kept_fd   <= 2'b00;
+        end else if (powered && !awake) begin
+            // asleep: any search is cut short, the outputs are open and the code pins show the
+            // code that a wake would apply
+            ena_sel   <= 1'b0;
+            cycle     <= LAST_CYCLE;
+            searching <= 1'b0;
+            paused    <= 1'b0;
+            both      <= 1'b0;
+            hold      <= 3'd0;
+            trial     <= 5'b0;
+            done      <= 1'b0;
+            connect   <= 1'b0;
+            pair_sel  <= selected;
+            code      <= trimming ? trim_code : stored;
+            half      <= trimming ? trim_half : usable;
+        end else if (!ena_sel || hold != 3'd0) begin
+            // a wake, then its wait: the code stands and the switches are closed from the first
+            // edge, and done rises at the end of the wait
+            ena_sel   <= 1'b1;
+            hold      <= ena_sel ? hold - 3'd1 : WAKE_WAIT;
+            pair_sel  <= selected;
+            code      <= trimming ? trim_code : stored;
+            half      <= trimming ? trim_half : usable;
+            connect   <= trimming || usable;
+            done      <= ena_sel && hold == 3'd1 && (trimming || usable);
         end else if (trimming) begin
             cycle     <= LAST_CYCLE;
             searching <= 1'b0;
+            paused    <= 1'b0;
+            powered   <= 1'b1;
             both      <= 1'b0;
             trial     <= 5'b0;
             code      <= trim_code;
             half      <= trim_half;
             done      <= 1'b1;
+            connect   <= 1'b1;
             pair_sel  <= selected;
         end else if (cycle < SIGN_CYCLE - 4'd1) begin
             // the power-up search runs on the pair selected at reset release
@@ -146,19 +220,31 @@ module hv_sar (
         end else if (cycle == SIGN_CYCLE - 4'd1) begin
             cycle     <= SIGN_CYCLE;
             searching <= 1'b1;
+        end else if (paused) begin
+            // the second cycle of a long trial: no strobe while the output settles
+            cycle     <= cycle + 4'd1;
+            paused    <= 1'b0;
+            searching <= 1'b1;
         end else if (searching) begin
             cycle <= cycle + 4'd1;
-            if (cycle == SIGN_CYCLE) begin
-                code  <= {cmp, 5'b10000};
-                trial <= 5'b10000;
-            end else if (!trial[0]) begin
-                code[4:0] <= (keep ? code[4:0] : code[4:0] & ~trial) | (trial >> 1);
-                trial     <= trial >> 1;
+            if (!trial[0]) begin
+                // the sign at code 0, or a magnitude bit, decided: apply the next trial
+                if (trial == 5'b0)
+                    code <= {cmp, 5'b10000};
+                else
+                    code[4:0] <= (keep ? code[4:0] : code[4:0] & ~trial) | next_trial;
+                trial <= next_trial;
+                if ((next_trial & LONG_TRIALS) != 5'b0) begin
+                    searching <= 1'b0;
+                    paused    <= 1'b1;
+                end
             end else begin
-                kept[pair_sel]  <= found;
-                valid[pair_sel] <= 1'b1;
-                searching       <= 1'b0;
-                trial           <= 5'b0;
+                kept[pair_sel]    <= found;
+                valid[pair_sel]   <= 1'b1;
+                kept_fd[pair_sel] <= fd_sel;
+                powered           <= 1'b1;
+                searching         <= 1'b0;
+                trial             <= 5'b0;
                 if (both) begin
                     // pair 1 next, after a wait cycle for the step at the OTA input
                     both     <= 1'b0;
@@ -166,15 +252,17 @@ module hv_sar (
                     pair_sel <= 1'b1;
                     code     <= 6'b0;
                 end else if (selected == pair_sel) begin
-                    code <= found;
-                    half <= 1'b1;
-                    done <= 1'b1;
+                    code    <= found;
+                    half    <= 1'b1;
+                    done    <= 1'b1;
+                    connect <= 1'b1;
                 end else begin
-                    // the pair changed during the search
+                    // the pair changed during the search: the other pair's kept code, if any
                     pair_sel <= selected;
-                    code     <= valid[selected] ? kept[selected] : 6'b0;
-                    half     <= valid[selected];
-                    done     <= valid[selected];
+                    code     <= stored;
+                    half     <= usable;
+                    done     <= usable;
+                    connect  <= usable;
                 end
             end
         end else if (accept) begin
@@ -189,19 +277,22 @@ module hv_sar (
             code      <= 6'b0;
             half      <= 1'b0;
             done      <= 1'b0;
+            connect   <= 1'b0;
             pair_sel  <= 1'b0;
             both      <= 1'b1;
         end else if (selected != pair_sel) begin
             // a change of pair applies that pair's code at once, or holds done low
             // until a cal_req if the pair has none
             pair_sel <= selected;
-            code     <= valid[selected] ? kept[selected] : 6'b0;
-            half     <= valid[selected];
-            done     <= valid[selected];
+            code     <= stored;
+            half     <= usable;
+            done     <= usable;
+            connect  <= usable;
         end
 
     // The search flag only changes just after a rising edge, while ~clk is
-    // already low, so the product cannot glitch.
+    // already low, so the product cannot glitch. A long trial's first cycle has
+    // the flag low, so it has no strobe.
     assign strobe = searching & ~clk;
 
 endmodule
