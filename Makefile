@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim sim-fresh test unit signoff drift-mismatch drift-fullscale residual-parts lock clean
+.PHONY: all rtl layout sim sim-fresh test unit signoff drift-mismatch drift-fullscale residual-parts carry mode-change lock clean
 
 all: rtl
 
@@ -76,6 +76,38 @@ residual-parts: rtl layout
 		--out $(PARTS)/run > $(PARTS)/run.log 2>&1; status=$$?; cat $(PARTS)/run.log; \
 	worst=$$(grep -H "^residual_c = " $(PARTS)/run/spec/calib/tt_sample_*/command.log | sort -t= -k2 -g | tail -1); \
 	echo "worst sample: $$worst"; grep "^part_" $${worst%%:*}; exit $$status
+
+# the residual with input offsets planted to read +-7.7 and +-23.7 steps before trim, both output
+# modes, at every corner and at ff_hot with 3.0 V, outside CI; one folder and log a corner in build/carry
+CARRY := build/carry
+CARRY_RUNS := tt ss_cold ff_hot ff_hot_3v0
+CARRY_tt := --corner tt
+CARRY_ss_cold := --corner ss_cold
+CARRY_ff_hot := --corner ff_hot
+CARRY_ff_hot_3v0 := --corner ff_hot --at vdd=3.0
+
+carry: rtl layout
+	@rm -rf $(CARRY) && mkdir -p $(CARRY)
+	@git rev-parse --short HEAD > $(CARRY)/tree.txt
+	@git --no-optional-locks status --short >> $(CARRY)/tree.txt
+	@$(MAKE) --no-print-directory -j 4 $(CARRY_RUNS:%=$(CARRY)/%.status)
+	@failed=0; for run in $(CARRY_RUNS); do \
+		echo "carry at $$run, tree $$(head -1 $(CARRY)/tree.txt):"; \
+		if grep -qx 0 $(CARRY)/$$run.status; then grep -h "^carry_\|^residual_carry" $(CARRY)/$$run/spec/carry/*/command.log; \
+		else echo "FAILED, see $(CARRY)/$$run.log"; failed=1; fi; \
+	done; exit $$failed
+
+$(CARRY)/%.status: carry-force
+	@signoff sim benches/crossings.toml carry $(CARRY_$*) --samples 0 -j 1 --out $(CARRY)/$* \
+		> $(CARRY)/$*.log 2>&1; echo $$? > $@
+
+.PHONY: carry-force
+carry-force:
+
+# Power-up in differential mode, then a cal_req in single-ended mode, then back: the calibration
+# bench's own sequence at the corners, run alone here with the mode of each search printed.
+mode-change: rtl layout
+	signoff sim benches/crossings.toml calib --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/mode-change
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

@@ -8,25 +8,59 @@ import hvbench as hb
 RAMP = 1e-6
 PARTS = "HUNVELT_RESIDUAL_PARTS"
 
+# a die whose offset lies just under the first trial, where an unsettled trial keeps the MSB
+CARRY_STEPS = (15.7, -15.7)
 
-def print_parts(corner, run, code, sens):
-    """The residual split into rounding, decision, DAC and settling, from held codes of this sample."""
-    sign, magnitude, _ = code
-    if magnitude == 31:
-        raise hb.BenchError("the residual parts need an interval above the result, and 31 is full scale")
-    trial_of = {0: 0}
-    trial_of.update({trial: 1 + index for index, trial in enumerate(hb.trial_codes(magnitude))})
-    trials = {"low": magnitude, "high": magnitude + 1}
-    held = hb.held_points(corner, {label: ((sign, trial, 0), False, 0) for label, trial in trials.items()},
-                          "calib_hold_ends", heat=False)
-    ends = {}
-    for label, trial in trials.items():
-        ends[label] = 1000 * held[f"{label}_base_v"]
-        ends[f"sensed_{label}"] = 1000 * run[f"sensed_{trial_of[trial]}_v"]
-    parts = hb.residual_parts(1000 * run["se_residual_v"], ends["low"], ends["high"],
-                              ends["sensed_low"], ends["sensed_high"], sens)
-    for name, value in parts.items():
-        print(f"part_{name} = {value:.5g}")
+
+def print_parts(corner, run, plan, codes, held):
+    """Each search's residual split into rounding, decision, DAC and settling, from held codes of this sample."""
+    for label in ("se", "fd"):
+        search = plan.searches[label]
+        sign, magnitude, _ = codes[label]
+        if magnitude == 31:
+            raise hb.BenchError("the residual parts need an interval above the result, and 31 is full scale")
+        trial_of = {0: 0}
+        trial_of.update({trial: 1 + index for index, trial in enumerate(hb.trial_codes(magnitude))})
+        trials = {"low": magnitude, "high": magnitude + 1}
+        ends = hb.held_points(corner, {end: ((sign, trial, 0), search.fd, search.pair) for end, trial in trials.items()},
+                              f"calib_hold_ends_{label}", heat=False)
+        levels = {}
+        for end, trial in trials.items():
+            levels[end] = 1000 * ends[f"{end}_base_v"]
+            # the comparator saw the core output, which the output stage follows one to one at DC
+            sensed = run[f"{label}_sensed_{trial_of[trial]}_v"] if trial in trial_of else ends[f"{end}_core_v"]
+            levels[f"sensed_{end}"] = 1000 * (sensed - ends[f"{end}_core_v"] + ends[f"{end}_base_v"])
+        parts = hb.residual_parts(1000 * run[f"{label}_residual_v"], levels["low"], levels["high"],
+                                  levels["sensed_low"], levels["sensed_high"], held[label][0])
+        for name, value in parts.items():
+            print(f"part{hb.mode_suffix(label)}_{name} = {value:.5g}")
+
+
+def strobe_errors(corner, run, plan, codes):
+    """Each search's largest gap between the comparator's input just before a strobe and the
+    settled input at that trial's code, in steps of the search's own DAC.
+
+    The step is a sixteenth of the settled move from code 0 to the first trial.
+    """
+    points = {}
+    for label, search in plan.searches.items():
+        sign, magnitude, _ = codes[label]
+        trials = [(0, 0, 0)] + [(sign, trial, 0) for trial in hb.trial_codes(magnitude)]
+        points.update({f"{label}_t{index}": (code, search.fd, search.pair) for index, code in enumerate(trials)})
+    held = hb.held_points(corner, points, "calib_hold_trials", heat=False)
+
+    errors = {}
+    for label in plan.searches:
+        settled = [held[f"{label}_t{index}_core_v"] for index in range(6)]
+        step = abs(settled[1] - settled[0]) / 16
+        if not step > 0:
+            raise hb.BenchError(f"{label}: no step between code 0 and the first trial")
+        gaps = [abs(run[f"{label}_sensed_{index}_v"] - settled[index]) / step for index in range(6)]
+        worst = max(range(6), key=lambda index: gaps[index])
+        errors[label] = gaps[worst]
+        print(f"strobe_error_{label}_steps = {gaps[worst]:.4g}")
+        print(f"strobe_worst_trial_{label} = {worst}")
+    print(f"strobe_error_steps = {max(errors.values()):.4g}")
 
 
 def main():
@@ -39,7 +73,9 @@ def main():
         plan = hb.power_up()
     else:
         plan = hb.SAMPLE_PLAN if corner.sample else hb.CORNER_PLAN
-    run, codes = hb.calibrate(corner, RAMP, "calib_cosim", plan, sense="se" if parts else None)
+    # the nominal die at each corner also has the input at every strobe compared with its settled value
+    sense = () if corner.sample and not parts else ("se", "fd") if corner.sample else tuple(plan.searches)
+    run, codes = hb.calibrate(corner, RAMP, "calib_cosim", plan, sense=sense)
 
     # the gain of this very sample in each mode, from held codes in a deck that draws the same devices
     points = {label: (codes[label], search.fd, search.pair) for label, search in plan.searches.items()}
@@ -65,8 +101,13 @@ def main():
         print(f"pair_step_mv = {1000 * step:.4g}")
         print(f"pair_step_settle_ns = {1e9 * settle:.4g}")
         print(f"pair_step_from_pin_us = {1e6 * from_pin:.4g}")
+    if not corner.sample:
+        strobe_errors(corner, run, plan, codes)
+        if "--single-ended" not in sys.argv[1:]:
+            worst = hb.carry_residuals(corner, RAMP, CARRY_STEPS)
+            print(f"residual_carry_c = {worst:.4g}")
     if parts:
-        print_parts(corner, run, codes["se"], held["se"][0])
+        print_parts(corner, run, plan, codes, held)
 
 
 if __name__ == "__main__":

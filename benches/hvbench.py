@@ -592,30 +592,90 @@ class Plan:
         self.pair_applied = pair_applied
 
 
+TRIAL_SIZES = (16, 8, 4, 2, 1)
+
+
+def long_trials(rtl=ROOT / "rtl/hv_sar.sv"):
+    """The trial sizes that hv_sar gives a second cycle before their strobe, from its LONG_TRIALS."""
+    try:
+        text = pathlib.Path(rtl).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {rtl}: {error}") from None
+    found = re.findall(r"localparam\s+logic\s+\[4:0\]\s+LONG_TRIALS\s*=\s*5'b([01]{5})\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"{rtl} gives LONG_TRIALS {len(found)} times, not once")
+    return tuple(size for size, bit in zip(TRIAL_SIZES, found[0]) if bit == "1")
+
+
+def strobe_offsets():
+    """Strobe times of a search's sign and its five trials, in cycles from the sign strobe."""
+    offsets, time = [0.0], 0.0
+    paused = long_trials()
+    for size in TRIAL_SIZES:
+        time += 2.0 if size in paused else 1.0
+        offsets.append(time)
+    return offsets
+
+
+# The power-up search strobes its sign in cycle 5 and ends half a cycle after its last strobe.
+# A cal_req raised at R strobes the sign of pair 0 at R + 4.25 and that of pair 1 two cycles
+# after pair 0's last strobe, one for the search's end and one wait for the step at the OTA.
+POWER_UP_SIGN = 5.0
+REQUEST_TO_SIGN = 4.25
+REQUEST_TO_DONE_FALL = 2.75
+
+
 def power_up(label="se", fd=False, pair=0, read_after=4.0):
     """The power-up search alone, in the mode and on the pair that the pins select at reset release."""
-    search = Search(label, fd, pair, 5.0, 10.5, 10.5 + read_after)
-    return Plan([search], [(0, int(fd))], [(0, pair)], [], [(10.5, 1)], search.read + 0.5)
+    done = POWER_UP_SIGN + strobe_offsets()[-1] + 0.5
+    search = Search(label, fd, pair, POWER_UP_SIGN, done, done + read_after)
+    return Plan([search], [(0, int(fd))], [(0, pair)], [], [(done, 1)], search.read + 0.5)
 
 
-# The power-up search runs in differential mode on pair 0. fd then falls and a cal_req
-# searches both pairs single-ended, with a wait cycle for the change of mode and one between
-# the pairs, and pair then rises, which applies pair 1's code with done held high. Each read
-# comes 3.9 us after the edge that applies its code, about six time constants of vout into its
-# 2 pF, and before the next accepting edge or change of pair.
-SAMPLE_PLAN = Plan([Search("fd", True, 0, 5.0, 10.5, 14.4),
-                    Search("se", False, 0, 16.0, 28.5, 32.4),
-                    Search("pair1", False, 1, 23.0, 28.5, 36.4)],
-                   fd=[(0, 1), (11.25, 0)], pair=[(0, 0), (29.75, 1)], requests=[11.75],
-                   done=[(10.5, 1), (14.5, 0), (28.5, 1)], end=36.9, pair_applied=32.5)
+def requested(labels, fd, request):
+    """The searches of both pairs that a cal_req raised at this time runs, pair 0 first."""
+    span = strobe_offsets()[-1]
+    first = request + REQUEST_TO_SIGN
+    second = first + span + 2.0
+    done = second + span + 0.5
+    return [Search(labels[0], fd, 0, first, done, done + 3.9),
+            Search(labels[1], fd, 1, second, done, done + 7.9)], done
 
-# as above, then fd and a second cal_req on pair 1, which searches both pairs differentially
-# and applies pair 1's code
-CORNER_PLAN = Plan(list(SAMPLE_PLAN.searches.values()) + [Search("fd_pair1", True, 1, 45.0, 50.5, 54.4)],
-                   fd=SAMPLE_PLAN.fd + [(33.25, 1)], pair=SAMPLE_PLAN.pair,
-                   requests=SAMPLE_PLAN.requests + [33.75],
-                   done=SAMPLE_PLAN.done + [(36.5, 0), (50.5, 1)], end=54.9,
-                   pair_applied=SAMPLE_PLAN.pair_applied)
+
+def sample_plan():
+    """The power-up search in differential mode on pair 0; fd then falls and a cal_req searches
+    both pairs single-ended, with a wait cycle for the change of mode and one between the pairs,
+    and pair then rises, which applies pair 1's code with done held high.
+
+    Each read comes 3.9 us after the edge that applies its code, about six time constants of
+    vout into its 2 pF, and before the next accepting edge or change of pair.
+    """
+    first = power_up("fd", fd=True, read_after=3.9).searches["fd"]
+    request = first.done + 1.25
+    (se, pair1), done = requested(("se", "pair1"), False, request)
+    return Plan([first, se, pair1], fd=[(0, 1), (first.done + 0.75, 0)], pair=[(0, 0), (done + 1.25, 1)],
+                requests=[request], done=[(first.done, 1), (request + REQUEST_TO_DONE_FALL, 0), (done, 1)],
+                end=pair1.read + 0.5, pair_applied=done + 4.0)
+
+
+def corner_plan():
+    """The sample plan, then fd and a second cal_req on pair 1, which searches both pairs
+    differentially and applies pair 1's code."""
+    plan = sample_plan()
+    request = plan.done[-1][0] + 5.25
+    (_, fd_pair1), done = requested(("fd_pair0", "fd_pair1"), True, request)
+    fd_pair1 = fd_pair1._replace(read=done + 3.9)
+    return Plan(list(plan.searches.values()) + [fd_pair1], fd=plan.fd + [(request - 0.5, 1)], pair=plan.pair,
+                requests=plan.requests + [request],
+                done=plan.done + [(request + REQUEST_TO_DONE_FALL, 0), (done, 1)], end=fd_pair1.read + 0.5,
+                pair_applied=plan.pair_applied)
+
+
+SAMPLE_PLAN = sample_plan()
+CORNER_PLAN = corner_plan()
+
+# the comparator's input is read this long before each strobe
+SENSE_BEFORE_STROBE = 5e-9
 
 # relative tolerance of the calibration transient, whose figures are decisions and settled levels
 SEARCH_RELTOL = 1e-3
@@ -633,16 +693,21 @@ def output_expression(fd):
     return "v(vout) - v(voutn)" if fd else "v(vout) - v(vmid)"
 
 
-def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=None):
+def core_expression(fd, afe):
+    """The comparator's input: the core output against vmid, or against von with fd."""
+    return f"v({afe}.vo) - " + (f"v({afe}.von)" if fd else "v(vmid)")
+
+
+def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=(), ena=((0, 1),)):
     """hunvelt from a supply ramp through the searches of a plan, in one transient.
 
     Returns the ngspice figures and a dict of label to the code (sign, magnitude, half)
     that each search left, read from the pins at its read time, failing unless done
     and half are high there, the mode and pair selects are the search's own, and done
-    made exactly the plan's edges. The figures hold {label}_residual_v (the output of
+    made exactly the plan's edges; ena is (time, level) edges like fd. The figures hold {label}_residual_v (the output of
     the search's mode at its read), {label}_untrimmed_v (the core output just before
-    its sign strobe), common_{label}_v in differential mode, and with sense (a label)
-    sensed_K_v just before the strobe of that search's trial K (0 for the sign).
+    its sign strobe), common_{label}_v in differential mode, and for each label in sense
+    {label}_sensed_K_v, the core output 5 ns before the strobe of trial K (0 for the sign).
     """
     at = lambda time: ramp + time * 1e-6
     # This transient decides codes and reads settled levels; the held codes' operating points
@@ -671,7 +736,7 @@ def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=None):
 
     for label, search in plan.searches.items():
         output = output_expression(search.fd)
-        core = f"v({AFE_OF_HUNVELT}.vo) - " + (f"v({AFE_OF_HUNVELT}.von)" if search.fd else "v(vmid)")
+        core = core_expression(search.fd, AFE_OF_HUNVELT)
         lines += [f"let output_{label} = {output}",
                   f"meas tran {label}_residual_v find output_{label} at={at(search.read)}",
                   f'echo "{label}_residual_v = $&{label}_residual_v"',
@@ -689,19 +754,19 @@ def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=None):
             expect.append(f"common_{label}_v")
         lines += pin_prints(at(search.read), f"_{label}")
         expect += [pin + f"_{label}" for pin in CODE_PINS]
-        if sense == label:
-            core_node = f"core_{label}"
-            for trial in range(6):
-                lines += [f"meas tran sensed_{trial}_v find {core_node} at={at(search.strobe + trial - 0.1)}",
-                          f'echo "sensed_{trial}_v = $&sensed_{trial}_v"']
-                expect.append(f"sensed_{trial}_v")
+        if label in sense:
+            for trial, strobe_at in enumerate(strobe_offsets()):
+                figure = f"{label}_sensed_{trial}_v"
+                lines += [f"meas tran {figure} find core_{label} at={at(search.strobe + strobe_at) - SENSE_BEFORE_STROBE}",
+                          f'echo "{figure} = $&{figure}"']
+                expect.append(figure)
     if len(plan.pair) > 1:
         lines += [f"wrdata {name}_vout.txt v(vout)"]
     lines += [".endc"]
 
     absolute = lambda edges: [(at(time) if time else 0, level) for time, level in edges]
     body = hunvelt_circuit(corner, ramp, fd=absolute(plan.fd), pair=absolute(plan.pair),
-                           requests=[at(time) for time in plan.requests])
+                           requests=[at(time) for time in plan.requests], ena=absolute(ena))
     run = run_here(corner, temp, name, body + "\n" + "\n".join(lines), expect, cells=hunvelt_cells(corner))
     if offset:
         offset.check(run, name)
@@ -838,9 +903,9 @@ def held_points(corner, points, name, temp=None, offset=None, heat=True):
     """The whole circuit at each held code, in operating points of one session.
 
     points maps a label to (code, fd, pair). Each label prints its output (vout - vmid,
-    or vout - voutn with fd) as {label}_base_v, the heated transducer's emitter, the code
-    pins and both selects, and with heat the same with that transducer (xqa, or xqc on
-    pair 1) 1 C hotter as {label}_heated_v.
+    or vout - voutn with fd) as {label}_base_v, the comparator's input as {label}_core_v,
+    the heated transducer's emitter, the code pins and both selects, and with heat the same
+    with that transducer (xqa, or xqc on pair 1) 1 C hotter as {label}_heated_v.
     """
     netlist = netlist_text(corner)
     heaters = {pair: transducer_heater(netlist, CORE, emitter) for pair, emitter in HEATED.items()}
@@ -857,6 +922,10 @@ def held_points(corner, points, name, temp=None, offset=None, heat=True):
                       f"let {label}_{state}_emitter = v({CORE}.{HEATED[pair]})",
                       f'echo "{label}_{state}_emitter = $&{label}_{state}_emitter"']
             expect += [f"{label}_{state}_v", f"{label}_{state}_emitter"]
+            if state == "base":
+                lines += [f"let {label}_core_v = {core_expression(fd, AFE_OF_HUNVELT)}",
+                          f'echo "{label}_core_v = $&{label}_core_v"']
+                expect.append(f"{label}_core_v")
         for pin in CODE_PINS + ("xdut.fd_mode", "xdut.pair_mode"):
             figure = f"{pin.split('.')[-1]}_{label}"
             lines += [f"let {figure} = v({pin})", f'echo "{figure} = $&{figure}"']
@@ -904,7 +973,7 @@ def held_sensitivities(corner, points, name, calibrated=None, temp=None, offset=
 
 
 def trial_codes(magnitude):
-    """Magnitudes that the search tried in cycles 6 to 10 on its way to this one."""
+    """Magnitudes that the search tried, largest first, on its way to this one."""
     trials = []
     found = 0
     for bit in (16, 8, 4, 2, 1):
@@ -960,3 +1029,99 @@ def run_here(corner, temp, name, body, expect, cells=("hv_afe",)):
     if temp is None:
         return run_deck(corner, name, body, expect, cells=cells)
     return run_at(corner, temp, name, body, expect, cells=cells)
+
+
+def held_inputs(corner, name, cases):
+    """The comparator's input at held codes, each with its own planted offset, in one session.
+
+    cases maps a label to (code, fd, plant in C); pair 0. Every case plants afresh from the
+    kit's delvto, 0 C included, and the input is returned in volts per label.
+    """
+    netlist = netlist_text(corner)
+    lines = [".control", "set num_threads=1"]
+    expect = []
+    offsets = {label: InputOffset(netlist, plant) for label, (_, _, plant) in cases.items()}
+    for index, (label, (code, fd, _)) in enumerate(cases.items()):
+        if index == 0:
+            lines += offsets[label].base_lines(CORE)
+            expect += offsets[label].base_expect(CORE)
+        lines += offsets[label].plant_lines(CORE, f"plant_{label}")
+        expect += offsets[label].expect(CORE, f"plant_{label}", base=False)
+        lines += [f"alter v.xdut.vheld_{net} dc = {level}" for net, level in held_levels(code, fd, corner.vdig).items()]
+        lines += ["op", f"let {label}_v = {core_expression(fd, AFE_OF_HUNVELT)}", f'echo "{label}_v = $&{label}_v"']
+        expect.append(f"{label}_v")
+    body = held_circuit(corner) + "\n" + "\n".join(lines + [".endc"])
+    figures = run_deck(corner, name, body, expect, cells=held_cells(corner))
+    for label, offset in offsets.items():
+        offset.check(figures, name, f"plant_{label}")
+    return {label: figures[f"{label}_v"] for label in cases}
+
+
+# the first trial's code, which moves the input by 16 steps toward negative values
+FIRST_TRIAL = (1, 16, 0)
+SLOPE_PLANT_C = 1.0
+
+
+def carry_plants(corner, name, targets):
+    """Input offsets (C) that make the input at code 0 read each target, in steps of each mode.
+
+    The input clips well inside the DAC's range, so an offset is read as the held code
+    nearest the target that leaves the input small, plus that input in steps. A first
+    deck gives the step and the slope of a 1 C plant at code 0, a second reads each first
+    guess at its code and a third the corrected plant. Returns {mode: {target: plant}},
+    {mode: {target: steps read}} and each mode's step in volts.
+    """
+    modes = {"se": False, "fd": True}
+    first = held_inputs(corner, f"{name}_slope",
+                        {f"{mode}_{label}": (code, fd, plant) for mode, fd in modes.items()
+                         for label, code, plant in (("zero", (0, 0, 0), 0.0), ("trial", FIRST_TRIAL, 0.0),
+                                                    ("slope", (0, 0, 0), SLOPE_PLANT_C))})
+    steps, slopes, plants = {}, {}, {}
+    for mode in modes:
+        zero = first[f"{mode}_zero"]
+        steps[mode] = (zero - first[f"{mode}_trial"]) / 16
+        slopes[mode] = (first[f"{mode}_slope"] - zero) / SLOPE_PLANT_C
+        if not (steps[mode] > 0 and abs(slopes[mode]) > 0):
+            raise BenchError(f"{name}: step {steps[mode]} V and slope {slopes[mode]} V/C in {mode}")
+        plants[mode] = {target: (target * steps[mode] - zero) / slopes[mode] for target in targets}
+
+    def held_code(target):
+        return (int(target > 0), int(abs(target)), 0)
+
+    def read(inputs, mode, target):
+        sign, magnitude, _ = held_code(target)
+        return (magnitude if sign else -magnitude) + inputs / steps[mode]
+
+    for stage in ("guess", "check"):
+        cases = {f"{mode}_{index}": (held_code(target), fd, plants[mode][target])
+                 for mode, fd in modes.items() for index, target in enumerate(targets)}
+        inputs = held_inputs(corner, f"{name}_{stage}", cases)
+        readings = {mode: {target: read(inputs[f"{mode}_{index}"], mode, target) for index, target in enumerate(targets)}
+                    for mode in modes}
+        if stage == "guess":
+            for mode in modes:
+                for target in targets:
+                    plants[mode][target] += (target - readings[mode][target]) * steps[mode] / slopes[mode]
+    return plants, readings, steps
+
+
+def carry_residuals(corner, ramp, targets, name="carry"):
+    """Power-up searches with input offsets planted so that the input reads each target (steps)
+    before trim, in both output modes. Prints each case and returns the worst residual in C."""
+    plants, read, _ = carry_plants(corner, f"{name}_plants", targets)
+    worst = 0.0
+    for mode, fd in (("se", False), ("fd", True)):
+        for target in targets:
+            tag = f"{mode}_{'p' if target > 0 else 'm'}{abs(target):g}".replace(".", "p")
+            offset = InputOffset(netlist_text(corner), plants[mode][target])
+            run, codes = calibrate(corner, ramp, f"{name}_{tag}", power_up(mode, fd=fd), offset=offset)
+            code = codes[mode]
+            sens, _ = held_sensitivities(corner, {mode: (code, fd, 0)}, f"{name}_{tag}_hold",
+                                         calibrated={mode: run[f"{mode}_residual_v"]}, offset=offset)[mode]
+            residual = abs(1000 * run[f"{mode}_residual_v"] / sens)
+            worst = max(worst, residual)
+            print(f"carry_{tag}_plant_c = {plants[mode][target]:.4g}")
+            print(f"carry_{tag}_untrimmed_steps = {read[mode][target]:.4g}")
+            print(f"carry_{tag}_steps = {steps_text(code)}")
+            print(f"carry_{tag}_c = {residual:.4g}")
+    return worst

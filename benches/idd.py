@@ -5,13 +5,13 @@ import sys
 import hvbench as hb
 
 RAMP = 1e-6
-T_FROM = RAMP + 11.5e-6
+T_FROM = RAMP + (hb.power_up().searches["se"].done + 1.0) * 1e-6
 T_TO = T_FROM + 10e-6
 
 # then fd and a cal_req, and the same window once the differential searches of both pairs are done
 FD_AT = T_TO + 0.25e-6
 REQUEST_AT = T_TO + 0.75e-6
-T_FROM_FD = REQUEST_AT + 18.5e-6
+T_FROM_FD = RAMP + (hb.requested(("fd", "fd_pair1"), True, (REQUEST_AT - RAMP) * 1e6)[1] + 1.75) * 1e-6
 T_TO_FD = T_FROM_FD + 10e-6
 
 

@@ -31,3 +31,23 @@ def test_sim_cells_and_benches_are_those_of_the_project():
     benches = {bench["name"]: bench for bench in project["bench"]}
     for bench in sim["bench"]:
         assert bench == benches[bench["name"]]
+
+
+# benches that simulate part of the circuit on purpose; every other bench runs the whole of it
+PARTIAL = {"bias": "hv_bias", "gain": ["hv_bias", "hv_core", "hv_cmpsel", "hv_comp"]}
+
+
+def test_every_whole_circuit_bench_lists_the_library_cells():
+    project = read("signoff/hunvelt.toml")
+    cells = project["library"]["cells"]
+    for path in ("signoff/hunvelt.toml", "benches/sim.toml", "benches/crossings.toml"):
+        for bench in read(path)["bench"]:
+            if "cell" in bench:
+                assert bench["cell"] == PARTIAL.get(bench["name"], cells), (path, bench["name"])
+
+
+def test_deck_builder_includes_the_library_cells():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import hvbench
+    assert list(hvbench.ANALOG_CELLS) == read("signoff/hunvelt.toml")["library"]["cells"]
