@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Bias bench: hv_bias start-up from a fast or slow supply ramp, on the netlist that signoff hands over.
+"""Bias bench: hv_bias start-up from a fast or slow supply ramp, then its sleep current and wake,
+on the netlist that signoff hands over.
 
 The extracted netlist renumbers devices and may list a drain as the source, so the probed
-devices are found by the nets they touch and their currents are signed by that order.
+devices are found by the nets they touch. ngspice gives a BSIM4 device's [id] in the direction
+that its channel current flows, whichever channel net the netlist lists first, so the probes
+take it as it is.
 """
 import math
 import os
@@ -18,11 +21,20 @@ SETTLE_BAND = 0.01
 SETTLE_TAIL = 5e-6
 NOT_SETTLED_US = 1000.0
 
-# probed devices: the current into the first of the two channel nets
+# sleep and wake: powered up awake, then asleep, then woken
+SLEEP_RAMP = 1e-6
+SLEEP_AT = 15e-6
+SLEEP_TIME = 20e-6
+SLEEP_WINDOW = 4e-6
+ENA_EDGE = 10e-9
+WAKE_RUN = 30e-6
+WAKE_BAND = 0.005
+
+# probed devices: the channel current from the first net to the second
 PROBES = {
     "ib": [("vbn", "vbn", "vss")],
     "idac": [("follow", "vbd", "rdtop"), ("vbn", "vbd", "vss")],
-    "istart": [("startup", "pgate", "vss")],
+    "istart": [("startup", "pgate", "inject")],
 }
 
 CIRCUIT = """
@@ -31,7 +43,7 @@ vsupply supply 0 pwl(0 0 {ramp} {vdd})
 rsupply supply vdda 10
 vbiasmeter vdda vdda_bias 0
 
-xbias vdda_bias 0 vbp vbn vbd vdda_bias hv_bias
+xbias vdda_bias 0 vbp vbn vbd {ena} hv_bias
 
 * vbp load: replica pair device and 12 hv_core mirrors
 * The replica's gate and drain nodes ramp with the supply so that no junction is forward biased before vdda is up.
@@ -116,12 +128,8 @@ def ramp_seconds(env=None):
     return spice_seconds(env["SIGNOFF_RAMP"])
 
 
-def oriented_devices(text, model, gate, drain, source, subckt="hv_bias"):
-    """Devices of this model with this gate between drain and source, as (name, sign).
-
-    sign is +1 where the netlist lists the drain first and -1 where it lists it second,
-    so sign times the device's [id] is the current into the drain net.
-    """
+def channel_devices(text, model, gate, drain, source, subckt="hv_bias"):
+    """Devices of this model with this gate between drain and source, listed either way round."""
     found = []
     for name, nodes, device in hb.subckt_elements(text, subckt):
         if device != model.lower():
@@ -131,7 +139,7 @@ def oriented_devices(text, model, gate, drain, source, subckt="hv_bias"):
         first, gate_net, second, _ = nodes
         if gate_net != gate or {first, second} != {drain, source}:
             continue
-        found.append((name, 1 if first == drain else -1))
+        found.append(name)
     return found
 
 
@@ -141,13 +149,13 @@ def probe_expressions(text, prefix="xbias"):
     for figure, channels in PROBES.items():
         terms = []
         for gate, drain, source in channels:
-            found = oriented_devices(text, NFET, gate, drain, source)
+            found = channel_devices(text, NFET, gate, drain, source)
             if not found:
                 raise hb.BenchError(f"no {NFET} with gate {gate} from {drain} to {source} in hv_bias")
-            for name, sign in found:
+            for name in found:
                 path = f"@m.{prefix}.{name}.m{NFET}[id]"
                 saves.append(path)
-                terms.append(f"{'-' if sign < 0 else '+'}{path}")
+                terms.append(f"+{path}")
         expressions[figure] = " ".join(terms).lstrip("+")
     return expressions, saves
 
@@ -201,7 +209,7 @@ def read_columns(path, names):
 
 
 def deck(corner, ramp, expressions, saves):
-    body = CIRCUIT.format(ramp=ramp, vdd=corner.vdd)
+    body = CIRCUIT.format(ramp=ramp, vdd=corner.vdd, ena="vdda_bias")
     stop = ramp + 30e-6
     lines = [f".tran 10n {stop} 0 20n",
              "* Trapezoidal integration lets the meter currents of the DAC load drift by 1 % over 25 us",
@@ -232,6 +240,51 @@ def deck(corner, ramp, expressions, saves):
     return body + "\n" + "\n".join(lines)
 
 
+def wake_time():
+    return SLEEP_AT + SLEEP_TIME
+
+
+def sleep_deck(corner, expressions, saves):
+    """Power-up awake from the fast ramp, ena_sel low at SLEEP_AT, high again SLEEP_TIME later."""
+    wake = wake_time()
+    vdd = corner.vdd
+    body = CIRCUIT.format(ramp=SLEEP_RAMP, vdd=vdd, ena="ena_sel")
+    edges = [(0, 0), (SLEEP_RAMP, vdd), (SLEEP_AT, vdd), (SLEEP_AT + ENA_EDGE, 0),
+             (wake, 0), (wake + ENA_EDGE, vdd)]
+    body += "vena ena_sel 0 pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in edges) + ")\n"
+    lines = [f".tran 10n {wake + WAKE_RUN:.6g} 0 20n",
+             ".option method=gear",
+             ".save i(vbiasmeter) i(vdacstep) i(vdacdump) " + " ".join(saves),
+             ".control", "set num_threads=1", "run",
+             f"let ib = {expressions['ib']}",
+             f"let idac = {expressions['idac']}",
+             "let icopy = i(vdacstep) + i(vdacdump)",
+             "let ivdda = i(vbiasmeter)",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             "wrdata bias_sleep.txt ib idac icopy ivdda",
+             ".endc"]
+    return body + "\n".join(lines)
+
+
+def window_average(times, values, start, end):
+    """Time average of a sampled waveform between start and end, by the trapezoid rule."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= end]
+    if len(points) < 2 or points[-1][0] - points[0][0] < 0.5 * (end - start):
+        raise hb.BenchError(f"too few samples from {start * 1e6:.3g} to {end * 1e6:.3g} us")
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (points[-1][0] - points[0][0])
+
+
+def sleep_figures(columns, wake):
+    """Sleep current (A) over the window before the wake, and the wake settling (us)."""
+    times = columns["time"]
+    sleep = window_average(times, columns["ivdda"], wake - SLEEP_WINDOW, wake)
+    earlier = window_average(times, columns["ivdda"], wake - 2 * SLEEP_WINDOW, wake - SLEEP_WINDOW)
+    currents = {name: columns[name] for name in ("ib", "idac", "icopy")}
+    settle = settle_time(times, currents, wake, band=WAKE_BAND)
+    return sleep, earlier, settle
+
+
 def main():
     corner = hb.Corner()
     ramp = ramp_seconds()
@@ -257,6 +310,13 @@ def main():
         print(f"istart_pct = {end['istart_end'] / end['ib_end'] * 100:.6g}")
     else:
         print(f"bias bench: I_B ended at {end['ib_end']:.3g} A, so istart_pct is left out", file=sys.stderr)
+
+    hb.run_deck(corner, "sleep", sleep_deck(corner, expressions, saves), [], cells=())
+    columns = read_columns(corner.dir / "bias_sleep.txt", ["ib", "idac", "icopy", "ivdda"])
+    sleep, earlier, settle = sleep_figures(columns, wake_time())
+    print(f"ivdda_sleep_na = {sleep * 1e9:.6g}")
+    print(f"ivdda_sleep_early_na = {earlier * 1e9:.6g}")
+    print(f"wake_settle_us = {settle:.6g}")
 
 
 if __name__ == "__main__":

@@ -125,17 +125,19 @@ XPDAC51 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 
 
 * power-down
 * With ena_sel low the PMOS gate lines sit at vdda and vbn at vss, so every mirror of the sensor is
-* off and vdda carries leakage only. Each switch is off while the sensor runs and carries no current
-* then: W=1 L=1 leaks a few pA at 125 C on fast devices, against the microamps on each line, and its
-* gate adds under 3 fF. A parked line has no DC load, so the on resistance, tens of kohm, only sets a
-* release of well under a microsecond. boost is parked too, or with vbd at vdda the boost device
-* could turn on from a floating gate and pull vbd against its switch.
-XENAN ena_b ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ complement on vdda
+* off within 0.3 us. follow is not parked, and the follower from vbd still draws a current that
+* decays over milliseconds (185 nA at tt 20 us after the edge, 22 nA after 2 ms).
+* Each switch is off while the sensor runs and carries only its leakage, at most 1e-5 of its line's
+* current at ff_hot, so the gain and the DAC step move by less than that over temperature.
+* A parked line has no DC load, so the on resistance only sets how fast it is released.
+* boost is parked too, or with vbd at vdda the boost device could turn on from a floating gate and
+* pull vbd against its switch.
+XENAN ena_b ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ complement on vdda, for XSLEEPN's gate only
 XENAP ena_b ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSLEEPG pgate ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLEEPP vbp ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLEEPD vbd ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLEEPB boost ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSLEEPN vbn ena_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLEEPG pgate ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 pA at ff_hot against 6.7 uA, 15 kohm on
+XSLEEPP vbp ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 pA against 6.7 uA
+XSLEEPD vbd ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 pA against 1.3 uA
+XSLEEPB boost ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leaks toward vdda, where boost rests
+XSLEEPN vbn ena_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 pA at ff_hot against 6.7 uA, 4 kohm on
 
 .ends hv_bias

@@ -8,7 +8,7 @@ cellname create hv_bias
 load hv_bias
 
 # trunk tracks: one vertical metal2 track a net, left of the arrays
-set nets {vss vdda vbp vbn vbd pgate rsource startup follow emitter rdtop boost}
+set nets {ena_b ena_sel vss vdda vbp vbn vbd pgate rsource startup follow emitter rdtop boost}
 set index 0
 foreach net $nets {
     set track($net) [expr {1.0 + 0.9 * $index}]
@@ -115,7 +115,8 @@ proc mos_row {row x0 cy gap below above} {
     }
 }
 
-# Nets that an array keeps local are joined on metal2 in a straight line, and reach a trunk
+# Nets that an array keeps local are joined on metal2 in a straight line (or an L between two
+# points), and reach a trunk
 # by one stub ("stub") or never ("alone"). They are for the small boost and start-up nodes,
 # whose wiring would otherwise outweigh their devices.
 proc connect {name net x y} {
@@ -137,12 +138,23 @@ proc join_local {} {
             vwire m2 [lindex $xs 0] [lindex $ys 0] [lindex $ys end]
         } elseif {[llength $ys] == 1} {
             hwire m2 [lindex $ys 0] [lindex $xs 0] [lindex $xs end]
+        } elseif {[llength $points($net)] == 2} {
+            ell $points($net)
         } else {
             error "local net $net is not in one line"
         }
     }
     array unset local
     array unset points
+}
+
+# two points joined by an L, across at the lower one and then up at the other
+proc ell {points} {
+    lassign [lsort -real -index 1 $points] lower upper
+    lassign $lower x_low y_low
+    lassign $upper x_high y_high
+    hwire m2 $y_low [expr {min($x_low, $x_high) - 0.15}] [expr {max($x_low, $x_high) + 0.15}]
+    vwire m2 $x_high $y_low $y_high
 }
 
 proc tap_strip {y_strip x1 x2 diff contact} {
@@ -224,11 +236,16 @@ device p25l2 sky130_fd_pr__pfet_g5v0d10v5 w 25 l 2 nf 1 guard 0
 device p20l4 sky130_fd_pr__pfet_g5v0d10v5 w 20 l 4 nf 1 guard 0
 device p4l4 sky130_fd_pr__pfet_g5v0d10v5 w 4 l 4 nf 1 guard 0
 device p2l1 sky130_fd_pr__pfet_g5v0d10v5 w 2 l 1 nf 1 guard 0
+device p1l1 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
+device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
 device p1l20 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 20 nf 1 guard 0 topc 0
 device pweak sky130_fd_pr__pfet_g5v0d10v5 w 0.42 l 20 nf 1 guard 0
 device n5l8 sky130_fd_pr__nfet_g5v0d10v5 w 5 l 8 nf 1 guard 0
 device n4l4 sky130_fd_pr__nfet_g5v0d10v5 w 4 l 4 nf 1 guard 0
 device n2l1 sky130_fd_pr__nfet_g5v0d10v5 w 2 l 1 nf 1 guard 0
+device n4l1 sky130_fd_pr__nfet_g5v0d10v5 w 4 l 1 nf 1 guard 0
+device n1l1 sky130_fd_pr__nfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
+device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
 device nptat sky130_fd_pr__nfet_g5v0d10v5 w 1 l 12.8 nf 1 guard 0
 device nweak sky130_fd_pr__nfet_g5v0d10v5 w 0.42 l 20 nf 1 guard 0
 device nsense sky130_fd_pr__nfet_g5v0d10v5 w 0.42 l 8 nf 1 guard 0
@@ -343,17 +360,20 @@ set dp {p20l4 vdda vdda vdda}
 set small {{pweak pull vbn startup} {pweak vdda vbn pull} {p4l4 follow vbp vdda}}
 mos_array pmos [list [list $dp {p20l4 vbp vbp vdda} $dp] $small] 1.5 p vdda {local {pull alone} align left}
 
-# NMOS: start-up, the vbn family, the follower pair side by side, then boost sense
-set start {{n2l1 pgate startup vss} {nsense vss vbn startup}}
+# NMOS: start-up, the vbn family, the follower pair side by side, then boost sense, the sleep
+# inverter and the vbn clamp. The injector is drawn with pgate on its left, so that its gate
+# switch fits between it and the sense device and the start-up node's taps stay close together.
+set start {{n2l1 inject startup pgate} {n4l1 vss ena_sel inject} {nsense vss vbn startup}}
 set dn {n5l8 vss vss vss}
 set family [list $dn {n5l8 pgate vbn vss} {n5l8 vbn vbn vss} {n5l8 vbp vbn vss} $dn]
 set dn {n4l4 vss vss vss}
 set followers [list $dn {n4l4 follow follow emitter} {n4l4 vbd follow rdtop} $dn]
-set sense {{nweak sink vbn boost} {nweak vss vbn sink} {nptat vbd vbn vss}}
-mos_array nmos [list $start $family $followers $sense] 1.5 n vss {local {sink alone} align left}
+set sense {{nweak sink vbn boost} {nweak vss vbn sink} {nptat vbd vbn vss} {n1inv ena_b ena_sel vss} {n1l1 vbn ena_b vss}}
+mos_array nmos [list $start $family $followers $sense] 1.5 n vss {local {sink alone inject alone} align left}
 
-# boost pull-down
-mos_array boost [list {{p2l1 vss boost vbd}}] 1.5 p vdda {align left}
+# boost pull-down, then the sleep pull-ups and the inverter's PMOS, clear of the matched arrays
+set sleep {{p1l1 vdda ena_sel boost} {p1l1 vbd ena_sel vdda} {p1l1 pgate ena_sel vdda} {p1l1 vbp ena_sel vdda} {p2inv ena_b ena_sel vdda}}
+mos_array boost [list [list {p2l1 vss boost vbd} {*}$sleep]] 1.5 p vdda {align left}
 
 # vbd diode: 51 units (d) about one centre with spares (x), and the 8 boost sense units (s)
 # in the first column with their boost side outward, all inside a ring of dummies
@@ -389,7 +409,7 @@ foreach net $nets {
     vwire m2 $track($net) [expr {$y_low - 1.0}] [expr {$y_high + 0.22}] 0.4
 }
 set index 1
-foreach net {vdda vss vbp vbn vbd} {
+foreach net {vdda vss vbp vbn vbd ena_sel} {
     set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
     box values $track($net) $y_label $track($net) $y_label
     label $net c m2

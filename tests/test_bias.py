@@ -1,5 +1,6 @@
 import sys
 import pathlib
+import types
 
 import pytest
 
@@ -10,14 +11,15 @@ import hvbench as hb  # noqa: E402
 
 INNER = "msky130_fd_pr__nfet_g5v0d10v5[id]"
 
-# as Magic writes it: renumbered, one device split in two fingers, one listed source first
+# as Magic writes it: renumbered, one device split in two fingers, some listed source first
 EXTRACTED = """* hv_bias, extracted by Magic
-.subckt hv_bias vdda vss vbp vbn vbd
+.subckt hv_bias vdda vss vbp vbn vbd ena_sel
 X0 vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.7 pd=5.4 as=0.7 ps=5.4 w=2.5 l=8
 X1 vss vbn vbn vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.7 pd=5.4 as=0.7 ps=5.4 w=2.5 l=8
 X2 rdtop follow vbd vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=4
 X3 vbd vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=12.8
-X4 pgate startup vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X4 inject startup pgate vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1
+X7 vss ena_sel inject vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=1
 X5 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=8
 X6 pgate vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=8
 C0 vbd vdda 0.7p
@@ -37,17 +39,18 @@ def test_schematic_probes_are_the_named_devices():
     assert len(saves) == 4
 
 
-def test_extracted_probes_sum_fingers_and_sign_swapped_ones():
+# ngspice's [id] already follows the channel current, so a device listed source first adds in as it is
+def test_extracted_probes_sum_fingers_and_swapped_ones():
     expressions, saves = bias.probe_expressions(EXTRACTED)
-    assert expressions["ib"] == f"{path('x0')} -{path('x1')}"
-    assert expressions["idac"] == f"-{path('x2')} +{path('x3')}"
+    assert expressions["ib"] == f"{path('x0')} +{path('x1')}"
+    assert expressions["idac"] == f"{path('x2')} +{path('x3')}"
     assert expressions["istart"] == path("x4")
-    assert path("x5") not in saves and path("x6") not in saves
+    assert not {path("x5"), path("x6"), path("x7")} & set(saves)
 
 
 def test_missing_device_fails():
     with pytest.raises(hb.BenchError, match="gate startup"):
-        bias.probe_expressions(EXTRACTED.replace("X4 pgate startup", "X4 pgate vbn"))
+        bias.probe_expressions(EXTRACTED.replace("X4 inject startup", "X4 inject vbn"))
 
 
 def test_garbled_netlist_fails():
@@ -119,3 +122,59 @@ def test_read_columns_refuses_garbled_data(tmp_path, text):
 def test_read_columns_refuses_missing_file(tmp_path):
     with pytest.raises(hb.BenchError):
         bias.read_columns(tmp_path / "none.txt", ["ib"])
+
+
+def test_start_up_deck_keeps_ena_sel_high():
+    corner = types.SimpleNamespace(vdd=3.3)
+    text = bias.deck(corner, 1e-6, {"ib": "a", "idac": "b", "istart": "c"}, [])
+    assert "xbias vdda_bias 0 vbp vbn vbd vdda_bias hv_bias" in text
+    assert "vena" not in text
+
+
+def test_sleep_deck_sleeps_then_wakes():
+    corner = types.SimpleNamespace(vdd=3.3)
+    text = bias.sleep_deck(corner, {"ib": "a", "idac": "b", "istart": "c"}, [])
+    assert "xbias vdda_bias 0 vbp vbn vbd ena_sel hv_bias" in text
+    assert "vena ena_sel 0 pwl(0 0 1e-06 3.3 1.5e-05 3.3 1.501e-05 0 3.5e-05 0 3.501e-05 3.3)" in text
+    assert ".tran 10n 6.5e-05 0 20n" in text
+    assert bias.wake_time() == pytest.approx(35e-6)
+
+
+def test_window_average_known_answer():
+    times = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    values = [0.0, 2.0, 2.0, 4.0, 4.0]
+    assert bias.window_average(times, values, 1e-6, 3e-6) == pytest.approx(2.5)
+    assert bias.window_average(times, values, 2e-6, 4e-6) == pytest.approx(3.5)
+
+
+def test_window_average_refuses_an_empty_window():
+    with pytest.raises(hb.BenchError):
+        bias.window_average([0.0, 1e-6], [1.0, 1.0], 2e-6, 3e-6)
+
+
+def wake_columns(times, wake, sleep_current):
+    columns = {"time": times}
+    for name, final in (("ib", 5e-6), ("idac", 1.1e-6), ("icopy", 1.5e-6)):
+        # zero in sleep, then a linear rise over 2 us from the wake
+        columns[name] = [0.0 if t < wake else final * min(1.0, (t - wake) / 2e-6) for t in times]
+    columns["ivdda"] = [sleep_current if t < wake else 17e-6 for t in times]
+    return columns
+
+
+def test_sleep_figures_known_answer():
+    times = [i * 0.1e-6 for i in range(651)]
+    wake = bias.wake_time()
+    sleep, earlier, settle = bias.sleep_figures(wake_columns(times, wake, 40e-9), wake)
+    assert sleep == pytest.approx(40e-9)
+    assert earlier == pytest.approx(40e-9)
+    # every current is within 0.5 % from 1.99 us after the wake, so the last sample outside is at 1.9 us
+    assert settle == pytest.approx(1.9)
+
+
+def test_sleep_figures_read_a_wake_that_never_comes_as_not_settled():
+    times = [i * 0.1e-6 for i in range(651)]
+    wake = bias.wake_time()
+    columns = wake_columns(times, wake, 40e-9)
+    for name in ("ib", "idac", "icopy"):
+        columns[name] = [0.0] * len(times)
+    assert bias.sleep_figures(columns, wake)[2] == bias.NOT_SETTLED_US
