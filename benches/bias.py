@@ -22,6 +22,8 @@ SETTLE_TAIL = 5e-6
 NOT_SETTLED_US = 1000.0
 
 # sleep and wake: powered up awake, then asleep, then woken
+# follow floats in sleep and the current through its follower is still falling 20 us after the
+# edge, so the window before the last one is printed as well, to show the trend.
 SLEEP_RAMP = 1e-6
 SLEEP_AT = 15e-6
 SLEEP_TIME = 20e-6
