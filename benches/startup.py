@@ -8,12 +8,38 @@ RAMP = 10e-6
 RESIDUAL_LIMIT_C = 0.3
 
 
+def asleep_power_up(corner, awake_code):
+    """Cycles from the supplies being final to the end of a power-up search with ena low."""
+    search = hb.power_up().searches["se"]
+    end = RAMP + (search.done + 2.0) * 1e-6
+    body = hb.hunvelt_circuit(corner, RAMP, ena=((0, 0),))
+    lines = [".control", "set num_threads=1", f"option reltol={hb.SEARCH_RELTOL}",
+             "save v(done) v(xdut.ena_mode) " + " ".join(f"v({pin})" for pin in hb.CODE_PINS),
+             f"tran 10n {end}",
+             f"meas tran t_sleep when v(xdut.ena_mode)={corner.vdig / 2} fall=1",
+             'echo "t_sleep = $&t_sleep"',
+             "meas tran done_high max v(done)",
+             'echo "done_high = $&done_high"',
+             *hb.pin_prints(end - 0.5e-6, "_asleep"), ".endc"]
+    expect = ["t_sleep", "done_high"] + [pin + "_asleep" for pin in hb.CODE_PINS]
+    run = hb.run_deck(corner, "startup_cosim_asleep", body + "\n" + "\n".join(lines), expect,
+                      cells=hb.hunvelt_cells(corner))
+    if hb.logic_level(run["done_high"], corner.vdig):
+        raise hb.BenchError("done rose during a power-up with ena low")
+    sign, magnitude, half, _ = hb.read_code(run, corner.vdig, "_asleep")
+    if (sign, magnitude, half) != tuple(awake_code):
+        raise hb.BenchError(f"asleep, the pins show {(sign, magnitude, half)}, not the code "
+                            f"{tuple(awake_code)} of the same power-up with ena high")
+    print(f"cal_steps_asleep = {hb.steps_text((sign, magnitude, half))}")
+    return hb.cycles_to_done(run["t_sleep"], RAMP)
+
+
 def main():
     corner = hb.Corner()
 
     # power-up on either pair and in differential mode, each searching only what the pins
     # select at reset release
-    cycles = {}
+    cycles, codes_of = {}, {}
     for label, fd, pair in (("se", False, 0), ("pair1", False, 1), ("fd", True, 0)):
         suffix = hb.mode_suffix(label)
         run, codes = hb.calibrate(corner, RAMP, f"startup_cosim{suffix}", hb.power_up(label, fd=fd, pair=pair))
@@ -23,18 +49,13 @@ def main():
         if residual > RESIDUAL_LIMIT_C:
             raise hb.BenchError(f"{label}: done came, but the residual is {residual:.3f} C")
         cycles[label] = hb.cycles_to_done(run["t_done_0"], RAMP)
+        codes_of[label] = codes[label]
         print(f"residual_{label}_c = {residual:.5g}")
         print(f"cal_cycles_{label} = {cycles[label]}")
 
-    # With ena low at reset release the search still runs, and done rises on time and falls
-    # on the next edge, when the sensor goes to sleep. The code is read while done is high.
-    asleep = hb.power_up("asleep", read_after=0.25)
-    finished = asleep.done[0][0]
-    asleep.done.append((finished + 1.0, 0))
-    asleep.end = finished + 2.0
-    run, codes = hb.calibrate(corner, RAMP, "startup_cosim_asleep", asleep, ena=((0, 0),))
-    cycles["asleep"] = hb.cycles_to_done(run["t_done_0"], RAMP)
-    print(f"cal_steps_asleep = {hb.steps_text(codes['asleep'])}")
+    # With ena low at reset release the search still runs, and ends straight into sleep: done
+    # stays low, ena_sel falls on the edge that ends the search, and the code pins show the kept code.
+    cycles["asleep"] = asleep_power_up(corner, codes_of["se"])
     print(f"cal_cycles_asleep = {cycles['asleep']}")
 
     print(f"cal_cycles = {max(cycles.values())}")

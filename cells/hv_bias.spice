@@ -125,8 +125,8 @@ XPDAC51 vbd vbd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 
 
 * power-down
 * With ena_sel low the PMOS gate lines sit at vdda and vbn at vss, so every mirror of the sensor is
-* off within 0.3 us. follow is not parked, and the follower from vbd still draws a current that
-* decays over milliseconds (185 nA at tt 20 us after the edge, 22 nA after 2 ms).
+* off within 0.3 us. follow is pulled to vss as well: left floating, it kept the follower from vbd
+* conducting with a current that decays over milliseconds (185 nA at tt 20 us after the edge).
 * Each switch is off while the sensor runs and carries only its leakage, at most 1e-5 of its line's
 * current at ff_hot, so the gain and the DAC step move by less than that over temperature.
 * A parked line has no DC load, so the on resistance only sets how fast it is released.
@@ -139,5 +139,6 @@ XSLEEPP vbp ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.
 XSLEEPD vbd ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 1 pA against 1.3 uA
 XSLEEPB boost ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ leaks toward vdda, where boost rests
 XSLEEPN vbn ena_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 60 pA at ff_hot against 6.7 uA, 4 kohm on
+XSLEEPF follow ena_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 62 pA at ff_hot against 1 uA
 
 .ends hv_bias

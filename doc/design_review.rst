@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, and a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27. Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27, and a review of the differential mode and of the plan for power-down added cases 28 to 30 and 32 (31 and 33 belong to the drawing of every leaf). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,23 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - minor
      - The budget is stated as about 150 uA.
      - Idd bench, row supply_current_fd at 170 uA in differential mode with all four transducers biased (exists).
+   * - 28
+     - The first magnitude trial moves the output from code 0 to 16 steps, about 400 mV, in one 500 ns window. At tt it was 10 mV short at its strobe in differential mode and 7.9 mV short single-ended. With an offset planted at 15.71 steps the differential search kept the MSB and ended at +16.5 steps, 0.245 °C against 0.063 °C settled, and a comparator trip point of a few mV would take such a die past 0.3 °C.
+     - serious
+     - The SAR gives the 16-step trial a second cycle with no strobe (``LONG_TRIALS``), so power-up ends in cycle 12 and each requested search takes one cycle more.
+     - Calib bench (exists): project row search_settling, the input 5 ns before every strobe of the nominal die's four searches against its settled value at that trial code, at most 0.1 step at every corner; project row residual_offset_carry with offsets planted to read ±15.7 steps in both output modes. ``make carry`` at ±7.7 and ±23.7 steps at every corner and at ff_hot with 3.0 V (recorded).
+   * - 29
+     - A search held over by ``ena`` would run at the next wake, while the monitored block may be hot, and null a real difference (case 23 again). With ``ena`` low at reset release, calibration would also miss its 16 cycles.
+     - serious
+     - The power-up search runs whatever ``ena`` is. A ``cal_req`` is taken only while awake. A search writes a pair's kept code and valid flag only when it ends, so one cut short by ``ena`` leaves the previous ones. A wake never searches.
+     - Logic bench (exists): ``ena`` low at reset release, ``ena`` falling in every cycle of the power-up and of a requested search on each pair and in each mode, ``cal_req`` while asleep and on the waking edge, wakes with and without a valid code; planted fault of a wake that searches. Startup bench (exists): a power-up with ``ena`` low, held to calibration_cycles.
+   * - 30
+     - ``done`` would rise before ``vout`` is valid after a wake. A 28.5-step code applied on the edge that raises ``done`` leaves vout 0.72 V off there, and at 125 °C the floating pin drifts toward vdda while asleep, so closing the switch at ``done`` moves the core node by about 1.6 V.
+     - moderate
+     - At a wake the kept code is applied and both output switches close at once (``connect``), and ``done`` rises four cycles after ``ena_sel``.
+     - Sleep bench (exists): project rows wake_shift (0.05 °C, code of 28 steps or more, pin preset near vdda through 100 kohm), wake_cycles and standby_current at every corner; planted fault of a start-up left ungated in sleep, caught by standby_current.
+   * - 32
+     - CI time was not budgeted for the power-down and layout work, which would take it past the plan's 150 CPU-minutes.
+     - moderate
+     - The sleep figures share one transient a corner, the carry residual adds four short power-up transients a corner, and further cases are make targets.
+     - CI prints its wall and CPU time (the README records each run).

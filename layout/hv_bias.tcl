@@ -368,7 +368,7 @@ set dn {n5l8 vss vss vss}
 set family [list $dn {n5l8 pgate vbn vss} {n5l8 vbn vbn vss} {n5l8 vbp vbn vss} $dn]
 set dn {n4l4 vss vss vss}
 set followers [list $dn {n4l4 follow follow emitter} {n4l4 vbd follow rdtop} $dn]
-set sense {{nweak sink vbn boost} {nweak vss vbn sink} {nptat vbd vbn vss} {n1inv ena_b ena_sel vss} {n1l1 vbn ena_b vss}}
+set sense {{nweak sink vbn boost} {nweak vss vbn sink} {nptat vbd vbn vss} {n1inv ena_b ena_sel vss} {n1l1 vbn ena_b vss} {n1l1 follow ena_b vss}}
 mos_array nmos [list $start $family $followers $sense] 1.5 n vss {local {sink alone inject alone} align left}
 
 # boost pull-down, then the sleep pull-ups and the inverter's PMOS, clear of the matched arrays
