@@ -9,13 +9,14 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 ```
  vdig domain                          |  vdda domain
                                       |
- clk -----> hv_sar ---strobe, sign, ------> 12x hv_lsup --strobe-----------------> hv_comp
+ clk -----> hv_sar ---strobe, sign, ------> 13x hv_lsup --strobe-----------------> hv_comp
  rst_n ---> (Icarus   mag4..0, half,  |                 --sign, mag, half------> hv_core
  cal_req -> through   done, fd_sel,   |                 --fd_sel, pair_sel-----> xqa..xqd, pair mux,
- trim_* --> d_cosim)  pair_sel        |                                          OTA, DAC, two
- fd, pair ->  ^                       |                                          output stages
-              |                       |                 --done-------> hv_outsw <-- vo --> vout pin
-              |     done and fd_sel ----------------------------> hv_outsw <-- von --> voutn pin
+ trim_* --> d_cosim)  pair_sel,       |                                          OTA, DAC, two
+ fd, pair,  ena_sel,  connect         |                                          output stages
+ ena ------>  ^                       |                 --ena_sel------------> hv_bias, hv_core
+              |                       |                 --connect----> hv_outsw <-- vo --> vout pin
+              |  connect and fd_sel ----------------------------> hv_outsw <-- von --> voutn pin
               |                       |
               +------- hv_lsdn <---------- hv_comp <-- vo, inn <-- hv_cmpsel <-- vmid or von
                                       |
@@ -25,14 +26,14 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 
 | block | file | contents |
 |---|---|---|
-| hv_bias | cells/hv_bias.spice, layout/hv_bias.tcl | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd`; drawn 242.5 µm × 347.4 µm, beta multiplier and R_B with R_D matched |
-| hv_core | cells/hv_core.spice, layout/hv_core.tcl | two pairs of transducers with 5 µA feeds, an NMOS mux that gives the OTA gates one pair or the other, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode; drawn common-centroid, 273.1 µm × 431.2 µm |
+| hv_bias | cells/hv_bias.spice, layout/hv_bias.tcl | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd`, and switches that park every bias line and open the start-up's injector while `ena_sel` is low; drawn 242.5 µm × 347.4 µm, beta multiplier and R_B with R_D matched |
+| hv_core | cells/hv_core.spice, layout/hv_core.tcl | two pairs of transducers with 5 µA feeds, an NMOS mux that gives the OTA gates one pair or the other, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode, and a matched switch in each leg of the divider that cuts it while `ena_sel` is low; drawn common-centroid, 273.1 µm × 431.2 µm |
 | hv_comp | cells/hv_comp.spice, layout/hv_comp.tcl | NMOS preamp (gain about 7), StrongARM latch, SR latch; drawn 56.0 µm × 157.8 µm, the latch mirrored about one axis |
 | hv_cmpsel | cells/hv_cmpsel.spice | two transmission gates giving the comparator's reference input `vmid`, or `von` in differential mode |
 | hv_lsup, hv_lsdn | cells/hv_lsup.spice, cells/hv_lsdn.spice | level shifters, one instance per bit |
-| hv_outsw | cells/hv_outsw.spice | output switch, one for `vout`, closed once `done` is high, and one for `voutn`, closed once `done` is high in differential mode |
+| hv_outsw | cells/hv_outsw.spice | output switch, one for `vout`, closed while `connect` is high, and one for `voutn`, closed while `connect` is high in differential mode |
 | hv_afe, hunvelt | cells/hv_afe.spice, cells/hunvelt.spice | levels above: every analog block, then hv_afe with the SAR |
-| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, a kept code and valid flag for each pair, the output mode `fd_sel` and the pair select `pair_sel`, taken through the stock OpenROAD flow on sky130hd |
+| hv_sar | rtl/hv_sar.sv, flow/ | sequencer and search, a kept code and valid flag for each pair, the output mode `fd_sel`, the pair select `pair_sel` and the power state (`ena_sel`, `connect`), taken through the stock OpenROAD flow on sky130hd |
 
 ## Pins of hunvelt
 
@@ -46,23 +47,31 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | trim_code5..0, trim_half | in | sign, magnitude and half step used while `trim_load` is high |
 | fd | in | output mode, 1 for the fully differential output; taken only when reset is released and when a `cal_req` is accepted, so a change of mode is `fd` and then a `cal_req` while calibrated |
 | pair | in | sensing pair, 0 for xqa and xqb, 1 for xqc and xqd; taken after its two-flop synchroniser, and during a search at the search's end |
+| ena | in | level: low puts the analog side to sleep once the power-up search has ended, with `done` low and both outputs open; high wakes it with the kept code and no search |
 | vmid | in | mid-supply reference for the comparator |
-| vout | out | sensor output, connected only while `done` is high; at most 2 pF of external load |
-| voutn | out | second output of the differential mode, connected only while `done` is high in that mode and left open in the single-ended mode; at most 2 pF of external load |
+| vout | out | sensor output, connected while `done` is high and during the wait after a wake; at most 2 pF of external load |
+| voutn | out | second output of the differential mode, connected as `vout` is in that mode and left open in the single-ended mode; at most 2 pF of external load |
 | done, code5..0, half | out | the applied pair has a code and no search runs, and the code applied |
 
-The search takes cycle 5 for the sign and cycles 6 to 10 for the magnitude, MSB first, and asserts `done` at cycle 11 with the half step on. At power-up only the pair that `pair` selects when reset is released is searched, so calibration still ends at cycle 11. A `cal_req` searches both pairs, pair 0 first, with one wait cycle between them, and then applies the code of the pair that `pair` selects. The SAR keeps each pair's code, and a change of `pair` applies the other pair's code and `pair_sel` on one clock edge, the third after the pin moves, with `done` staying high. A change to a pair that has had no search since reset holds `done` low, and the output switches open, until the next `cal_req`.
+The search takes cycle 5 for the sign. The first magnitude trial (16 steps, about 400 mV at the output) is applied in cycle 6 and strobed in cycle 7, because one 500 ns window was not enough for it to settle, and the trials of 8, 4, 2 and 1 steps are strobed in cycles 8 to 11. `done` rises at cycle 12 with the half step on. At power-up only the pair that `pair` selects when reset is released is searched, so calibration still ends at cycle 12. A `cal_req` searches both pairs, pair 0 first, with one wait cycle between them, and then applies the code of the pair that `pair` selects. The SAR keeps each pair's code, and a change of `pair` applies the other pair's code and `pair_sel` on one clock edge, the third after the pin moves, with `done` staying high. A change to a pair that has had no search since reset holds `done` low, and the output switches open, until the next `cal_req`.
 
-In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 14 cycles after the edge that accepts the request, against 13 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
+In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 16 cycles after the edge that accepts the request, against 15 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
 
 | event | mode and pairs searched | cycles to `done` |
 |---|---|---|
-| power-up | the mode that `fd` selects and the pair that `pair` selects when reset is released | 11 from the release |
-| `cal_req`, `fd` unchanged | the same mode, pair 0 then pair 1 | 13 from the accepting edge |
-| `fd` changed, then `cal_req` | the new mode, pair 0 then pair 1 | 14 from the accepting edge |
+| power-up | the mode that `fd` selects and the pair that `pair` selects when reset is released | 12 from the release |
+| power-up with `ena` low | as above, then sleep; `done` stays low | the search ends at cycle 12 |
+| `cal_req`, `fd` unchanged | the same mode, pair 0 then pair 1 | 15 from the accepting edge |
+| `fd` changed, then `cal_req` | the new mode, pair 0 then pair 1 | 16 from the accepting edge |
 | `fd` changed alone | none, nothing changes | |
 | `pair` changed, the new pair has a code | none, its code is applied with `done` high | 3 rising edges from the pin |
-| `pair` changed, the new pair has no code | none, `done` low until a `cal_req` | 13 or 14 from the request's accepting edge |
+| `pair` changed, the new pair has no code | none, `done` low until a `cal_req` | 15 or 16 from the request's accepting edge |
+| `ena` falls | a search under way is dropped and the previous code kept; sleep | |
+| `ena` rises, the selected pair has a code | none, the kept code and both switches at once | 7 rising edges from the pin |
+| `ena` rises, the selected pair has no code | none, `done` low until a `cal_req` | |
+| `cal_req` while asleep | none, ignored | |
+
+Asleep, the bias lines are parked at the rails, the divider that sets the output's mid-supply is cut and the start-up is held off, so only leakage flows from vdda. The code pins show the code that a wake will apply. A wake waits two edges in the synchroniser, raises `ena_sel` on the third, applies the kept code and closes the output switches there, and raises `done` four edges later, after the bias has restarted and the output and the pin have settled.
 
 ## Results
 
