@@ -7,27 +7,69 @@ source [file join [file dirname [info script]] primitives.tcl]
 cellname create hv_core
 load hv_core
 
-# trunk tracks: one vertical metal2 track a net, left of the arrays
-set nets {vss vdda vbp vbd ea eb ec ed ina inb tail da db dan dbn pm pmn vout von vref dump inj
+# trunk tracks: one vertical metal2 track a net, left of the arrays. The input pair's gates sit
+# side by side, and the twin nets of the two stages are nested about da and db, so each twin
+# sees its partner's wiring in a mirror. An empty track ("-") sits between nets that are not
+# twins. In single-ended mode the nearest neighbours of pm, da and db, apart from da and db
+# themselves, are nets of the idle stage.
+set nets {vss vdda vbp vbd ea eb ec ed - ina inb - tail von - pm - dan - da db - dbn - pmn - vout
+    vref dump inj
     g4 g3 g2 g1 g0 gh sign sign_b half half_b mag4 mag4_b mag3 mag3_b
-    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b pair_sel pair_sel_b}
+    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b pair_sel pair_sel_b ena_sel}
 set index 0
 foreach net $nets {
-    set track($net) [expr {1.0 + 0.9 * $index}]
-    set span($net) {}
+    if {$net ne "-"} {
+        set track($net) [expr {1.0 + 0.9 * $index}]
+        set span($net) {}
+    }
     incr index
+}
+set nets [lsearch -all -inline -not -exact $nets -]
+foreach {net partner} {ina inb vout von pm pmn da db dan dbn} {
+    set twin($net) $partner
+    set twin($partner) $net
 }
 set x_ring [expr {$track([lindex $nets end]) + 3.0}]
 set x_start [expr {$x_ring + 3.0}]
 set y 0.0
 
-# channels of metal3 buses, drawn once every stub is in
+# nets in trunk order, which is also the order of the buses in a channel
+proc by_track {netlist} {
+    global track
+    return [lsort -command {apply {{a b} {
+        global track
+        expr {$track($a) < $track($b) ? -1 : $track($a) > $track($b)}
+    }}} $netlist]
+}
+
+# channels of metal3 buses, drawn once every stub is in; a net listed twice takes its later
+# place. A twin brings its partner's bus along, a stub if the partner has no device there, and
+# is kept one empty slot away from any net but its partner, as on the trunks.
 proc channel {name ybase netlist} {
-    global bus busx
-    set i 0
+    global bus busx twin
+    set kept {}
     foreach net $netlist {
-        set bus($name,$net) [expr {$ybase + 0.9 + 0.8 * $i}]
-        set busx($name,$net) {}
+        set kept [lsearch -all -inline -not -exact $kept $net]
+        lappend kept $net
+    }
+    set slots {}
+    foreach net $kept {
+        set group [list $net]
+        if {[info exists twin($net)] && $twin($net) ni $kept} {
+            set group [by_track [list $net $twin($net)]]
+        }
+        set last [lindex $slots end]
+        if {[llength $slots] > 0 && ([info exists twin($net)] || [info exists twin($last)])} {
+            lappend slots ""
+        }
+        lappend slots {*}$group
+    }
+    set i 0
+    foreach net $slots {
+        if {$net ne ""} {
+            set bus($name,$net) [expr {$ybase + 0.9 + 0.8 * $i}]
+            set busx($name,$net) {}
+        }
         incr i
     }
     return [expr {0.9 * 2 + 0.8 * ($i - 1)}]
@@ -50,26 +92,36 @@ proc stub {name net x y} {
     vwire m2 $x $y $y_bus
 }
 
+# twins' buses end together
 proc close_channels {} {
-    global bus busx track span
+    global bus busx track span twin
     foreach key [array names bus] {
-        set net [lindex [split $key ,] 1]
+        lassign [split $key ,] name net
         set y_bus $bus($key)
-        set x_end [expr {max($track($net), [tcl::mathfunc::max {*}$busx($key)])}]
+        set ends [concat $track($net) $busx($key)]
+        if {[info exists twin($net)] && [info exists busx($name,$twin($net))]} {
+            lappend ends {*}$busx($name,$twin($net))
+        }
+        set x_end [tcl::mathfunc::max {*}$ends]
         hwire m3 $y_bus [expr {$track($net) - 0.2}] [expr {$x_end + 0.2}]
         via2 $track($net) $y_bus
         lappend span($net) $y_bus
     }
 }
 
-# MOS rows: sources and drains go up to the channel above, gates down to the one below
+# MOS rows: sources and drains go up to the channel above, gates down to the one below. A
+# dummy marked "strapped" has its gate tied to both strips by a bar of metal1 along its foot.
 proc row_nets {row part} {
     set found {}
     foreach entry $row {
-        lassign $entry key drain gate source
-        if {$part eq "gate"} {lappend found $gate} else {lappend found $drain $source}
+        lassign $entry key drain gate source strapped
+        if {$part ne "gate"} {
+            lappend found $drain $source
+        } elseif {$strapped eq ""} {
+            lappend found $gate
+        }
     }
-    return [lsort -unique $found]
+    return [by_track [lsort -unique $found]]
 }
 
 proc row_depth {row} {
@@ -87,7 +139,7 @@ proc mos_row {row x0 cy gap below above} {
     global dev
     set x $x0
     foreach entry $row {
-        lassign $entry key drain gate source
+        lassign $entry key drain gate source strapped
         set w $dev($key,w); set l $dev($key,l)
         set cx [expr {$x + $dev($key,bw) / 2.0}]
         place $key $cx $cy
@@ -97,12 +149,29 @@ proc mos_row {row x0 cy gap below above} {
             via1 $xs $y_sd
             stub $above $net $xs $y_sd
         }
-        set y_gate [expr {$cy - $w / 2.0 - 1.0}]
-        vwire m1 $cx [expr {$cy - $w / 2.0 - 0.25}] $y_gate 0.23
-        via1 $cx $y_gate
-        stub $below $gate $cx $y_gate
+        if {$strapped ne ""} {
+            strap $key $cx $cy
+        } else {
+            set y_gate [expr {$cy - $w / 2.0 - 1.0}]
+            vwire m1 $cx [expr {$cy - $w / 2.0 - 0.25}] $y_gate 0.23
+            via1 $cx $y_gate
+            stub $below $gate $cx $y_gate
+        }
         set x [expr {$x + $dev($key,bw) + $gap}]
     }
+}
+
+proc strap {key cx cy} {
+    global dev
+    set half_l [expr {$dev($key,l) / 2.0 + 0.26}]
+    set y_foot [expr {$cy - $dev($key,w) / 2.0}]
+    rect m1 [expr {$cx - $half_l}] [expr {$y_foot - 0.45}] [expr {$cx + $half_l}] [expr {$y_foot + 0.1}]
+}
+
+# metal1 strip up to metal3
+proc strip_via {x y} {
+    via1 $x $y
+    via2 $x $y
 }
 
 # MOS array: rows bottom up, a channel below and above each, one ring, one nwell for PMOS
@@ -196,6 +265,7 @@ device n1l1 sky130_fd_pr__nfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p1l1 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
 device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
+device nsw sky130_fd_pr__nfet_g5v0d10v5 w 20 l 0.5 nf 1 guard 0
 device r175 sky130_fd_pr__res_high_po_1p41 l 175 nx 1 guard 0
 device r145 sky130_fd_pr__res_high_po_1p41 l 145 nx 1 guard 0
 
@@ -220,7 +290,7 @@ set a {p20l8 pm pm vdda}
 set b {p20l8 vout pm vdda}
 set c {p20l8 pmn pmn vdda}
 set d {p20l8 von pmn vdda}
-set dp {p20l8 vdda vdda vdda}
+set dp {p20l8 vdda vdda vdda strapped}
 mos_array mirror [list [list $dp $a $b $c $d $d $c $b $a $a $b $c $d $d $c $b $a $dp]] 1.5 p
 
 # load diodes and both stages' B = 4 copies, W=8 fingers in two rows about one centre, dump
@@ -297,25 +367,26 @@ set segments {
     r145 vout rlm
     r145 von  rlmn
     r175 vdda rt12
-    r175 vref rb12
+    r175 rbot rb12
     r175 rb23 rb12
     r175 rt23 rt12
     r175 rt23 rt34
     r175 rb23 rb34
     r175 vss  rb34
-    r175 vref rt34
+    r175 rtop rt34
     r145 vref rlmn
     r145 vref rlm
     r175 vss  vss
 }
-set left_tracks {vref vdda vss vout von rt23 rb23}
+set left_tracks {vref vdda vss vout von rt23 rb23 rtop rbot}
 set right_tracks {rt12 rt34 rb12 rb34 rlm rlmn vss}
-set x_left [expr {$x_start + 8.0}]
+set x_left [expr {$x_start + 17.0}]
 # a segment cell is its length plus 4.16 um of contact heads
 set x_right [expr {$x_left + 175 + 4.16}]
 set y_ring [expr {$y + 0.5}]
-set height [channel res [expr {$y + 2.0}] {vss vdda vref vout von}]
+set height [channel res [expr {$y + 2.0}] {vss vdda vref vout von ena_sel}]
 set y_segment [expr {$y + 2.0 + $height + 3.0}]
+set y_rows $y_segment
 foreach {key left_net right_net} $segments {
     set length [expr {$key eq "r175" ? 175 : 145}]
     set cx [expr {$x_left + ($length + 4.16) / 2.0}]
@@ -343,8 +414,52 @@ foreach key [array names ends] {
     if {[info exists bus(res,$net)]} {
         set y_low [tap res $net $x_track]
     }
-    vwire m2 $x_track $y_low $y_high
+    if {$y_high > $y_low} {vwire m2 $x_track $y_low $y_high}
 }
+
+# divider switches xent and xenb between the ring and the left tracks, between two grounded
+# dummies, centred on row 7 between rbot's row 4 and rtop's row 10. Both have their drain on
+# the left, so the leg current crosses each in the same direction.
+set y_centre [expr {$y_rows + 21.0}]
+set y_gate [expr {$y_centre - 11.0}]
+set pitch [expr {$dev(nsw,bw) + 1.5}]
+set x_device [expr {$x_ring + 1.5 + $dev(nsw,bw) / 2.0}]
+foreach role {dummy xent xenb dummy} {
+    place nsw $x_device $y_centre
+    set x_switch($role) $x_device
+    if {$role eq "dummy"} {
+        strap nsw $x_device $y_centre
+        vwire m1 $x_device $y_ring [expr {$y_centre - 10.45}]
+        mcon $x_device $y_ring
+    } else {
+        vwire m1 $x_device [expr {$y_centre - 10.25}] $y_gate 0.23
+        via1 $x_device $y_gate
+    }
+    set x_device [expr {$x_device + $pitch}]
+}
+
+# each leg runs on metal3 straight along its segment's row, and vref joins both inner strips
+set x_xent $x_switch(xent)
+set x_xenb $x_switch(xenb)
+set ends_at(rtop) [list [expr {$x_xent - 0.395}] [expr {$y_rows + 30.0}]]
+set ends_at(rbot) [list [expr {$x_xenb + 0.395}] [expr {$y_rows + 12.0}]]
+foreach net {rtop rbot} {
+    lassign $ends_at($net) x_strip y_row
+    set x_track [expr {$x_left - 1.5 - 0.9 * [lsearch $left_tracks $net]}]
+    strip_via $x_strip $y_row
+    hwire m3 $y_row $x_strip $x_track
+    via2 $x_track $y_row
+}
+strip_via [expr {$x_xent + 0.395}] $y_centre
+strip_via [expr {$x_xenb - 0.395}] $y_centre
+hwire m3 $y_centre [expr {$x_xent + 0.395}] [expr {$x_left - 1.5}]
+via2 [expr {$x_left - 1.5}] $y_centre
+
+# gates joined below the pair and taken down to ena_sel
+set x_middle [expr {($x_xent + $x_xenb) / 2.0}]
+hwire m2 $y_gate $x_xent $x_xenb
+vwire m2 $x_middle [tap res ena_sel $x_middle] $y_gate
+
 set y_top [expr {$y_segment + 1.0}]
 ring $x_ring $y_ring [expr {$x_right + 8.0}] $y_top mvpsd mvpsc
 ring_tie res vss $x_ring
@@ -363,7 +478,7 @@ foreach net $nets {
     vwire m2 $track($net) [expr {$y_low - 1.0}] [expr {$y_high + 0.22}] 0.4
 }
 set index 1
-foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von pair_sel} {
+foreach net {vdda vss vbp vbd sign mag4 mag3 mag2 mag1 mag0 half vout fd_sel von pair_sel ena_sel} {
     set y_label [expr {[tcl::mathfunc::min {*}$span($net)] - 0.6}]
     box values $track($net) $y_label $track($net) $y_label
     label $net c m2
