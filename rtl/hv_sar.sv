@@ -1,23 +1,10 @@
 `timescale 1ns/1ps
 
-// Offset search, sequencer and power state of the Hunvelt sensor. After reset it waits four
-// clock cycles for the analog side to settle, takes the sign at code 0, then resolves the five
-// magnitude bits MSB first and applies the final code with the half-step unit on, for the sensing
-// pair selected at reset release. The first magnitude trial moves the output by 16 steps, so it
-// gets a second cycle to settle before its strobe; the others get one. A cal_req searches both
-// pairs, pair 0 first, and each pair keeps its own code, which is applied whenever that pair is
-// selected. The output mode fd is taken only when reset is released and when a cal_req is
-// accepted; trim_load overrides the code from pins.
-//
-// ena puts the analog side to sleep through ena_sel once the power-up search has ended, which
-// runs whatever ena is. A search works on its trial code and writes a pair's kept code, its valid
-// flag and the mode it was found in only when that pair's search ends, so one that ena cuts short
-// leaves the previous code. A wake never searches: it applies the selected pair's kept code, closes
-// the output switches (connect) at once and raises done after WAKE_WAIT cycles.
-//
-// cycles from the edge that releases rst_n (power-up) or accepts a cal_req:
-//   power-up: sign strobe in cycle 5, the 16-step trial applied in 6 and strobed in 7, the
-//   trials of 8, 4, 2 and 1 steps strobed in 8 to 11, done on the edge that starts cycle 12
+// Offset search, sequencer and power state of the Hunvelt sensor. At reset release, and on a
+// cal_req accepted while awake, it nulls each sensing pair's offset with a sign compare and five
+// magnitude trials MSB first, keeps one code per pair, and applies the selected pair's code with
+// the half step on. Once the power-up search has ended, ena puts the analog side to sleep through
+// ena_sel, and a wake applies the kept code without a search and raises done after a short wait.
 module hv_sar (
     input  logic       clk,
     input  logic       rst_n,
@@ -39,11 +26,13 @@ module hv_sar (
     output logic       connect
 );
 
-    localparam logic [3:0] SIGN_CYCLE = 4'd5;
-    localparam logic [3:0] LAST_CYCLE = 4'd12;
-
     // trials that get a second cycle before their strobe
     localparam logic [4:0] LONG_TRIALS = 5'b10000;
+
+    // Power-up: sign strobe in cycle 5, then one cycle per trial and one more per long
+    // trial, and done on the edge that starts LAST_CYCLE.
+    localparam logic [3:0] SIGN_CYCLE = 4'd5;
+    localparam logic [3:0] LAST_CYCLE = 4'd11 + 4'($countones(LONG_TRIALS));
 
     // cycles from a wake to done: the bias restarts and the output and the pin settle
     localparam logic [2:0] WAKE_WAIT = 3'd4;
@@ -126,8 +115,10 @@ module hv_sar (
     assign keep         = (cmp == code[5]);
     assign selected     = pair_sync[1];
 
-    // the sequencer takes a request only when idle and not overridden
-    assign accept = !trimming && idle && request_edge;
+    // The sequencer takes a request only when idle, awake and not overridden. Awake
+    // too, because on the edge that starts a sleep ena_sel is still high, and fd_sel
+    // must not take a request that the sequencer drops.
+    assign accept = !trimming && awake && idle && request_edge;
 
     // the code that the last magnitude trial leaves, and the next trial
     assign found      = {code[5], keep ? code[4:0] : code[4:0] & ~trial};
@@ -201,6 +192,7 @@ module hv_sar (
             connect   <= trimming || usable;
             done      <= ena_sel && hold == 3'd1 && (trimming || usable);
         end else if (trimming) begin
+            // with ena low this is a load before the power-up search has ended, so it sleeps at once
             cycle     <= LAST_CYCLE;
             searching <= 1'b0;
             paused    <= 1'b0;
@@ -209,8 +201,9 @@ module hv_sar (
             trial     <= 5'b0;
             code      <= trim_code;
             half      <= trim_half;
-            done      <= 1'b1;
-            connect   <= 1'b1;
+            done      <= awake;
+            connect   <= awake;
+            ena_sel   <= awake;
             pair_sel  <= selected;
         end else if (cycle < SIGN_CYCLE - 4'd1) begin
             // the power-up search runs on the pair selected at reset release
@@ -239,10 +232,13 @@ module hv_sar (
                     paused    <= 1'b1;
                 end
             end else begin
+                // A power-up search with ena low ends straight into sleep. A requested
+                // search cannot end with ena low, since the sleep cuts it first.
                 kept[pair_sel]    <= found;
                 valid[pair_sel]   <= 1'b1;
                 kept_fd[pair_sel] <= fd_sel;
                 powered           <= 1'b1;
+                ena_sel           <= awake;
                 searching         <= 1'b0;
                 trial             <= 5'b0;
                 if (both) begin
@@ -254,15 +250,15 @@ module hv_sar (
                 end else if (selected == pair_sel) begin
                     code    <= found;
                     half    <= 1'b1;
-                    done    <= 1'b1;
-                    connect <= 1'b1;
+                    done    <= awake;
+                    connect <= awake;
                 end else begin
                     // the pair changed during the search: the other pair's kept code, if any
                     pair_sel <= selected;
                     code     <= stored;
                     half     <= usable;
-                    done     <= usable;
-                    connect  <= usable;
+                    done     <= usable && awake;
+                    connect  <= usable && awake;
                 end
             end
         end else if (accept) begin

@@ -11,14 +11,26 @@ module hv_sar_smoke_tb;
     logic       trim_half = 1'b0;
     logic       fd = 1'b0;
     logic       pair = 1'b0;
+    logic       ena = 1'b1;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
     logic       fd_sel;
     logic       pair_sel;
+    logic       ena_sel;
+    logic       connect;
 
     hv_sar dut (.*);
+
+    // the trials that the design gives a settling cycle, each adding one cycle to a search
+    function automatic int long_trials();
+        int count;
+        count = 0;
+        for (int index = 0; index < 5; index++)
+            count += dut.LONG_TRIALS[index];
+        return count;
+    endfunction
 
     always #500 clk = ~clk;
 
@@ -87,30 +99,33 @@ module hv_sar_smoke_tb;
         @(posedge clk) #200 cal_req = 1'b1;
         repeat (2) @(posedge clk);
         #200 cal_req = 1'b0;
-        repeat (20) @(posedge clk);
+        repeat (20 + 2 * long_trials()) @(posedge clk);
         #10;
     endtask
 
+    // Sign strobed in cycle 5 and the five trials after it, each long trial one cycle
+    // later, then done on the next edge.
     task automatic power_up_case(input real value);
         string detail;
         offset = value;
         restart_from_reset();
-        repeat (14) @(posedge clk);
+        repeat (14 + long_trials()) @(posedge clk);
         #10;
         detail = $sformatf("offset %0.2f code %b half %b done at %0d strobes %0d in cycles %0d-%0d",
                            value, code, half, done_cycle, strobes, first_strobe, last_strobe);
         report($sformatf("search %0.2f", value),
-               code === expected(value) && half === 1'b1 && done_cycle == 11 &&
-               strobes == 6 && first_strobe == 5 && last_strobe == 10 && strobe_errors == 0,
-               detail);
+               code === expected(value) && half === 1'b1 && done_cycle == 11 + long_trials() &&
+               strobes == 6 && first_strobe == 5 && last_strobe == 10 + long_trials() &&
+               strobe_errors == 0, detail);
     endtask
 
     real offsets [6] = '{3.6, -0.2, 7.9, -8.3, 31.7, -0.6};
 
     initial begin
         rst_n = 1'b0;
-        #1 report("reset state", {code, half, strobe, done, fd_sel, pair_sel} === 11'b0,
-                  $sformatf("%b %b %b %b %b %b", code, half, strobe, done, fd_sel, pair_sel));
+        #1 report("reset state", {code, half, strobe, done, fd_sel, pair_sel, ena_sel, connect} === 13'b10,
+                  $sformatf("%b %b %b %b %b %b %b %b", code, half, strobe, done, fd_sel, pair_sel, ena_sel,
+                            connect));
 
         foreach (offsets[i]) power_up_case(offsets[i]);
 
@@ -119,7 +134,7 @@ module hv_sar_smoke_tb;
         second_offset = 9.1;
         clear_counts();
         @(posedge clk) #200 cal_req = 1'b1;
-        repeat (30) @(posedge clk);
+        repeat (30 + 2 * long_trials()) @(posedge clk);
         #10;
         report("held cal_req",
                strobes == 12 && code === expected(offset) && half && done && strobe_errors == 0,
@@ -160,7 +175,7 @@ module hv_sar_smoke_tb;
         trim_code = 6'b000111;
         trim_half = 1'b1;
         restart_from_reset();
-        repeat (14) @(posedge clk);
+        repeat (14 + long_trials()) @(posedge clk);
         #10;
         report("trim at reset", strobes == 0 && code === 6'b000111 && half === 1'b1 && done === 1'b1,
                $sformatf("strobes %0d code %b half %b done %b", strobes, code, half, done));
@@ -184,7 +199,7 @@ module hv_sar_smoke_tb;
         // which must still be taken.
         second_offset = -20.2;
         restart_from_reset();
-        repeat (14) @(posedge clk);
+        repeat (14 + long_trials()) @(posedge clk);
         pair = 1'b1;
         repeat (4) @(posedge clk);
         #10;
@@ -196,6 +211,41 @@ module hv_sar_smoke_tb;
                strobe_errors == 0,
                $sformatf("pair_sel %b strobes %0d code %b half %b done %b", pair_sel, strobes, code, half,
                          done));
+
+        // Sleep and wake: done and the switches drop with ena, the code stays on the
+        // pins, and a wake applies it and closes the switches on the third edge after
+        // ena rises, without a strobe, with done WAKE_WAIT edges later.
+        clear_counts();
+        @(posedge clk) #200 ena = 1'b0;
+        repeat (6) @(posedge clk);
+        #10;
+        report("sleep", !ena_sel && !done && !connect && code === expected(second_offset) && half,
+               $sformatf("ena_sel %b done %b connect %b code %b half %b", ena_sel, done, connect, code,
+                         half));
+        @(posedge clk) #200 ena = 1'b1;
+        repeat (3) @(posedge clk);
+        #10;
+        report("wake, switches closed at once",
+               ena_sel && connect && !done && code === expected(second_offset),
+               $sformatf("ena_sel %b connect %b done %b code %b", ena_sel, connect, done, code));
+        repeat (dut.WAKE_WAIT) @(posedge clk);
+        #10;
+        report("wake, done after the wait",
+               done && connect && code === expected(second_offset) && strobes == 0,
+               $sformatf("done %b connect %b code %b strobes %0d", done, connect, code, strobes));
+
+        // ena low at reset release: the power-up search runs, then the sensor sleeps
+        ena = 1'b0;
+        pair = 1'b0;
+        offset = -14.6;
+        restart_from_reset();
+        repeat (14 + long_trials()) @(posedge clk);
+        #10;
+        report("ena low at reset",
+               strobes == 6 && done_cycle == 0 && !ena_sel && !connect && code === expected(offset) && half,
+               $sformatf("strobes %0d done at %0d ena_sel %b connect %b code %b half %b", strobes, done_cycle,
+                         ena_sel, connect, code, half));
+        ena = 1'b1;
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -3,8 +3,9 @@
 // Self-checking testbench of hv_sar around a reference model of the search
 module hv_sar_tb;
 
-    // Every input starts at 0 without an event, as d_cosim starts them, so the
-    // first case sees rst_n low with no falling edge and the clock running.
+    // Every input starts without an event, as d_cosim starts them, so the first case
+    // sees rst_n low with no falling edge and the clock running. Every input but ena
+    // starts at 0; ena starts high, as the whole-circuit benches tie it.
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       cal_req = 1'b0;
@@ -14,17 +15,23 @@ module hv_sar_tb;
     logic       trim_half = 1'b0;
     logic       fd = 1'b0;
     logic       pair = 1'b0;
+    logic       ena = 1'b1;
     logic [5:0] code;
     logic       half;
     logic       strobe;
     logic       done;
     logic       fd_sel;
     logic       pair_sel;
+    logic       ena_sel;
+    logic       connect;
 
     hv_sar dut (.*);
 
     localparam int PERIOD = 1000;
-    localparam int CYCLES = 32768;
+    localparam int CYCLES = 65536;
+
+    // pins in reset: everything low but ena_sel
+    localparam logic [12:0] RESET_PINS = 13'b0_1000_0000_0000;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -76,21 +83,60 @@ module hv_sar_tb;
         return {result[5], decided[4:0] | (5'b1 << bit_index)};
     endfunction
 
-    // pin samples
-    // Each half of every cycle is sampled, indexed by rising edges from time 0, and
-    // the pair pin is kept as each edge found it.
-    logic [10:0] high_half [CYCLES];
-    logic [10:0] low_half [CYCLES];
-    logic        pair_at_edge [CYCLES];
-    int cycle = 0;
-
-    function automatic logic [10:0] pins();
-        return {pair_sel, fd_sel, strobe, done, half, code};
+    // search timing
+    // Each trial that the design lists in LONG_TRIALS gets a cycle with no strobe
+    // ahead of its own, so the cycle counts are taken from that parameter. Step 0 is
+    // the sign compare and steps 1 to 5 the trials of 16 down to 1 steps.
+    function automatic bit long_step(input int step);
+        return step > 0 && step < 6 && dut.LONG_TRIALS[5 - step] === 1'b1;
     endfunction
 
-    function automatic string show(input logic [10:0] value);
-        return $sformatf("code %b half %b done %b strobe %b fd_sel %b pair_sel %b", value[5:0], value[6],
-                         value[7], value[8], value[9], value[10]);
+    // cycle of a step's strobe, counted from the sign compare
+    function automatic int step_cycle(input int step);
+        int at;
+        at = step;
+        for (int earlier = 1; earlier <= step; earlier++)
+            at += long_step(earlier);
+        return at;
+    endfunction
+
+    // cycles of one pair's search, from its sign compare to the edge that ends it
+    function automatic int span();
+        return step_cycle(5) + 1;
+    endfunction
+
+    // a requested search, from pair 0's sign compare to done
+    function automatic int both_span();
+        return 2 * span() + 1;
+    endfunction
+
+    // the power-up search, from the release to done
+    function automatic int up();
+        return 5 + span();
+    endfunction
+
+    // pin samples
+    // Each half of every cycle is sampled, indexed by rising edges from time 0, and
+    // the pair and ena pins are kept as each edge found them.
+    logic [12:0] high_half [CYCLES];
+    logic [12:0] low_half [CYCLES];
+    logic        pair_at_edge [CYCLES];
+    logic        ena_at_edge [CYCLES];
+    int cycle = 0;
+
+    function automatic logic [12:0] pins();
+        return {connect, ena_sel, pair_sel, fd_sel, strobe, done, half, code};
+    endfunction
+
+    function automatic string show(input logic [12:0] value);
+        return $sformatf("code %b half %b done %b strobe %b fd_sel %b pair_sel %b ena_sel %b connect %b",
+                         value[5:0], value[6], value[7], value[8], value[9], value[10], value[11], value[12]);
+    endfunction
+
+    // The pins of an awake sensor outside a wake: ena_sel high and the output switches
+    // closed exactly while done is high.
+    function automatic logic [12:0] awake(input logic [10:0] value);
+        return {value[7], 1'b1, value};
     endfunction
 
     always @(posedge clk) begin : sampler
@@ -100,6 +146,7 @@ module hv_sar_tb;
         if (now >= CYCLES)
             $fatal(1, "bench ran past %0d cycles", CYCLES);
         pair_at_edge[now] = pair;
+        ena_at_edge[now] = ena;
         #200 high_half[now] = pins();
         #500 low_half[now] = pins();
     end
@@ -110,6 +157,11 @@ module hv_sar_tb;
         return number > 2 ? pair_at_edge[number - 2] : 1'b0;
     endfunction
 
+    // ena reaches the sequencer through the same synchroniser
+    function automatic logic awake_at(input int number);
+        return number > 2 ? ena_at_edge[number - 2] : 1'b1;
+    endfunction
+
     // The strobe may only be high in a clock-low half with done low. Checked 1 ns
     // after every change, so only zero-width races go unseen.
     int strobe_faults = 0;
@@ -117,6 +169,20 @@ module hv_sar_tb;
     always @(strobe or clk or done)
         #1 if (cycle > 0 && strobe !== 1'b0 && !(strobe === 1'b1 && clk === 1'b0 && done === 1'b0))
             strobe_faults++;
+
+    // While ena_sel is low, done, the output switches and the strobe must be low, and
+    // done may only be high with the switches closed. fd_sel must not move into a
+    // sleep, because only an accepted request moves it and a request starts a search.
+    int power_faults = 0;
+
+    always @(done or connect or ena_sel or strobe)
+        #1 if (cycle > 0 && ((ena_sel === 1'b0 && {done, connect, strobe} !== 3'b000) ||
+                             (done === 1'b1 && connect !== 1'b1)))
+            power_faults++;
+
+    always @(fd_sel)
+        #1 if (cycle > 0 && ena_sel !== 1'b1)
+            power_faults++;
 
     // pair_sel and code moves
     // Every move of pair_sel is counted, and so is every one that code made at the
@@ -161,25 +227,30 @@ module hv_sar_tb;
     // expected pins
     // A case fills the pins it expects in each half cycle and then compares a span of
     // the samples with them. The codes come from the offsets in force when it checks.
-    logic [10:0] want_high [CYCLES];
-    logic [10:0] want_low [CYCLES];
+    logic [12:0] want_high [CYCLES];
+    logic [12:0] want_low [CYCLES];
 
-    function automatic void want(input int first, input int last, input logic [10:0] value);
+    function automatic void want(input int first, input int last, input logic [12:0] value);
         for (int number = first; number <= last && number < CYCLES; number++) begin
             want_high[number] = value;
             want_low[number] = value;
         end
     endfunction
 
-    // one pair's sign compare in cycle start and its five magnitude trials
+    // one pair's sign compare in cycle start and its five magnitude trials, each long
+    // trial with its settling cycle ahead of its strobe
     function automatic void want_search(input int start, input logic which, input logic mode);
         logic [5:0] result;
         logic [5:0] trial;
+        int at;
         result = final_code(which);
         for (int step = 0; step < 6; step++) begin
             trial = trial_code(result, step);
-            want_high[start + step] = {which, mode, 3'b000, trial};
-            want_low[start + step] = {which, mode, 3'b100, trial};
+            at = start + step_cycle(step);
+            if (long_step(step))
+                want(at - 1, at - 1, awake({which, mode, 3'b000, trial}));
+            want_high[at] = awake({which, mode, 3'b000, trial});
+            want_low[at] = awake({which, mode, 3'b100, trial});
         end
     endfunction
 
@@ -189,11 +260,11 @@ module hv_sar_tb;
     // cycle in which done is back.
     function automatic int want_requested(input int start, input logic mode, input bit waited);
         if (waited)
-            want(start - 1, start - 1, {1'b0, mode, 9'b0});
+            want(start - 1, start - 1, awake({1'b0, mode, 9'b0}));
         want_search(start, 1'b0, mode);
-        want(start + 6, start + 6, {1'b1, mode, 9'b0});
-        want_search(start + 7, 1'b1, mode);
-        return start + 13;
+        want(start + span(), start + span(), awake({1'b1, mode, 9'b0}));
+        want_search(start + span() + 1, 1'b1, mode);
+        return start + both_span();
     endfunction
 
     // While idle, each edge applies the pair that the pin selects: its code with the
@@ -204,10 +275,71 @@ module hv_sar_tb;
         for (int number = first; number <= last; number++) begin
             which = selected_at(number);
             if (coded[which])
-                want(number, number, {which, mode, 3'b011, final_code(which)});
+                want(number, number, awake({which, mode, 3'b011, final_code(which)}));
             else
-                want(number, number, {which, mode, 9'b0});
+                want(number, number, awake({which, mode, 9'b0}));
         end
+    endfunction
+
+    // power state
+    // A sensor that runs no search is asleep while the synchronised ena is low, then
+    // waking for WAKE_WAIT cycles with the code applied and the switches closed, then
+    // awake with done. codes holds the kept codes as {pair 1, pair 0}, and usable the
+    // pairs whose code was found in the mode in force; the pin picks the pair.
+    localparam int ASLEEP = 0;
+    localparam int WAKING = 1;
+    localparam int AWAKE = 2;
+
+    function automatic int wake_wait();
+        return dut.WAKE_WAIT;
+    endfunction
+
+    function automatic logic [12:0] rest_pins(input logic which, input logic mode, input logic [11:0] codes,
+                                              input logic [1:0] usable, input int state);
+        logic fits;
+        logic [5:0] kept;
+        fits = usable[which];
+        kept = !fits ? 6'b0 : which ? codes[11:6] : codes[5:0];
+        if (state == ASLEEP)
+            return {2'b00, which, mode, 2'b00, fits, kept};
+        if (state == WAKING)
+            return {fits, 1'b1, which, mode, 2'b00, fits, kept};
+        return {fits, 1'b1, which, mode, 1'b0, fits, fits, kept};
+    endfunction
+
+    // cycles first to last from the state in cycle first - 1, asleep or awake
+    function automatic void want_rest(input int first, input int last, input logic mode,
+                                      input logic [11:0] codes, input logic [1:0] usable, input int prior);
+        bit asleep;
+        int left;
+        int state;
+        asleep = prior == ASLEEP;
+        left = 0;
+        for (int number = first; number <= last; number++) begin
+            if (!awake_at(number)) begin
+                asleep = 1;
+                left = 0;
+            end else if (asleep) begin
+                asleep = 0;
+                left = wake_wait();
+            end else if (left > 0) begin
+                left--;
+            end
+            state = asleep ? ASLEEP : left > 0 ? WAKING : AWAKE;
+            want(number, number, rest_pins(selected_at(number), mode, codes, usable, state));
+        end
+    endfunction
+
+    function automatic logic [11:0] codes_now();
+        return {final_code(1), final_code(0)};
+    endfunction
+
+    // the first edge from first on at which the sequencer sees ena low, or 0
+    function automatic int sleep_edge(input int first, input int last);
+        for (int number = first; number <= last; number++)
+            if (!awake_at(number))
+                return number;
+        return 0;
     endfunction
 
     // the first sample off the expected pins, with cycles printed counted from origin
@@ -228,7 +360,7 @@ module hv_sar_tb;
     // 0). The search drives fd_sel to mode, and waited adds the wait of a mode change.
     // After done, both pairs hold codes and the pin picks the one applied.
     function automatic string compare(input int origin, input string from, input int first,
-                                      input int last, input int start, input logic [10:0] held,
+                                      input int last, input int start, input logic [12:0] held,
                                       input logic mode = 1'b0, input bit waited = 0);
         want(first, last, held);
         if (start != 0)
@@ -252,22 +384,26 @@ module hv_sar_tb;
         end
     endtask
 
-    // Power-up search: sign in cycle 5, done in cycle 11, then idle until last. fd_sel
-    // and pair_sel are taken in cycle 3, on the first edge after the internal reset, and
-    // only the pair taken then has a code after the search.
-    function automatic string power_up_search(input int origin, input int last, input logic mode = 1'b0);
+    // Power-up search: sign in cycle 5, done in cycle up(), then idle until last.
+    // fd_sel and pair_sel are taken in cycle 3, on the first edge after the internal
+    // reset, and only the pair taken then has a code after the search.
+    function automatic void want_power_up(input int origin, input int last, input logic mode);
         logic which;
         which = selected_at(origin + 3);
-        want(origin + 1, origin + 2, 11'b0);
-        want(origin + 3, origin + 4, {which, mode, 9'b0});
+        want(origin + 1, origin + 2, RESET_PINS);
+        want(origin + 3, origin + 4, awake({which, mode, 9'b0}));
         want_search(origin + 5, which, mode);
-        want_idle(origin + 11, last, mode, which ? 2'b10 : 2'b01);
+        want_idle(origin + up(), last, mode, which ? 2'b10 : 2'b01);
+    endfunction
+
+    function automatic string power_up_search(input int origin, input int last, input logic mode = 1'b0);
+        want_power_up(origin, last, mode);
         return check(origin, "after reset", origin + 1, last);
     endfunction
 
     // A request may wait up to three cycles in the synchroniser and edge detector,
     // and one more when it changes the mode.
-    function automatic string requested_search(input int raised, input int last, input logic [10:0] held,
+    function automatic string requested_search(input int raised, input int last, input logic [12:0] held,
                                                input bit optional, input logic mode = 1'b0);
         int start;
         bit waited;
@@ -302,6 +438,7 @@ module hv_sar_tb;
     task automatic begin_pairs(input int first, input int second);
         set_offsets(first, second);
         strobe_faults = 0;
+        power_faults = 0;
         pair_moves = 0;
         joint_moves = 0;
     endtask
@@ -313,6 +450,9 @@ module hv_sar_tb;
     task automatic finish_case(input string name, input string problem);
         if (problem == "" && strobe_faults != 0)
             problem = $sformatf("strobe high with the clock high or with done, %0d times", strobe_faults);
+        if (problem == "" && power_faults != 0)
+            problem = $sformatf("done, connect, strobe or fd_sel wrong against ena_sel, %0d times",
+                                power_faults);
         cases++;
         if (problem != "") begin
             failures++;
@@ -327,14 +467,14 @@ module hv_sar_tb;
         into_cycle(600);
         rst_n = 1'b0;
         into_cycle(1);
-        if (pins() !== 11'b0)
+        if (pins() !== RESET_PINS)
             problem = $sformatf("after a rising edge in reset: %s", show(pins()));
         into_cycle(phase);
         rst_n = 1'b1;
         origin = cycle;
     endtask
 
-    task automatic request(input int delay, input int width, output int raised, output logic [10:0] held);
+    task automatic request(input int delay, input int width, output int raised, output logic [12:0] held);
         into_cycle(delay);
         raised = cycle;
         held = high_half[raised];
@@ -349,15 +489,15 @@ module hv_sar_tb;
         begin_case(-13);
         problem = "";
         into_cycle(1);
-        if (pins() !== 11'b0)
+        if (pins() !== RESET_PINS)
             problem = $sformatf("after the first rising edge in reset: %s", show(pins()));
         into_cycle(1);
         into_cycle(PERIOD / 2);
         rst_n = 1'b1;
         origin = cycle;
-        through_cycle(origin + 17);
+        through_cycle(origin + up() + 6);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17);
+            problem = power_up_search(origin, origin + up() + 6);
         finish_case("d_cosim start, clock through reset", problem);
     endtask
 
@@ -366,21 +506,21 @@ module hv_sar_tb;
         string problem;
         begin_case(quarters);
         pulse_reset(phase, origin, problem);
-        through_cycle(origin + 17);
+        through_cycle(origin + up() + 6);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17);
+            problem = power_up_search(origin, origin + up() + 6);
         finish_case({"power-up ", quarters_text(quarters)}, problem);
     endtask
 
     task automatic requested(input int quarters);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 22);
+        through_cycle(raised + both_span() + 9);
         if (held[7] === 1'b1)
-            problem = requested_search(raised, raised + 22, held, 0);
+            problem = requested_search(raised, raised + both_span() + 9, held, 0);
         else
             problem = "not calibrated before cal_req";
         finish_case({"cal_req ", quarters_text(quarters)}, problem);
@@ -389,23 +529,23 @@ module hv_sar_tb;
     task automatic request_width(input string name, input int delay, input int width, input bit optional,
                                  input int quarters);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         request(delay, width, raised, held);
-        through_cycle(raised + 22);
-        problem = requested_search(raised, raised + 22, held, optional);
+        through_cycle(raised + both_span() + 9);
+        problem = requested_search(raised, raised + both_span() + 9, held, optional);
         finish_case(name, problem);
     endtask
 
     task automatic request_held(input int quarters);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         request(300, 20 * PERIOD, raised, held);
-        through_cycle(raised + 35);
-        problem = requested_search(raised, raised + 35, held, 0);
+        through_cycle(raised + both_span() + 22);
+        problem = requested_search(raised, raised + both_span() + 22, held, 0);
         finish_case("cal_req held across done", problem);
     endtask
 
@@ -421,7 +561,7 @@ module hv_sar_tb;
         cal_req = 1'b1;
         #(width);
         cal_req = 1'b0;
-        last = cycle + 10 > origin + 21 ? cycle + 10 : origin + 21;
+        last = cycle + 10 > origin + up() + 10 ? cycle + 10 : origin + up() + 10;
         through_cycle(last);
         if (problem == "")
             problem = power_up_search(origin, last);
@@ -440,11 +580,11 @@ module hv_sar_tb;
         into_cycle(250);
         rst_n = 1'b1;
         origin = cycle;
-        at_cycle(origin + 16, 300);
+        at_cycle(origin + up() + 5, 300);
         cal_req = 1'b0;
-        through_cycle(origin + 26);
+        through_cycle(origin + up() + 15);
         if (problem == "")
-            problem = power_up_search(origin, origin + 26);
+            problem = power_up_search(origin, origin + up() + 15);
         finish_case("cal_req held through reset and done", problem);
     endtask
 
@@ -454,7 +594,7 @@ module hv_sar_tb;
         int raised;
         int start;
         int last;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         request(300, 2 * PERIOD, raised, held);
@@ -467,7 +607,7 @@ module hv_sar_tb;
             cal_req = 1'b1;
             #(width);
             cal_req = 1'b0;
-            last = cycle + 10 > start + 19 ? cycle + 10 : start + 19;
+            last = cycle + 10 > start + both_span() + 6 ? cycle + 10 : start + both_span() + 6;
             through_cycle(last);
             problem = compare(raised, "after the first cal_req", raised + 1, last, start, held);
         end
@@ -480,9 +620,9 @@ module hv_sar_tb;
         int origin;
         int start;
         int raised;
-        logic [10:0] held;
-        logic [10:0] first_trim;
-        logic [10:0] second_trim;
+        logic [12:0] held;
+        logic [12:0] first_trim;
+        logic [12:0] second_trim;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -495,8 +635,8 @@ module hv_sar_tb;
             pulse_reset(500, origin, problem);
             start = origin + 5;
         end
-        first_trim = {5'b00010, 6'b010110};
-        second_trim = {5'b00011, 6'b100011};
+        first_trim = awake({5'b00010, 6'b010110});
+        second_trim = awake({5'b00011, 6'b100011});
         if (problem == "") begin
             at_cycle(start + 2, 300);
             raised = cycle;
@@ -517,8 +657,8 @@ module hv_sar_tb;
         if (problem == "") begin
             set_offsets(-quarters, partner(-quarters));
             request(300, 2 * PERIOD, raised, held);
-            through_cycle(raised + 22);
-            problem = requested_search(raised, raised + 22, second_trim, 0);
+            through_cycle(raised + both_span() + 9);
+            problem = requested_search(raised, raised + both_span() + 9, second_trim, 0);
         end
         finish_case(name, problem);
     endtask
@@ -526,9 +666,9 @@ module hv_sar_tb;
     task automatic trim_through_reset();
         int origin;
         string problem;
-        logic [10:0] trimmed;
+        logic [12:0] trimmed;
         begin_case(29);
-        trimmed = {5'b00011, 6'b000111};
+        trimmed = awake({5'b00011, 6'b000111});
         {trim_half, trim_code} = trimmed[6:0];
         trim_load = 1'b1;
         pulse_reset(750, origin, problem);
@@ -552,7 +692,7 @@ module hv_sar_tb;
                                    input int delay, input int quarters);
         int origin;
         int start;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -570,14 +710,14 @@ module hv_sar_tb;
             rst_n = 1'b0;
             set_offsets(-quarters, partner(-quarters));
             into_cycle(1);
-            if (pins() !== 11'b0)
+            if (pins() !== RESET_PINS)
                 problem = $sformatf("after a rising edge in reset: %s", show(pins()));
             into_cycle(750);
             rst_n = 1'b1;
             origin = cycle;
-            through_cycle(origin + 17);
+            through_cycle(origin + up() + 6);
             if (problem == "")
-                problem = power_up_search(origin, origin + 17);
+                problem = power_up_search(origin, origin + up() + 6);
         end
         finish_case(name, problem);
     endtask
@@ -604,23 +744,23 @@ module hv_sar_tb;
         at_cycle(first + 19, 750);
         rst_n = 1'b1;
         origin = cycle;
-        through_cycle(origin + 17);
-        problem = compare(first, "in reset", first, origin, 0, 11'b0);
+        through_cycle(origin + up() + 6);
+        problem = compare(first, "in reset", first, origin, 0, RESET_PINS);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17);
+            problem = power_up_search(origin, origin + up() + 6);
         finish_case("long reset, clock running, pins moving", problem);
     endtask
 
     // output mode
     task automatic enter_mode(input logic mode, output string problem);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         problem = "";
         fd = mode;
         if (fd_sel === mode)
             return;
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 23);
+        through_cycle(raised + both_span() + 10);
         if (fd_sel !== mode || done !== 1'b1)
             problem = $sformatf("fd_sel %b done %b after the cal_req that sets the mode", fd_sel, done);
     endtask
@@ -629,14 +769,14 @@ module hv_sar_tb;
     // take fd as it is then
     task automatic request_in_mode(input logic mode, inout string problem);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         if (problem != "")
             return;
         fd = mode;
         into_cycle(10);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 23);
-        problem = requested_search(raised, raised + 23, held, 0, mode);
+        through_cycle(raised + both_span() + 10);
+        problem = requested_search(raised, raised + both_span() + 10, held, 0, mode);
         if (problem != "")
             problem = {"at the following cal_req: ", problem};
     endtask
@@ -644,7 +784,7 @@ module hv_sar_tb;
     // fd away from the mode for width cycles while idle; a cal_req then keeps the mode
     task automatic fd_pulse_idle(input string name, input logic mode, input int width, input int quarters);
         int changed;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(mode, problem);
@@ -670,7 +810,7 @@ module hv_sar_tb;
     task automatic mode_change(input string name, input logic mode, input int lead, input int quarters);
         int changed;
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(!mode, problem);
@@ -688,10 +828,10 @@ module hv_sar_tb;
                 #(2 * PERIOD);
                 cal_req = 1'b0;
             end
-            through_cycle(raised + 23);
+            through_cycle(raised + both_span() + 10);
             problem = compare(changed, "after fd", changed + 1, raised, 0, held);
             if (problem == "")
-                problem = requested_search(raised, raised + 23, held, 0, mode);
+                problem = requested_search(raised, raised + both_span() + 10, held, 0, mode);
         end
         finish_case(name, problem);
     endtask
@@ -703,7 +843,7 @@ module hv_sar_tb;
         logic modes [5];
         int lags [5];
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(mode, problem);
@@ -712,8 +852,8 @@ module hv_sar_tb;
             fd = modes[index];
             at_cycle(cycle + 3, 10);
             request(300, 2 * PERIOD, raised, held);
-            through_cycle(raised + 23);
-            problem = requested_search(raised, raised + 23, held, 0, modes[index]);
+            through_cycle(raised + both_span() + 10);
+            problem = requested_search(raised, raised + both_span() + 10, held, 0, modes[index]);
             lags[index] = first_strobe(raised + 1, raised + 4) - raised;
         end
         if (problem == "" && (lags[1] != lags[0] + 1 || lags[2] != lags[0] || lags[3] != lags[0] + 1 ||
@@ -725,15 +865,15 @@ module hv_sar_tb;
 
     task automatic requested_unchanged(input logic mode, input int quarters);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(mode, problem);
         if (problem == "") begin
             at_cycle(cycle + 2, 10);
             request(300, 2 * PERIOD, raised, held);
-            through_cycle(raised + 22);
-            problem = requested_search(raised, raised + 22, held, 0, mode);
+            through_cycle(raised + both_span() + 9);
+            problem = requested_search(raised, raised + both_span() + 9, held, 0, mode);
         end
         finish_case($sformatf("cal_req with fd_sel %b kept, %s", mode, quarters_text(quarters)), problem);
     endtask
@@ -744,9 +884,9 @@ module hv_sar_tb;
         begin_case(quarters);
         fd = 1'b1;
         pulse_reset(phase, origin, problem);
-        through_cycle(origin + 17);
+        through_cycle(origin + up() + 6);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17, 1'b1);
+            problem = power_up_search(origin, origin + up() + 6, 1'b1);
         finish_case({"fd high at reset release, ", quarters_text(quarters)}, problem);
     endtask
 
@@ -773,7 +913,7 @@ module hv_sar_tb;
             at_cycle(origin + change_cycle + 2, 300);
             cal_req = 1'b0;
         end
-        last = cycle + 10 > origin + 21 ? cycle + 10 : origin + 21;
+        last = cycle + 10 > origin + up() + 10 ? cycle + 10 : origin + up() + 10;
         through_cycle(last);
         if (problem == "")
             problem = power_up_search(origin, last, mode);
@@ -786,7 +926,7 @@ module hv_sar_tb;
     task automatic fd_in_requested(input string name, input int change_cycle, input bit with_request,
                                    input int quarters);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         fd = fd_sel;
@@ -799,8 +939,8 @@ module hv_sar_tb;
             #(2 * PERIOD);
             cal_req = 1'b0;
         end
-        through_cycle(raised + 25);
-        problem = requested_search(raised, raised + 25, held, 0, held[9]);
+        through_cycle(raised + both_span() + 12);
+        problem = requested_search(raised, raised + both_span() + 12, held, 0, held[9]);
         request_in_mode(fd, problem);
         finish_case(name, problem);
     endtask
@@ -810,7 +950,7 @@ module hv_sar_tb;
     // wait cycle must agree.
     task automatic fd_near_request(input int change_cycle, input int quarters);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         fd = fd_sel;
@@ -825,9 +965,9 @@ module hv_sar_tb;
                 fd = !held[9];
         end
         cal_req = 1'b0;
-        through_cycle(raised + 23);
-        problem = requested_search(raised, raised + 23, held, 0, held[9]);
-        if (problem != "" && requested_search(raised, raised + 23, held, 0, !held[9]) == "")
+        through_cycle(raised + both_span() + 10);
+        problem = requested_search(raised, raised + both_span() + 10, held, 0, held[9]);
+        if (problem != "" && requested_search(raised, raised + both_span() + 10, held, 0, !held[9]) == "")
             problem = "";
         if (problem != "")
             problem = {"in neither mode: ", problem};
@@ -840,7 +980,7 @@ module hv_sar_tb;
         int changed;
         int raised;
         int waiting;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         enter_mode(!mode, problem);
@@ -869,9 +1009,9 @@ module hv_sar_tb;
                 #(2 * PERIOD);
                 cal_req = 1'b0;
             end
-            through_cycle(raised + 27);
+            through_cycle(raised + both_span() + 14);
             if (problem == "")
-                problem = requested_search(raised, raised + 27, held, 0, mode);
+                problem = requested_search(raised, raised + both_span() + 14, held, 0, mode);
         end
         request_in_mode(!mode, problem);
         finish_case($sformatf("cal_req in the wait of a mode change to fd_sel %b, fd moved back", mode),
@@ -901,11 +1041,11 @@ module hv_sar_tb;
         at_cycle(first + 11, 750);
         rst_n = 1'b1;
         origin = cycle;
-        through_cycle(origin + 17);
+        through_cycle(origin + up() + 6);
         if (problem == "")
-            problem = compare(first, "in reset", first, origin, 0, 11'b0);
+            problem = compare(first, "in reset", first, origin, 0, RESET_PINS);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17, fd);
+            problem = power_up_search(origin, origin + up() + 6, fd);
         finish_case($sformatf("%s toggled in reset, %s at release", toggle_pair ? "pair" : "fd",
                               released ? "high" : "low"), problem);
     endtask
@@ -915,7 +1055,7 @@ module hv_sar_tb;
     task automatic fd_in_trim(input int quarters);
         int raised;
         logic mode;
-        logic [10:0] trimmed;
+        logic [12:0] trimmed;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -924,7 +1064,7 @@ module hv_sar_tb;
         into_cycle(10);
         into_cycle(300);
         raised = cycle;
-        trimmed = {1'b0, mode, 3'b011, 6'b110101};
+        trimmed = awake({1'b0, mode, 3'b011, 6'b110101});
         {trim_half, trim_code} = trimmed[6:0];
         trim_load = 1'b1;
         at_cycle(raised + 3, 300);
@@ -955,15 +1095,15 @@ module hv_sar_tb;
     // cal_req with the pair pin at which, so that both pairs get codes of the present offsets
     task automatic calibrate(input logic which, inout string problem);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         if (problem != "")
             return;
         pair = which;
         fd = fd_sel;
         at_cycle(cycle + 4, 10);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 20);
-        problem = requested_search(raised, raised + 20, held, 0, held[9]);
+        through_cycle(raised + both_span() + 7);
+        problem = requested_search(raised, raised + both_span() + 7, held, 0, held[9]);
         if (problem != "")
             problem = {"at the cal_req before: ", problem};
     endtask
@@ -975,9 +1115,9 @@ module hv_sar_tb;
         pair = which;
         fd = mode;
         pulse_reset(750, origin, found);
-        through_cycle(origin + 12);
+        through_cycle(origin + up() + 1);
         if (found == "")
-            found = power_up_search(origin, origin + 12, mode);
+            found = power_up_search(origin, origin + up() + 1, mode);
         if (problem == "" && found != "")
             problem = {"at the power-up before: ", found};
     endtask
@@ -989,24 +1129,24 @@ module hv_sar_tb;
         pair = 1'b1;
         fd = mode;
         pulse_reset(phase, origin, problem);
-        through_cycle(origin + 17);
+        through_cycle(origin + up() + 6);
         if (problem == "")
-            problem = power_up_search(origin, origin + 17, mode);
+            problem = power_up_search(origin, origin + up() + 6, mode);
         finish_case($sformatf("pair%s high at reset release, %s", mode ? " and fd" : "",
                               quarters_text(quarters)), problem);
     endtask
 
     task automatic requested_pairs(input int first, input int second, input logic which);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_pairs(first, second);
         pair = which;
         fd = fd_sel;
         at_cycle(cycle + 4, 10);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 22);
-        problem = requested_search(raised, raised + 22, held, 0, held[9]);
+        through_cycle(raised + both_span() + 9);
+        problem = requested_search(raised, raised + both_span() + 9, held, 0, held[9]);
         finish_case($sformatf("cal_req with offsets %s and %s, pair %0d", quarters_text(first),
                               quarters_text(second), which), problem);
     endtask
@@ -1027,20 +1167,30 @@ module hv_sar_tb;
             at_cycle(origin + change_cycle + 1, 300);
             pair = from;
         end
-        through_cycle(origin + 20);
+        through_cycle(origin + up() + 9);
         if (problem == "")
-            problem = power_up_search(origin, origin + 20);
+            problem = power_up_search(origin, origin + up() + 9);
         finish_case(name, problem);
     endtask
 
+    // A cycle of a requested search, counted from pair 0's sign compare, by the step
+    // that strobes in it. A long trial's first cycle is its settling cycle.
     function automatic string search_step(input int step);
+        int offset;
+        int which;
         if (step < 0)
             return "the mode wait";
-        if (step < 6)
-            return $sformatf("pair 0 step %0d", step);
-        if (step == 6)
+        if (step == span())
             return "the wait between the pairs";
-        return $sformatf("pair 1 step %0d", step - 7);
+        which = step > span();
+        offset = which ? step - span() - 1 : step;
+        for (int number = 0; number < 6; number++) begin
+            if (step_cycle(number) == offset)
+                return $sformatf("pair %0d step %0d", which, number);
+            if (long_step(number) && step_cycle(number) == offset + 1)
+                return $sformatf("pair %0d step %0d settling", which, number);
+        end
+        return $sformatf("cycle %0d", step);
     endfunction
 
     // Pair moved away from from 300 ns into step of a requested search, counted from
@@ -1052,7 +1202,7 @@ module hv_sar_tb;
         int raised;
         int start;
         logic mode;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -1072,9 +1222,9 @@ module hv_sar_tb;
             at_cycle(start + step + 1, 300);
             pair = from;
         end
-        through_cycle(start + 20);
+        through_cycle(start + both_span() + 7);
         if (problem == "")
-            problem = requested_search(raised, start + 20, held, 0, mode);
+            problem = requested_search(raised, start + both_span() + 7, held, 0, mode);
         finish_case(name, problem);
     endtask
 
@@ -1140,7 +1290,7 @@ module hv_sar_tb;
     // with it.
     task automatic pair_code_requested(input string name, input int first, input int second);
         int raised;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_pairs(first, second);
         problem = "";
@@ -1149,11 +1299,11 @@ module hv_sar_tb;
         pair_moves = 0;
         joint_moves = 0;
         request(300, 2 * PERIOD, raised, held);
-        at_cycle(raised + 13, 300);
+        at_cycle(raised + 3 + span() + 1 + step_cycle(3), 300);
         pair = 1'b0;
-        through_cycle(raised + 22);
+        through_cycle(raised + both_span() + 9);
         if (problem == "")
-            problem = requested_search(raised, raised + 22, held, 0, held[9]);
+            problem = requested_search(raised, raised + both_span() + 9, held, 0, held[9]);
         if (problem == "" && (pair_moves != 3 || joint_moves != 3))
             problem = $sformatf("pair_sel moved %0d times, %0d of them with code", pair_moves, joint_moves);
         finish_case(name, problem);
@@ -1182,7 +1332,7 @@ module hv_sar_tb;
     task automatic fd_with_pair_requested(input string name, input int quarters);
         int raised;
         logic mode;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -1190,12 +1340,12 @@ module hv_sar_tb;
         mode = fd_sel;
         into_cycle(10);
         request(300, 2 * PERIOD, raised, held);
-        at_cycle(raised + 6, 300);
+        at_cycle(raised + 3 + step_cycle(3), 300);
         fd = !mode;
         pair = 1'b1;
-        through_cycle(raised + 23);
+        through_cycle(raised + both_span() + 10);
         if (problem == "")
-            problem = requested_search(raised, raised + 23, held, 0, mode);
+            problem = requested_search(raised, raised + both_span() + 10, held, 0, mode);
         request_in_mode(!mode, problem);
         finish_case(name, problem);
     endtask
@@ -1207,7 +1357,7 @@ module hv_sar_tb;
         int raised;
         int back;
         logic mode;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -1217,16 +1367,16 @@ module hv_sar_tb;
         fd = mode;
         at_cycle(cycle + 4, 10);
         request(300, 2 * PERIOD, raised, held);
-        through_cycle(raised + 24);
+        through_cycle(raised + both_span() + 11);
         if (problem == "" && (held[10] !== 1'b1 || held[7] !== 1'b0))
             problem = $sformatf("no pair without a code before cal_req: %s", show(held));
         if (problem == "")
-            problem = requested_search(raised, raised + 24, held, 0, mode);
+            problem = requested_search(raised, raised + both_span() + 11, held, 0, mode);
         back = 0;
-        for (int number = raised + 1; number <= raised + 24 && back == 0; number++)
+        for (int number = raised + 1; number <= raised + both_span() + 11 && back == 0; number++)
             if (high_half[number][7] === 1'b1)
                 back = number;
-        if (problem == "" && back != raised + 3 + 13 + (mode !== held[9]))
+        if (problem == "" && back != raised + 3 + both_span() + (mode !== held[9]))
             problem = $sformatf("done back %0d edges after the accepting edge", back - raised - 3);
         finish_case(name, problem);
     endtask
@@ -1239,7 +1389,7 @@ module hv_sar_tb;
                                      input int quarters);
         int origin;
         int start;
-        logic [10:0] held;
+        logic [12:0] held;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -1249,21 +1399,21 @@ module hv_sar_tb;
         if (problem == "" && start == 0)
             problem = "no search within three cycles of cal_req";
         if (start != 0) begin
-            at_cycle(start + 7 + step, delay);
+            at_cycle(start + span() + 1 + step_cycle(step), delay);
             rst_n = 1'b0;
             set_offsets(-quarters, partner(-quarters));
             pair = released;
             into_cycle(1);
-            if (problem == "" && pins() !== 11'b0)
+            if (problem == "" && pins() !== RESET_PINS)
                 problem = $sformatf("after a rising edge in reset: %s", show(pins()));
             into_cycle(750);
             rst_n = 1'b1;
             origin = cycle;
-            at_cycle(origin + 13, 300);
+            at_cycle(origin + up() + 2, 300);
             pair = !released;
-            through_cycle(origin + 22);
+            through_cycle(origin + up() + 11);
             if (problem == "")
-                problem = power_up_search(origin, origin + 22, fd);
+                problem = power_up_search(origin, origin + up() + 11, fd);
         end
         finish_case(name, problem);
     endtask
@@ -1277,8 +1427,8 @@ module hv_sar_tb;
         int last;
         int moved;
         logic mode;
-        logic [10:0] held;
-        logic [10:0] trimmed;
+        logic [12:0] held;
+        logic [12:0] trimmed;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -1287,7 +1437,7 @@ module hv_sar_tb;
         into_cycle(300);
         raised = cycle;
         held = high_half[raised];
-        trimmed = {1'b0, mode, 3'b011, 6'b101101};
+        trimmed = awake({1'b0, mode, 3'b011, 6'b101101});
         {trim_half, trim_code} = trimmed[6:0];
         trim_load = 1'b1;
         at_cycle(raised + 4, 300);
@@ -1313,7 +1463,7 @@ module hv_sar_tb;
             moved++;
         want(raised + 1, raised + 2, held);
         for (int number = raised + 3; number < moved; number++)
-            want(number, number, {selected_at(number), trimmed[9:0]});
+            want(number, number, {trimmed[12:11], selected_at(number), trimmed[9:0]});
         want_idle(moved, last, mode, 2'b11);
         if (problem == "")
             problem = check(raised, "after trim_load", raised + 1, last);
@@ -1327,8 +1477,8 @@ module hv_sar_tb;
         int start;
         int last;
         logic mode;
-        logic [10:0] held;
-        logic [10:0] trimmed;
+        logic [12:0] held;
+        logic [12:0] trimmed;
         string problem;
         begin_case(quarters);
         problem = "";
@@ -1339,9 +1489,9 @@ module hv_sar_tb;
         if (problem == "" && start == 0)
             problem = "no search within three cycles of cal_req";
         if (start != 0) begin
-            at_cycle(start + 9, 300);
+            at_cycle(start + span() + 1 + step_cycle(2), 300);
             raised = cycle;
-            trimmed = {1'b0, mode, 3'b011, 6'b010011};
+            trimmed = awake({1'b0, mode, 3'b011, 6'b010011});
             {trim_half, trim_code} = trimmed[6:0];
             trim_load = 1'b1;
             at_cycle(raised + 8, 300);
@@ -1360,6 +1510,482 @@ module hv_sar_tb;
                 problem = check(raised, "after trim_load", raised + 3, last);
         end
         finish_case("trim_load in pair 1 step 2 of a requested search", problem);
+    endtask
+
+    // power-down
+
+    // ena lowered 300 ns into cycle fall_cycle after the reset release, or low through
+    // the reset when fall_cycle is 0, and raised again width cycles later when width is
+    // set. The power-up search runs all the same with ena_sel high. The sensor sleeps
+    // from the end of the search or from the edge that sees ena low, whichever comes
+    // later, and a wake two cycles into the sleep applies the code.
+    task automatic ena_in_power_up(input string name, input logic which, input logic mode,
+                                   input int fall_cycle, input int width, input int quarters);
+        int origin;
+        int asleep;
+        int last;
+        string problem;
+        begin_case(quarters);
+        pair = which;
+        fd = mode;
+        if (fall_cycle == 0)
+            ena = 1'b0;
+        pulse_reset(750, origin, problem);
+        if (fall_cycle > 0) begin
+            at_cycle(origin + fall_cycle, 300);
+            ena = 1'b0;
+        end
+        asleep = origin + fall_cycle + 3 > origin + up() ? origin + fall_cycle + 3 : origin + up();
+        if (width > 0)
+            at_cycle(origin + fall_cycle + width, 300);
+        else
+            at_cycle(asleep + 2, 300);
+        ena = 1'b1;
+        last = (asleep > cycle ? asleep : cycle) + 3 + wake_wait() + 3;
+        through_cycle(last);
+        if (problem == "") begin
+            want_power_up(origin, last, mode);
+            want_rest(origin + up(), last, mode, codes_now(), which ? 2'b10 : 2'b01, AWAKE);
+            problem = check(origin, "after reset", origin + 1, last);
+        end
+        finish_case(name, problem);
+    endtask
+
+    // A cal_req after a calibration in mode from, with fd at to and new offsets, and ena
+    // lowered lead cycles after cal_req rises (a cycle before it when lead is -1). When
+    // width is set, ena rises width ns after it fell, else two cycles into the sleep.
+    // The search runs until the sequencer sees ena low. Each pair whose search ended
+    // keeps its new code and mode, the other its old ones, and a wake applies the kept
+    // code of the selected pair if it was found in the mode of fd_sel.
+    task automatic ena_in_requested(input string name, input logic which, input logic from, input logic to,
+                                    input int lead, input int width, input int quarters);
+        int raised;
+        int accepted_at;
+        int start;
+        int ended;
+        int asleep;
+        int last;
+        bit accepted;
+        bit waited;
+        logic mode;
+        logic [1:0] written;
+        logic [1:0] usable;
+        logic [11:0] previous;
+        logic [11:0] kept;
+        logic [12:0] held;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        enter_mode(from, problem);
+        calibrate(which, problem);
+        previous = codes_now();
+        set_offsets(-quarters, partner(-quarters));
+        kept = codes_now();
+        fd = to;
+        at_cycle(cycle + 2, 10);
+        if (lead < 0) begin
+            into_cycle(300);
+            ena = 1'b0;
+        end
+        into_cycle(300);
+        raised = cycle;
+        held = high_half[raised];
+        cal_req = 1'b1;
+        if (lead == 0)
+            ena = 1'b0;
+        for (int number = raised + 1; number <= raised + (lead > 2 ? lead : 2); number++) begin
+            at_cycle(number, 300);
+            if (number == raised + 2)
+                cal_req = 1'b0;
+            if (number == raised + lead)
+                ena = 1'b0;
+        end
+        if (width > 0) begin
+            #(width);
+            ena = 1'b1;
+        end
+        through_cycle(raised + lead + 2);
+        asleep = sleep_edge(raised + 1, raised + lead + 3);
+        if (width == 0) begin
+            at_cycle(asleep + 2, 300);
+            ena = 1'b1;
+        end
+        if (asleep == 0)
+            asleep = CYCLES;
+
+        // The request is accepted on the third edge, unless the sequencer sleeps from
+        // that edge on.
+        waited = to != from;
+        accepted_at = raised + 3;
+        accepted = asleep > accepted_at;
+        start = accepted_at + waited;
+        ended = start + both_span();
+        mode = accepted ? to : from;
+        written[0] = accepted && asleep > start + span();
+        written[1] = accepted && asleep > ended;
+        for (int index = 0; index < 2; index++) begin
+            if (!written[index])
+                kept[6 * index +: 6] = previous[6 * index +: 6];
+            usable[index] = (written[index] ? to : from) == mode;
+        end
+        last = (asleep < ended ? asleep : ended) + 8 + wake_wait() + 3;
+        through_cycle(last);
+        want(raised + 1, last, held);
+        if (accepted)
+            void'(want_requested(start, to, waited));
+        want_rest(accepted ? (asleep < ended ? asleep : ended) : raised + 1, last, mode, kept, usable, AWAKE);
+        if (problem == "")
+            problem = check(raised, "after cal_req", raised + 1, last);
+        finish_case($sformatf("%s, pair %0d, fd_sel %0d to %0d", name, which, from, to), problem);
+    endtask
+
+    // the cycle that a lead of ena_in_requested cuts, by name
+    function automatic string cut_name(input int lead, input bit waited);
+        int step;
+        if (lead < 0)
+            return "ena lowered a cycle before cal_req";
+        if (lead == 0)
+            return "ena lowered with cal_req";
+        step = lead - 1 - waited;
+        if (step == both_span())
+            return "ena lowered for a sleep after done of a requested search";
+        return {"ena lowered for a sleep after ", search_step(step), " of a requested search"};
+    endfunction
+
+    // ena lowered delay ns into a cycle and raised width ns later while idle with both
+    // pairs coded. A pulse that no edge samples changes nothing; one that an edge
+    // samples gives a sleep and a full wake.
+    task automatic ena_pulse(input string name, input logic which, input int delay, input int width,
+                             input int quarters);
+        int changed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(which, problem);
+        into_cycle(delay);
+        changed = cycle;
+        ena = 1'b0;
+        #(width);
+        ena = 1'b1;
+        through_cycle(changed + 8 + wake_wait());
+        want_rest(changed + 1, changed + 8 + wake_wait(), fd_sel, codes_now(), 2'b11, AWAKE);
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, changed + 8 + wake_wait());
+        finish_case(name, problem);
+    endtask
+
+    // ena lowered, raised, and lowered for one cycle in the wake wait: the wait starts
+    // again after the second sleep
+    task automatic ena_pulse_waking(input int quarters);
+        int changed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b0, problem);
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        at_cycle(changed + 5, 300);
+        ena = 1'b1;
+        at_cycle(changed + 10, 300);
+        ena = 1'b0;
+        at_cycle(changed + 11, 300);
+        ena = 1'b1;
+        through_cycle(changed + 18 + wake_wait());
+        want_rest(changed + 1, changed + 18 + wake_wait(), fd_sel, codes_now(), 2'b11, AWAKE);
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, changed + 18 + wake_wait());
+        finish_case("ena pulse of 1 period in the wake wait", problem);
+    endtask
+
+    // cal_req around a sleep with both pairs coded, by when: 0 raised while asleep,
+    // 1 raised with ena, 2 raised while asleep and held through the wake, 3 raised in
+    // the last cycle of the wake wait, 4 raised in the cycle in which done returns.
+    // Only the last is taken, because the others were sampled while not awake and idle.
+    task automatic request_around_sleep(input string name, input logic which, input int when,
+                                        input int quarters);
+        int changed;
+        int asleep;
+        int woke;
+        int raised;
+        int last;
+        logic mode;
+        logic [12:0] held;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(which, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        asleep = changed + 3;
+        woke = asleep + 7;
+        if (when == 0 || when == 2) begin
+            at_cycle(asleep + 1, 300);
+            cal_req = 1'b1;
+        end
+        if (when == 0) begin
+            at_cycle(asleep + 3, 300);
+            cal_req = 1'b0;
+        end
+        at_cycle(asleep + 4, 300);
+        ena = 1'b1;
+        if (when == 1) begin
+            cal_req = 1'b1;
+            at_cycle(asleep + 6, 300);
+            cal_req = 1'b0;
+        end
+        if (when == 3 || when == 4) begin
+            at_cycle(woke + wake_wait() + when - 4, 300);
+            cal_req = 1'b1;
+            at_cycle(cycle + 2, 300);
+            cal_req = 1'b0;
+        end
+        if (when == 2) begin
+            at_cycle(woke + wake_wait() + 3, 300);
+            cal_req = 1'b0;
+        end
+        raised = woke + wake_wait();
+        last = raised + both_span() + 10;
+        through_cycle(last);
+        want_rest(changed + 1, last, mode, codes_now(), 2'b11, AWAKE);
+        if (when == 4)
+            want_idle(want_requested(raised + 3, mode, 0), last, mode, 2'b11);
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, last);
+        finish_case(name, problem);
+    endtask
+
+    // Power-up on one pair alone, a sleep, and a wake with the pin at which: the kept
+    // code and done after the wait, or for a pair with no code done low until a
+    // cal_req while awake.
+    task automatic wake_on_pair(input string name, input logic which, input bit coded, input int quarters);
+        int changed;
+        int last;
+        logic mode;
+        logic [1:0] usable;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        restart(coded ? which : !which, fd_sel, problem);
+        mode = fd_sel;
+        usable = (coded ? which : !which) ? 2'b10 : 2'b01;
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        at_cycle(changed + 3, 300);
+        pair = which;
+        at_cycle(changed + 6, 300);
+        ena = 1'b1;
+        last = changed + 9 + wake_wait() + 4;
+        through_cycle(last);
+        want_rest(changed + 1, last, mode, codes_now(), usable, AWAKE);
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, last);
+        if (!coded)
+            request_in_mode(mode, problem);
+        finish_case(name, problem);
+    endtask
+
+    // trim_load around a sleep with both pairs coded, by when: 0 raised and lowered
+    // while asleep, 1 raised while asleep and held through the wake, 2 raised in the
+    // wake wait. While it is high the trimmed code stands, with done and the switches
+    // as the power state sets them. Lowered while asleep it leaves the kept code for the
+    // wake; lowered while awake it leaves the trimmed code, as when awake throughout.
+    task automatic trim_around_sleep(input string name, input int when, input int quarters);
+        int changed;
+        int asleep;
+        int woke;
+        int trim_from;
+        int trim_to;
+        int last;
+        logic [12:0] value;
+        logic [6:0] trimmed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b0, problem);
+        trimmed = 7'b1_101001;
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        asleep = changed + 3;
+        woke = when == 0 ? asleep + 11 : when == 1 ? asleep + 7 : asleep + 5;
+        if (when == 2) begin
+            at_cycle(woke - 3, 300);
+            ena = 1'b1;
+        end
+        at_cycle(when == 2 ? woke + 1 : asleep + 1, 300);
+        {trim_half, trim_code} = trimmed;
+        trim_load = 1'b1;
+        trim_from = cycle + 3;
+        if (when == 0) begin
+            at_cycle(asleep + 5, 300);
+            trim_load = 1'b0;
+            trim_to = asleep + 8;
+        end
+        if (when != 2) begin
+            at_cycle(woke - 3, 300);
+            ena = 1'b1;
+        end
+        if (when != 0) begin
+            at_cycle(woke + wake_wait() + 2, 300);
+            trim_load = 1'b0;
+        end
+        last = woke + wake_wait() + 8;
+        if (when != 0)
+            trim_to = last + 1;
+        through_cycle(last);
+        trim_code = 6'b0;
+        trim_half = 1'b0;
+        want_rest(changed + 1, last, fd_sel, codes_now(), 2'b11, AWAKE);
+        for (int number = trim_from; number < trim_to; number++) begin
+            value = want_high[number];
+            want(number, number, {value[11], value[11:7], trimmed});
+        end
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, last);
+        finish_case(name, problem);
+    endtask
+
+    // rst_n pulsed while asleep with both pairs coded: the power-up search runs with
+    // ena_sel high and ena still low, then the sensor sleeps, and only the pair taken
+    // at the release has a code. The pin then moves to the other pair, and ena rises in
+    // the power-up search (early) or after it.
+    task automatic reset_asleep(input string name, input bit early, input int quarters);
+        int changed;
+        int origin;
+        int last;
+        logic mode;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b0, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        at_cycle(changed + 5, 300);
+        set_offsets(-quarters, partner(-quarters));
+        pulse_reset(750, origin, problem);
+        if (early) begin
+            at_cycle(origin + 6, 300);
+            ena = 1'b1;
+        end
+        at_cycle(origin + up() + 3, 300);
+        pair = 1'b1;
+        if (!early) begin
+            at_cycle(origin + up() + 5, 300);
+            ena = 1'b1;
+        end
+        last = origin + up() + 8 + wake_wait() + 3;
+        through_cycle(last);
+        want_power_up(origin, last, mode);
+        want_rest(origin + up(), last, mode, codes_now(), 2'b01, AWAKE);
+        if (problem == "")
+            problem = check(origin, "after reset", origin + 1, last);
+        request_in_mode(mode, problem);
+        finish_case(name, problem);
+    endtask
+
+    // fd and pair moved on the same instant as ena falls (rising 0) or as ena rises
+    // after a sleep (rising 1), idle on pair 0 with both pairs coded or with pair 0
+    // alone. The pair is applied as the power state allows, and fd waits for the next
+    // cal_req, which takes it with the wait of a mode change.
+    task automatic ena_with_fd_pair(input string name, input bit rising, input bit coded, input int quarters);
+        int first;
+        int last;
+        logic mode;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        if (coded)
+            calibrate(1'b0, problem);
+        else
+            restart(1'b0, fd_sel, problem);
+        mode = fd_sel;
+        into_cycle(300);
+        first = cycle;
+        if (rising) begin
+            ena = 1'b0;
+            at_cycle(first + 5, 300);
+        end
+        ena = rising;
+        fd = !mode;
+        pair = 1'b1;
+        if (!rising) begin
+            at_cycle(first + 6, 300);
+            ena = 1'b1;
+        end
+        last = first + 12 + wake_wait();
+        through_cycle(last);
+        want_rest(first + 1, last, mode, codes_now(), coded ? 2'b11 : 2'b01, AWAKE);
+        if (problem == "")
+            problem = check(first, "after ena", first + 1, last);
+        request_in_mode(!mode, problem);
+        finish_case(name, problem);
+    endtask
+
+    // pair moved in the wake wait, from pair 0 with a code to pair 1 with or without
+    // one: the wait runs on, and done comes at its end only for a pair with a code
+    task automatic pair_waking(input string name, input bit coded, input int quarters);
+        int changed;
+        int last;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        if (coded)
+            calibrate(1'b0, problem);
+        else
+            restart(1'b0, fd_sel, problem);
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        at_cycle(changed + 5, 300);
+        ena = 1'b1;
+        at_cycle(changed + 9, 300);
+        pair = 1'b1;
+        last = changed + 12 + wake_wait();
+        through_cycle(last);
+        want_rest(changed + 1, last, fd_sel, codes_now(), coded ? 2'b11 : 2'b01, AWAKE);
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, last);
+        finish_case(name, problem);
+    endtask
+
+    // trim_load and ena low through a reset: the load replaces the power-up search and
+    // the sensor sleeps from the first edge after the internal reset, showing the
+    // trimmed code. A wake applies it, and it stays after trim_load falls.
+    task automatic trim_asleep_through_reset(input int quarters);
+        int origin;
+        int last;
+        logic [12:0] value;
+        logic [6:0] trimmed;
+        string problem;
+        begin_case(quarters);
+        trimmed = 7'b0_010110;
+        {trim_half, trim_code} = trimmed;
+        trim_load = 1'b1;
+        ena = 1'b0;
+        pulse_reset(750, origin, problem);
+        at_cycle(origin + 6, 300);
+        ena = 1'b1;
+        at_cycle(origin + 12 + wake_wait(), 300);
+        trim_load = 1'b0;
+        last = origin + 16 + wake_wait();
+        through_cycle(last);
+        trim_code = 6'b0;
+        trim_half = 1'b0;
+        want(origin + 1, origin + 2, RESET_PINS);
+        want_rest(origin + 3, last, fd_sel, 12'b0, 2'b11, ASLEEP);
+        for (int number = origin + 3; number <= last; number++) begin
+            value = want_high[number];
+            want(number, number, {value[11], value[11:7], trimmed});
+        end
+        if (problem == "")
+            problem = check(origin, "after reset", origin + 1, last);
+        finish_case("trim_load held through reset with ena low", problem);
     endtask
 
     initial begin
@@ -1390,26 +2016,28 @@ module hv_sar_tb;
         request_after_reset("cal_req from wait cycle 2 held across done", 2, 15 * PERIOD, 18);
         request_held_through_reset(-9);
 
-        for (int raise_cycle = 5; raise_cycle <= 10; raise_cycle++)
+        for (int raise_cycle = 5; raise_cycle < up(); raise_cycle++)
             request_after_reset($sformatf("cal_req in search cycle %0d", raise_cycle), raise_cycle,
                                 2 * PERIOD, 31 - 5 * raise_cycle);
         request_after_reset("cal_req from search cycle 6 held across done", 6, 15 * PERIOD, 14);
         request_after_reset("cal_req from search cycle 10 held across done", 10, 15 * PERIOD, -14);
-        request_in_requested("second cal_req in step 2 of a requested search", 2, 2 * PERIOD, 33);
-        request_in_requested("second cal_req in step 5 of a requested search, held", 5, 15 * PERIOD, -33);
-        request_in_requested("second cal_req in the wait between the pairs of a requested search", 6,
+        request_in_requested("second cal_req in step 2 of a requested search", step_cycle(2), 2 * PERIOD, 33);
+        request_in_requested("second cal_req in step 5 of a requested search, held", step_cycle(5),
+                             15 * PERIOD, -33);
+        request_in_requested("second cal_req in the wait between the pairs of a requested search", span(),
                              2 * PERIOD, 12);
-        request_in_requested("second cal_req in pair 1 step 2 of a requested search", 9, 2 * PERIOD, -12);
-        request_in_requested("second cal_req in pair 1 step 5 of a requested search, held", 12, 15 * PERIOD,
-                             28);
+        request_in_requested("second cal_req in pair 1 step 2 of a requested search",
+                             span() + 1 + step_cycle(2), 2 * PERIOD, -12);
+        request_in_requested("second cal_req in pair 1 step 5 of a requested search, held",
+                             span() + 1 + step_cycle(5), 15 * PERIOD, 28);
 
         trim_in_search("trim_load in the power-up search", 0, 23);
         trim_in_search("trim_load in a requested search", 1, -17);
         trim_through_reset();
 
-        reset_in_search("rst_n in the power-up search, clock high", 0, 3, 300, 15);
-        reset_in_search("rst_n in the power-up search, strobe high", 0, 1, 650, -15);
-        reset_in_search("rst_n in a requested search", 1, 4, 300, 31);
+        reset_in_search("rst_n in the power-up search, clock high", 0, step_cycle(3), 300, 15);
+        reset_in_search("rst_n in the power-up search, strobe high", 0, step_cycle(1), 650, -15);
+        reset_in_search("rst_n in a requested search", 1, step_cycle(4), 300, 31);
         long_reset();
 
         // output mode
@@ -1421,7 +2049,7 @@ module hv_sar_tb;
                            9 * change_cycle - 23);
         fd_after_reset("fd pulsed in wait cycle 2", 1'b0, 2, 1, 0, 12);
         fd_after_reset("fd raised with cal_req in wait cycle 3", 1'b0, 3, 0, 1, -6);
-        for (int change_cycle = 5; change_cycle <= 10; change_cycle++)
+        for (int change_cycle = 5; change_cycle < up(); change_cycle++)
             fd_after_reset($sformatf("fd raised in search cycle %0d", change_cycle), 1'b0, change_cycle, 0, 0,
                            29 - 5 * change_cycle);
         fd_after_reset("fd pulsed in search cycle 7", 1'b0, 7, 1, 0, -22);
@@ -1498,25 +2126,26 @@ module hv_sar_tb;
         for (int change_cycle = 1; change_cycle <= 4; change_cycle++)
             pair_after_reset($sformatf("pair raised in wait cycle %0d", change_cycle), 1'b0, change_cycle, 0,
                              11 * change_cycle - 27);
-        for (int change_cycle = 5; change_cycle <= 10; change_cycle++)
+        for (int change_cycle = 5; change_cycle < up(); change_cycle++)
             pair_after_reset($sformatf("pair raised in search cycle %0d", change_cycle), 1'b0, change_cycle,
                              0, 33 - 6 * change_cycle);
         for (int change_cycle = 1; change_cycle <= 4; change_cycle++)
             pair_after_reset($sformatf("pair pulsed in wait cycle %0d", change_cycle), 1'b0, change_cycle, 1,
                              27 - 11 * change_cycle);
-        for (int change_cycle = 5; change_cycle <= 10; change_cycle++)
+        for (int change_cycle = 5; change_cycle < up(); change_cycle++)
             pair_after_reset($sformatf("pair pulsed in search cycle %0d", change_cycle), 1'b0, change_cycle,
                              1, 6 * change_cycle - 33);
         pair_after_reset("pair lowered in search cycle 7", 1'b1, 7, 0, 18);
         pair_after_reset("pair lowered in search cycle 10", 1'b1, 10, 0, -24);
 
-        for (int step = -1; step <= 12; step++)
+        for (int step = -1; step < both_span(); step++)
             pair_in_requested({"pair raised to a pair with no code in ", search_step(step),
-                               " of a requested search"}, 1'b0, step, 0, 1, 5 * step - 29);
-        for (int step = -1; step <= 12; step++)
+                               " of a requested search"}, 1'b0, step, 0, 1,
+                              step <= 12 ? 5 * step - 29 : 5 * step - 94);
+        for (int step = -1; step < both_span(); step++)
             pair_in_requested({"pair pulsed in ", search_step(step), " of a requested search"}, 1'b0, step,
                               1, 0, 31 - 4 * step);
-        for (int step = -1; step <= 12; step++)
+        for (int step = -1; step < both_span(); step++)
             pair_in_requested({"pair lowered in ", search_step(step), " of a requested search"}, 1'b1, step,
                               0, 0, 3 * step - 17);
 
@@ -1539,6 +2168,72 @@ module hv_sar_tb;
         pair_in_trim("pair moved with trim_load high and after", 0, 17);
         pair_in_trim("pair moved with trim_load high and with its fall", 1, -17);
         trim_in_pair_one(-6);
+
+        // power-down
+        for (int which = 0; which < 2; which++)
+            for (int mode = 0; mode < 2; mode++) begin
+                ena_in_power_up($sformatf("ena low at reset release, pair %0d, fd %0d", which, mode), which,
+                                mode, 0, 0, 17 - 11 * which - 7 * mode);
+                for (int fall_cycle = 1; fall_cycle <= up(); fall_cycle++)
+                    ena_in_power_up($sformatf("ena lowered in power-up cycle %0d, pair %0d, fd %0d",
+                                              fall_cycle, which, mode), which, mode, fall_cycle, 0,
+                                    (7 * fall_cycle + 23 * which + 11 * mode) % 69 - 34);
+            end
+        ena_in_power_up("ena pulsed low for 3 cycles from power-up cycle 3", 1'b0, 1'b0, 3, 3, 22);
+        ena_in_power_up("ena pulsed low for 3 cycles from power-up cycle 7, pair 1", 1'b1, 1'b0, 7, 3, -22);
+
+        for (int index = 0; index < 8; index++) begin
+            logic which;
+            logic from;
+            logic to;
+            int leads;
+            which = index[0];
+            from = index[1];
+            to = index[1] ^ index[2];
+            leads = both_span() + index[2] + 1;
+            for (int lead = -1; lead <= leads; lead++)
+                ena_in_requested(cut_name(lead, from != to), which, from, to, lead, 0,
+                                 (13 * lead + 5 * index + 40) % 67 - 33 == 0 ? 9 :
+                                 (13 * lead + 5 * index + 40) % 67 - 33);
+        end
+        ena_in_requested("ena pulse of 0.3 period between edges in pair 0 step 3", 1'b0, fd_sel, fd_sel,
+                         3 + step_cycle(3), 300, 26);
+        ena_in_requested("ena pulse of 0.3 period across an edge in pair 0 step 3", 1'b0, fd_sel, fd_sel,
+                         3 + step_cycle(3), 550 + PERIOD / 2 - 300, -26);
+
+        ena_pulse("ena pulse of 0.3 period between edges", 1'b0, 300, 300, 15);
+        ena_pulse("ena pulse of 0.3 period across an edge", 1'b1, 850, 300, -15);
+        ena_pulse("ena pulse of 1 period", 1'b0, 300, PERIOD, 28);
+        ena_pulse("ena pulse of 1.5 periods", 1'b1, 300, 3 * PERIOD / 2, -28);
+        ena_pulse("ena pulse of 2 periods", 1'b0, 300, 2 * PERIOD, 3);
+        ena_pulse_waking(-3);
+
+        request_around_sleep("cal_req while asleep", 1'b0, 0, 19);
+        request_around_sleep("cal_req while asleep, pair 1", 1'b1, 0, -19);
+        request_around_sleep("cal_req raised with ena on the waking edge", 1'b0, 1, 31);
+        request_around_sleep("cal_req held from sleep through the wake", 1'b1, 2, -31);
+        request_around_sleep("cal_req in the last cycle of the wake wait", 1'b0, 3, 8);
+        request_around_sleep("cal_req in the cycle of done after a wake", 1'b1, 4, -8);
+
+        wake_on_pair("wake on pair 0 with a code", 1'b0, 1, 24);
+        wake_on_pair("wake on pair 1 with a code", 1'b1, 1, -24);
+        wake_on_pair("cal_req with done low after a wake on pair 0 with no code", 1'b0, 0, 13);
+        wake_on_pair("cal_req with done low after a wake on pair 1 with no code", 1'b1, 0, -13);
+
+        trim_around_sleep("trim_load while asleep", 0, 16);
+        trim_around_sleep("trim_load held through a wake", 1, -16);
+        trim_around_sleep("trim_load in the wake wait", 2, 30);
+        trim_asleep_through_reset(5);
+        pair_waking("pair raised in the wake wait to a pair with a code", 1, -5);
+        pair_waking("pair raised in the wake wait to a pair with no code", 0, 25);
+
+        reset_asleep("rst_n while asleep, ena raised after the power-up search", 0, 11);
+        reset_asleep("rst_n while asleep, ena raised in the power-up search", 1, -11);
+
+        ena_with_fd_pair("fd and pair moved with ena lowered, to a pair with a code", 0, 1, 20);
+        ena_with_fd_pair("fd and pair moved with ena lowered, to a pair with no code", 0, 0, -20);
+        ena_with_fd_pair("fd and pair moved with ena raised, to a pair with a code", 1, 1, 27);
+        ena_with_fd_pair("fd and pair moved with ena raised, to a pair with no code", 1, 0, -27);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
