@@ -19,9 +19,11 @@ export SLOW_LIB_FILES = $(STD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(STD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-# The core is wider than 30 flops need, so that the power straps (27 um pitch) cross it twice.
-export DIE_AREA = 0 0 70 70
-export CORE_AREA = 5.52 5.44 64.4 65.28
+# The power-down logic took the cells to 3112 um2 after synthesis, and on the 70 um die global
+# placement stopped at 103 % utilisation, so the die is 80 um. The core edges stay on the site
+# and row grid (0.46 and 2.72 um).
+export DIE_AREA = 0 0 80 80
+export CORE_AREA = 5.52 5.44 74.06 73.44
 
 # repair
 # The hold margin covers the small gap between the flow's timing, with both corners in one

@@ -22,7 +22,7 @@ set_timing_derate -late 1.05
 # The pins from outside the IP are taken as driven by a buf_2 of the system's logic. cmp comes
 # from hv_lsdn, whose output edge (20 to 80 %) into 10 fF is 0.41 ns at ss_cold and 0.12 ns at
 # ff_hot on its schematic.
-set outside_inputs [get_ports {clk rst_n cal_req trim_load trim_code[*] trim_half fd pair}]
+set outside_inputs [get_ports {clk rst_n cal_req trim_load trim_code[*] trim_half fd pair ena}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $outside_inputs
 set_input_transition -max 0.45 [get_ports cmp]
 set_input_transition -min 0.12 [get_ports cmp]
@@ -30,12 +30,12 @@ set_input_transition -min 0.12 [get_ports cmp]
 # loads
 # Each output drives one hv_lsup input (13 fF at ss_cold, 15 fF at ff_hot on its schematic) and
 # its wire.
-# code, half and done also leave the IP as pins, which adds 10 fF. done and fd_sel also drive the
-# and2 that closes the second output switch, 2 fF more. pair_sel gets the load of fd_sel.
+# code and half also leave the IP as pins, which adds 10 fF. connect and fd_sel also drive the
+# and2 that closes the second output switch, 2 fF more. pair_sel and ena_sel get the load of
+# fd_sel. done now leaves only as a pin, and we keep the load of code for it.
 set_load 0.020 [get_ports strobe]
-set_load 0.030 [get_ports {code[*] half}]
-set_load 0.032 [get_ports done]
-set_load 0.022 [get_ports {fd_sel pair_sel}]
+set_load 0.030 [get_ports {code[*] half done}]
+set_load 0.022 [get_ports {fd_sel pair_sel ena_sel connect}]
 
 # comparator decision
 # cmp returns through hv_lsup, the StrongARM and SR latches and hv_lsdn, in 3.6 ns at ss_cold
@@ -47,17 +47,18 @@ set_input_delay -clock strobe -min 1.0 [get_ports cmp]
 # DAC code
 # The code must reach the shifters 450 ns ahead of the strobe, because the DAC and the OTA need
 # about 5.5 time constants of up to 80 ns to settle. It must also hold for 20 ns after the
-# strobe while the latch decides. done, fd_sel and pair_sel leave through the same shifters and get
-# the same budget.
-set dac_outputs [get_ports {code[*] half done fd_sel pair_sel}]
+# strobe while the latch decides. done, fd_sel, pair_sel, ena_sel and connect leave through the
+# same shifters or buffers and get the same budget.
+set dac_outputs [get_ports {code[*] half done fd_sel pair_sel ena_sel connect}]
 set_output_delay -clock strobe -max 450.0 $dac_outputs
 set_output_delay -clock strobe -min -20.0 $dac_outputs
 
 # asynchronous pins
-# rst_n, cal_req, trim_load, fd and pair meet two-flop synchronisers. trim_code and trim_half are
-# sampled without one, so they must be steady from before trim_load rises until two cycles after
-# it falls. Each of these pins keeps a 10 ns bound to its first flop instead of a clocked check.
-set async_inputs [get_ports {rst_n cal_req trim_load trim_code[*] trim_half fd pair}]
+# rst_n, cal_req, trim_load, fd, pair and ena meet two-flop synchronisers. trim_code and trim_half
+# are sampled without one, so they must be steady from before trim_load rises until two cycles
+# after it falls. Each of these pins keeps a 10 ns bound to its first flop instead of a clocked
+# check.
+set async_inputs [get_ports {rst_n cal_req trim_load trim_code[*] trim_half fd pair ena}]
 set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay -ignore_clock_latency -from $async_inputs 10.0
 set_false_path -hold -from $async_inputs

@@ -210,7 +210,8 @@ POWER_CASES = ("ena ", "wake ", "cal_req while asleep", "cal_req raised with ena
                "cal_req in the last cycle of the wake wait", "cal_req in the cycle of done after a wake",
                "cal_req with done low after a wake", "trim_load while asleep",
                "trim_load held through a wake", "trim_load in the wake wait",
-               "trim_load held through reset with ena low", "rst_n while asleep",
+               "trim_load held through reset with ena low", "trim_load lowered before a sleep",
+               "rst_n while asleep",
                "pair raised in the wake wait", "fd and pair moved with ena")
 MODE_CHANGED = re.compile(r"^ena .*, fd_sel (0 to 1|1 to 0)$")
 

@@ -1954,6 +1954,42 @@ module hv_sar_tb;
         finish_case(name, problem);
     endtask
 
+    // trim_load raised and lowered while awake, then a sleep and a wake: the trimmed code
+    // stands until the sleep, which shows the kept code, and the wake applies the kept code
+    task automatic trim_before_sleep(input int quarters);
+        int raised;
+        int last;
+        logic [12:0] value;
+        logic [6:0] trimmed;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(1'b1, problem);
+        trimmed = 7'b1_001101;
+        into_cycle(300);
+        raised = cycle;
+        {trim_half, trim_code} = trimmed;
+        trim_load = 1'b1;
+        at_cycle(raised + 5, 300);
+        trim_load = 1'b0;
+        at_cycle(raised + 8, 300);
+        ena = 1'b0;
+        at_cycle(raised + 13, 300);
+        ena = 1'b1;
+        last = raised + 20 + wake_wait();
+        through_cycle(last);
+        trim_code = 6'b0;
+        trim_half = 1'b0;
+        want_rest(raised + 1, last, fd_sel, codes_now(), 2'b11, AWAKE);
+        for (int number = raised + 3; number < raised + 11; number++) begin
+            value = want_high[number];
+            want(number, number, {value[11], value[11:7], trimmed});
+        end
+        if (problem == "")
+            problem = check(raised, "after trim_load", raised + 1, last);
+        finish_case("trim_load lowered before a sleep", problem);
+    endtask
+
     // trim_load and ena low through a reset: the load replaces the power-up search and
     // the sensor sleeps from the first edge after the internal reset, showing the
     // trimmed code. A wake applies it, and it stays after trim_load falls.
@@ -2224,6 +2260,7 @@ module hv_sar_tb;
         trim_around_sleep("trim_load held through a wake", 1, -16);
         trim_around_sleep("trim_load in the wake wait", 2, 30);
         trim_asleep_through_reset(5);
+        trim_before_sleep(-25);
         pair_waking("pair raised in the wake wait to a pair with a code", 1, -5);
         pair_waking("pair raised in the wake wait to a pair with no code", 0, 25);
 
