@@ -1990,6 +1990,34 @@ module hv_sar_tb;
         finish_case("trim_load lowered before a sleep", problem);
     endtask
 
+    // Both pairs coded, then a sleep in which both offsets move by 3 C, as when the
+    // monitored block heats up: the wake applies the codes kept from before the sleep.
+    task automatic wake_after_offset_moved(input logic which, input int quarters);
+        int changed;
+        int last;
+        logic [11:0] kept;
+        string problem;
+        begin_case(quarters);
+        problem = "";
+        calibrate(which, problem);
+        kept = codes_now();
+        into_cycle(300);
+        changed = cycle;
+        ena = 1'b0;
+        at_cycle(changed + 4, 300);
+        set_offsets(offset_quarters[0] + 12, offset_quarters[1] - 12);
+        at_cycle(changed + 7, 300);
+        ena = 1'b1;
+        last = changed + 14 + wake_wait();
+        through_cycle(last);
+        if (problem == "" && kept == codes_now())
+            problem = "the case needs the moved offsets to give other codes";
+        want_rest(changed + 1, last, fd_sel, kept, 2'b11, AWAKE);
+        if (problem == "")
+            problem = check(changed, "after ena", changed + 1, last);
+        finish_case($sformatf("wake on pair %0d after the offsets moved by 3 C while asleep", which), problem);
+    endtask
+
     // trim_load and ena low through a reset: the load replaces the power-up search and
     // the sensor sleeps from the first edge after the internal reset, showing the
     // trimmed code. A wake applies it, and it stays after trim_load falls.
@@ -2255,6 +2283,8 @@ module hv_sar_tb;
         wake_on_pair("wake on pair 1 with a code", 1'b1, 1, -24);
         wake_on_pair("cal_req with done low after a wake on pair 0 with no code", 1'b0, 0, 13);
         wake_on_pair("cal_req with done low after a wake on pair 1 with no code", 1'b1, 0, -13);
+        wake_after_offset_moved(1'b0, 14);
+        wake_after_offset_moved(1'b1, -14);
 
         trim_around_sleep("trim_load while asleep", 0, 16);
         trim_around_sleep("trim_load held through a wake", 1, -16);
