@@ -2015,7 +2015,8 @@ module hv_sar_tb;
         want_rest(changed + 1, last, fd_sel, kept, 2'b11, AWAKE);
         if (problem == "")
             problem = check(changed, "after ena", changed + 1, last);
-        finish_case($sformatf("wake on pair %0d after the offsets moved by 3 C while asleep", which), problem);
+        finish_case($sformatf("wake on pair %0d after the offsets moved by 3 C while asleep", which),
+                    problem);
     endtask
 
     // trim_load and ena low through a reset: the load replaces the power-up search and
