@@ -475,3 +475,17 @@ The calibration transient (calib, drift and startup benches) now runs at a relat
 Mismatch samples redrawn by the second pair
 -------------------------------------------
 The second pair's transducers, feeds, switches and shifter add devices throughout the netlists, so the 30 calibration samples and the 16 drift samples of the CI run of commit b9dca0b are other dies than those of 39265fb, with the same seeds. The worst single-ended residual of the 30 fell from 0.205 °C to 0.184 °C (sample 26) and the worst differential one rose from 0.183 °C to 0.218 °C (sample 14, a code of +3.5 steps on an offset of -0.87 °C, one step past the interval that holds the offset: a decision near its trip point). The second pair's worst is 0.179 °C (sample 13). The spread of the single-ended offset before trim narrowed from 3σ bounds of -2.71 and 3.23 °C to -1.99 and 2.21 °C, which is within what 30 draws allow. The worst drift sample moved from 0.0023 to 0.0030 °C/°C. The noise bench's share of negative noise from fully-on 5 V NMOS devices rose from about 1e-12 % to 0.004 %, because the pair switches are such devices at the OTA gates; the bench fails above 1 %.
+
+Sleep current left by a floating follower gate in hv_bias
+---------------------------------------------------------
+The first power-down circuit parked ``pgate``, ``vbp``, ``vbd`` and ``boost`` at vdda and ``vbn`` at vss, as planned, and left the follower pair's gate ``follow`` floating. The follower from ``vbd`` then kept conducting with a current that decays over milliseconds. The extracted hv_bias alone drew 185 nA at tt and 327 nA at ss_cold 20 µs into sleep, and the whole circuit on schematics averaged 0.23 µA at tt and 0.36 µA at ss_cold over 12 to 22 µs after ``ena`` fell. An NMOS W=1 L=1 on ``ena_b`` (XSLEEPF) now pulls ``follow`` to vss. The extracted hv_bias then draws 0.14 nA at tt and 1.7 nA at ff_hot in sleep, the whole circuit 0.045 µA at ss_cold, and every figure with ``ena_sel`` high is unchanged within 0.02 µs of settling. The clamp leaks 62 pA at ff_hot while the sensor runs, against the follower's 1 µA.
+
+Bias bench after the start-up injector was gated
+------------------------------------------------
+Three faults showed up while drawing the sleep switches into hv_bias. LVS failed first because the new ``ena_sel`` port had no label. The bias bench then failed at every corner because its start-up probe still looked for the injector between ``pgate`` and vss, while its source is now on ``inject`` above the gate switch; the probe now takes ``pgate`` to ``inject``. With the injector drawn the other way round, the start-up current read negative. ngspice's ``@m...[id]`` already follows the channel current whichever way the netlist lists drain and source (checked both ways on the kit's device), so the bench's sign flip was wrong, and its unit test had it built in. Both now read the device as it is, and the start-up current is back to +0.003 nA at tt.
+
+The first placement ran the ``ena_sel`` and ``ena_b`` trunks beside the boost trunk and added 4.9 fF to the boost node, which only about 0.1 µA moves. The trunks now run at the far left edge, which leaves 3.5 fF. Putting the PMOS switches in the PMOS array instead would have cut that further, but made the block 6 µm taller and the settling at tt 2.78 µs, so the first placement stayed.
+
+Twin nets of hv_core wired alike
+--------------------------------
+The extracted wiring of the twins differed by 17.5 % (pmn 262.0 fF against pm 222.9 fF) and 13.6 % (db 234.4 against da 206.3). The buses are now nested about da and db in every channel, with empty slots between nets that are not twins. Four tries failed on the way. Nesting with no gaps put ``vout`` beside ``pm`` and raised that coupling from 8.7 to 71 fF, a Miller load on the mirror node in single-ended mode, so ``von`` is now nested next to ``pm``. Pairs drawn side by side left the group edges unequal (pm to von 34 fF, pmn to vout 1 fF), so the pairs are nested in mirror order. A script fault grouped each twin with its partner even when both were present, which undid the nesting. The mirror row's dummy gates put the vdda bus beside ``pm`` only (+10 fF), so those dummies are tied off locally. The new order then unbalanced ``ina`` and ``inb`` (84.2 and 72.2 fF), which are now treated as twins too. The twins now differ by 1.8 % (pm 213.6, pmn 209.8 fF) and 0.7 % (da 195.7, db 194.3 fF). The block grew from 273.1 × 431.2 to 281.2 × 454.4 µm, mostly for the empty slots. Without them it would be 274.0 × 420.8 µm, with every twin carrying more wiring and pm and pmn 5 fF apart.

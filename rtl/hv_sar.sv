@@ -27,7 +27,7 @@ module hv_sar (
 );
 
     // trials that get a second cycle before their strobe
-    localparam logic [4:0] LONG_TRIALS = 5'b10000;
+    localparam logic [4:0] LONG_TRIALS = 5'b11000;
 
     // Power-up: sign strobe in cycle 5, then one cycle per trial and one more per long
     // trial, and done on the edge that starts LAST_CYCLE.

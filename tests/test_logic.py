@@ -223,7 +223,7 @@ def test_bench_finds_pair_sel_that_ignores_an_idle_change(tmp_path):
     failing = case_names(lines)
     assert {"pair raised while idle to a pair with a code",
             "pair lowered while idle to a pair with no code",
-            "pair raised in search cycle 10",
+            "pair raised in search cycle 11",
             "pair lowered in pair 1 step 5 of a requested search",
             "code and pair_sel on one edge, idle between two codes",
             "fd and pair moved together while idle, to a pair with a code",

@@ -15,8 +15,8 @@ DECK = f"""transducer heating
 .include {ROOT}/cells/hv_bias.spice
 .include {ROOT}/cells/hv_core.spice
 vsupply vdda 0 3.3
-xbias vdda 0 vbp vbn vbd hv_bias
-xcore vdda 0 vbp vbd 0 0 0 0 0 0 0 vo 0 von 0 hv_core
+xbias vdda 0 vbp vbn vbd vdda hv_bias
+xcore vdda 0 vbp vbd 0 0 0 0 0 0 0 vo 0 von 0 vdda hv_core
 .control
 set num_threads=1
 op
