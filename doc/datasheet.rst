@@ -33,7 +33,7 @@ Pins
      - held low until both supplies are final, across at least one rising clock edge
    * - cal_req
      - in
-     - a rising edge while idle starts a search of both pairs; at least two clock periods wide, ignored during the wait cycles and during a search
+     - a rising edge while idle starts a search of both pairs; at least two clock periods wide, ignored during the wait cycles, during a search, while asleep and in the wait after a wake
    * - trim_load
      - in
      - level; while high the code comes from ``trim_code5..0`` and ``trim_half``, no search runs and ``done`` is high
@@ -46,15 +46,18 @@ Pins
    * - pair
      - in
      - sensing pair, 0 for xqa and xqb, 1 for xqc and xqd; applied three rising edges after it moves, or at the end of a search
+   * - ena
+     - in
+     - level; low puts the analog side to sleep once the power-up search has ended, high wakes it with the kept code
    * - vmid
      - in
      - mid-supply reference for the comparator
    * - vout
      - out
-     - sensor output, connected only while ``done`` is high
+     - sensor output, connected while ``done`` is high and in the wait after a wake
    * - voutn
      - out
-     - second output of the differential mode, connected only while ``done`` is high in that mode, open in the single-ended mode
+     - second output of the differential mode, connected as ``vout`` is in that mode, open in the single-ended mode
    * - done, code5..0, half
      - out
      - the selected pair has a code and no search runs, and the code applied (``code5`` is the sign)
@@ -91,7 +94,7 @@ Operating conditions
 Sequence
 --------
 
-``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle, takes the sign at code 0 in cycle 5, resolves the five magnitude bits MSB first in cycles 6 to 10, and in cycle 11 applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, and it is never strobed after ``done``. ``vout`` is connected once ``done`` is high. At power-up only the pair that ``pair`` selects when reset is released is searched. A ``cal_req`` after ``done`` searches both pairs without the wait, because the bias is already up, and ``done`` rises 13 cycles after the edge that accepts it. The second sensing pair has its own section below.
+``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle and takes the sign at code 0 in cycle 5. It resolves the five magnitude bits MSB first: the 16-step trial is applied in cycle 6 and strobed in cycle 7, the 8-step trial applied in 8 and strobed in 9, and the trials of 4, 2 and 1 steps strobed in cycles 10 to 12. In cycle 13 it applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, or 1.5 µs for the two largest trials, and it is never strobed after ``done``. The first trial moves the output by about 400 mV, and with one window it was still more than half a step short at its strobe on the extracted circuit. ``vout`` is connected once ``done`` is high. At power-up only the pair that ``pair`` selects when reset is released is searched. A ``cal_req`` after ``done`` searches both pairs without the wait, because the bias is already up, and ``done`` rises 17 cycles after the edge that accepts it. The second sensing pair and power-down have their own sections below.
 
 With the half step on, the correction lies in the middle of the interval that the search found, so the quantisation residual is at most half a step. For example, an offset of +1.0 °C at a step of 0.30 °C gives a code of sign 1, magnitude 3, and a correction of -3.5 steps (-1.05 °C), leaving -0.05 °C.
 
@@ -252,7 +255,7 @@ With ``fd`` high the output is ``vout - voutn``. hv_core then turns on a second 
 
 Each output is a resistive load to the tap, so the common mode needs no loop. It is the tap, near vdda/2, plus the two stages' current mismatch times R_L, and the DAC does not correct it. ``voutn`` is connected once ``done`` is high in differential mode, and is left open in single-ended mode.
 
-The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, and never on an edge of ``fd`` alone, because a search started by it could run while the monitored block is hot and would then null the real difference. To change the mode, set ``fd`` no later than ``cal_req`` rises and raise ``cal_req`` while ``done`` is high and the monitored block is idle. The request is accepted on the third rising clock edge. The search that changes the mode waits one cycle for the second stage to turn on or off, then takes the sign and five bits, and ``done`` rises 14 cycles after the accepting edge (13 when the mode stays), because a request searches both pairs. For example, with ``fd`` raised at any time after power-up, a ``cal_req`` raised 2 µs after ``done`` gives ``done`` again about 17 µs later, and ``voutn`` carries the differential output from then on.
+The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, and never on an edge of ``fd`` alone, because a search started by it could run while the monitored block is hot and would then null the real difference. To change the mode, set ``fd`` no later than ``cal_req`` rises and raise ``cal_req`` while ``done`` is high and the monitored block is idle. The request is accepted on the third rising clock edge. The search that changes the mode waits one cycle for the second stage to turn on or off, then takes the sign and five bits, and ``done`` rises 18 cycles after the accepting edge (17 when the mode stays), because a request searches both pairs. For example, with ``fd`` raised at any time after power-up, a ``cal_req`` raised 2 µs after ``done`` gives ``done`` again about 21 µs later, and ``voutn`` carries the differential output from then on.
 
 .. list-table::
    :header-rows: 1
@@ -356,7 +359,7 @@ Second sensing pair
 
 Transducers xqc and xqd sense a second pair of points, each with its own 5 µA feed. All four transducers stay biased in every mode, and four NMOS switches (W = 2 µm, L = 0.5 µm) connect the OTA's input gates to xqa and xqb or to xqc and xqd under ``pair_sel``. The switches carry no current, so their on-resistance (1.5 kΩ at ss_cold) adds no offset, gain error or drift, and a change of pair is only a step at the OTA's input. In hv_core each end holds one transducer of each pair side by side, so each pair spans the full height of the cell (doc/floorplan.rst). The second pair's feeds add 10 µA to the supply current.
 
-The pin ``pair`` selects the pair, 0 for xqa and xqb and 1 for xqc and xqd. The SAR keeps a code and a valid flag for each pair and drives ``pair_sel`` through a level shifter, so the analog side never sees the pin. At power-up it searches only the pair that ``pair`` selects when reset is released, and calibration still ends at cycle 11. A ``cal_req`` searches both pairs in the mode that ``fd`` selects, pair 0 first, with one wait cycle between them while the OTA input steps to pair 1, and then applies the selected pair's code. To calibrate both pairs, raise ``cal_req`` once while both monitored blocks are idle. To read the other pair, change ``pair``: after its two-flop synchroniser the other pair's code and ``pair_sel`` are applied on one clock edge, with ``done`` high. ``code5..0`` and ``half`` always show the code applied.
+The pin ``pair`` selects the pair, 0 for xqa and xqb and 1 for xqc and xqd. The SAR keeps a code and a valid flag for each pair and drives ``pair_sel`` through a level shifter, so the analog side never sees the pin. At power-up it searches only the pair that ``pair`` selects when reset is released, and calibration still ends at cycle 13. A ``cal_req`` searches both pairs in the mode that ``fd`` selects, pair 0 first, with one wait cycle between them while the OTA input steps to pair 1, and then applies the selected pair's code. To calibrate both pairs, raise ``cal_req`` once while both monitored blocks are idle. To read the other pair, change ``pair``: after its two-flop synchroniser the other pair's code and ``pair_sel`` are applied on one clock edge, with ``done`` high. ``code5..0`` and ``half`` always show the code applied.
 
 .. list-table::
    :header-rows: 1
@@ -366,10 +369,10 @@ The pin ``pair`` selects the pair, 0 for xqa and xqb and 1 for xqc and xqd. The 
      - ``done`` and the output
    * - power-up
      - the pair that ``pair`` selects when reset is released
-     - ``done`` rises at cycle 11
+     - ``done`` rises at cycle 13
    * - ``cal_req``
      - pair 0, one wait cycle, then pair 1, in the mode that ``fd`` selects
-     - ``done`` low from the accepting edge; it rises 13 cycles later (14 with a change of mode) with the selected pair's code
+     - ``done`` low from the accepting edge; it rises 17 cycles later (18 with a change of mode) with the selected pair's code
    * - ``pair`` changed, the new pair has a code
      - none
      - its code and ``pair_sel`` are applied on the third rising edge after the pin moves; ``done`` stays high
@@ -494,6 +497,33 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - 2.86
      - 4.18
      - three extracted, calib bench
+
+Power-down
+----------
+
+With ``ena`` low the analog side sleeps and the SAR keeps both pairs' codes. hv_bias pulls its PMOS gate lines (``pgate``, ``vbp``, ``vbd``, and the boost and follower gates) to the rails and ``vbn`` to vss, so every mirror is off. The start-up's injector is disconnected by a series switch, because clamping the start-up node instead would leave its pull-ups drawing 0.6 to 0.8 µA. hv_core cuts its vdda/2 divider with a matched switch in each leg, so ``vref`` floats and no path is left, and hv_comp's preamp has no tail current with ``vbn`` low and no strobe. Every switch is off while the sensor runs and carries only its leakage, so no figure of the sections above moves.
+
+To sleep, lower ``ena`` at any time after the power-up search. The sensor sleeps from the third rising clock edge after the pin falls: ``done`` falls, both output switches open, a search under way is dropped and the previous codes are kept, and ``code5..0`` and ``half`` show the code that a wake will apply. A ``cal_req`` while asleep is ignored. The power-up search always runs, whatever ``ena`` is when reset is released, so that every pair can have a code; with ``ena`` low it ends straight into sleep and ``done`` stays low.
+
+To wake, raise ``ena``. On the third rising edge the bias restarts, the selected pair's kept code is applied and the output switches close, and ``done`` rises four edges later, the seventh after the pin. A wake never searches, because the monitored block may be hot then and a search would null a real difference. If the selected pair has no code in the present mode, ``done`` stays low until a ``cal_req``. The four cycles cover the bias restart (the DAC current is within 0.5 % about 3.2 µs after ``ena_sel`` rises on the extracted hv_bias at tt) and the settling of the output and the pin from wherever the pin floated while asleep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin or node while asleep
+     - state
+   * - ``done``
+     - low
+   * - ``code5..0``, ``half``
+     - the kept code of the selected pair (or the trimmed code while ``trim_load`` is high)
+   * - ``vout``, ``voutn``
+     - open; at 125 °C the switch junctions pull a floating pin toward vdda, about 0.1 V/ms by hand
+   * - ``cmp`` strobe
+     - held low
+   * - ``clk``
+     - must keep running for the wake to be seen
+
+POWER_DOWN_TABLE
 
 Model records
 -------------

@@ -414,7 +414,7 @@ Once the lock held the rows of the two modes, ``signoff sim signoff/hunvelt.toml
 
 Differential output: the mode follows the SAR, not the pin
 ----------------------------------------------------------
-The fully differential output adds a second output stage to hv_core, the mirror image of the first, and the comparator then compares ``vo`` with ``von`` through hv_cmpsel. A first reading of the plan let the pin drive the stage, and then an ``fd`` edge would have moved the output while ``done`` was high, or started a search while the monitored block was hot, which nulls a real difference (design review, case 23). The SAR now takes ``fd`` only when reset is released and when it accepts a ``cal_req``, and drives ``fd_sel``. A request that changes the mode waits one cycle before its sign compare, because the second stage must turn on from zero current. By hand, its PMOS mirror gate (two W=80 L=8 devices, a few pF) slews about 1 V with 20 uA, which takes a large part of the 500 ns before the first strobe. The search has not been run without that wait cycle.
+The fully differential output adds a second output stage to hv_core, the mirror image of the first, and the comparator then compares ``vo`` with ``von`` through hv_cmpsel. A first reading of the plan let the pin drive the stage, and then an ``fd`` edge would have moved the output while ``done`` was high, or started a search while the monitored block was hot, which nulls a real difference (design review, case 23). The SAR now takes ``fd`` only when reset is released and when it accepts a ``cal_req``, and drives ``fd_sel``. A request that changes the mode waits one cycle before its sign compare, because the second stage must turn on from zero current. We measured that transient in the calibration run at tt with hv_core, hv_comp and hv_bias extracted (the corner plan, files of this issue with the 16-step trial paused). On the edge that accepts a change to the differential mode, vref swings from 1.65 V up to 2.09 V 55 ns later and down to 0.83 V at 335 ns, pmn rises 92 mV above vdda at 65 ns, and vo - von peaks at 696 mV at 295 ns. vref is back at 1.67 V and vo - von within 1.6 mV 1 µs after the edge, and vo - von reads 0.0 mV at the sign strobe 1.5 µs after it. The change back to single-ended mode is smaller (vref between 1.44 and 1.73 V, pmn 2 mV above vdda, vo - von at most 321 mV). The search has not been run without the wait cycle.
 
 voutn's switch closes on ``done`` and ``fd_sel`` together, through a sky130_fd_sc_hd__and2_1 on the logic side. On a change to the differential mode ``done`` falls on the same edge as ``fd_sel`` rises, so the gate could pass a runt pulse. In a tt calibration run the and2 output peaked at 0.75 mV and the level-shifted enable at 0.13 mV during that edge, so the switch never closed.
 
@@ -489,3 +489,65 @@ The first placement ran the ``ena_sel`` and ``ena_b`` trunks beside the boost tr
 Twin nets of hv_core wired alike
 --------------------------------
 The extracted wiring of the twins differed by 17.5 % (pmn 262.0 fF against pm 222.9 fF) and 13.6 % (db 234.4 against da 206.3). The buses are now nested about da and db in every channel, with empty slots between nets that are not twins. Four tries failed on the way. Nesting with no gaps put ``vout`` beside ``pm`` and raised that coupling from 8.7 to 71 fF, a Miller load on the mirror node in single-ended mode, so ``von`` is now nested next to ``pm``. Pairs drawn side by side left the group edges unequal (pm to von 34 fF, pmn to vout 1 fF), so the pairs are nested in mirror order. A script fault grouped each twin with its partner even when both were present, which undid the nesting. The mirror row's dummy gates put the vdda bus beside ``pm`` only (+10 fF), so those dummies are tied off locally. The new order then unbalanced ``ina`` and ``inb`` (84.2 and 72.2 fF), which are now treated as twins too. The twins now differ by 1.8 % (pm 213.6, pmn 209.8 fF) and 0.7 % (da 195.7, db 194.3 fF). The block grew from 273.1 × 431.2 to 281.2 × 454.4 µm, mostly for the empty slots. Without them it would be 274.0 × 420.8 µm, with every twin carrying more wiring and pm and pmn 5 fF apart.
+
+Search trials short at their strobe
+-----------------------------------
+The first magnitude trial moves the comparator's input from code 0 to 16 steps, about 400 mV, and one 500 ns window did not settle it. We now read the input 5 ns before every strobe of the nominal die's four searches and compare it with the settled input at that trial code from an operating point (calib bench, ``strobe_error_steps``). With hv_core, hv_comp and hv_bias extracted and one cycle a trial, the gaps in steps at the sign and the trials of 16, 8, 4, 2 and 1 steps were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - sign
+     - 16
+     - 8
+     - 4
+     - 2
+     - 1
+   * - tt, single-ended, one cycle a trial
+     - 0.000
+     - 0.561
+     - 0.077
+     - 0.028
+     - 0.010
+     - 0.019
+   * - ff_hot at 3.0 V, differential, one cycle a trial
+     - 0.000
+     - 0.623
+     - 0.176
+     - 0.067
+     - 0.027
+     - 0.033
+   * - ff_hot at 3.0 V, differential, 16-step trial paused
+     - 0.000
+     - 0.019
+     - 0.167
+     - 0.067
+     - 0.027
+     - 0.033
+   * - ff_hot at 3.0 V, differential, 16 and 8 paused
+     - 0.000
+     - 0.019
+     - 0.009
+     - 0.071
+     - 0.027
+     - 0.033
+   * - tt, single-ended, 16 and 8 paused
+     - 0.000
+     - 0.011
+     - 0.006
+     - 0.031
+     - 0.010
+     - 0.019
+
+With one cycle a trial, offsets planted to read ±15.7 steps before trim left 0.249 °C at tt and 0.240 °C at ff_hot with 3.0 V, against about 0.06 °C for a settled search. A second cycle for the 16-step trial alone fixed the first trial, but at ff_hot with 3.0 V the 8-step trial was then the worst, at 0.167 steps. So the SAR now gives the two largest trials a second cycle with no strobe (``LONG_TRIALS = 5'b11000``) rather than making the output faster, which would have meant more current in the output stage and a change to every gain figure. Power-up now ends at cycle 13 and a requested search of both pairs takes 17 cycles (18 with a change of mode). The largest gap is now 0.031 steps at tt, 0.011 at ss_cold, 0.059 at ff_hot and 0.071 at ff_hot with 3.0 V, always on the 4-step trial, and the carry residual is 0.060 to 0.065 °C at every corner. These runs were ``signoff sim`` of the calib bench at each corner with ``--samples 0`` on the files of this issue before its CI run, which gives the figures of record.
+
+Power-down logic
+----------------
+The first power-down RTL failed 47 cases of the logic bench. A search or a trim load that ended while the sequencer already saw ``ena`` low still raised ``done`` and ``connect`` for one cycle and left ``ena_sel`` high, because ``powered`` was still low and the sleep branch only took over on the next edge. Those branches now give ``done``, ``connect`` and ``ena_sel`` the synchronised ``ena``, so a power-up search with ``ena`` low ends straight into sleep. A ``cal_req`` seen on the edge that starts a sleep also moved ``fd_sel`` while the sequencer dropped the request, so the kept codes no longer matched the mode after the wake and ``done`` stayed low with no search run. A request is now accepted only while awake.
+
+The extra cycles and the new registers no longer fit the flow's 70 µm die: global placement stopped at 103 % of the core. The die is now 80 µm square.
+
+Planted offsets that clip the held output
+-----------------------------------------
+The carry cases plant an input offset that must read ±15.7 steps before trim. The first version read the input at code 0 with the offset planted, and in differential mode the core output clipped at ±0.41 V, about 17 steps, so every plant read the same. The plant is now read at the held code nearest the target (15 steps for 15.7), where the input is a fraction of a step, and corrected once from that reading. The same deck first carried the single-ended plant into the differential reading, because each plant was only set where it was needed; every held point now plants afresh, 0 °C included.

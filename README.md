@@ -193,9 +193,11 @@ Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain -
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, and the whole circuit at two of them (build/crossings) |
 | `make residual-parts` | the calibration bench on its 30 mismatch samples at tt with the parts of each residual printed, and the worst sample's parts (build/residual-parts) |
 | `make model-vs-circuit` | the model's calibration against the whole circuit's at 12 planted input offsets across the DAC range, at tt and at ff_hot with 3.0 V (build/model-vs-circuit) |
+| `make carry` | power-up searches with input offsets planted to read ±7.7 and ±23.7 steps before trim, in both output modes, at every corner and at ff_hot with 3.0 V (build/carry) |
+| `make mode-change` | the calibration bench's own sequence at the three corners, printed without its rows: power-up in differential mode, a `cal_req` in single-ended mode, then back (build/mode-change) |
 | `make model-records-corners` | the model's records at tt, ss_cold and ff_hot: output over ±8 °C, residual over 2001 untrimmed offsets, noise spectrum (build/model) |
 
-The last seven are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst.
+The last nine are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst.
 
 `make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on the extracted hv_core, hv_comp and hv_bias), hv_core.toml (DRC, LVS and the sensitivity of the extracted hv_core alone), hv_comp.toml (DRC, LVS and the residual of the whole circuit with the extracted hv_comp) and hv_bias.toml (DRC, LVS and the bias start-up of the extracted hv_bias). `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
