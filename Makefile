@@ -107,7 +107,15 @@ carry-force:
 # Power-up in differential mode, then a cal_req in single-ended mode, then back: the calibration
 # bench's own sequence at the corners, run alone here with the mode of each search printed.
 mode-change: rtl layout
-	signoff sim benches/crossings.toml calib --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/mode-change
+	@rm -rf build/mode-change && mkdir -p build/mode-change
+	@for corner in tt ss_cold ff_hot; do \
+		signoff sim benches/crossings.toml calib --corner $$corner --samples 0 -j 1 \
+			--out build/mode-change/$$corner > build/mode-change/$$corner.log 2>&1 & \
+	done; wait
+	@failed=0; for corner in tt ss_cold ff_hot; do \
+		lines=$$(grep -h "^cal_steps\|^residual.*_c\|^common_mode" build/mode-change/$$corner/spec/calib/*/command.log) \
+			&& echo "$$lines" | sed "s/^/$$corner: /" || { echo "$$corner: FAILED"; failed=1; }; \
+	done; exit $$failed
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests

@@ -505,7 +505,7 @@ With ``ena`` low the analog side sleeps and the SAR keeps both pairs' codes. hv_
 
 To sleep, lower ``ena`` at any time after the power-up search. The sensor sleeps from the third rising clock edge after the pin falls: ``done`` falls, both output switches open, a search under way is dropped and the previous codes are kept, and ``code5..0`` and ``half`` show the code that a wake will apply. A ``cal_req`` while asleep is ignored. The power-up search always runs, whatever ``ena`` is when reset is released, so that every pair can have a code; with ``ena`` low it ends straight into sleep and ``done`` stays low.
 
-To wake, raise ``ena``. On the third rising edge the bias restarts, the selected pair's kept code is applied and the output switches close, and ``done`` rises four edges later, the seventh after the pin. A wake never searches, because the monitored block may be hot then and a search would null a real difference. If the selected pair has no code in the present mode, ``done`` stays low until a ``cal_req``. The four cycles cover the bias restart (the DAC current is within 0.5 % about 3.2 µs after ``ena_sel`` rises on the extracted hv_bias at tt) and the settling of the output and the pin from wherever the pin floated while asleep.
+To wake, raise ``ena``. On the third rising edge the bias restarts, the selected pair's kept code is applied and the output switches close, and ``done`` rises six edges later, the ninth after the pin. A wake never searches, because the monitored block may be hot then and a search would null a real difference. If the selected pair has no code in the present mode, ``done`` stays low until a ``cal_req``. The six cycles cover the bias restart (the DAC current is within 0.5 % about 3.2 µs after ``ena_sel`` rises on the extracted hv_bias at tt) and the settling of the output and the pin from wherever the pin floated while asleep.
 
 .. list-table::
    :header-rows: 1

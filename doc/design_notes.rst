@@ -551,3 +551,7 @@ The extra cycles and the new registers no longer fit the flow's 70 µm die: glob
 Planted offsets that clip the held output
 -----------------------------------------
 The carry cases plant an input offset that must read ±15.7 steps before trim. The first version read the input at code 0 with the offset planted, and in differential mode the core output clipped at ±0.41 V, about 17 steps, so every plant read the same. The plant is now read at the held code nearest the target (15 steps for 15.7), where the input is a fraction of a step, and corrected once from that reading. The same deck first carried the single-ended plant into the differential reading, because each plant was only set where it was needed; every held point now plants afresh, 0 °C included.
+
+Output not settled at done after a wake
+---------------------------------------
+With the plan's wait of four cycles after ``ena_sel`` rises, the sleep bench on the extracted circuit at tt read the output at ``done`` 0.0498 °C from its value before sleep, against the 0.05 °C of the wake_shift row, while 4 µs later it was within 0.0002 °C. On schematics the same bench gave 0.003 °C. The drawn bias restarts more slowly (the DAC current is within 0.5 % 3.2 µs after ``ena_sel`` rises), and the output, which starts from a code near full scale with the pin preset near vdda, has the rest of the wait to settle. The SAR now waits six cycles, so ``done`` rises on the ninth edge after the pin, still well inside the 16 of the wake_cycles row.

@@ -160,7 +160,7 @@ The plan was reviewed before design work by hand calculation from the kit's mode
    * - 30
      - ``done`` would rise before ``vout`` is valid after a wake. A 28.5-step code applied on the edge that raises ``done`` leaves vout 0.72 V off there, and at 125 °C the floating pin drifts toward vdda while asleep, so closing the switch at ``done`` moves the core node by about 1.6 V.
      - moderate
-     - At a wake the kept code is applied and both output switches close at once (``connect``), and ``done`` rises four cycles after ``ena_sel``.
+     - At a wake the kept code is applied and both output switches close at once (``connect``), and ``done`` rises six cycles after ``ena_sel``, two more than the plan because four left the output at done 0.050 °C from its value before sleep on the extracted circuit at tt.
      - Sleep bench (exists): project rows wake_shift (0.05 °C, code of 28 steps or more, pin preset near vdda through 100 kohm), wake_cycles and standby_current at every corner; planted fault of a start-up left ungated in sleep, caught by standby_current.
    * - 32
      - CI time was not budgeted for the power-down and layout work, which would take it past the plan's 150 CPU-minutes.

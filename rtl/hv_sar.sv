@@ -34,8 +34,9 @@ module hv_sar (
     localparam logic [3:0] SIGN_CYCLE = 4'd5;
     localparam logic [3:0] LAST_CYCLE = 4'd11 + 4'($countones(LONG_TRIALS));
 
-    // cycles from a wake to done: the bias restarts and the output and the pin settle
-    localparam logic [2:0] WAKE_WAIT = 3'd4;
+    // Cycles from a wake to done, while the bias restarts and the output and the pin settle.
+    // Four left the output 4 mV short at done on the extracted circuit, so we wait six.
+    localparam logic [2:0] WAKE_WAIT = 3'd6;
 
     // The reset synchroniser uses up the first two edges after rst_n rises, so
     // the cycle count leaves reset at 2 and the next edge starts cycle 3.

@@ -67,11 +67,11 @@ In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the c
 | `pair` changed, the new pair has a code | none, its code is applied with `done` high | 3 rising edges from the pin |
 | `pair` changed, the new pair has no code | none, `done` low until a `cal_req` | 15 or 16 from the request's accepting edge |
 | `ena` falls | a search under way is dropped and the previous code kept; sleep | |
-| `ena` rises, the selected pair has a code | none, the kept code and both switches at once | 7 rising edges from the pin |
+| `ena` rises, the selected pair has a code | none, the kept code and both switches at once | 9 rising edges from the pin |
 | `ena` rises, the selected pair has no code | none, `done` low until a `cal_req` | |
 | `cal_req` while asleep | none, ignored | |
 
-Asleep, the bias lines are parked at the rails, the divider that sets the output's mid-supply is cut and the start-up is held off, so only leakage flows from vdda. The code pins show the code that a wake will apply. A wake waits two edges in the synchroniser, raises `ena_sel` on the third, applies the kept code and closes the output switches there, and raises `done` four edges later, after the bias has restarted and the output and the pin have settled.
+Asleep, the bias lines are parked at the rails, the divider that sets the output's mid-supply is cut and the start-up is held off, so only leakage flows from vdda. The code pins show the code that a wake will apply. A wake waits two edges in the synchroniser, raises `ena_sel` on the third, applies the kept code and closes the output switches there, and raises `done` six edges later, after the bias has restarted and the output and the pin have settled.
 
 ## Results
 
