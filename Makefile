@@ -64,8 +64,9 @@ drift-fullscale: rtl layout
 	wait $$plus || status=1; wait $$minus || status=1; \
 	cat $(FULLSCALE)/plus.log $(FULLSCALE)/minus.log; exit $$status
 
-# the residual of each of the 30 calibration samples split into its parts, outside CI; the samples
-# are those of the row residual_offset_mismatch (the same fixed seeds), run without its rows
+# the residual of each of the 30 calibration samples split into its parts in both output modes,
+# outside CI; the samples are those of the row residual_offset_mismatch (the same fixed seeds),
+# run without its rows
 PARTS := build/residual-parts
 
 residual-parts: rtl layout
@@ -74,8 +75,11 @@ residual-parts: rtl layout
 	git --no-optional-locks status --short >> $(PARTS)/tree.txt
 	HUNVELT_RESIDUAL_PARTS=1 signoff sim benches/sim.toml calib --corner tt --samples 30 -j 4 \
 		--out $(PARTS)/run > $(PARTS)/run.log 2>&1; status=$$?; cat $(PARTS)/run.log; \
-	worst=$$(grep -H "^residual_c = " $(PARTS)/run/spec/calib/tt_sample_*/command.log | sort -t= -k2 -g | tail -1); \
-	echo "worst sample: $$worst"; grep "^part_" $${worst%%:*}; exit $$status
+	for mode in "" _fd; do \
+		worst=$$(grep -H "^residual$${mode}_c = " $(PARTS)/run/spec/calib/tt_sample_*/command.log | sort -t= -k2 -g | tail -1); \
+		echo "worst sample$${mode:+ in differential mode}: $$worst"; \
+		if [ -n "$$mode" ]; then grep "^part_fd_" $${worst%%:*}; else grep "^part_" $${worst%%:*} | grep -v "^part_fd_"; fi; \
+	done; exit $$status
 
 # the residual with input offsets planted to read +-7.7 and +-23.7 steps before trim, both output
 # modes, at every corner and at ff_hot with 3.0 V, outside CI; one folder and log a corner in build/carry

@@ -542,6 +542,8 @@ The first magnitude trial moves the comparator's input from code 0 to 16 steps, 
 
 With one cycle a trial, offsets planted to read ±15.7 steps before trim left 0.249 °C at tt and 0.240 °C at ff_hot with 3.0 V, against about 0.06 °C for a settled search. A second cycle for the 16-step trial alone fixed the first trial, but at ff_hot with 3.0 V the 8-step trial was then the worst, at 0.167 steps. So the SAR now gives the two largest trials a second cycle with no strobe (``LONG_TRIALS = 5'b11000``) rather than making the output faster, which would have meant more current in the output stage and a change to every gain figure. Power-up now ends at cycle 13 and a requested search of both pairs takes 17 cycles (18 with a change of mode). The largest gap is now 0.031 steps at tt, 0.011 at ss_cold, 0.059 at ff_hot and 0.071 at ff_hot with 3.0 V, always on the 4-step trial, and the carry residual is 0.060 to 0.065 °C at every corner. These runs were ``signoff sim`` of the calib bench at each corner with ``--samples 0`` on the files of this issue before its CI run, which gives the figures of record.
 
+``make carry`` on commit 82dfd84 (with the wake wait still at four cycles, which no search uses) planted offsets reading ±7.7 and ±23.7 steps before trim, in both output modes. Every one of the 32 searches ended at the expected ±7.5 or ±23.5 steps, and the worst residual was 0.062 °C at tt, 0.065 °C at ss_cold, 0.060 °C at ff_hot and 0.060 °C at ff_hot with 3.0 V. No case failed.
+
 Power-down logic
 ----------------
 The first power-down RTL failed 47 cases of the logic bench. A search or a trim load that ended while the sequencer already saw ``ena`` low still raised ``done`` and ``connect`` for one cycle and left ``ena_sel`` high, because ``powered`` was still low and the sleep branch only took over on the next edge. Those branches now give ``done``, ``connect`` and ``ena_sel`` the synchronised ``ena``, so a power-up search with ``ena`` low ends straight into sleep. A ``cal_req`` seen on the edge that starts a sleep also moved ``fd_sel`` while the sequencer dropped the request, so the kept codes no longer matched the mode after the wake and ``done`` stayed low with no search run. A request is now accepted only while awake.
