@@ -156,7 +156,7 @@ def comp_deck(corner):
         f"vsupply vdda 0 {corner.vdd}", f"vlogic vdig 0 {corner.vdig}",
         f"vmid_source vmid_s 0 {corner.vdd / 2}", "rmid vmid_s vmid 1k",
         "vdiff inp_s vmid_s dc 0", f"rsource inp_s inp {CORE_OUTPUT_OHM}", "cw_inp inp 0 20f",
-        "xbias vdda 0 vbp vbn vbd hv_bias",
+        "xbias vdda 0 vbp vbn vbd vdda hv_bias",
         f"vclock clk 0 pulse(0 {corner.vdig} {STROBE_AT} 1n 1n {STROBE_AT} {4 * STROBE_AT})",
         "rclock clk clk_in 1k",
         "xshift vdig vdda 0 clk_in strobe hv_lsup",

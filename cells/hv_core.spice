@@ -88,16 +88,33 @@ xopm pmn fd_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=
 * load resistors and vdda/2 divider, all 1.41 um res_high_po; the second R_L matches the first
 xrl vout vref vss sky130_fd_pr__res_high_po w=1.41 l=290
 xrln von vref vss sky130_fd_pr__res_high_po w=1.41 l=290
-xrt vdda rtop vss sky130_fd_pr__res_high_po w=1.41 l=700
-xrb rbot vss vss sky130_fd_pr__res_high_po w=1.41 l=700
+xrt rsup vref vss sky130_fd_pr__res_high_po w=1.41 l=700
+xrb vref rgnd vss sky130_fd_pr__res_high_po w=1.41 l=700
 
-* power-down: the divider cut by a matched switch in each leg, so no path is left while ena_sel is
-* low. Both are NMOS beside vref, at the same gate drive and the same 10 uA, so their on resistance
-* (0.4 kohm at ss_cold, a quarter of a percent of a leg) and its temperature coefficient cancel in
-* the ratio, within 0.03 mV of vref. A switch in one leg only would move vref by half its 4 mV drop.
-* Off, each leaks about 1 nA at 125 C on fast devices.
-xent rtop ena_sel vref vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
-xenb vref ena_sel rbot vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
+* power-down: the divider cut at both rails, so no path is left while ena_sel is low.
+* The switches sit at the rail ends, where each has the full supply as gate drive and no body
+* effect. An NMOS beside vref lost its drive once R_L pulled vref up at code +31 (gain asymmetry
+* 20 % at tt). Twelve PMOS fingers against four NMOS give both legs about the same on resistance,
+* a few hundred ohms against 165 kohm a leg, so what is left moves vref by a few mV at most and
+* the calibration takes it out.
+xsup1 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup2 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup3 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup4 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup5 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup6 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup7 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup8 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup9 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup10 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup11 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xsup12 rsup ena_sel_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xgnd1 rgnd ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xgnd2 rgnd ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xgnd3 rgnd ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xgnd4 rgnd ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+xin_ena ena_sel_b ena_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+xip_ena ena_sel_b ena_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * bit, mode and pair complements on vdda
 xin_pair pair_sel_b pair_sel vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

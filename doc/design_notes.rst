@@ -416,6 +416,8 @@ Differential output: the mode follows the SAR, not the pin
 ----------------------------------------------------------
 The fully differential output adds a second output stage to hv_core, the mirror image of the first, and the comparator then compares ``vo`` with ``von`` through hv_cmpsel. A first reading of the plan let the pin drive the stage, and then an ``fd`` edge would have moved the output while ``done`` was high, or started a search while the monitored block was hot, which nulls a real difference (design review, case 23). The SAR now takes ``fd`` only when reset is released and when it accepts a ``cal_req``, and drives ``fd_sel``. A request that changes the mode waits one cycle before its sign compare, because the second stage must turn on from zero current. We measured that transient in the calibration run at tt with hv_core, hv_comp and hv_bias extracted (the corner plan, files of this issue with the 16-step trial paused). On the edge that accepts a change to the differential mode, vref swings from 1.65 V up to 2.09 V 55 ns later and down to 0.83 V at 335 ns, pmn rises 92 mV above vdda at 65 ns, and vo - von peaks at 696 mV at 295 ns. vref is back at 1.67 V and vo - von within 1.6 mV 1 µs after the edge, and vo - von reads 0.0 mV at the sign strobe 1.5 µs after it. The change back to single-ended mode is smaller (vref between 1.44 and 1.73 V, pmn 2 mV above vdda, vo - von at most 321 mV). The search has not been run without the wait cycle.
 
+``make mode-change`` on commit 6b1875d runs that sequence at each corner: power-up in differential mode, ``fd`` lowered and a ``cal_req`` that searches both pairs single-ended, a change of pair, then ``fd`` raised and a second ``cal_req``. Every search ended where the calibration runs of the corners put it (single-ended -0.5 steps at tt and ss_cold and -1.5 at ff_hot, differential +0.5 steps everywhere), with residuals of 0.043, 0.110 and 0.134 °C single-ended and 0.155, 0.160 and 0.149 °C differential at tt, ss_cold and ff_hot, the same for either pair to 0.0004 °C.
+
 voutn's switch closes on ``done`` and ``fd_sel`` together, through a sky130_fd_sc_hd__and2_1 on the logic side. On a change to the differential mode ``done`` falls on the same edge as ``fd_sel`` rises, so the gate could pass a runt pulse. In a tt calibration run the and2 output peaked at 0.75 mV and the level-shifted enable at 0.13 mV during that edge, so the switch never closed.
 
 Mismatch samples drawn anew

@@ -15,7 +15,8 @@ load hv_core
 set nets {vss vdda vbp vbd ea eb ec ed - ina inb - tail von - pm - dan - da db - dbn - pmn - vout
     vref dump inj
     g4 g3 g2 g1 g0 gh sign sign_b half half_b mag4 mag4_b mag3 mag3_b
-    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b pair_sel pair_sel_b ena_sel}
+    mag2 mag2_b mag1 mag1_b mag0 mag0_b fd_sel fd_sel_b pair_sel pair_sel_b ena_sel ena_sel_b
+    rsup rgnd}
 set index 0
 foreach net $nets {
     if {$net ne "-"} {
@@ -168,12 +169,6 @@ proc strap {key cx cy} {
     rect m1 [expr {$cx - $half_l}] [expr {$y_foot - 0.45}] [expr {$cx + $half_l}] [expr {$y_foot + 0.1}]
 }
 
-# metal1 strip up to metal3
-proc strip_via {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
 # MOS array: rows bottom up, a channel below and above each, one ring, one nwell for PMOS
 proc mos_array {name rows gap kind} {
     global y x_ring x_start
@@ -265,7 +260,6 @@ device n1l1 sky130_fd_pr__nfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p1l1 sky130_fd_pr__pfet_g5v0d10v5 w 1 l 1 nf 1 guard 0
 device p2inv sky130_fd_pr__pfet_g5v0d10v5 w 2 l 0.5 nf 1 guard 0
 device n1inv sky130_fd_pr__nfet_g5v0d10v5 w 1 l 0.5 nf 1 guard 0
-device nsw sky130_fd_pr__nfet_g5v0d10v5 w 20 l 0.5 nf 1 guard 0
 device r175 sky130_fd_pr__res_high_po_1p41 l 175 nx 1 guard 0
 device r145 sky130_fd_pr__res_high_po_1p41 l 145 nx 1 guard 0
 
@@ -326,11 +320,19 @@ lappend inverters {n1inv fd_sel_b fd_sel vss}
 # pair switches side by side, so both sides leak alike, and the pair_sel inverter
 lappend switches {n2sw ina pair_sel_b ea} {n2sw inb pair_sel_b eb} {n2sw ina pair_sel ec} {n2sw inb pair_sel ed}
 lappend inverters {n1inv pair_sel_b pair_sel vss}
+
+# divider switch at vss and the ena_sel inverter
+lappend switches {n2sw rgnd ena_sel vss} {n2sw rgnd ena_sel vss} {n2sw rgnd ena_sel vss} {n2sw rgnd ena_sel vss}
+lappend inverters {n1inv ena_sel_b ena_sel vss}
 mos_array switches_n [list $switches $inverters] 1.5 n
 
 set inverters {}
 foreach bit {sign mag4 mag3 mag2 mag1 mag0 half} {lappend inverters [list p2inv ${bit}_b $bit vdda]}
 lappend inverters {p2inv fd_sel_b fd_sel vdda} {p1l1 pmn fd_sel vdda} {p2inv pair_sel_b pair_sel vdda}
+lappend inverters {p2inv ena_sel_b ena_sel vdda}
+
+# divider switch at vdda
+for {set k 0} {$k < 12} {incr k} {lappend inverters {p2inv rsup ena_sel_b vdda}}
 mos_array inverters_p [list $inverters] 1.5 p
 
 # DAC: 8 x 8 units about one centre inside a ring of dummies; h is the half unit, x a spare dummy
@@ -366,25 +368,25 @@ set segments {
     r175 vss  vss
     r145 vout rlm
     r145 von  rlmn
-    r175 vdda rt12
-    r175 rbot rb12
+    r175 rsup rt12
+    r175 vref rb12
     r175 rb23 rb12
     r175 rt23 rt12
     r175 rt23 rt34
     r175 rb23 rb34
-    r175 vss  rb34
-    r175 rtop rt34
+    r175 rgnd rb34
+    r175 vref rt34
     r145 vref rlmn
     r145 vref rlm
     r175 vss  vss
 }
-set left_tracks {vref vdda vss vout von rt23 rb23 rtop rbot}
+set left_tracks {vref vdda vss vout von rt23 rb23 rsup rgnd}
 set right_tracks {rt12 rt34 rb12 rb34 rlm rlmn vss}
 set x_left [expr {$x_start + 17.0}]
 # a segment cell is its length plus 4.16 um of contact heads
 set x_right [expr {$x_left + 175 + 4.16}]
 set y_ring [expr {$y + 0.5}]
-set height [channel res [expr {$y + 2.0}] {vss vdda vref vout von ena_sel}]
+set height [channel res [expr {$y + 2.0}] {vss vref vout von rsup rgnd}]
 set y_segment [expr {$y + 2.0 + $height + 3.0}]
 set y_rows $y_segment
 foreach {key left_net right_net} $segments {
@@ -416,49 +418,6 @@ foreach key [array names ends] {
     }
     if {$y_high > $y_low} {vwire m2 $x_track $y_low $y_high}
 }
-
-# divider switches xent and xenb between the ring and the left tracks, between two grounded
-# dummies, centred on row 7 between rbot's row 4 and rtop's row 10. Both have their drain on
-# the left, so the leg current crosses each in the same direction.
-set y_centre [expr {$y_rows + 21.0}]
-set y_gate [expr {$y_centre - 11.0}]
-set pitch [expr {$dev(nsw,bw) + 1.5}]
-set x_device [expr {$x_ring + 1.5 + $dev(nsw,bw) / 2.0}]
-foreach role {dummy xent xenb dummy} {
-    place nsw $x_device $y_centre
-    set x_switch($role) $x_device
-    if {$role eq "dummy"} {
-        strap nsw $x_device $y_centre
-        vwire m1 $x_device $y_ring [expr {$y_centre - 10.45}]
-        mcon $x_device $y_ring
-    } else {
-        vwire m1 $x_device [expr {$y_centre - 10.25}] $y_gate 0.23
-        via1 $x_device $y_gate
-    }
-    set x_device [expr {$x_device + $pitch}]
-}
-
-# each leg runs on metal3 straight along its segment's row, and vref joins both inner strips
-set x_xent $x_switch(xent)
-set x_xenb $x_switch(xenb)
-set ends_at(rtop) [list [expr {$x_xent - 0.395}] [expr {$y_rows + 30.0}]]
-set ends_at(rbot) [list [expr {$x_xenb + 0.395}] [expr {$y_rows + 12.0}]]
-foreach net {rtop rbot} {
-    lassign $ends_at($net) x_strip y_row
-    set x_track [expr {$x_left - 1.5 - 0.9 * [lsearch $left_tracks $net]}]
-    strip_via $x_strip $y_row
-    hwire m3 $y_row $x_strip $x_track
-    via2 $x_track $y_row
-}
-strip_via [expr {$x_xent + 0.395}] $y_centre
-strip_via [expr {$x_xenb - 0.395}] $y_centre
-hwire m3 $y_centre [expr {$x_xent + 0.395}] [expr {$x_left - 1.5}]
-via2 [expr {$x_left - 1.5}] $y_centre
-
-# gates joined below the pair and taken down to ena_sel
-set x_middle [expr {($x_xent + $x_xenb) / 2.0}]
-hwire m2 $y_gate $x_xent $x_xenb
-vwire m2 $x_middle [tap res ena_sel $x_middle] $y_gate
 
 set y_top [expr {$y_segment + 1.0}]
 ring $x_ring $y_ring [expr {$x_right + 8.0}] $y_top mvpsd mvpsc
