@@ -501,7 +501,7 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
 Power-down
 ----------
 
-With ``ena`` low the analog side sleeps and the SAR keeps both pairs' codes. hv_bias pulls its PMOS gate lines (``pgate``, ``vbp``, ``vbd``, and the boost and follower gates) to the rails and ``vbn`` to vss, so every mirror is off. The start-up's injector is disconnected by a series switch, because clamping the start-up node instead would leave its pull-ups drawing 0.6 to 0.8 µA. hv_core cuts its vdda/2 divider with a matched switch in each leg, so ``vref`` floats and no path is left, and hv_comp's preamp has no tail current with ``vbn`` low and no strobe. Every switch is off while the sensor runs and carries only its leakage, so no figure of the sections above moves.
+With ``ena`` low the analog side sleeps and the SAR keeps both pairs' codes. hv_bias pulls its PMOS gate lines (``pgate``, ``vbp``, ``vbd``, and the boost and follower gates) to the rails and ``vbn`` to vss, so every mirror is off. The start-up's injector is disconnected by a series switch, because clamping the start-up node instead would leave its pull-ups drawing 0.6 to 0.8 µA. hv_core cuts its vdda/2 divider at both rails, so ``vref`` floats and no path is left, and hv_comp's preamp has no tail current with ``vbn`` low and no strobe. Every switch is off while the sensor runs and carries only its leakage, so no figure of the sections above moves.
 
 To sleep, lower ``ena`` at any time after the power-up search. The sensor sleeps from the third rising clock edge after the pin falls: ``done`` falls, both output switches open, a search under way is dropped and the previous codes are kept, and ``code5..0`` and ``half`` show the code that a wake will apply. A ``cal_req`` while asleep is ignored. The power-up search always runs, whatever ``ena`` is when reset is released, so that every pair can have a code; with ``ena`` low it ends straight into sleep and ``done`` stays low.
 

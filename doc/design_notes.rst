@@ -490,7 +490,7 @@ The first placement ran the ``ena_sel`` and ``ena_b`` trunks beside the boost tr
 
 Twin nets of hv_core wired alike
 --------------------------------
-The extracted wiring of the twins differed by 17.5 % (pmn 262.0 fF against pm 222.9 fF) and 13.6 % (db 234.4 against da 206.3). The buses are now nested about da and db in every channel, with empty slots between nets that are not twins. Four tries failed on the way. Nesting with no gaps put ``vout`` beside ``pm`` and raised that coupling from 8.7 to 71 fF, a Miller load on the mirror node in single-ended mode, so ``von`` is now nested next to ``pm``. Pairs drawn side by side left the group edges unequal (pm to von 34 fF, pmn to vout 1 fF), so the pairs are nested in mirror order. A script fault grouped each twin with its partner even when both were present, which undid the nesting. The mirror row's dummy gates put the vdda bus beside ``pm`` only (+10 fF), so those dummies are tied off locally. The new order then unbalanced ``ina`` and ``inb`` (84.2 and 72.2 fF), which are now treated as twins too. The twins now differ by 1.8 % (pm 213.6, pmn 209.8 fF) and 0.7 % (da 195.7, db 194.3 fF). The block grew from 273.1 × 431.2 to 281.2 × 454.4 µm, mostly for the empty slots. Without them it would be 274.0 × 420.8 µm, with every twin carrying more wiring and pm and pmn 5 fF apart.
+The extracted wiring of the twins differed by 17.5 % (pmn 262.0 fF against pm 222.9 fF) and 13.6 % (db 234.4 against da 206.3). The buses are now nested about da and db in every channel, with empty slots between nets that are not twins. Four tries failed on the way. Nesting with no gaps put ``vout`` beside ``pm`` and raised that coupling from 8.7 to 71 fF, a Miller load on the mirror node in single-ended mode, so ``von`` is now nested next to ``pm``. Pairs drawn side by side left the group edges unequal (pm to von 34 fF, pmn to vout 1 fF), so the pairs are nested in mirror order. A script fault grouped each twin with its partner even when both were present, which undid the nesting. The mirror row's dummy gates put the vdda bus beside ``pm`` only (+10 fF), so those dummies are tied off locally. The new order then unbalanced ``ina`` and ``inb`` (84.2 and 72.2 fF), which are now treated as twins too. The twins then differed by 1.8 % (pm 213.6, pmn 209.8 fF) and 0.7 % (da 195.7, db 194.3 fF), and with the divider switches moved to the rails (below) by 1.8 % (215.6, 211.8 fF) and 0.7 % (197.3, 195.9 fF). The block grew from 273.1 × 431.2 to 281.2 × 454.4 µm, mostly for the empty slots, and to 283.9 × 460.8 µm with the rail switches. Without them it would be 274.0 × 420.8 µm, with every twin carrying more wiring and pm and pmn 5 fF apart.
 
 Search trials short at their strobe
 -----------------------------------
@@ -559,3 +559,7 @@ The carry cases plant an input offset that must read ±15.7 steps before trim. T
 Output not settled at done after a wake
 ---------------------------------------
 With the plan's wait of four cycles after ``ena_sel`` rises, the sleep bench on the extracted circuit at tt read the output at ``done`` 0.0498 °C from its value before sleep, against the 0.05 °C of the wake_shift row, while 4 µs later it was within 0.0002 °C. On schematics the same bench gave 0.003 °C. The drawn bias restarts more slowly (the DAC current is within 0.5 % 3.2 µs after ``ena_sel`` rises), and the output, which starts from a code near full scale with the pin preset near vdda, has the rest of the wait to settle. The SAR now waits six cycles, so ``done`` rises on the ninth edge after the pin, still well inside the 16 of the wake_cycles row.
+
+Divider switch beside vref without gate drive
+---------------------------------------------
+The first power-down circuit cut the vdda/2 divider with an NMOS W=20 L=0.5 in each leg, both beside vref, so that they matched. The gain bench on the extracted core then gave a gain asymmetry of 20.9 % at code +31 and tt, against 0.39 % before, while code -31 and the calibrated code were unchanged. At code +31 the output current through R_L lifts vref by a few hundred mV. The upper switch has its source on vref and its body on vss, so with its gate at vdda its overdrive fell to about zero, and its on-resistance, now a strong function of the output, bent the gain to one transducer. The same bench with both switches replaced by 1 mohm gave 0.38 %, as before. The switches now sit at the rails: twelve PMOS fingers W=2 L=0.5 between vdda and the top leg, driven by an inverter of ena_sel inside hv_core, and four NMOS fingers between the bottom leg and vss. Each has the whole supply as gate drive, and its on-resistance of a few hundred ohm lies in series with 165 kohm. The gain bench then gave 0.40 % at code +31 and tt, and hv_core's own configuration ends in SIGNOFF PASS (161 devices, 16 ports).

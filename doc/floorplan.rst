@@ -8,13 +8,13 @@ The PNGs are made by ``layout/plot_layout.py`` with KLayout's Python module, for
 hv_core
 -------
 
-hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 281.2 µm wide and 454.4 µm tall (127,780 µm²). Transducers xqa and xqc sit at the bottom end and xqb and xqd at the top end. Between the two ends the arrays are stacked in this order, from the bottom up: feeds, tail and input pair; the two output mirrors; NMOS loads and both stages' copies; the NMOS steering, mode and pair switches with the NMOS halves of the bit inverters; the PMOS halves of the bit inverters with the mode pull-up; DAC; resistors. The second output stage is on only in differential mode. It sits in the same arrays as the first, so the two stages share every gradient.
+hv_core is drawn by ``layout/hv_core.tcl``, a Magic script that places the kit's own device generators and wires them by hand. ``make layout`` runs it and writes ``build/layout/hv_core.gds``. The cell is 283.9 µm wide and 460.8 µm tall (130,819 µm²). Transducers xqa and xqc sit at the bottom end and xqb and xqd at the top end. Between the two ends the arrays are stacked in this order, from the bottom up: feeds, tail and input pair; the two output mirrors; NMOS loads and both stages' copies; the NMOS steering, mode and pair switches with the NMOS halves of the bit inverters; the PMOS halves of the bit inverters with the mode pull-up; DAC; resistors. The second output stage is on only in differential mode. It sits in the same arrays as the first, so the two stages share every gradient.
 
 The second sensing pair (xqc, xqd) is drawn as a copy of the first. At each end the two transducers sit side by side in the same orientation: the first pair's transducer on the left and the second pair's 10 µm to its right, in the same place at both ends. So each end holds one transducer of each pair, and each pair spans the full height of the cell. A gradient along the cell's height then reaches both pairs alike. A gradient across the cell moves both transducers of a pair by the same amount, because they sit at the same x, so it cancels in that pair's difference. Their feeds xfc and xfd go in the feeds row, just outside xfa and xfb, so that each pair's two feeds are mirror images about the row's centre and the tail stays in the middle. The four pair switches (xpa to xpd) stand side by side in the NMOS switch row, so the ina side and the inb side leak alike. The pair_sel inverter is drawn with the other bit inverters.
 
-The divider's two sleep switches (xent on the rtop leg, xenb on the rbot leg) sit side by side between two grounded dummies inside the resistor ring, left of the divider's tracks. Both have their drain on the left, so the leg current crosses each the same way, and vref joins their inner terminals at the pair's centre. A switch in one leg only would put its on-resistance (about 330 Ω at tt) and its temperature coefficient into vref, so each leg gets one.
+The divider's sleep switches sit at its two rails, so each keeps the full supply as gate drive whatever the output does: twelve W=2 µm PMOS fingers (xsup1 to xsup12) between vdda and the top leg, in the PMOS inverter row with the ena_sel inverter's PMOS, and four W=2 µm NMOS fingers (xgnd1 to xgnd4) between the bottom leg and vss, in the NMOS switch row. The two legs' ends ``rsup`` and ``rgnd`` reach the resistor block through the trunks and its channel.
 
-The twin nets are wired alike: pm and pmn, da and db, vout and von, dan and dbn, ina and inb. In every channel their buses are nested about da and db, so each twin's neighbours mirror its partner's, empty slots separate nets that are not twins, and a twin's bus is drawn wherever its partner has one, ending at the same point (pm carries a dead-end stub where pmn reaches the mode switch). The mirror row's dummies are tied off locally, so only pm and pmn run in the channel below it. In the extraction pm and pmn carry 213.6 and 209.8 fF and da and db 195.7 and 194.3 fF, against 222.9 and 262.0 and 206.3 and 234.4 fF before the twins were balanced. The 4 fF left between pm and pmn comes from the load row's ABCD DCBA finger pattern, which puts pm's fingers beside the load diodes and is kept for gradient matching.
+The twin nets are wired alike: pm and pmn, da and db, vout and von, dan and dbn, ina and inb. In every channel their buses are nested about da and db, so each twin's neighbours mirror its partner's, empty slots separate nets that are not twins, and a twin's bus is drawn wherever its partner has one, ending at the same point (pm carries a dead-end stub where pmn reaches the mode switch). The mirror row's dummies are tied off locally, so only pm and pmn run in the channel below it. In the extraction pm and pmn carry 215.6 and 211.8 fF and da and db 197.3 and 195.9 fF, against 222.9 and 262.0 and 206.3 and 234.4 fF before the twins were balanced. The 4 fF left between pm and pmn comes from the load row's ABCD DCBA finger pattern, which puts pm's fingers beside the load diodes and is kept for gradient matching.
 
 .. figure:: hv_core_layout.png
 

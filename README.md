@@ -27,7 +27,7 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | block | file | contents |
 |---|---|---|
 | hv_bias | cells/hv_bias.spice, layout/hv_bias.tcl | constant-gm beta multiplier at the OTA pair's current density, start-up, temperature-flat DAC reference `vbd`, and switches that park every bias line and open the start-up's injector while `ena_sel` is low; drawn 242.5 µm × 347.4 µm, beta multiplier and R_B with R_D matched |
-| hv_core | cells/hv_core.spice, layout/hv_core.tcl | two pairs of transducers with 5 µA feeds, an NMOS mux that gives the OTA gates one pair or the other, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode, and a matched switch in each leg of the divider that cuts it while `ena_sel` is low; drawn common-centroid, 273.1 µm × 431.2 µm |
+| hv_core | cells/hv_core.spice, layout/hv_core.tcl | two pairs of transducers with 5 µA feeds, an NMOS mux that gives the OTA gates one pair or the other, OTA (B = 4), R_L to a vdda/2 divider, injection DAC of 31 steps and a half step, and a mirror-image second output stage with its own R_L, on only in differential mode, and a switch at each rail of the divider that cuts it while `ena_sel` is low; drawn common-centroid, 273.1 µm × 431.2 µm |
 | hv_comp | cells/hv_comp.spice, layout/hv_comp.tcl | NMOS preamp (gain about 7), StrongARM latch, SR latch; drawn 56.0 µm × 157.8 µm, the latch mirrored about one axis |
 | hv_cmpsel | cells/hv_cmpsel.spice | two transmission gates giving the comparator's reference input `vmid`, or `von` in differential mode |
 | hv_lsup, hv_lsdn | cells/hv_lsup.spice, cells/hv_lsdn.spice | level shifters, one instance per bit |
