@@ -563,3 +563,11 @@ With the plan's wait of four cycles after ``ena_sel`` rises, the sleep bench on 
 Divider switch beside vref without gate drive
 ---------------------------------------------
 The first power-down circuit cut the vdda/2 divider with an NMOS W=20 L=0.5 in each leg, both beside vref, so that they matched. The gain bench on the extracted core then gave a gain asymmetry of 20.9 % at code +31 and tt, against 0.39 % before, while code -31 and the calibrated code were unchanged. At code +31 the output current through R_L lifts vref by a few hundred mV. The upper switch has its source on vref and its body on vss, so with its gate at vdda its overdrive fell to about zero, and its on-resistance, now a strong function of the output, bent the gain to one transducer. The same bench with both switches replaced by 1 mohm gave 0.38 %, as before. The switches now sit at the rails: twelve PMOS fingers W=2 L=0.5 between vdda and the top leg, driven by an inverter of ena_sel inside hv_core, and four NMOS fingers between the bottom leg and vss. Each has the whole supply as gate drive, and its on-resistance of a few hundred ohm lies in series with 165 kohm. The gain bench then gave 0.40 % at code +31 and tt, and hv_core's own configuration ends in SIGNOFF PASS (161 devices, 16 ports).
+
+make model-vs-circuit stopped on hv_cmpsel
+------------------------------------------
+``make model-vs-circuit`` had failed since the differential stage landed, with "unknown subckt hv_cmpsel", because the model_check bench in benches/crossings.toml listed its cells by hand. Every whole-circuit bench in the three configurations now lists the cells of ``[library] cells`` in signoff/hunvelt.toml, and a unit test holds them, and the deck builder's own list, to it. The target then stopped on the model bench, whose comparator deck still instantiated hv_bias without ``ena_sel``, which the CI run would have met too. With both mended, on commit 137a3bf, it gave codes equal at 12 of 12 planted offsets at tt and 11 of 12 at ff_hot with 3.0 V. At tt the residuals agree within 0.0025 °C and the gains within 0.21 %. At ff_hot with 3.0 V they agree within 0.0030 °C at the circuit's own code and the gains within 1.3 %. The one offset where the codes differ is -6.3 °C, as before the search was slowed: the circuit kept a trial where the model's static output lay 5.23 mV past the trip point, and ended at +20.5 steps with 0.2145 °C against the model's +19.5 steps and -0.081 °C. The strobe error of that corner is at most 0.071 steps, about 1.8 mV, so settling is not what moved that decision; the comparator's trip point and kickback at fast, hot and 3.0 V were not run down. The residual is inside the 0.3 °C limit.
+
+Residual parts of the worst samples
+-----------------------------------
+``make residual-parts`` now splits both output modes. On commit db4db12, with the divider switches still beside vref, the worst of the 30 samples left 0.170 °C single-ended (sample 26, decision part -0.019 °C) and 0.167 °C differential (sample 30, decision part -0.023 °C), both under the 0.2 °C goal. The rail switches of commit 137a3bf add devices, so the samples are other dies with the same seeds, and there the worst is sample 23 in both modes. Single-ended it leaves 0.229 °C: the rounding's 0.163 °C, a decision part of 0.067 °C (about 5.5 mV) and a DAC part of -0.001 °C, with 2.0 mV (0.025 °C) of settling at the ends of its interval. Differential it leaves 0.207 °C: 0.130 °C rounding, 0.045 °C decision and 0.032 °C DAC. Over the 30 samples the decision part lies between -0.030 and +0.067 °C single-ended and -0.035 and +0.045 °C differential, and the settling part is at most 0.025 °C. The slower search removed the settling from the nominal die's decisions, but the decision part of this sample is mostly the comparator's trip point, which is set by the preamp pair's mismatch (W=16 L=2 a side). A pair of four times the area would halve it, at four times its capacitance on vout and a redrawn hv_comp. That was not done in this issue, so the 0.2 °C goal is missed by this sample in both modes, while the 0.3 °C limit holds.
