@@ -101,7 +101,7 @@ With the half step on, the correction lies in the middle of the interval that th
 Characteristics
 ---------------
 
-Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with hv_cmpsel, the level shifters and the output switches as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit b9dca0b. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with hv_cmpsel, the level shifters and the output switches as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit bebb181. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -115,9 +115,9 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - source
    * - sensitivity (mV/°C)
      - 60 to 120
-     - 82.64
-     - 78.30
-     - 88.99
+     - 82.72
+     - 78.36
+     - 89.09
      - three extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
@@ -127,7 +127,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - three extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
-     - 0.39
+     - 0.40
      - 0.39
      - 0.61
      - three extracted, gain bench
@@ -135,49 +135,49 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - ≤ 5
      - 0.65
      - 0.65
-     - 0.84
+     - 0.85
      - three extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
-     - 0.043
-     - 0.043
-     - 0.134
+     - 0.041
+     - 0.041
+     - 0.133
      - three extracted, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.007
-     - 0.184
+     - 0.005
+     - 0.229
      - three extracted, calib bench
    * - offset before trim (°C)
      - printed
-     - 0.197
-     - 0.050
-     - 0.313
+     - 0.196
+     - 0.048
+     - 0.314
      - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -1.99
-     - 2.21
+     - -3.10
+     - 2.95
      - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02 (stretch 0.005)
-     - 0.00048
-     - 0.00035
-     - 0.00071
+     - 0.00050
+     - 0.00037
+     - 0.00072
      - three extracted, drift bench
    * - ambient drift, 16 mismatch samples at tt (°C/°C)
      - ≤ 0.02
      -
-     - 0.00029
-     - 0.0030
+     - 0.00032
+     - 0.00249
      - three extracted, drift bench
    * - bias start-up and calibration (cycles of 1 MHz)
      - ≤ 16
-     - 11
-     - 11
-     - 11
+     - 13
+     - 13
+     - 13
      - three extracted, startup bench
    * - input-referred noise, 1 Hz to 10 kHz (°C rms)
      - ≤ 0.02
@@ -193,27 +193,27 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - three extracted, idd bench
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
-     - 82.66
-     - 78.32
-     - 89.02
+     - 82.73
+     - 78.37
+     - 89.11
      - three extracted, func bench
    * - bias settling after a 1 µs ramp (µs)
      - ≤ 16, and ≤ 3 before the first strobe (project row)
      - 2.74
-     - 2.60
+     - 2.30
      - 2.74
      - extracted hv_bias, bias bench
    * - model against transistors, ±2 °C step (%)
      - ≤ 5
-     - 0.0071
-     - 0.0071
-     - 0.045
+     - 0.0067
+     - 0.0067
+     - 0.0448
      - model and three extracted, model bench
    * - output against its best-fit line over ±3 °C (%)
      - ≤ 3 (stretch)
      - 0.0063
-     - 0.0059
-     - 0.0080
+     - 0.0060
+     - 0.0082
      - model, model bench
    * - half unit (steps), project rows
      - 0.4 to 0.6
@@ -233,7 +233,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 8.36 (ss, 125 °C)
      - 9.93
      - three extracted, gain bench
-   * - logic testbench failures (369 cases), outputs unknown after reset
+   * - logic testbench failures (644 cases), outputs unknown after reset
      - 0, 0
      - 0, 0
      -
@@ -241,12 +241,12 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - RTL in Icarus, logic bench
    * - SAR route violations, worst setup and hold slack (ns)
      - 0, ≥ 0
-     - 0, 8.22, 0.10
+     - 0, 8.51, 0.08
      -
      -
      - routed layout, flow bench
 
-The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 %. In the CI run of commit b9dca0b it was 0.0042 % at tt in the single-ended mode and 0.0043 % in the differential one, against about 1e-12 % before the pair switches, which are such devices in series with the OTA gates.
+The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 %. In the CI run of commit bebb181 it was 0.0042 % at tt in the single-ended mode and 0.0043 % in the differential one, against about 1e-12 % before the pair switches, which are such devices in series with the OTA gates.
 
 Differential output
 -------------------
@@ -275,14 +275,14 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
      - three extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
+     - 0.0004
      - 0.0003
-     - 0.0003
-     - 0.0006
+     - 0.0005
      - three extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
      - 0.025
-     - 0.018
+     - 0.019
      - 0.036
      - three extracted, gain bench
    * - gain asymmetry, code -31 (%)
@@ -300,26 +300,26 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.006
-     - 0.218
+     - 0.001
+     - 0.207
      - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -2.29
-     - 2.05
+     - -3.27
+     - 2.63
      - three extracted, calib bench
    * - output common mode (vout + voutn)/2 - vmid after calibration (mV)
      - printed
-     - 23.8
-     - 4.8
-     - 41.6
+     - 23.7
+     - 4.5
+     - 41.7
      - three extracted, calib bench
    * - output common mode, 30 mismatch samples at tt (mV)
      - printed
      -
-     - -12.8
-     - 58.1
+     - -8.8
+     - 76.6
      - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
@@ -341,7 +341,7 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
      - three extracted, idd bench
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
-     - 77.34
+     - 77.33
      - 73.49
      - 83.15
      - three extracted, func bench
@@ -383,7 +383,7 @@ The pin ``pair`` selects the pair, 0 for xqa and xqb and 1 for xqc and xqd. The 
      - the search goes on
      - the change is applied at the search's end, as above
 
-The figures below come from the CI run of commit b9dca0b, each from the second pair's own search. At each corner the calibration transient holds a power-up search in differential mode on pair 0, a ``cal_req`` that searches both pairs single-ended, a change of pair, and a ``cal_req`` that searches both pairs differentially; a mismatch sample runs the first three. On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each figure equals the first pair's to the printed digit, and a change of pair moves the output by a fraction of a mV. The time from the ``pair`` edge is then the synchroniser's 2.75 µs, after which the output never leaves the 1 mV band. In the mismatch samples each pair's transducers, feeds and switches are their own draw and the two codes differ; the output steps by up to 34.6 mV and is within 1 mV of its final value 1.43 µs after the edge that applies the new code. The drift of the second pair is judged at the corners; the 16 drift samples run the first pair.
+The figures below come from the CI run of commit bebb181, each from the second pair's own search. At each corner the calibration transient holds a power-up search in differential mode on pair 0, a ``cal_req`` that searches both pairs single-ended, a change of pair, and a ``cal_req`` that searches both pairs differentially; a mismatch sample runs the first three. On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each figure equals the first pair's to the printed digit, and a change of pair moves the output by a fraction of a mV. The time from the ``pair`` edge is then the synchroniser's 2.75 µs, after which the output never leaves the 1 mV band. In the mismatch samples each pair's transducers, feeds and switches are their own draw and the two codes differ; the output steps by up to 27.5 mV and is within 1 mV of its final value at most 1.38 µs after the edge that applies the new code. The drift of the second pair is judged at the corners; the 16 drift samples run the first pair.
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +397,9 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - source
    * - sensitivity (mV/°C)
      - 60 to 120
-     - 82.64
-     - 78.30
-     - 88.99
+     - 82.72
+     - 78.36
+     - 89.09
      - three extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
@@ -409,7 +409,7 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - three extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
-     - 0.39
+     - 0.40
      - 0.39
      - 0.61
      - three extracted, gain bench
@@ -417,19 +417,19 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - ≤ 5
      - 0.65
      - 0.65
-     - 0.84
+     - 0.85
      - three extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
-     - 0.043
-     - 0.043
-     - 0.134
+     - 0.041
+     - 0.041
+     - 0.133
      - three extracted, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.001
-     - 0.179
+     - 0.002
+     - 0.175
      - three extracted, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C); the first pair's are -1.99 and 2.21
      - printed
@@ -439,9 +439,9 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - three extracted, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
-     - 0.00048
-     - 0.00035
-     - 0.00071
+     - 0.00050
+     - 0.00037
+     - 0.00072
      - three extracted, drift bench
    * - input-referred noise, 1 Hz to 10 kHz (°C rms)
      - ≤ 0.02
@@ -451,9 +451,9 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - three extracted, .noise at tt
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
-     - 82.66
-     - 78.32
-     - 89.02
+     - 82.73
+     - 78.37
+     - 89.11
      - three extracted, func bench
    * - residual offset after calibration, differential mode (°C)
      - ≤ 0.3
@@ -463,27 +463,27 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - three extracted, calib bench
    * - 2 °C step through the whole circuit, differential mode (mV/°C)
      - 60 to 120
-     - 77.34
+     - 77.33
      - 73.49
      - 83.15
      - three extracted, func bench
    * - bias start-up and calibration with ``pair`` high (cycles of 1 MHz)
      - ≤ 16
-     - 11
-     - 11
-     - 11
+     - 13
+     - 13
+     - 13
      - three extracted, startup bench
    * - output step at a change of pair, nominal die (mV)
      - printed
-     - 0.20
      - 0.17
-     - 0.28
+     - 0.13
+     - 0.22
      - three extracted, calib bench
    * - output step at a change of pair, 30 mismatch samples at tt (mV)
      - printed
      -
-     - 1.44
-     - 34.6
+     - 1.38
+     - 27.5
      - three extracted, calib bench
    * - from the ``pair`` edge until ``vout`` stays within 1 mV of its final value, nominal die (µs)
      - printed
@@ -495,7 +495,7 @@ The figures below come from the CI run of commit b9dca0b, each from the second p
      - printed
      -
      - 2.86
-     - 4.18
+     - 4.13
      - three extracted, calib bench
 
 Power-down
@@ -523,7 +523,54 @@ To wake, raise ``ena``. On the third rising edge the bias restarts, the selected
    * - ``clk``
      - must keep running for the wake to be seen
 
-POWER_DOWN_TABLE
+The figures below come from the CI run of commit bebb181. The sleep bench runs one transient a corner: the power-up search with an input offset planted for a code of -30.5 steps, sleep, the pin pulled to 0.95 vdda through 100 kohm, a wake, then a second sleep that cuts a ``cal_req`` search short and a wake that must show the kept code. The supply currents are averaged from 12 to 22 µs after ``ena`` falls, while the last of the discharge still decays; the bias bench gives hv_bias alone after 16 to 20 µs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - analog supply current with ``ena`` low (µA), project row standby_current
+     - ≤ 1
+     - 0.066
+     - 0.054
+     - 0.131
+     - three extracted, sleep bench
+   * - logic supply current with ``ena`` low (µA)
+     - printed
+     - 0.012
+     - 0.010
+     - 0.079
+     - level shifters and pin buffers, sleep bench
+   * - rising clock edges from the ``ena`` edge to ``done``, project row wake_cycles
+     - ≤ 16
+     - 9
+     - 9
+     - 9
+     - three extracted, SAR in Icarus, sleep bench
+   * - output at ``done`` after a wake against before sleep, code -30.5, pin preset near vdda (°C), project row wake_shift
+     - ≤ 0.05
+     - 0.0003
+     - 0.0007
+     - 0.0002
+     - three extracted, sleep bench
+   * - sleep current of hv_bias alone (nA)
+     - printed
+     - 0.14
+     - 0.13
+     - 1.70
+     - extracted hv_bias, bias bench
+   * - DAC current within 0.5 % after ``ena_sel`` rises (µs)
+     - printed
+     - 3.25
+     - 2.60
+     - 3.15
+     - extracted hv_bias, bias bench
 
 Model records
 -------------
@@ -597,13 +644,13 @@ Three analog blocks are drawn, each by one Magic script that places the kit's de
      - size (µm)
      - matching
    * - hv_core
-     - 273.1 × 431.2
+     - 283.9 × 460.8
      - one transducer of each pair at each end, the two pairs side by side, input pair, both stages' mirrors and loads common-centroid with dummies in shared arrays, DAC units in a symmetric 8 × 8 array, divider and both R_L from identical segments
    * - hv_comp
      - 56.0 × 157.8
      - preamp pair A B B A with dummies in its isolated p-well, StrongARM and SR latch mirrored about one axis, loads interleaved, MIM capacitors side by side
    * - hv_bias
-     - 242.5 × 347.4
+     - 244.3 × 359.0
      - reference device between the two rows of degenerated units, R_B inside the R_D segments with dummies, follower pair side by side, 51 vbd units about one centre
 
 hv_cmpsel, the level shifters, the output switches and the top level are not drawn, so the wire loads between blocks are estimates.

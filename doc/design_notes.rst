@@ -571,3 +571,8 @@ make model-vs-circuit stopped on hv_cmpsel
 Residual parts of the worst samples
 -----------------------------------
 ``make residual-parts`` now splits both output modes. On commit db4db12, with the divider switches still beside vref, the worst of the 30 samples left 0.170 °C single-ended (sample 26, decision part -0.019 °C) and 0.167 °C differential (sample 30, decision part -0.023 °C), both under the 0.2 °C goal. The rail switches of commit 137a3bf add devices, so the samples are other dies with the same seeds, and there the worst is sample 23 in both modes. Single-ended it leaves 0.229 °C: the rounding's 0.163 °C, a decision part of 0.067 °C (about 5.5 mV) and a DAC part of -0.001 °C, with 2.0 mV (0.025 °C) of settling at the ends of its interval. Differential it leaves 0.207 °C: 0.130 °C rounding, 0.045 °C decision and 0.032 °C DAC. Over the 30 samples the decision part lies between -0.030 and +0.067 °C single-ended and -0.035 and +0.045 °C differential, and the settling part is at most 0.025 °C. The slower search removed the settling from the nominal die's decisions, but the decision part of this sample is mostly the comparator's trip point, which is set by the preamp pair's mismatch (W=16 L=2 a side). A pair of four times the area would halve it, at four times its capacitance on vout and a redrawn hv_comp. That was not done in this issue, so the 0.2 °C goal is missed by this sample in both modes, while the 0.3 °C limit holds.
+
+CI past its CPU budget with power-down
+--------------------------------------
+The CI run of commit bebb181 took 2187 s of wall time and 10225 s of CPU time, 170 minutes against the plan's 150, where commit 2d20b74 before this issue took 127. The 30 calibration samples took about 65 CPU-minutes, each search now two cycles longer. The corners' calibration runs grew from about 3.5 to 7 minutes each with the strobe comparison and the four carry searches, and ``make sim`` runs one of them again. The sleep bench adds 8 minutes and the startup bench's two new power-ups about 4. The budget is not met, and the item stays in signoff/pending. The cheapest cuts not yet made are a ``make sim`` that skips the carry searches, and carry searches that end 2 µs sooner; neither reaches 20 minutes on its own.
+

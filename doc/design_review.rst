@@ -166,4 +166,4 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - CI time was not budgeted for the power-down and layout work, which would take it past the plan's 150 CPU-minutes.
      - moderate
      - The sleep figures share one transient a corner, the carry residual adds four short power-up transients a corner, and further cases are make targets.
-     - CI prints its wall and CPU time (the README records each run).
+     - CI prints its wall and CPU time (the README records each run). Missed: CI of commit bebb181 took 170 CPU-minutes, and the item stays open in signoff/pending.

@@ -79,14 +79,14 @@ R_L and the divider are made of segments, so that RT and RB come from identical 
 Wiring
 ~~~~~~
 
-Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of 46 tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. Where two stubs of one net land on their bus less than 0.7 µm apart, one patch of metal 2 and metal 3 covers both vias. This happens at both ends of the input pair's row, where each dummy's gate lands 0.4 µm from the inner terminal of the feed dummy below it, both on vdda. The ports and the probed nets (ea, eb, ec, ed, ina, inb, da, db, vref) are labelled on their trunk tracks in the top cell. pair_sel is port 15, after von. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
+Every device brings its gate down and its source and drain up on metal 2 stubs into a channel between rows, where each net has one horizontal metal 3 bus. Every bus runs left to the net's vertical metal 2 track in a trunk of tracks along the cell's left edge, so metal 2 is only ever vertical and metal 3 only horizontal, and a crossing never connects by accident. Where two stubs of one net land on their bus less than 0.7 µm apart, one patch of metal 2 and metal 3 covers both vias. This happens at both ends of the input pair's row, where each dummy's gate lands 0.4 µm from the inner terminal of the feed dummy below it, both on vdda. The ports and the probed nets (ea, eb, ec, ed, ina, inb, da, db, vref) are labelled on their trunk tracks in the top cell. pair_sel is port 15, after von, and ena_sel port 16. Resistor segments join in series through metal 1 stubs and short metal 2 jumpers at their ends.
 
 The extracted netlist is flat and renumbers devices, so the transducers come out as, for example, ``X14 vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40``. The benches find them by their emitter nets (ea, eb, ec, ed) and heat them through ``@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]``. They find the input devices by their gate net ina.
 
 Checks
 ~~~~~~
 
-``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics. It holds pair_sel low, nulls the core at its own code, and heats xqa and then xqb by 1 °C in its own operating point. The figures below are from ``signoff run signoff/hv_core.toml`` in the CI run (``.ci/run`` on a clean clone) of commit b9dca0b, with the second pair drawn by this script. It ended in ``SIGNOFF PASS``. The sensitivities are the same as those of the CI run of commit 39265fb without the second pair, to the printed digit:
+``signoff run signoff/hv_core.toml`` signs the cell off on its own: DRC in the kit's KLayout deck and Magic's full rules, LVS, capacitance-only extraction, and the core bench on the extracted netlist. The core bench biases hv_core with hv_bias and loads it with hv_comp's input, both as schematics. It holds pair_sel low, nulls the core at its own code, and heats xqa and then xqb by 1 °C in its own operating point. The figures below are from ``signoff run signoff/hv_core.toml`` in the CI run (``.ci/run`` on a clean clone) of commit bebb181, with the second pair, the balanced twins and the divider's rail switches drawn by this script. It ended in ``SIGNOFF PASS``:
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +96,9 @@ Checks
    * - DRC, KLayout and Magic
      - no violation
    * - LVS
-     - 143 devices and 15 ports match
+     - 161 devices and 16 ports match
    * - wiring capacitance
-     - 7244 fF
+     - 7459 fF
    * - layout fault (a pair finger on the wrong side)
      - caught by LVS
 
@@ -110,9 +110,9 @@ Checks
      - ss_cold
      - ff_hot
    * - sensitivity_core (mV/°C), limit 60 to 120
-     - 82.635
-     - 78.28
-     - 88.995
+     - 82.71
+     - 78.34
+     - 89.095
    * - VEB slope of the heated transducer (mV/°C)
      - -1.773
      - -1.662
@@ -202,7 +202,7 @@ The offset of the drawn comparator is under 0.5 mV, or 0.006 °C at the core's g
 hv_bias
 -------
 
-hv_bias is drawn by ``layout/hv_bias.tcl``. The cell is 244.32 µm wide and 358.96 µm tall (87,701 µm²). From the bottom up: the resistor array, the DAC's reference PNP, the beta multiplier, the small PMOS and NMOS arrays (the vbp diode, the start-up, the vbn family, the follower pair and the slew-boost sense), the boost pull-down, and the vbd diode block.
+hv_bias is drawn by ``layout/hv_bias.tcl``. The cell is 244.32 µm wide and 358.96 µm tall (87,746 µm² by signoff's count). From the bottom up: the resistor array, the DAC's reference PNP, the beta multiplier, the small PMOS and NMOS arrays (the vbp diode, the start-up, the vbn family, the follower pair and the slew-boost sense), the boost pull-down, and the vbd diode block.
 
 The sleep switches stay out of the matched arrays. The four PMOS pull-ups and the PMOS of the ena_sel inverter sit in the boost array's row beside the boost pull-down, and the NMOS of the inverter and the pull-downs of vbn and follow at the end of the boost-sense row. The injector's gate switch XSTARTGATE sits between the injector and the sense device. The ena_sel and ena_b trunks run at the far left edge, away from the boost trunk, because beside it they added 4.9 fF to the boost node, which only about 0.1 uA moves.
 
@@ -231,7 +231,7 @@ The sleep switches stay out of the matched arrays. The four PMOS pull-ups and th
 
 The start-up, pull and boost nodes are each moved by well under 1 µA, so their wiring has to stay within a few fF of their devices: the small arrays are stacked and aligned left, and nets that an array keeps to itself are joined on metal 2 in a straight line. Every other net reaches a trunk on the left edge.
 
-The ``signoff run signoff/hv_bias.toml`` in the CI run of commit 39265fb gave:
+The ``signoff run signoff/hv_bias.toml`` in the CI run of commit bebb181 gave:
 
 .. list-table::
    :header-rows: 1
@@ -241,12 +241,16 @@ The ``signoff run signoff/hv_bias.toml`` in the CI run of commit 39265fb gave:
    * - DRC, KLayout and Magic
      - no violation
    * - LVS
-     - 93 devices and 5 ports match
+     - 102 devices and 6 ports match
    * - wiring capacitance
-     - 3879 fF
+     - 4015 fF
    * - layout fault
      - none listed for hv_bias
    * - bias_startup, settling after a 1 µs / 100 µs supply ramp (µs), limit 16
-     - 2.74 / 0 (tt), 2.60 / 0 (ss_cold), 2.66 / 0 (ff_hot)
+     - 2.74 / 0 (tt), 2.30 / 0 (ss_cold), 2.64 / 0 (ff_hot)
+   * - sleep current of hv_bias alone, 16 to 20 µs after ena_sel falls (nA), printed
+     - 0.14 (tt), 0.13 (ss_cold), 1.70 (ff_hot)
+   * - wake, DAC current within 0.5 % after ena_sel rises (µs), printed
+     - 3.25 (tt), 2.60 (ss_cold), 3.15 (ff_hot)
 
 The same bias bench runs in hunvelt.toml, where the project's own row bias_settle_search holds the settling to 3 µs, so that the bias has settled well before the first strobe of the power-up search, 4.5 µs after the supplies are final in the worst clock phase (design review, row 25). The design notes record how the drawn bias first settled in 8.5 µs and what brought it under 3 µs.

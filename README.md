@@ -75,98 +75,107 @@ Asleep, the bias lines are parked at the rails, the divider that sets the output
 
 ## Results
 
-Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit b9dca0b and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs; all four end in SIGNOFF PASS. `signoff/pending` lists the five blocks that are not drawn yet (hv_lsup, hv_lsdn, hv_outsw, hv_cmpsel and the top level hv_afe), whose locked limits belong to a later issue. doc/datasheet.rst has the curves.
+Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit bebb181 and are read from its `build/signoff/*/spec` reports. That run failed only on the fault check of the load-resistor patch, whose context had gone stale; commit 5a0ab04 renews the patch and changes nothing else, and its own CI run is recorded at the end of this section. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs, and the project's rows on search settling and power-down. `signoff/pending` lists the five blocks that are not drawn yet (hv_lsup, hv_lsdn, hv_outsw, hv_cmpsel and the top level hv_afe), whose locked limits belong to a later issue, the design review's cases 31 and 33, which come with them, and the CI budget of case 32, which this issue missed. doc/datasheet.rst has the curves.
 
 "three extracted" below means hv_core, hv_comp and hv_bias extracted. The first table holds the single-ended mode on the first pair (xqa and xqb). The model and its rows cover that mode and pair only.
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| sensitivity (mV/°C) | 60 to 120 | 82.64 | 78.30 | 88.99 | gain | three extracted |
-| sensitivity of hv_core alone (mV/°C) | 60 to 120 | 82.64 | 78.28 | 89.00 | core (hv_core.toml) | extracted core, bias and comparator as schematics |
+| sensitivity (mV/°C) | 60 to 120 | 82.72 | 78.36 | 89.09 | gain | three extracted |
+| sensitivity of hv_core alone (mV/°C) | 60 to 120 | 82.71 | 78.34 | 89.09 | core (hv_core.toml) | extracted core, bias and comparator as schematics |
 | gain asymmetry, calibrated code (%) | ≤ 5 | 0.005 | 0.016 | 0.019 | gain | three extracted |
-| gain asymmetry, code +31 (%) | ≤ 5 | 0.39 | 0.39 | 0.61 | gain | three extracted |
-| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.84 | 0.73 | gain | three extracted |
-| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.05 / 3.32 / 2.69 | gain | three extracted |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.40 | 0.39 | 0.61 | gain | three extracted |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.85 | 0.73 | gain | three extracted |
+| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.05 / 3.37 / 2.72 | gain | three extracted |
 | DAC step (°C), printed | | 0.306 | 0.315 | 0.296 | gain | three extracted |
 | DAC range (°C), project row | ≥ 8 | 9.64 | 9.93 | 9.30 | gain | three extracted |
 | DAC range at 125 °C (°C), project rows | ≥ 8 | 8.80 | 8.36 | 9.17 (3.0 V) | gain | three extracted |
-| residual offset (°C) | ≤ 0.3 | 0.043 | 0.109 | 0.134 | calib | three extracted |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.184 | | | calib | three extracted |
-| residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.042 | 0.110 | 0.135 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics |
-| offset before trim (°C), printed | | 0.197 | 0.050 | 0.313 | calib | three extracted |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -1.99 / 2.21 | | | calib | three extracted |
-| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00048 | 0.00071 | 0.00035 | drift | three extracted |
-| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0030 | | | drift | three extracted |
-| calibration cycles, power-up on either pair | ≤ 16 | 11 | 11 | 11 | startup | three extracted |
+| residual offset (°C) | ≤ 0.3 | 0.041 | 0.112 | 0.133 | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.229 | | | calib | three extracted |
+| residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.041 | 0.113 | 0.134 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics |
+| residual with offsets planted at ±15.7 steps, both modes (°C), project row | ≤ 0.3 | 0.062 | 0.065 | 0.060 | calib | three extracted |
+| strobe error, every trial of four searches (steps), project row | ≤ 0.1 | 0.032 | 0.012 | 0.063 | calib | three extracted |
+| offset before trim (°C), printed | | 0.196 | 0.048 | 0.314 | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -3.10 / 2.95 | | | calib | three extracted |
+| ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00050 | 0.00072 | 0.00037 | drift | three extracted |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0025 | | | drift | three extracted |
+| calibration cycles, power-up on either pair, in differential mode and with `ena` low | ≤ 16 | 13 | 13 | 13 | startup | three extracted |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | three extracted |
 | analog supply current (µA) | ≤ 170 | 110.1 | | | idd | three extracted |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.66 | 78.32 | 89.02 | func | three extracted |
-| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.74 / 0 | 2.60 / 0 | 2.66 / 0 | bias (hunvelt.toml and hv_bias.toml) | extracted bias |
-| bias settling before the first strobe, 1 µs / 100 µs ramp (µs), project row | ≤ 3 | 2.74 / 0 | 2.60 / 0 | 2.66 / 0 | bias | extracted bias |
-| model against transistors, ±2 °C step (%) | ≤ 5 | 0.0071 | 0.0075 | 0.045 | model | model and three extracted |
-| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0080 | 0.0059 | model | model |
+| analog supply current with `ena` low (µA), project row | ≤ 1 | 0.066 | 0.054 | 0.131 | sleep | three extracted |
+| logic supply current with `ena` low (µA), printed | | 0.012 | 0.010 | 0.079 | sleep | three extracted, SAR in Icarus (level shifters and pin buffers only) |
+| cycles from the `ena` edge to `done` at a wake, project row | ≤ 16 | 9 | 9 | 9 | sleep | three extracted |
+| output at `done` after a wake against before sleep, code -30.5 (°C), project row | ≤ 0.05 | 0.0003 | 0.0007 | 0.0002 | sleep | three extracted |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.73 | 78.37 | 89.11 | func | three extracted |
+| bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.74 / 0 | 2.30 / 0 | 2.64 / 0 | bias (hunvelt.toml and hv_bias.toml) | extracted bias |
+| bias settling before the first strobe, 1 µs / 100 µs ramp (µs), project row | ≤ 3 | 2.74 / 0 | 2.30 / 0 | 2.64 / 0 | bias | extracted bias |
+| model against transistors, ±2 °C step (%) | ≤ 5 | 0.0067 | 0.0089 | 0.045 | model | model and three extracted |
+| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0082 | 0.0060 | model | model |
 | worst residual over ±8 °C of offset (°C), project row | ≤ 0.3 | 0.159 | 0.163 | 0.155 | model | model |
 | half unit, smallest / largest (steps), project rows | 0.4 to 0.6 | 0.498 / 0.501 | 0.497 / 0.502 | 0.494 / 0.502 | model | model, DAC levels from three extracted |
-| logic testbench failures (369 cases) | 0 | 0 | | | logic | RTL, Icarus |
+| logic testbench failures (644 cases) | 0 | 0 | | | logic | RTL, Icarus |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL, Icarus |
 | detailed-route violations | 0 | 0 | | | flow | routed layout |
-| setup / hold slack, slow corner (ns) | ≥ 0 | 8.22 / 0.58 | | | flow | routed layout |
-| setup / hold slack, fast corner (ns) | ≥ 0 | 9.59 / 0.10 | | | flow | routed layout |
+| setup / hold slack, slow corner (ns) | ≥ 0 | 8.51 / 0.24 | | | flow | routed layout |
+| setup / hold slack, fast corner (ns) | ≥ 0 | 9.60 / 0.08 | | | flow | routed layout |
+
+The strobe error is the largest gap, over the sign and the five trials of the nominal die's four searches at a corner (two in each output mode), between the comparator's input 5 ns before a strobe and its settled value at that trial code. At ff_hot with 3.0 V, outside CI, it is 0.071 steps, and `make carry` leaves at most 0.065 °C with offsets planted at ±7.7 and ±23.7 steps (doc/design_notes.rst, "Search trials short at their strobe").
 
 The differential mode (`fd` high) on the first pair, each figure from that mode's own search:
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
 | sensitivity, vout - voutn (mV/°C) | 60 to 120 | 77.31 | 73.46 | 83.14 | gain | three extracted |
-| gain asymmetry, calibrated code (%) | ≤ 5 | 0.0003 | 0.0003 | 0.0006 | gain | three extracted |
-| gain asymmetry, code +31 (%) | ≤ 5 | 0.025 | 0.018 | 0.036 | gain | three extracted |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.0004 | 0.0003 | 0.0005 | gain | three extracted |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.025 | 0.019 | 0.036 | gain | three extracted |
 | gain asymmetry, code -31 (%) | ≤ 5 | 0.025 | 0.019 | 0.036 | gain | three extracted |
+| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.0008 / 0.074 / 0.073 | gain | three extracted |
 | DAC step (°C), printed | | 0.308 | 0.317 | 0.297 | gain | three extracted |
 | residual offset (°C) | ≤ 0.3 | 0.155 | 0.160 | 0.149 | calib | three extracted |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.218 | | | calib | three extracted |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.29 / 2.05 | | | calib | three extracted |
-| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 23.8 | 4.8 | 41.6 | calib | three extracted |
-| output common mode, 30 samples, min / max (mV), printed | | -12.8 / 58.1 | | | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.207 | | | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -3.27 / 2.63 | | | calib | three extracted |
+| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 23.7 | 4.5 | 41.7 | calib | three extracted |
+| output common mode, 30 samples, min / max (mV), printed | | -8.8 / 76.6 | | | calib | three extracted |
 | ambient drift (°C/°C) | ≤ 0.02 | 0.00016 | 0.00017 | 0.00013 | drift | three extracted |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0064 | | | noise | three extracted |
 | analog supply current (µA) | ≤ 170 | 150.6 | | | idd | three extracted |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 77.34 | 73.49 | 83.15 | func | three extracted |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 77.33 | 73.49 | 83.15 | func | three extracted |
 
-At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.071 °C in the differential mode and 0.087 °C in the single-ended one.
+At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.079 °C in the differential mode and 0.095 °C in the single-ended one.
 
 The second pair (`pair` high, xqc and xqd), each figure from that pair's own search in its mode:
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
-| sensitivity (mV/°C) | 60 to 120 | 82.64 | 78.30 | 88.99 | gain | three extracted |
+| sensitivity (mV/°C) | 60 to 120 | 82.72 | 78.36 | 89.09 | gain | three extracted |
 | gain asymmetry, calibrated code (%) | ≤ 5 | 0.005 | 0.016 | 0.019 | gain | three extracted |
-| gain asymmetry, code +31 (%) | ≤ 5 | 0.39 | 0.39 | 0.61 | gain | three extracted |
-| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.84 | 0.73 | gain | three extracted |
-| residual offset (°C) | ≤ 0.3 | 0.043 | 0.109 | 0.134 | calib | three extracted |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.179 | | | calib | three extracted |
-| offset before trim, 30 samples, 3σ bounds (°C), printed beside the first pair's -1.99 / 2.21 | | -2.06 / 2.28 | | | calib | three extracted |
-| ambient drift (°C/°C) | ≤ 0.02 | 0.00048 | 0.00071 | 0.00035 | drift | three extracted |
+| gain asymmetry, code +31 (%) | ≤ 5 | 0.40 | 0.39 | 0.61 | gain | three extracted |
+| gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.85 | 0.73 | gain | three extracted |
+| residual offset (°C) | ≤ 0.3 | 0.041 | 0.112 | 0.133 | calib | three extracted |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.176 | | | calib | three extracted |
+| offset before trim, 30 samples, 3σ bounds (°C), printed beside the first pair's -3.10 / 2.95 | | -3.34 / 3.03 | | | calib | three extracted |
+| ambient drift (°C/°C) | ≤ 0.02 | 0.00050 | 0.00072 | 0.00037 | drift | three extracted |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | three extracted |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.66 | 78.32 | 89.02 | func | three extracted |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.73 | 78.37 | 89.11 | func | three extracted |
 | residual offset, differential mode (°C) | ≤ 0.3 | 0.154 | 0.159 | 0.149 | calib | three extracted |
-| 2 °C step, whole circuit, differential mode (mV/°C) | 60 to 120 | 77.34 | 73.49 | 83.15 | func | three extracted |
-| calibration cycles, power-up with `pair` high | ≤ 16 | 11 | 11 | 11 | startup | three extracted |
-| output step at a change of pair, single-ended (mV), printed | | 0.20 | 0.17 | 0.28 | calib | three extracted |
+| 2 °C step, whole circuit, differential mode (mV/°C) | 60 to 120 | 77.33 | 73.49 | 83.15 | func | three extracted |
+| calibration cycles, power-up with `pair` high | ≤ 16 | 13 | 13 | 13 | startup | three extracted |
+| output step at a change of pair, single-ended (mV), printed | | 0.17 | 0.13 | 0.22 | calib | three extracted |
 | from the `pair` edge until vout stays within 1 mV of its final value (µs), printed | | 2.75 | 2.75 | 2.75 | calib | three extracted |
 
-On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each pair-1 figure equals the pair-0 figure to the printed digit, and a change of pair moves the output by a fraction of a mV: the time from the pin is the synchroniser's 2.75 µs, after which the new code is applied and the output never leaves the 1 mV band. In the 30 mismatch samples each pair's transducers, feeds and switches are their own draw, so the two pairs' codes differ; the output then steps by up to 34.6 mV (sample 21) and is within 1 mV of its final value 1.43 µs after the applying edge, 4.18 µs after the pin edge. The first pair's drift samples (16) are the only drift samples; the second pair's drift row is judged at the corners.
+On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each pair-1 figure equals the pair-0 figure to the printed digit, and a change of pair moves the output by a fraction of a mV: the time from the pin is the synchroniser's 2.75 µs, after which the new code is applied and the output never leaves the 1 mV band. In the 30 mismatch samples each pair's transducers, feeds and switches are their own draw, so the two pairs' codes differ; the output then steps by up to 27.5 mV and is within 1 mV of its final value at most 1.38 µs after the applying edge, 4.13 µs after the pin edge. The first pair's drift samples (16) are the only drift samples; the second pair's drift row is judged at the corners.
 
 | drawn block | size (µm) | DRC (KLayout and Magic) | LVS | wiring | layout fault |
 |---|---|---|---|---|---|
-| hv_core | 273.1 × 431.2 | no violation | 143 devices, 15 ports match | 7244 fF | a pair finger on the wrong side, caught by LVS |
+| hv_core | 283.9 × 460.8 | no violation | 161 devices, 16 ports match | 7459 fF | a pair finger on the wrong side, caught by LVS |
 | hv_comp | 56.0 × 157.8 | no violation | 35 devices, 7 ports match | 769 fF | a latch device drawn with the other half's nets, caught by LVS |
-| hv_bias | 242.5 × 347.4 | no violation | 93 devices, 5 ports match | 3879 fF | none |
+| hv_bias | 244.3 × 359.0 | no violation | 102 devices, 6 ports match | 4015 fF | none; the start-up left ungated in sleep is planted in hunvelt.toml and caught by standby_current |
 
-CI of commit b9dca0b: `make test` took 1011 s of wall time and 5735 s (96 min) of CPU time on this 8-core machine, against 1174 s and 109 CPU-minutes before the second pair. The first CI run with the second pair, on commit 4490fbe, took 2144 s and 203 CPU-minutes: each calibration run now holds three searches on a mismatch sample and four at a corner, and the startup bench powers up twice. The calibration transient, whose figures are decisions and settled levels, now runs at a reltol of 1e-3 while every operating point keeps 1e-4; between the two runs every figure of hunvelt.toml kept its value but one, which moved by 1e-6 °C (doc/design_notes.rst, "Calibration transient at a reltol of 1e-3"). Two later CI runs of the same benches, on commits 02d30d1 and 2d20b74, printed the same 234 figures of hunvelt.toml and took 108 and 127 CPU-minutes, so the CPU time of one piece of work varies by a third from run to run on this machine.
+CI of commit bebb181: `make test` took 2187 s of wall time and 10225 s (170 min) of CPU time on this 8-core machine, against 127 CPU-minutes for commit 2d20b74 before this issue. The growth is the new work: at each corner the calibration run now also holds the strobe comparison and four power-up searches with planted offsets (3.5 min a corner, and once more in `make sim`), the sleep bench adds 8 min over the three corners and the startup bench two more power-ups a corner (9 min in all), and every search is two cycles longer, which lengthens the 30 calibration samples (80 min of calibration in all) and the 16 drift samples. That is past the plan's 150 CPU-minutes, and `signoff/pending` keeps it open (design review, row 32). Earlier runs of unchanged benches varied by a third on this machine (96 to 127 CPU-minutes). CI_FINAL
 
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
-The flow takes hv_sar (3088 µm² of cells after routing, 435 µm² of them fill cells, 88 % of the 3523 µm² core of a 70 µm × 70 µm die) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
+The flow takes hv_sar (3734 µm² of cells after routing, 80 % of the 4661 µm² core of an 80 µm × 80 µm die, which grew from 70 µm because global placement stopped at 103 % with the power-down logic) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
 
 ## Running it
 
