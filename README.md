@@ -75,7 +75,7 @@ Asleep, the bias lines are parked at the rails, the divider that sets the output
 
 ## Results
 
-Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit bebb181 and are read from its `build/signoff/*/spec` reports. That run failed only on the fault check of the load-resistor patch, whose context had gone stale; commit 5a0ab04 renews the patch and changes nothing else, and its own CI run is recorded at the end of this section. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs, and the project's rows on search settling and power-down. `signoff/pending` lists the five blocks that are not drawn yet (hv_lsup, hv_lsdn, hv_outsw, hv_cmpsel and the top level hv_afe), whose locked limits belong to a later issue, the design review's cases 31 and 33, which come with them, and the CI budget of case 32, which this issue missed. doc/datasheet.rst has the curves.
+Every analog bench simulates the extracted netlists of the three drawn blocks, hv_core, hv_comp and hv_bias (Magic, capacitance only), with hv_cmpsel, the level shifters and the output switches as schematics with junction areas, the estimated wire loads between blocks (no top level is drawn), and the SAR in Icarus where the bench needs it; the gain bench holds no level shifter or switch. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit bebb181 and are read from its `build/signoff/*/spec` reports. That run failed only on the fault check of the load-resistor patch, whose context had gone stale; commit 54fd5a1 renews the patch and changes nothing else, and its own CI run is recorded at the end of this section. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_core, hv_comp and hv_bias as extracted by Magic and its spec check notes that only hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw were simulated with no layout extracted. The model rows come from the Python model with parameters from block runs at the same corner on the same extracted netlists, and the logic and flow rows from Icarus and the OpenROAD flow. signoff/hv_core.toml, hv_comp.toml and hv_bias.toml sign each drawn block off alone, and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs, and the project's rows on search settling and power-down. `signoff/pending` lists the five blocks that are not drawn yet (hv_lsup, hv_lsdn, hv_outsw, hv_cmpsel and the top level hv_afe), whose locked limits belong to a later issue, the design review's cases 31 and 33, which come with them, and the CI budget of case 32, which this issue missed. doc/datasheet.rst has the curves.
 
 "three extracted" below means hv_core, hv_comp and hv_bias extracted. The first table holds the single-ended mode on the first pair (xqa and xqb). The model and its rows cover that mode and pair only.
 
@@ -171,7 +171,7 @@ On the nominal die the two pairs are drawn alike and have no mismatch, so at the
 | hv_comp | 56.0 × 157.8 | no violation | 35 devices, 7 ports match | 769 fF | a latch device drawn with the other half's nets, caught by LVS |
 | hv_bias | 244.3 × 359.0 | no violation | 102 devices, 6 ports match | 4015 fF | none; the start-up left ungated in sleep is planted in hunvelt.toml and caught by standby_current |
 
-CI of commit bebb181: `make test` took 2187 s of wall time and 10225 s (170 min) of CPU time on this 8-core machine, against 127 CPU-minutes for commit 2d20b74 before this issue. The growth is the new work: at each corner the calibration run now also holds the strobe comparison and four power-up searches with planted offsets (3.5 min a corner, and once more in `make sim`), the sleep bench adds 8 min over the three corners and the startup bench two more power-ups a corner (9 min in all), and every search is two cycles longer, which lengthens the 30 calibration samples (80 min of calibration in all) and the 16 drift samples. That is past the plan's 150 CPU-minutes, and `signoff/pending` keeps it open (design review, row 32). Earlier runs of unchanged benches varied by a third on this machine (96 to 127 CPU-minutes). CI_FINAL
+CI of commit bebb181: `make test` took 2187 s of wall time and 10225 s (170 min) of CPU time on this 8-core machine, against 127 CPU-minutes for commit 2d20b74 before this issue. The growth is the new work: at each corner the calibration run now also holds the strobe comparison and four power-up searches with planted offsets (3.5 min a corner, and once more in `make sim`), the sleep bench adds 8 min over the three corners and the startup bench two more power-ups a corner (9 min in all), and every search is two cycles longer, which lengthens the 30 calibration samples (80 min of calibration in all) and the 16 drift samples. That is past the plan's 150 CPU-minutes, and `signoff/pending` keeps it open (design review, row 32). Earlier runs of unchanged benches varied by a third on this machine (96 to 127 CPU-minutes).
 
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
