@@ -507,6 +507,8 @@ To sleep, lower ``ena`` at any time after the power-up search. The sensor sleeps
 
 To wake, raise ``ena``. On the third rising edge the bias restarts, the selected pair's kept code is applied and the output switches close, and ``done`` rises six edges later, the ninth after the pin. A wake never searches, because the monitored block may be hot then and a search would null a real difference. If the selected pair has no code in the present mode, ``done`` stays low until a ``cal_req``. The six cycles cover the bias restart (the DAC current is within 0.5 % about 3.2 µs after ``ena_sel`` rises on the extracted hv_bias at tt) and the settling of the output and the pin from wherever the pin floated while asleep.
 
+A few cases follow from these rules. A ``cal_req`` raised during the wait after a wake is ignored, so one raised together with ``ena`` on a pair with no code leaves ``done`` low until a second ``cal_req``. A request that changes the mode and is cut short by a sleep leaves codes found in the old mode, which are not applied in the new one, so ``done`` stays low after the wake until a ``cal_req``. A trimmed code does not survive a sleep once ``trim_load`` is low, because the wake applies the kept code; keep ``trim_load`` high to hold a trimmed code across a sleep. An ``ena`` pulse that any rising clock edge samples low causes a whole sleep and the wait.
+
 .. list-table::
    :header-rows: 1
 

@@ -150,7 +150,7 @@ The plan was reviewed before design work by hand calculation from the kit's mode
    * - 28
      - The first magnitude trial moves the output from code 0 to 16 steps, about 400 mV, in one 500 ns window. At tt it was 10 mV short at its strobe in differential mode and 7.9 mV short single-ended. With an offset planted at 15.71 steps the differential search kept the MSB and ended at +16.5 steps, 0.245 °C against 0.063 °C settled, and a comparator trip point of a few mV would take such a die past 0.3 °C.
      - serious
-     - The SAR gives the 16-step trial a second cycle with no strobe (``LONG_TRIALS``), so power-up ends in cycle 12 and each requested search takes one cycle more.
+     - The SAR gives the 16-step and 8-step trials a second cycle with no strobe (``LONG_TRIALS``), so power-up ends in cycle 13 and each search takes two cycles more.
      - Calib bench (exists): project row search_settling, the input 5 ns before every strobe of the nominal die's four searches against its settled value at that trial code, at most 0.1 step at every corner; project row residual_offset_carry with offsets planted to read ±15.7 steps in both output modes. ``make carry`` at ±7.7 and ±23.7 steps at every corner and at ff_hot with 3.0 V (recorded).
    * - 29
      - A search held over by ``ena`` would run at the next wake, while the monitored block may be hot, and null a real difference (case 23 again). With ``ena`` low at reset release, calibration would also miss its 16 cycles.

@@ -42,7 +42,7 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | vdda, vdig, vss | supply | 3.0 to 3.6 V analog, 1.6 to 1.95 V logic, ground |
 | clk | in | 1 MHz clock, running through reset |
 | rst_n | in | low until both supplies are final, across at least one rising clock edge |
-| cal_req | in | a rising edge while idle starts a search of both pairs, pair 0 first; at least two clock periods wide (a narrower pulse starts one search or none), ignored during the wait cycles and during a search |
+| cal_req | in | a rising edge while idle starts a search of both pairs, pair 0 first; at least two clock periods wide (a narrower pulse starts one search or none), ignored during the wait cycles, during a search, while asleep and in the wait after a wake |
 | trim_load | in | level: while high, the code comes from `trim_code[5:0]` and `trim_half`, no search runs and `done` is high |
 | trim_code5..0, trim_half | in | sign, magnitude and half step used while `trim_load` is high |
 | fd | in | output mode, 1 for the fully differential output; taken only when reset is released and when a `cal_req` is accepted, so a change of mode is `fd` and then a `cal_req` while calibrated |
@@ -53,19 +53,19 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | voutn | out | second output of the differential mode, connected as `vout` is in that mode and left open in the single-ended mode; at most 2 pF of external load |
 | done, code5..0, half | out | the applied pair has a code and no search runs, and the code applied |
 
-The search takes cycle 5 for the sign. The first magnitude trial (16 steps, about 400 mV at the output) is applied in cycle 6 and strobed in cycle 7, because one 500 ns window was not enough for it to settle, and the trials of 8, 4, 2 and 1 steps are strobed in cycles 8 to 11. `done` rises at cycle 12 with the half step on. At power-up only the pair that `pair` selects when reset is released is searched, so calibration still ends at cycle 12. A `cal_req` searches both pairs, pair 0 first, with one wait cycle between them, and then applies the code of the pair that `pair` selects. The SAR keeps each pair's code, and a change of `pair` applies the other pair's code and `pair_sel` on one clock edge, the third after the pin moves, with `done` staying high. A change to a pair that has had no search since reset holds `done` low, and the output switches open, until the next `cal_req`.
+The search takes cycle 5 for the sign. The two largest magnitude trials get a second cycle to settle, because one 500 ns window was not enough for the first one (16 steps, about 400 mV at the output): the 16-step trial is applied in cycle 6 and strobed in cycle 7, the 8-step trial applied in cycle 8 and strobed in cycle 9, and the trials of 4, 2 and 1 steps are strobed in cycles 10 to 12. `done` rises at cycle 13 with the half step on. At power-up only the pair that `pair` selects when reset is released is searched, so calibration still ends at cycle 13. A `cal_req` searches both pairs, pair 0 first, with one wait cycle between them, and then applies the code of the pair that `pair` selects. The SAR keeps each pair's code, and a change of `pair` applies the other pair's code and `pair_sel` on one clock edge, the third after the pin moves, with `done` staying high. A change to a pair that has had no search since reset holds `done` low, and the output switches open, until the next `cal_req`.
 
-In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 16 cycles after the edge that accepts the request, against 15 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
+In differential mode the output is `vout - voutn`, at about 77 mV/°C, and the comparator compares the two outputs in place of `vout` and `vmid`. The mode is set by `fd` at power-up, or changed later by setting `fd` and then raising `cal_req` while `done` is high. An edge of `fd` alone changes nothing, because a search started by it could run while the monitored block is hot and would null a real difference. The search that changes the mode waits one cycle for the second output stage to turn on or off, so `done` returns 18 cycles after the edge that accepts the request, against 17 for a request in the same mode. The request is accepted on the third rising edge after `cal_req` rises, and `fd` must be set no later than `cal_req` rises, because both pass the same two-flop synchroniser.
 
 | event | mode and pairs searched | cycles to `done` |
 |---|---|---|
-| power-up | the mode that `fd` selects and the pair that `pair` selects when reset is released | 12 from the release |
-| power-up with `ena` low | as above, then sleep; `done` stays low | the search ends at cycle 12 |
-| `cal_req`, `fd` unchanged | the same mode, pair 0 then pair 1 | 15 from the accepting edge |
-| `fd` changed, then `cal_req` | the new mode, pair 0 then pair 1 | 16 from the accepting edge |
+| power-up | the mode that `fd` selects and the pair that `pair` selects when reset is released | 13 from the release |
+| power-up with `ena` low | as above, then sleep; `done` stays low | the search ends at cycle 13 |
+| `cal_req`, `fd` unchanged | the same mode, pair 0 then pair 1 | 17 from the accepting edge |
+| `fd` changed, then `cal_req` | the new mode, pair 0 then pair 1 | 18 from the accepting edge |
 | `fd` changed alone | none, nothing changes | |
 | `pair` changed, the new pair has a code | none, its code is applied with `done` high | 3 rising edges from the pin |
-| `pair` changed, the new pair has no code | none, `done` low until a `cal_req` | 15 or 16 from the request's accepting edge |
+| `pair` changed, the new pair has no code | none, `done` low until a `cal_req` | 17 or 18 from the request's accepting edge |
 | `ena` falls | a search under way is dropped and the previous code kept; sleep | |
 | `ena` rises, the selected pair has a code | none, the kept code and both switches at once | 9 rising edges from the pin |
 | `ena` rises, the selected pair has no code | none, `done` low until a `cal_req` | |
