@@ -173,6 +173,8 @@ On the nominal die the two pairs are drawn alike and have no mismatch, so at the
 
 CI of commit bebb181: `make test` took 2187 s of wall time and 10225 s (170 min) of CPU time on this 8-core machine, against 127 CPU-minutes for commit 2d20b74 before this issue. The growth is the new work: at each corner the calibration run now also holds the strobe comparison and four power-up searches with planted offsets (3.5 min a corner, and once more in `make sim`), the sleep bench adds 8 min over the three corners and the startup bench two more power-ups a corner (9 min in all), and every search is two cycles longer, which lengthens the 30 calibration samples (80 min of calibration in all) and the 16 drift samples. That is past the plan's 150 CPU-minutes, and `signoff/pending` keeps it open (design review, row 32). Earlier runs of unchanged benches varied by a third on this machine (96 to 127 CPU-minutes).
 
+CI of commit 94c77ea, which holds the renewed patch and these records (`.ci/run` on a clean clone, exit 0): every configuration ended in `SIGNOFF PASS`. Its rows of sensitivity, residual (corners and the 30 samples), strobe error, carry residual, standby current, wake shift, noise, supply current, model agreement, logic failures and slow setup slack were compared with the tables above and read the same to the digits printed; the other rows were not compared. `make test` took 4439 s of wall time and 16411 s (274 min) of CPU time, because another sign-off run of the next issue's tree ran on the same machine for most of its length; neither time is a measure of this commit, and the budget of case 32 stays open with the 170 CPU-minutes of bebb181.
+
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
 The flow takes hv_sar (3734 µm² of cells after routing, 80 % of the 4661 µm² core of an 80 µm × 80 µm die, which grew from 70 µm because global placement stopped at 103 % with the power-down logic) through every stage of the stock flow and times the routed layout at the slow (ss, -40 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners, each in its own OpenSTA session with the kit's max or min RC rules and a 5 % derate. The flow's `make lvs` is not run, because its sky130hd deck fails as installed.
