@@ -28,6 +28,9 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@grep -q "^$* size" build/layout/$*.log || (tail -20 build/layout/$*.log; rm -f $@; exit 1)
 
+# the top level reads its leaves' GDS as they were written
+build/layout/hv_afe.gds: $(filter-out build/layout/hv_afe.gds,$(LAYOUTS))
+
 # whole circuit at typical: the calibration, then the 2 C step from pins
 # benches/sim.toml holds the corner, cells and benches of signoff/hunvelt.toml and no row, so that
 # the second sensing pair's rows, not built yet, do not fail the README's first command
