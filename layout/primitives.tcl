@@ -122,3 +122,87 @@ proc ring_tie {name net x} {
     via1 $x $y
     tap $name $net $x
 }
+
+# level shifter frame, shared by hv_lsup and hv_lsdn so that a row of them joins its rails
+# and wells: the vdig rail and its nwell band at the bottom, vss in the middle, and the vdda
+# rail with its nwell band at the top; device rows by their centres between them
+array set shifter {
+    height 11.1
+    vdig 0.6
+    vdig_well 2.8
+    vss 4.9
+    vdda_well 7.93
+    vdda 10.5
+    low_p 1.84
+    low_n 3.75
+    high_n 6.1
+    high_p 9.1
+}
+
+# The taps stop 0.4 um short of the cell's sides, so that the nwell encloses them in a cell
+# alone as well as in a row.
+proc shifter_rail {y width diff contact} {
+    rect $diff 0.4 [expr {$y - 0.25}] [expr {$width - 0.4}] [expr {$y + 0.25}]
+    rect $contact 0.6 [expr {$y - 0.085}] [expr {$width - 0.6}] [expr {$y + 0.085}]
+    rect li 0.45 [expr {$y - 0.2}] [expr {$width - 0.45}] [expr {$y + 0.2}]
+    rect mcon 0.6 [expr {$y - 0.085}] [expr {$width - 0.6}] [expr {$y + 0.085}]
+    rect m1 0 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+}
+
+# An nwell that holds a thick-oxide device may hold no thin diffusion and must keep 2 um from
+# every thin-oxide nwell, so a thick-oxide PMOS on vdig gets an island of its own, from x1 to
+# x2, cut out of the vdig band with its own thick-oxide tap.
+proc shifter_frame {width {island {}}} {
+    global shifter
+    rect nwell 0 0 $width $shifter(vdig_well)
+    rect nwell 0 $shifter(vdda_well) $width $shifter(height)
+    shifter_rail $shifter(vdig) $width nsd nsc
+    shifter_rail $shifter(vss) $width mvpsd mvpsc
+    shifter_rail $shifter(vdda) $width mvnsd mvnsc
+    if {$island eq ""} {return}
+
+    lassign $island x1 x2
+    set y $shifter(vdig)
+    box values [expr {$x1 - 2.0}] 0 [expr {$x2 + 2.0}] $shifter(vdig_well)
+    erase nwell
+    box values [expr {$x1 - 2.4}] [expr {$y - 0.25}] [expr {$x2 + 2.4}] [expr {$y + 0.25}]
+    erase nsd
+    erase nsc
+    rect nwell $x1 0 $x2 $shifter(vdig_well)
+    rect mvnsd [expr {$x1 + 0.33}] [expr {$y - 0.25}] [expr {$x2 - 0.33}] [expr {$y + 0.25}]
+    rect mvnsc [expr {$x1 + 0.53}] [expr {$y - 0.085}] [expr {$x2 - 0.53}] [expr {$y + 0.085}]
+}
+
+# a port label over a whole rail, or on a pin wire's end at the cell's edge
+proc shifter_port {net index x1 y1 x2 y2 layer} {
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
+    port make $index
+}
+
+# The shifters' devices are placed a quarter turn round, gate across the cell. A device's
+# strips then lie l/2 + 0.145 above and below its centre, and its gate contacts w/2 + 0.275
+# (NMOS) or w/2 + 0.32 (PMOS) to either side.
+proc strip {key} {
+    global dev
+    return [expr {$dev($key,l) / 2.0 + 0.145}]
+}
+
+proc gate_end {key} {
+    global dev
+    return [expr {$dev($key,w) / 2.0 + ([string match *pfet* $dev($key,def)] ? 0.32 : 0.275)}]
+}
+
+# source strip joined to a rail by a block of metal1
+proc to_rail {key cx cy side y_rail} {
+    global dev
+    set half [expr {$dev($key,w) / 2.0 - 0.2}]
+    set y_strip [expr {$cy + $side * [strip $key]}]
+    rect m1 [expr {$cx - $half}] $y_strip [expr {$cx + $half}] $y_rail
+}
+
+# gate contact carried sideways on metal1 to a via at x
+proc gate_via {key cx cy side x} {
+    hwire m1 $cy [expr {$cx + $side * [gate_end $key]}] $x 0.23
+    via1 $x $cy
+}
