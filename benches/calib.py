@@ -67,10 +67,13 @@ def main():
     corner = hb.Corner()
     parts = os.environ.get(PARTS) == "1"
 
-    # hv_comp's own configuration runs the power-up search alone; a mismatch sample skips the
-    # differential search of pair 1, whose row is judged at the corners only
-    if "--single-ended" in sys.argv[1:]:
+    # hv_comp's and hv_cmpsel's own configurations run one power-up search alone; a mismatch
+    # sample skips the differential search of pair 1, whose row is judged at the corners only
+    alone = {"--single-ended", "--differential"} & set(sys.argv[1:])
+    if "--single-ended" in alone:
         plan = hb.power_up()
+    elif "--differential" in alone:
+        plan = hb.power_up("fd", fd=True)
     else:
         plan = hb.SAMPLE_PLAN if corner.sample else hb.CORNER_PLAN
     # the nominal die at each corner also has the input at every strobe compared with its settled value
@@ -103,7 +106,7 @@ def main():
         print(f"pair_step_from_pin_us = {1e6 * from_pin:.4g}")
     if not corner.sample:
         strobe_errors(corner, run, plan, codes)
-        if "--single-ended" not in sys.argv[1:]:
+        if not alone:
             worst = hb.carry_residuals(corner, RAMP, CARRY_STEPS)
             print(f"residual_carry_c = {worst:.4g}")
     if parts:

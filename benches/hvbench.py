@@ -262,7 +262,24 @@ def parse_figures(text):
     return figures
 
 
-def run_deck(corner, name, body, expect, cells=("hv_afe",), timeout=1800):
+# d_cosim's report of a step that ngspice retried after Icarus had moved past it
+REVERSAL = re.compile(r"time reversal \((\S+)->(\S+)\) in Icarus Shim VPI")
+
+
+def deck_errors(text, quiet_before=None):
+    """Error lines of an ngspice log, less the time reversals that end before quiet_before (s)."""
+    errors = []
+    for line in text.splitlines():
+        if not re.search(r"\berror\b", line, re.I) or "measure" in line:
+            continue
+        reversal = REVERSAL.search(line)
+        if reversal and quiet_before is not None and max(map(float, reversal.groups())) < quiet_before:
+            continue
+        errors.append(line)
+    return errors
+
+
+def run_deck(corner, name, body, expect, cells=("hv_afe",), timeout=1800, quiet_before=None):
     """Write a deck on the signoff header and cells, run ngspice, return its figures."""
     deck = corner.dir / f"{name}.sp"
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
@@ -276,8 +293,7 @@ def run_deck(corner, name, body, expect, cells=("hv_afe",), timeout=1800):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
     log.write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.I) and "measure" not in line]
+    errors = deck_errors(done.stdout + done.stderr, quiet_before)
     if done.returncode != 0 or errors:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): "
                          + "; ".join(errors[:3]))
@@ -767,7 +783,10 @@ def calibrate(corner, ramp, name, plan, temp=None, offset=None, sense=(), ena=((
     absolute = lambda edges: [(at(time) if time else 0, level) for time, level in edges]
     body = hunvelt_circuit(corner, ramp, fd=absolute(plan.fd), pair=absolute(plan.pair),
                            requests=[at(time) for time in plan.requests], ena=absolute(ena))
-    run = run_here(corner, temp, name, body + "\n" + "\n".join(lines), expect, cells=hunvelt_cells(corner))
+    # The SAR is held in reset until the ramp ends, so a step that ngspice retried there after
+    # Icarus had moved on cannot change a decision. A reversal after the release still fails.
+    run = run_here(corner, temp, name, body + "\n" + "\n".join(lines), expect, cells=hunvelt_cells(corner),
+                   quiet_before=ramp)
     if offset:
         offset.check(run, name)
     return run, searched_codes(corner, run, ramp, plan, name)
@@ -1015,20 +1034,20 @@ def analysis_temperatures(log_text):
             re.findall(r"Doing analysis at TEMP = (\S+)", log_text)]
 
 
-def run_at(corner, temp, name, body, expect, cells=("hv_afe",)):
+def run_at(corner, temp, name, body, expect, cells=("hv_afe",), quiet_before=None):
     """run_deck at a temperature of its own, failing unless ngspice ran exactly there."""
-    figures = run_deck(corner, name, f".temp {temp}\n" + body, expect, cells=cells)
+    figures = run_deck(corner, name, f".temp {temp}\n" + body, expect, cells=cells, quiet_before=quiet_before)
     temps = analysis_temperatures((corner.dir / f"{name}.log").read_text())
     if not temps or any(abs(t - temp) > 1e-6 for t in temps):
         raise BenchError(f"{name}: ran at {temps}, not at {temp} C")
     return figures
 
 
-def run_here(corner, temp, name, body, expect, cells=("hv_afe",)):
+def run_here(corner, temp, name, body, expect, cells=("hv_afe",), quiet_before=None):
     """run_at a given temperature, or run_deck at the corner's own when temp is None."""
     if temp is None:
-        return run_deck(corner, name, body, expect, cells=cells)
-    return run_at(corner, temp, name, body, expect, cells=cells)
+        return run_deck(corner, name, body, expect, cells=cells, quiet_before=quiet_before)
+    return run_at(corner, temp, name, body, expect, cells=cells, quiet_before=quiet_before)
 
 
 def held_inputs(corner, name, cases):

@@ -368,3 +368,22 @@ def test_held_levels_are_the_searched_code_with_done():
     assert hb.held_levels((0, 0, 1), False, 1.8)["sar_fd_sel"] == 0
     assert hb.held_levels((0, 0, 1), False, 1.8)["sar_pair_sel"] == 0
     assert hb.held_levels((0, 0, 1), True, 1.8, pair=1)["sar_pair_sel"] == 1.8
+
+
+REVERSAL_LOG = """fd_residual_v = 0.0119
+Error: time reversal (5.44108e-07->5.432198842e-07) in Icarus Shim VPI!
+"""
+
+
+def test_time_reversal_during_reset_is_not_an_error():
+    assert hb.deck_errors(REVERSAL_LOG, quiet_before=1e-6) == []
+
+
+def test_time_reversal_after_release_or_unbounded_fails():
+    assert len(hb.deck_errors(REVERSAL_LOG, quiet_before=5e-7)) == 1
+    assert len(hb.deck_errors(REVERSAL_LOG)) == 1
+
+
+def test_other_errors_still_fail_during_reset():
+    log = "Error: no such vector vout\nError on line 12\nmeasure failed: error\n"
+    assert hb.deck_errors(log, quiet_before=1.0) == ["Error: no such vector vout", "Error on line 12"]
