@@ -1,4 +1,4 @@
-* hv_afe: every analog block of the sensor, with estimated wire loads between blocks
+* hv_afe: every analog block of the sensor
 .subckt hv_afe vdda vdig vss vmid strobe sign mag4 mag3 mag2 mag1 mag0 half connect cmp vout
 + fd_sel connect_fd voutn pair_sel ena_sel
 
@@ -27,29 +27,5 @@ xls_ena vdig vdda vss ena_sel ena_sel_h hv_lsup
 
 * down shifter
 xls_cmp vdda vdig vss cmp_h cmp hv_lsdn
-
-* wire loads between blocks, estimated from a 300 um x 200 um floorplan made before any block was
-* drawn (the drawn blocks now take more room); no top level is drawn,
-* so they stay estimates, while each drawn block's own wiring comes from its extraction
-cw_vo vo vss 20f
-cw_von von vss 20f
-cw_inn inn vss 10f
-cw_vbp vbp vss 30f
-cw_vbn vbn vss 20f
-cw_vbd vbd vss 30f
-cw_strobe strobe_h vss 15f
-cw_sign sign_h vss 10f
-cw_mag4 mag4_h vss 10f
-cw_mag3 mag3_h vss 10f
-cw_mag2 mag2_h vss 10f
-cw_mag1 mag1_h vss 10f
-cw_mag0 mag0_h vss 10f
-cw_half half_h vss 10f
-cw_connect connect_h vss 10f
-cw_fd fd_sel_h vss 15f
-cw_connect_fd connect_fd_h vss 10f
-cw_pair pair_sel_h vss 15f
-cw_ena ena_sel_h vss 15f
-cw_cmp cmp_h vss 10f
 
 .ends hv_afe
