@@ -13,7 +13,8 @@ import pathlib
 import re
 import sys
 
-import hvbench as hb
+from deck import BenchError, Corner, run_deck
+from probes import subckt_elements
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 DEFAULT_RAMP = 1e-6
@@ -116,10 +117,10 @@ def spice_seconds(text):
     """A time as signoff passes a parameter ("1u", "100u", "2e-6"), in seconds."""
     match = SPICE_NUMBER.match(text.strip().lower())
     if not match:
-        raise hb.BenchError(f"ramp {text!r} is not a time")
+        raise BenchError(f"ramp {text!r} is not a time")
     value = float(match.group(1)) * SCALE[match.group(2)]
     if not (math.isfinite(value) and value > 0):
-        raise hb.BenchError(f"ramp {text!r} is not a positive time")
+        raise BenchError(f"ramp {text!r} is not a positive time")
     return value
 
 
@@ -133,11 +134,11 @@ def ramp_seconds(env=None):
 def channel_devices(text, model, gate, drain, source, subckt="hv_bias"):
     """Devices of this model with this gate between drain and source, listed either way round."""
     found = []
-    for name, nodes, device in hb.subckt_elements(text, subckt):
+    for name, nodes, device in subckt_elements(text, subckt):
         if device != model.lower():
             continue
         if not name.startswith("x") or len(nodes) != 4:
-            raise hb.BenchError(f"{name} is not a {model} instance with 4 nodes")
+            raise BenchError(f"{name} is not a {model} instance with 4 nodes")
         first, gate_net, second, _ = nodes
         if gate_net != gate or {first, second} != {drain, source}:
             continue
@@ -153,7 +154,7 @@ def probe_expressions(text, prefix="xbias"):
         for gate, drain, source in channels:
             found = channel_devices(text, NFET, gate, drain, source)
             if not found:
-                raise hb.BenchError(f"no {NFET} with gate {gate} from {drain} to {source} in hv_bias")
+                raise BenchError(f"no {NFET} with gate {gate} from {drain} to {source} in hv_bias")
             for name in found:
                 path = f"@m.{prefix}.{name}.m{NFET}[id]"
                 saves.append(path)
@@ -169,7 +170,7 @@ def settle_time(times, currents, ramp, band=SETTLE_BAND, tail=SETTLE_TAIL):
     before the end of the run reads as NOT_SETTLED_US.
     """
     if not times or any(len(values) != len(times) for values in currents.values()):
-        raise hb.BenchError("settling needs one value of every current at every time")
+        raise BenchError("settling needs one value of every current at every time")
     floors = {"ib": 1e-6, "idac": 1e-7, "icopy": 1e-7}
     finals = {name: values[-1] for name, values in currents.items()}
     if any(not math.isfinite(finals[name]) or finals[name] <= floors.get(name, 0.0) for name in finals):
@@ -190,21 +191,21 @@ def read_columns(path, names):
     try:
         lines = pathlib.Path(path).read_text().split("\n")
     except OSError as error:
-        raise hb.BenchError(f"cannot read {path}: {error}") from None
+        raise BenchError(f"cannot read {path}: {error}") from None
     header = lines[0].split()
     if header[:1] != ["time"] or any(name not in header for name in names):
-        raise hb.BenchError(f"{path} holds {header}, not time and {', '.join(names)}")
+        raise BenchError(f"{path} holds {header}, not time and {', '.join(names)}")
     columns = {name: [] for name in ["time", *names]}
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
             continue
         words = line.split()
         if len(words) != len(header):
-            raise hb.BenchError(f"{path} line {number}: {len(words)} values for {len(header)} names")
+            raise BenchError(f"{path} line {number}: {len(words)} values for {len(header)} names")
         try:
             values = dict(zip(header, map(float, words)))
         except ValueError:
-            raise hb.BenchError(f"{path} line {number}: not numbers: {line!r}") from None
+            raise BenchError(f"{path} line {number}: not numbers: {line!r}") from None
         for name in columns:
             columns[name].append(values[name])
     return columns
@@ -272,7 +273,7 @@ def window_average(times, values, start, end):
     """Time average of a sampled waveform between start and end, by the trapezoid rule."""
     points = [(t, v) for t, v in zip(times, values) if start <= t <= end]
     if len(points) < 2 or points[-1][0] - points[0][0] < 0.5 * (end - start):
-        raise hb.BenchError(f"too few samples from {start * 1e6:.3g} to {end * 1e6:.3g} us")
+        raise BenchError(f"too few samples from {start * 1e6:.3g} to {end * 1e6:.3g} us")
     area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
     return area / (points[-1][0] - points[0][0])
 
@@ -288,16 +289,16 @@ def sleep_figures(columns, wake):
 
 
 def main():
-    corner = hb.Corner()
+    corner = Corner()
     ramp = ramp_seconds()
     try:
         text = pathlib.Path(corner.netlist).read_text()
     except OSError as error:
-        raise hb.BenchError(f"cannot read the netlist: {error}") from None
+        raise BenchError(f"cannot read the netlist: {error}") from None
     expressions, saves = probe_expressions(text)
 
     expect = ["isub_over_gm1", "ivdda", "istart_end", "ib_end", "id_end"]
-    end = hb.run_deck(corner, "bias", deck(corner, ramp, expressions, saves), expect, cells=())
+    end = run_deck(corner, "bias", deck(corner, ramp, expressions, saves), expect, cells=())
     columns = read_columns(corner.dir / "bias_currents.txt", ["ib", "idac", "icopy"])
     currents = {name: columns[name] for name in ("ib", "idac", "icopy")}
     settle = settle_time(columns["time"], currents, ramp)
@@ -313,7 +314,7 @@ def main():
     else:
         print(f"bias bench: I_B ended at {end['ib_end']:.3g} A, so istart_pct is left out", file=sys.stderr)
 
-    hb.run_deck(corner, "sleep", sleep_deck(corner, expressions, saves), [], cells=())
+    run_deck(corner, "sleep", sleep_deck(corner, expressions, saves), [], cells=())
     columns = read_columns(corner.dir / "bias_sleep.txt", ["ib", "idac", "icopy", "ivdda"])
     sleep, earlier, settle = sleep_figures(columns, wake_time())
     print(f"ivdda_sleep_na = {sleep * 1e9:.6g}")
@@ -324,6 +325,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except hb.BenchError as error:
+    except BenchError as error:
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,9 @@
 import sys
 
 import gain
-import hvbench as hb
+from deck import BenchError, Corner, run_deck
+from measure import sar_code
+from probes import check_heating, netlist_text, schematic_cells, transducer_heater
 
 # the bias and the comparator come from cells/ where signoff's netlist holds hv_core alone
 AROUND = ("hv_bias", "hv_cmpsel", "hv_comp")
@@ -37,26 +39,26 @@ def heating_deck(corner, code, heaters):
 
 
 def main():
-    corner = hb.Corner()
-    netlist = hb.netlist_text(corner)
-    around = hb.schematic_cells(corner, AROUND)
-    heaters = {side: hb.transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
+    corner = Corner()
+    netlist = netlist_text(corner)
+    around = schematic_cells(corner, AROUND)
+    heaters = {side: transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
 
     expect = [f"vo_{s}_{m}" for s in (0, 1) for m in range(32)]
-    table = hb.run_deck(corner, "core_search", search_deck(corner), expect, cells=around)
-    sign, magnitude = hb.sar_code(lambda s, m: int(table[f"vo_{s}_{m}"] > 0))
+    table = run_deck(corner, "core_search", search_deck(corner), expect, cells=around)
+    sign, magnitude = sar_code(lambda s, m: int(table[f"vo_{s}_{m}"] > 0))
     code = (sign, magnitude, 1)
 
     expect = ["vo_base", "ea_base", "eb_base", "vo_a", "ea_a", "vo_b", "eb_b"]
-    heat = hb.run_deck(corner, "core_heat", heating_deck(corner, code, heaters), expect, cells=around)
-    slopes = {side: hb.check_heating(1000 * (heat[f"e{side}_{side}"] - heat[f"e{side}_base"]), 1.0)
+    heat = run_deck(corner, "core_heat", heating_deck(corner, code, heaters), expect, cells=around)
+    slopes = {side: check_heating(1000 * (heat[f"e{side}_{side}"] - heat[f"e{side}_base"]), 1.0)
               for side in ("a", "b")}
 
     # xqa hotter lowers ea and raises vout; xqb hotter lowers it
     gain_a = 1000 * (heat["vo_a"] - heat["vo_base"])
     gain_b = 1000 * (heat["vo_base"] - heat["vo_b"])
     if gain_a <= 0 or gain_b <= 0:
-        raise hb.BenchError(f"heating gains {gain_a:.4g} and {gain_b:.4g} mV/C are not both positive")
+        raise BenchError(f"heating gains {gain_a:.4g} and {gain_b:.4g} mV/C are not both positive")
 
     print(f"gain_a_mv_per_c = {gain_a:.6g}")
     print(f"gain_b_mv_per_c = {gain_b:.6g}")
@@ -70,6 +72,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except hb.BenchError as error:
+    except BenchError as error:
         print(f"core bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,11 @@
 """Main function at transistor level: null hv_afe through its DAC from pins, then heat xqa by 2 C."""
 import sys
 
-import hvbench as hb
+from circuits import afe_circuit
+from deck import BenchError, Corner, run_deck
+from held import sensitivity
+from measure import logic_level, sar_code, steps_text
+from searches import mode_suffix
 
 STROBE_AT = 4e-6
 STEP_C = 2.0
@@ -10,7 +14,7 @@ STEP_C = 2.0
 
 def decision(corner, sign, magnitude, fd=False, pair=0):
     """One comparator decision: a strobe after the bias has settled, cmp read 300 ns later."""
-    body = hb.afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT, fd=int(fd), pair=pair)
+    body = afe_circuit(corner, sign, magnitude, 0, 0, strobe_at=STROBE_AT, fd=int(fd), pair=pair)
     body += f"""
 .control
 set num_threads=1
@@ -19,20 +23,20 @@ meas tran cmp_level find v(cmp) at={STROBE_AT * 1e6 + 0.3}u
 echo "cmp_level = $&cmp_level"
 .endc"""
     name = f"func_{'fd_' if fd else ''}{'pair1_' if pair else ''}s{sign}_m{magnitude}"
-    figures = hb.run_deck(corner, name, body, ["cmp_level"])
-    return hb.logic_level(figures["cmp_level"], corner.vdig)
+    figures = run_deck(corner, name, body, ["cmp_level"])
+    return logic_level(figures["cmp_level"], corner.vdig)
 
 
 def main():
-    corner = hb.Corner()
+    corner = Corner()
     for label, fd, pair in (("se", False, 0), ("fd", True, 0), ("pair1", False, 1), ("fd_pair1", True, 1)):
-        suffix = hb.mode_suffix(label)
-        sign, magnitude = hb.sar_code(lambda s, m: decision(corner, s, m, fd, pair))
+        suffix = mode_suffix(label)
+        sign, magnitude = sar_code(lambda s, m: decision(corner, s, m, fd, pair))
         code = (sign, magnitude, 1)
-        sens, null = hb.sensitivity(corner, code, name=f"func_step{suffix}", step=STEP_C, fd=fd, pair=pair)
+        sens, null = sensitivity(corner, code, name=f"func_step{suffix}", step=STEP_C, fd=fd, pair=pair)
         # the single-ended output nulls against vmid, the differential one against voutn
         offset = null if fd else null - corner.vdd / 2
-        print(f"null_steps{suffix} = {hb.steps_text(code)}")
+        print(f"null_steps{suffix} = {steps_text(code)}")
         print(f"null_offset{suffix}_mv = {1000 * offset:.4g}")
         print(f"step{suffix}_mv_per_c = {sens:.5g}")
 
@@ -40,6 +44,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except hb.BenchError as error:
+    except BenchError as error:
         print(f"func bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,11 @@
 """Gain bench: sensitivity, gain asymmetry and DAC step of hv_core with its bias and comparator load."""
 import sys
 
-import hvbench as hb
+from circuits import code_sources
+from deck import BenchError, Corner, run_deck
+from measure import asymmetry_pct, sar_code, steps_text
+from probes import check_heating, netlist_text, transducer_heater
+from searches import mode_suffix
 
 CIRCUIT = """
 vsupply vdda 0 {vdd}
@@ -37,7 +41,7 @@ PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
 
 
 def set_code(sign, magnitude, half, vdd):
-    levels = hb.code_sources(sign, magnitude, half, vdd)
+    levels = code_sources(sign, magnitude, half, vdd)
     return "\n".join(f"alter v{pin} dc = {levels[pin]}" for pin in PINS)
 
 
@@ -62,10 +66,10 @@ EMITTERS = {0: ("ea", "eb"), 1: ("ec", "ed")}
 
 
 def heating_deck(corner, codes, fd=False, pair=0):
-    netlist = hb.netlist_text(corner)
+    netlist = netlist_text(corner)
     first, second = EMITTERS[pair]
-    qa = hb.transducer_heater(netlist, "xcore", first)
-    qb = hb.transducer_heater(netlist, "xcore", second)
+    qa = transducer_heater(netlist, "xcore", first)
+    qb = transducer_heater(netlist, "xcore", second)
     lines = [circuit(corner, fd, pair), ".control", "set num_threads=1"]
     for label, (sign, magnitude, half) in codes.items():
         lines += [set_code(sign, magnitude, half, corner.vdd),
@@ -85,20 +89,20 @@ def mode_figures(corner, fd, pair=0):
     """Sensitivity, asymmetries, DAC step and range in one output mode and pair, at the code its own search finds."""
     mode = ("fd" if fd else "se") + ("_pair1" if pair else "")
     expect = [f"vo_{s}_{m}_0" for s in (0, 1) for m in range(32)] + ["vo_0_31_1", "vo_1_31_1"]
-    table = hb.run_deck(corner, f"gain_table_{mode}", table_deck(corner, fd, pair), expect, cells=())
+    table = run_deck(corner, f"gain_table_{mode}", table_deck(corner, fd, pair), expect, cells=())
 
-    sign, magnitude = hb.sar_code(lambda s, m: int(table[f"vo_{s}_{m}_0"] > 0))
+    sign, magnitude = sar_code(lambda s, m: int(table[f"vo_{s}_{m}_0"] > 0))
     codes = {"cal": (sign, magnitude, 1), "pos": (0, 31, 0), "neg": (1, 31, 0)}
     expect = [f"{c}_{k}" for c in codes for k in ("base", "a", "b", "ea0", "ea1", "eb0", "eb2")]
-    heat = hb.run_deck(corner, f"gain_heat_{mode}", heating_deck(corner, codes, fd, pair), expect, cells=())
+    heat = run_deck(corner, f"gain_heat_{mode}", heating_deck(corner, codes, fd, pair), expect, cells=())
 
     figures = {}
     for label in codes:
-        hb.check_heating(1000 * (heat[f"{label}_ea1"] - heat[f"{label}_ea0"]), 1.0)
-        hb.check_heating(1000 * (heat[f"{label}_eb2"] - heat[f"{label}_eb0"]), 1.0)
+        check_heating(1000 * (heat[f"{label}_ea1"] - heat[f"{label}_ea0"]), 1.0)
+        check_heating(1000 * (heat[f"{label}_eb2"] - heat[f"{label}_eb0"]), 1.0)
         gain_a = 1000 * (heat[f"{label}_a"] - heat[f"{label}_base"])
         gain_b = 1000 * (heat[f"{label}_base"] - heat[f"{label}_b"])
-        figures[f"asym_{label}_pct"] = hb.asymmetry_pct(gain_a, gain_b)
+        figures[f"asym_{label}_pct"] = asymmetry_pct(gain_a, gain_b)
         if label == "cal":
             sens = (gain_a + gain_b) / 2
             figures["sens_mv_per_c"] = sens
@@ -113,25 +117,25 @@ def mode_figures(corner, fd, pair=0):
 
 
 def main():
-    corner = hb.Corner()
+    corner = Corner()
     for label, fd, pair in (("se", False, 0), ("fd", True, 0), ("pair1", False, 1)):
         figures, code = mode_figures(corner, fd, pair)
         for name, value in figures.items():
             print(f"{mode_name(name, label)} = {value:.6g}")
-        print(f"cal_steps{hb.mode_suffix(label)} = {hb.steps_text(code)}")
+        print(f"cal_steps{mode_suffix(label)} = {steps_text(code)}")
 
 
 def mode_name(name, label):
     """A figure's name in a mode: the mode's suffix before the unit, as gain.asym_cal_fd_pct."""
     for unit in ("_mv_per_c", "_pct", "_c"):
         if name.endswith(unit):
-            return name[:-len(unit)] + hb.mode_suffix(label) + unit
-    raise hb.BenchError(f"no unit in figure name {name}")
+            return name[:-len(unit)] + mode_suffix(label) + unit
+    raise BenchError(f"no unit in figure name {name}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except hb.BenchError as error:
+    except BenchError as error:
         print(f"gain bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,11 +6,13 @@ import sys
 
 import numpy as np
 
-import hvbench as hb
+from deck import ROOT, BenchError, Corner, analysis_temperatures, run_deck
+from measure import logic_level
+from probes import InputOffset, check_heating, extraction_text, netlist_text, transducer_heater
 import gain
 import noise
 
-sys.path.insert(0, str(hb.ROOT / "model"))
+sys.path.insert(0, str(ROOT / "model"))
 import hunvelt_model as hm  # noqa: E402
 
 HEATING_C = (1, 3, 5, 8)
@@ -103,10 +105,10 @@ def dc_expect(plants):
 
 def check_temperatures(corner, name, count, ambient=True):
     """Every analysis ran at the corner's temperature, except the ambient pair at either side of it."""
-    temps = hb.analysis_temperatures((corner.dir / f"{name}.log").read_text())
+    temps = analysis_temperatures((corner.dir / f"{name}.log").read_text())
     want = [corner.temp] * count + ([corner.temp - AMBIENT_C, corner.temp + AMBIENT_C] if ambient else [])
     if len(temps) != len(want) or any(abs(t - w) > 1e-6 for t, w in zip(temps, want)):
-        raise hb.BenchError(f"{name}: analyses ran at {sorted(set(temps))} C, not as planned")
+        raise BenchError(f"{name}: analyses ran at {sorted(set(temps))} C, not as planned")
 
 
 def hold_plants(netlist, offset_c, step_c, plant_c_per_c):
@@ -119,7 +121,7 @@ def hold_plants(netlist, offset_c, step_c, plant_c_per_c):
     for sign in (0, 1):
         for magnitude in range(hm.MAGNITUDES):
             steps = -magnitude if sign else magnitude
-            plants[sign, magnitude] = hb.InputOffset(netlist, -(offset_c + steps * step_c) / plant_c_per_c)
+            plants[sign, magnitude] = InputOffset(netlist, -(offset_c + steps * step_c) / plant_c_per_c)
     return plants
 
 
@@ -142,7 +144,7 @@ def held_levels(corner, holds):
     """Output at every code under its hold, and the half unit's move, both in mV."""
     plants = hold_labels(holds)
     expect = [f"{label}_{s}_{m}" for label in ("level", "half") for s, m in holds] + plant_expect(plants)
-    figures = hb.run_deck(corner, "model_levels", levels_deck(corner, holds), expect, cells=())
+    figures = run_deck(corner, "model_levels", levels_deck(corner, holds), expect, cells=())
     check_temperatures(corner, "model_levels", 2 * len(holds), ambient=False)
     check_plants(figures, plants, "model_levels")
     levels = [[1000 * figures[f"level_{s}_{m}"] for m in range(hm.MAGNITUDES)] for s in (0, 1)]
@@ -183,16 +185,16 @@ def comp_deck(corner):
 def trip_point(trials, low, high):
     """Trip point from (input difference, decision) pairs of a bisection that starts at both bounds."""
     if len(trials) < 3:
-        raise hb.BenchError(f"{len(trials)} comparator trials, need the two bounds and a bisection")
+        raise BenchError(f"{len(trials)} comparator trials, need the two bounds and a bisection")
     (first, below), (second, above) = trials[:2]
     if not (math.isclose(first, low, abs_tol=1e-9) and math.isclose(second, high, abs_tol=1e-9)):
-        raise hb.BenchError(f"bounds tried at {first} and {second} V, not {low} and {high} V")
+        raise BenchError(f"bounds tried at {first} and {second} V, not {low} and {high} V")
     if (below, above) != (0, 1):
-        raise hb.BenchError(f"decisions {below} and {above} at the bounds: the trip point is outside "
-                            f"{low * 1000:.3g} to {high * 1000:.3g} mV")
+        raise BenchError(f"decisions {below} and {above} at the bounds: the trip point is outside "
+                         f"{low * 1000:.3g} to {high * 1000:.3g} mV")
     for volts, decision in trials[2:]:
         if not math.isclose(volts, (low + high) / 2, rel_tol=1e-6, abs_tol=1e-12):
-            raise hb.BenchError(f"trial at {volts} V is not the middle of {low} to {high} V")
+            raise BenchError(f"trial at {volts} V is not the middle of {low} to {high} V")
         if decision:
             high = volts
         else:
@@ -217,29 +219,29 @@ def read_spectrum(path):
         rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
         table = [(float(row[0]), float(row[1])) for row in rows]
     except (OSError, ValueError, IndexError) as error:
-        raise hb.BenchError(f"cannot read the noise spectrum {path}: {error}") from None
+        raise BenchError(f"cannot read the noise spectrum {path}: {error}") from None
     if len(table) < 2:
-        raise hb.BenchError(f"{path} holds {len(table)} points")
+        raise BenchError(f"{path} holds {len(table)} points")
     return [f for f, _ in table], [s for _, s in table]
 
 
 def step_error_pct(model_mv, transistor_mv):
     """Worst relative error of the model's steps against the transistors'."""
     if len(model_mv) != len(transistor_mv) or not model_mv:
-        raise hb.BenchError("model and transistor steps do not pair up")
+        raise BenchError("model and transistor steps do not pair up")
     errors = []
     for predicted, measured in zip(model_mv, transistor_mv):
         if not (math.isfinite(predicted) and math.isfinite(measured)) or measured == 0:
-            raise hb.BenchError(f"step of {measured} mV against a model of {predicted} mV")
+            raise BenchError(f"step of {measured} mV against a model of {predicted} mV")
         errors.append(100 * abs(predicted - measured) / abs(measured))
     return max(errors)
 
 
 def block_runs(corner, netlist, heaters):
     """Every parameter of the model, from this corner's own runs."""
-    plants = {label: hb.InputOffset(netlist, celsius)
+    plants = {label: InputOffset(netlist, celsius)
               for label, celsius in (("plant_up", PLANT_C), ("plant_down", -PLANT_C), ("plant_off", 0.0))}
-    dc = hb.run_deck(corner, "model_dc", dc_deck(corner, heaters, plants), dc_expect(plants), cells=())
+    dc = run_deck(corner, "model_dc", dc_deck(corner, heaters, plants), dc_expect(plants), cells=())
     check_temperatures(corner, "model_dc", 1 + 2 * len(HEATING_C) + 2 + 2)
     check_plants(dc, plants, "model_dc")
 
@@ -247,7 +249,7 @@ def block_runs(corner, netlist, heaters):
              for side in heaters}
     for side in heaters:
         for rise, move in zip(HEATING_C, moves[side]):
-            hb.check_heating(move, rise)
+            check_heating(move, rise)
     slope, curvature = hm.fit_transducer(HEATING_C * 2, moves["a"] + moves["b"])
 
     points = [(0, 0, 1000 * dc["heat_base"])]
@@ -286,16 +288,16 @@ def plant_scale(up_mv, down_mv, gain, scale, planted_c=PLANT_C):
     moved = hm.pair_input_c(up_mv, gain, scale) - hm.pair_input_c(down_mv, gain, scale)
     ratio = moved / (2 * planted_c)
     if not 0.5 < ratio < 2:
-        raise hb.BenchError(f"a planted offset of {planted_c:g} C moves the input by {ratio:.4g} "
-                            "times as much as heating")
+        raise BenchError(f"a planted offset of {planted_c:g} C moves the input by {ratio:.4g} "
+                         "times as much as heating")
     return ratio
 
 
 def comp_trials(corner):
     count = TRIP_TRIALS + 2
     expect = [f"{kind}_{k}" for k in range(count) for kind in ("trial", "decision")]
-    figures = hb.run_deck(corner, "model_comp", comp_deck(corner), expect, cells=())
-    return [(figures[f"trial_{k}"], hb.logic_level(figures[f"decision_{k}"], corner.vdd)) for k in range(count)]
+    figures = run_deck(corner, "model_comp", comp_deck(corner), expect, cells=())
+    return [(figures[f"trial_{k}"], logic_level(figures[f"decision_{k}"], corner.vdd)) for k in range(count)]
 
 
 def noise_run(corner, code=noise.MID_CODE):
@@ -303,13 +305,13 @@ def noise_run(corner, code=noise.MID_CODE):
     onoise_v, devices, total = noise.afe_noise(corner, code, "model_noise", spectrum=SPECTRUM)
     negative_pct, worst = noise.negative_share(devices, total)
     if negative_pct > noise.NEGATIVE_LIMIT_PCT:
-        raise hb.BenchError(f"negative device noise takes {negative_pct:.3g} % of the total: {', '.join(worst[:4])}")
+        raise BenchError(f"negative device noise takes {negative_pct:.3g} % of the total: {', '.join(worst[:4])}")
     frequency, psd = read_spectrum(corner.dir / SPECTRUM)
     return frequency, psd, onoise_v, negative_pct
 
 
 def heaters_of(netlist):
-    return {side: hb.transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
+    return {side: transducer_heater(netlist, "xcore", f"e{side}") for side in ("a", "b")}
 
 
 def fit(corner, netlist):
@@ -319,30 +321,30 @@ def fit(corner, netlist):
     frequency, psd, onoise_v, negative_pct = noise_run(corner)
     parameters.update(noise_frequency_hz=frequency, noise_psd_v2_per_hz=psd,
                       corner=corner.name, temp_c=corner.temp, run=str(corner.dir),
-                      source="block runs with " + hb.extraction_text(netlist))
+                      source="block runs with " + extraction_text(netlist))
     (corner.dir / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
     extra.update(onoise_v=onoise_v, noise_negative_pct=negative_pct)
     return hm.SensorModel(parameters), extra
 
 
 def main():
-    corner = hb.Corner()
-    netlist = hb.netlist_text(corner)
+    corner = Corner()
+    netlist = netlist_text(corner)
     heaters = heaters_of(netlist)
     model, extra = fit(corner, netlist)
     onoise_v = extra["onoise_v"]
 
     noise_ratio = model.noise_v_rms() / onoise_v
     if not NOISE_CHECK[0] < noise_ratio < NOISE_CHECK[1]:
-        raise hb.BenchError(f"the model's noise integral is {noise_ratio:.4f} of ngspice's own")
+        raise BenchError(f"the model's noise integral is {noise_ratio:.4f} of ngspice's own")
 
     # the model finds its own code, then the transistors take the same steps at it
     code = tuple(int(part) for part in model.calibrate())
-    step = hb.run_deck(corner, "model_step", step_deck(corner, code, heaters),
-                       ["step_base", "step_a", "step_b", "ea_base", "eb_base", "ea_heated", "eb_heated"],
-                       cells=())
+    step = run_deck(corner, "model_step", step_deck(corner, code, heaters),
+                    ["step_base", "step_a", "step_b", "ea_base", "eb_base", "ea_heated", "eb_heated"],
+                    cells=())
     for side in ("a", "b"):
-        hb.check_heating(1000 * (step[f"e{side}_heated"] - step[f"e{side}_base"]), STEP_C)
+        check_heating(1000 * (step[f"e{side}_heated"] - step[f"e{side}_base"]), STEP_C)
     transistor = [1000 * (step["step_a"] - step["step_base"]), 1000 * (step["step_b"] - step["step_base"])]
     predicted = [float(model.step_mv(code, STEP_C)), float(model.step_mv(code, -STEP_C))]
 
@@ -376,6 +378,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (hb.BenchError, hm.ModelError) as error:
+    except (BenchError, hm.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

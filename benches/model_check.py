@@ -2,7 +2,11 @@
 """The model's calibration against the whole circuit's, with input offsets planted across the DAC range."""
 import sys
 
-import hvbench as hb
+from deck import BenchError, Corner
+from held import sensitivity
+from measure import signed_steps, steps_text
+from probes import InputOffset, netlist_text
+from searches import calibrate, power_up
 import model as bench
 
 hm = bench.hm
@@ -15,9 +19,9 @@ TABLE = "model_check.txt"
 
 def circuit(corner, netlist, celsius, index):
     """Code, residual and gain of the whole circuit calibrated with this offset planted."""
-    offset = hb.InputOffset(netlist, celsius)
-    run, codes = hb.calibrate(corner, RAMP, f"check_calibrate_{index}", hb.power_up(), offset=offset)
-    sens, _ = hb.sensitivity(corner, codes["se"], name=f"check_sens_{index}", offset=offset)
+    offset = InputOffset(netlist, celsius)
+    run, codes = calibrate(corner, RAMP, f"check_calibrate_{index}", power_up(), offset=offset)
+    sens, _ = sensitivity(corner, codes["se"], name=f"check_sens_{index}", offset=offset)
     return {"code": codes["se"], "residual_c": 1000 * run["se_residual_v"] / sens, "gain": sens}
 
 
@@ -46,8 +50,8 @@ def predicted(model, input_c, circuit_code):
 def compare(rows):
     """Summary of (circuit, model) pairs as circuit() and predicted() give them."""
     if not rows:
-        raise hb.BenchError("no planted offset was compared")
-    apart = [abs(hb.signed_steps(*mine["code"]) - hb.signed_steps(*theirs["code"])) for mine, theirs in rows]
+        raise BenchError("no planted offset was compared")
+    apart = [abs(signed_steps(*mine["code"]) - signed_steps(*theirs["code"])) for mine, theirs in rows]
     parting = [abs(theirs["parting_mv"]) for _, theirs in rows if theirs["parting_mv"] is not None]
     return {
         "codes_equal": sum(1 for steps in apart if steps == 0),
@@ -61,8 +65,8 @@ def compare(rows):
 
 def line(celsius, input_c, mine, theirs):
     text = (f"planted {celsius:+5.2f} C (model input {input_c:+6.3f} C): "
-            f"circuit {hb.steps_text(mine['code']):>5} steps, residual {mine['residual_c']:+.4f} C, "
-            f"gain {mine['gain']:.2f} mV/C; model {hb.steps_text(theirs['code']):>5} steps, "
+            f"circuit {steps_text(mine['code']):>5} steps, residual {mine['residual_c']:+.4f} C, "
+            f"gain {mine['gain']:.2f} mV/C; model {steps_text(theirs['code']):>5} steps, "
             f"residual {theirs['residual_c']:+.4f} C, gain {theirs['gain']:.2f} mV/C; "
             f"residual difference {theirs['residual_c'] - mine['residual_c']:+.4f} C")
     if theirs["parting_mv"] is None:
@@ -83,8 +87,8 @@ def summary_line(summary, count, scale):
 
 
 def main():
-    corner = hb.Corner()
-    netlist = hb.netlist_text(corner)
+    corner = Corner()
+    netlist = netlist_text(corner)
     model, extra = bench.fit(corner, netlist)
     scale = extra["plant_c_per_c"]
 
@@ -108,6 +112,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (hb.BenchError, hm.ModelError) as error:
+    except (BenchError, hm.ModelError) as error:
         print(f"model check failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bias  # noqa: E402
-import hvbench as hb  # noqa: E402
+from deck import BenchError  # noqa: E402
 
 INNER = "msky130_fd_pr__nfet_g5v0d10v5[id]"
 
@@ -49,14 +49,14 @@ def test_extracted_probes_sum_fingers_and_swapped_ones():
 
 
 def test_missing_device_fails():
-    with pytest.raises(hb.BenchError, match="gate startup"):
+    with pytest.raises(BenchError, match="gate startup"):
         bias.probe_expressions(EXTRACTED.replace("X4 inject startup", "X4 inject vbn"))
 
 
 def test_garbled_netlist_fails():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.probe_expressions(EXTRACTED.replace(".ends hv_bias", ""))
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.probe_expressions(EXTRACTED.replace("X3 vbd vbn vss vss", "X3 vbd vbn vss"))
 
 
@@ -83,7 +83,7 @@ def test_settle_time_reads_zero_current_and_late_moves_as_not_settled():
 
 
 def test_settle_time_refuses_ragged_columns():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.settle_time([0.0, 1e-6], {"ib": [5e-6]}, 1e-6)
 
 
@@ -94,7 +94,7 @@ def test_ramp_parses_spice_times(text, seconds):
 
 @pytest.mark.parametrize("text", ["", "1x", "-1u", "0", "u"])
 def test_garbled_ramp_fails(text):
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.ramp_seconds({"SIGNOFF_RAMP": text})
 
 
@@ -115,12 +115,12 @@ def test_read_columns(tmp_path):
 def test_read_columns_refuses_garbled_data(tmp_path, text):
     data = tmp_path / "currents.txt"
     data.write_text(text)
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.read_columns(data, ["ib", "idac", "icopy"])
 
 
 def test_read_columns_refuses_missing_file(tmp_path):
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.read_columns(tmp_path / "none.txt", ["ib"])
 
 
@@ -148,7 +148,7 @@ def test_window_average_known_answer():
 
 
 def test_window_average_refuses_an_empty_window():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bias.window_average([0.0, 1e-6], [1.0, 1.0], 2e-6, 3e-6)
 
 

@@ -13,7 +13,9 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import hunvelt_model as hm  # noqa: E402
-import hvbench as hb  # noqa: E402
+from deck import BenchError, Corner  # noqa: E402
+from measure import sar_code  # noqa: E402
+from probes import InputOffset, gate_devices  # noqa: E402
 
 CASES = HERE / "cases"
 
@@ -99,7 +101,7 @@ def test_comparator_offset_picks_the_sign_near_zero():
 def test_search_matches_the_sar_of_the_benches(offset):
     model = hm.SensorModel(synthetic(offset=offset))
     sign, magnitude, half = model.calibrate()
-    expected = hb.sar_code(lambda s, m: int(model.decide(np.array(s), np.array(m)) == 1))
+    expected = sar_code(lambda s, m: int(model.decide(np.array(s), np.array(m)) == 1))
     assert (int(sign), int(magnitude), int(half)) == expected + (1,)
 
 
@@ -204,9 +206,9 @@ def test_step_error_picks_the_worst_in_either_order():
 
 
 def test_step_error_refuses_a_missing_step():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bench.step_error_pct([100.0], [])
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bench.step_error_pct([100.0, 50.0], [100.0, float("nan")])
 
 
@@ -230,14 +232,14 @@ def test_trip_point_of_either_sign(trip):
 def test_trip_point_outside_the_bounds_fails():
     trials = bisection(9e-3)
     trials[1] = (8e-3, 0)
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bench.trip_point(trials, -8e-3, 8e-3)
 
 
 def test_trip_point_refuses_a_trial_out_of_sequence():
     trials = bisection(1e-3)
     trials[4] = (trials[4][0] + 1e-4, trials[4][1])
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bench.trip_point(trials, -8e-3, 8e-3)
 
 
@@ -358,12 +360,12 @@ def test_plant_scale_from_the_law():
 
 
 def test_plant_that_did_nothing_fails():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bench.plant_scale(16.5, 16.5, 82.6, 65.0)
 
 
 def plants_and_readback():
-    plants = {"plant_up": hb.InputOffset(NETLIST, 2.0), "plant_off": hb.InputOffset(NETLIST, 0.0)}
+    plants = {"plant_up": InputOffset(NETLIST, 2.0), "plant_off": InputOffset(NETLIST, 0.0)}
     figures = {f"delvto_base_{index}": 0.001 * index for index in range(4)}
     figures.update({f"{label}_{index}": 0.001 * index + offset.volts
                     for label, offset in plants.items() for index in range(4)})
@@ -385,15 +387,15 @@ def test_planted_offset_that_missed_fails(damage):
         figures["plant_up_1"] = 0.0
     else:
         del figures["delvto_base_2"]
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         bench.check_plants(figures, plants, "deck")
 
 
 def test_levels_deck_holds_each_magnitude_before_its_two_codes(tmp_path):
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_VDD": "3.3", "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
-    devices = hb.gate_devices(NETLIST, "xcore", "ina", "delvto")
-    deck = bench.levels_deck(hb.Corner(env), bench.hold_plants(NETLIST, 0.2, 0.3, 1.0))
+    devices = gate_devices(NETLIST, "xcore", "ina", "delvto")
+    deck = bench.levels_deck(Corner(env), bench.hold_plants(NETLIST, 0.2, 0.3, 1.0))
     lines = deck.splitlines()
     assert lines.count("op") == 4 * hm.MAGNITUDES
     assert sum(line.startswith("alter @m.xcore.") for line in lines) == 2 * hm.MAGNITUDES * len(devices)
@@ -442,7 +444,7 @@ def test_searches_that_part_at_the_sign():
 
 
 def test_comparison_of_nothing_or_a_garbled_code_fails():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         model_check.compare([])
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         model_check.compare([pair((0, 32, 1), 0.0, 82.0, (0, 31, 1), 0.0, 82.0, 0.0, 0.1)])

@@ -8,7 +8,7 @@ import pytest
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
-import hvbench as hb  # noqa: E402
+from deck import BenchError, Corner  # noqa: E402
 import noise  # noqa: E402
 
 SUMMARY = (HERE / "cases/noise_switch_summary.txt").read_text()
@@ -43,7 +43,7 @@ def test_no_negative_device_is_zero():
 
 
 def test_negative_total_fails():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         noise.negative_share({"r1": 1e-14, "x": -2e-14}, -1e-14)
 
 
@@ -56,18 +56,18 @@ def test_negative_total_fails():
 def test_damaged_summary_fails(old, new):
     damaged = SUMMARY.replace(old, new)
     assert damaged != SUMMARY
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         noise.device_noise(damaged)
 
 
 def test_summary_missing_a_device_fails():
     cut = "\n".join(line for line in SUMMARY.splitlines() if not line.startswith("onoise_total_r2"))
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         noise.device_noise(cut)
 
 
 def test_empty_summary_fails():
-    with pytest.raises(hb.BenchError):
+    with pytest.raises(BenchError):
         noise.device_noise("")
 
 
@@ -89,7 +89,7 @@ def test_ngspice_devices_add_up_to_its_total(tmp_path):
 def afe_corner(tmp_path):
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_DIR": str(tmp_path),
            "SIGNOFF_VDD": "3.3", "SIGNOFF_VDIG": "1.8", "SIGNOFF_TEMP": "27"}
-    return hb.Corner(env)
+    return Corner(env)
 
 
 def test_one_noise_deck_for_both_benches(tmp_path):

@@ -5,7 +5,9 @@ import pytest
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "benches"))
-import hvbench as hb  # noqa: E402
+from deck import BenchError  # noqa: E402
+from probes import (PFET, InputOffset, find_instances, gate_devices, heater, netlist_text,  # noqa: E402
+                    transducer_heater)
 
 SCHEMATIC = (HERE / "cases/hv_core_schematic.spice").read_text()
 EXTRACTED = (HERE / "cases/hv_core_extracted.spice").read_text()
@@ -15,76 +17,76 @@ INNER_PFET = "msky130_fd_pr__pfet_g5v0d10v5[delvto]"
 
 def test_schematic_transducers_match_heater():
     for prefix in ("xcore", "xafe.xcore", "xdut.xafe.xcore"):
-        assert hb.transducer_heater(SCHEMATIC, prefix, "ea") == hb.heater(f"{prefix}.xqa")
-        assert hb.transducer_heater(SCHEMATIC, prefix, "eb") == hb.heater(f"{prefix}.xqb")
+        assert transducer_heater(SCHEMATIC, prefix, "ea") == heater(f"{prefix}.xqa")
+        assert transducer_heater(SCHEMATIC, prefix, "eb") == heater(f"{prefix}.xqb")
 
 
 def test_heater_path_is_the_one_ngspice_prints():
-    assert hb.transducer_heater(SCHEMATIC, "xafe.xcore", "ea") == \
+    assert transducer_heater(SCHEMATIC, "xafe.xcore", "ea") == \
         "@q.xafe.xcore.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
 
 
 def test_extracted_transducers_found_by_emitter():
-    assert hb.transducer_heater(EXTRACTED, "xcore", "ea") == \
+    assert transducer_heater(EXTRACTED, "xcore", "ea") == \
         "@q.xcore.x17.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
-    assert hb.transducer_heater(EXTRACTED, "xcore", "eb") == \
+    assert transducer_heater(EXTRACTED, "xcore", "eb") == \
         "@q.xcore.x5.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
-    assert hb.transducer_heater(EXTRACTED, "xcore", "ec") == \
+    assert transducer_heater(EXTRACTED, "xcore", "ec") == \
         "@q.xcore.x15.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
-    assert hb.transducer_heater(EXTRACTED, "xcore", "ed") == \
+    assert transducer_heater(EXTRACTED, "xcore", "ed") == \
         "@q.xcore.x14.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
 
 
 def test_schematic_gate_devices_skip_the_decoy_feeds_and_switches():
-    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "ina", "delvto") == \
+    assert gate_devices(SCHEMATIC, "xafe.xcore", "ina", "delvto") == \
         [f"@m.xafe.xcore.xm1.{INNER_PFET}"]
-    assert hb.gate_devices(SCHEMATIC, "xafe.xcore", "inb", "delvto") == \
+    assert gate_devices(SCHEMATIC, "xafe.xcore", "inb", "delvto") == \
         [f"@m.xafe.xcore.xm2.{INNER_PFET}"]
     # the emitters now reach the pair only through the switches
-    with pytest.raises(hb.BenchError):
-        hb.gate_devices(SCHEMATIC, "xafe.xcore", "ea", "delvto")
+    with pytest.raises(BenchError):
+        gate_devices(SCHEMATIC, "xafe.xcore", "ea", "delvto")
 
 
 def test_extracted_fingers_found_by_gate_across_continuations():
-    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "ina", "delvto")
+    found = gate_devices(EXTRACTED, "xdut.xafe.xcore", "ina", "delvto")
     assert found == [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x0", "x2", "x6", "x10")]
-    found = hb.gate_devices(EXTRACTED, "xdut.xafe.xcore", "inb", "delvto")
+    found = gate_devices(EXTRACTED, "xdut.xafe.xcore", "inb", "delvto")
     assert found == [f"@m.xdut.xafe.xcore.{name}.{INNER_PFET}" for name in ("x1", "x3", "x9", "x11")]
 
 
 def test_find_instances_by_terminal_position():
-    assert hb.find_instances(EXTRACTED, hb.PFET, 0, "ea") == ["x7"]
-    assert hb.find_instances(EXTRACTED, hb.PFET, 2, "ea") == []
+    assert find_instances(EXTRACTED, PFET, 0, "ea") == ["x7"]
+    assert find_instances(EXTRACTED, PFET, 2, "ea") == []
     # the extraction may put a switch's emitter side on either diffusion
-    assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 2, "ea") == ["x12"]
-    assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 0, "ec") == ["x13"]
-    assert hb.find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 1, "da") == ["x8"]
+    assert find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 2, "ea") == ["x12"]
+    assert find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 0, "ec") == ["x13"]
+    assert find_instances(EXTRACTED, "sky130_fd_pr__nfet_g5v0d10v5", 1, "da") == ["x8"]
 
 
 def test_no_device_on_the_net_fails():
-    with pytest.raises(hb.BenchError):
-        hb.transducer_heater(SCHEMATIC, "xcore", "da")
-    with pytest.raises(hb.BenchError):
-        hb.gate_devices(EXTRACTED, "xcore", "vbd", "delvto")
+    with pytest.raises(BenchError):
+        transducer_heater(SCHEMATIC, "xcore", "da")
+    with pytest.raises(BenchError):
+        gate_devices(EXTRACTED, "xcore", "vbd", "delvto")
 
 
 def test_two_transducers_on_one_emitter_fail():
     doubled = SCHEMATIC.replace("xqb vss vss eb", "xqb vss vss ea")
-    with pytest.raises(hb.BenchError):
-        hb.transducer_heater(doubled, "xcore", "ea")
+    with pytest.raises(BenchError):
+        transducer_heater(doubled, "xcore", "ea")
 
 
 def test_missing_subckt_fails():
     without = SCHEMATIC.replace(".subckt hv_core", ".subckt hv_other").replace(".ends hv_core", ".ends")
-    with pytest.raises(hb.BenchError):
-        hb.transducer_heater(without, "xcore", "ea")
-    with pytest.raises(hb.BenchError):
-        hb.transducer_heater("", "xcore", "ea")
+    with pytest.raises(BenchError):
+        transducer_heater(without, "xcore", "ea")
+    with pytest.raises(BenchError):
+        transducer_heater("", "xcore", "ea")
 
 
 def test_garbled_line_fails():
-    with pytest.raises(hb.BenchError):
-        hb.transducer_heater(GARBLED, "xcore", "ea")
+    with pytest.raises(BenchError):
+        transducer_heater(GARBLED, "xcore", "ea")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -98,19 +100,19 @@ def test_garbled_line_fails():
 def test_damaged_schematic_fails(old, new):
     damaged = SCHEMATIC.replace(old, new)
     assert damaged != SCHEMATIC
-    with pytest.raises(hb.BenchError):
-        hb.transducer_heater(damaged, "xcore", "ea")
+    with pytest.raises(BenchError):
+        transducer_heater(damaged, "xcore", "ea")
 
 
 def test_netlist_text_of_a_missing_file_fails(tmp_path):
     class Run:
         netlist = str(tmp_path / "none.spice")
-    with pytest.raises(hb.BenchError):
-        hb.netlist_text(Run())
+    with pytest.raises(BenchError):
+        netlist_text(Run())
 
 
 def test_planted_offset_shifts_every_finger_by_the_kit_slope():
-    offset = hb.InputOffset(EXTRACTED, 7.0)
+    offset = InputOffset(EXTRACTED, 7.0)
     assert offset.volts == pytest.approx(0.01246)
     lines = offset.lines("xdut.xafe.xcore")
     alters = [line for line in lines if line.startswith("alter")]
@@ -122,12 +124,12 @@ def test_planted_offset_shifts_every_finger_by_the_kit_slope():
 
 
 def test_planted_offset_sign_follows_the_heated_side():
-    assert hb.InputOffset(SCHEMATIC, -7.0).volts == pytest.approx(-0.01246)
-    assert any(line.endswith("+ -1.246000e-02") for line in hb.InputOffset(SCHEMATIC, -7.0).lines("xcore"))
+    assert InputOffset(SCHEMATIC, -7.0).volts == pytest.approx(-0.01246)
+    assert any(line.endswith("+ -1.246000e-02") for line in InputOffset(SCHEMATIC, -7.0).lines("xcore"))
 
 
 def test_planted_offset_check_reads_back_each_device():
-    offset = hb.InputOffset(EXTRACTED, 7.0)
+    offset = InputOffset(EXTRACTED, 7.0)
     good = {"delvto_base_0": 0.003, "delvto_set_0": 0.01546,
             "delvto_base_1": -0.002, "delvto_set_1": 0.01046}
     good.update({"delvto_base_2": 0.0, "delvto_set_2": 0.01246, "delvto_base_3": 0.001, "delvto_set_3": 0.01346})
@@ -137,10 +139,10 @@ def test_planted_offset_check_reads_back_each_device():
     for missed in ({**good, "delvto_set_1": -0.002}, {**good, "delvto_set_0": 0.003 - 0.01246},
                    {**good, "delvto_set_0": 0.003 + 2 * 0.01246}, {},
                    {name: value for name, value in good.items() if name != "delvto_set_3"}):
-        with pytest.raises(hb.BenchError):
+        with pytest.raises(BenchError):
             offset.check(missed, "deck")
 
 
 def test_planted_offset_refuses_nan():
-    with pytest.raises(hb.BenchError):
-        hb.InputOffset(SCHEMATIC, float("nan"))
+    with pytest.raises(BenchError):
+        InputOffset(SCHEMATIC, float("nan"))

@@ -49,5 +49,5 @@ def test_every_whole_circuit_bench_lists_the_library_cells():
 def test_deck_builder_includes_the_library_cells():
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
-    import hvbench
-    assert list(hvbench.ANALOG_CELLS) == read("signoff/hunvelt.toml")["library"]["cells"]
+    from probes import ANALOG_CELLS
+    assert list(ANALOG_CELLS) == read("signoff/hunvelt.toml")["library"]["cells"]

@@ -5,59 +5,66 @@ import pathlib
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import hvbench as hb  # noqa: E402
+from circuits import REQUEST_WIDTH, code_sources, cycles_to_done, pin_source, pulses, read_code  # noqa: E402
+from deck import CELLS, BenchError, Corner, analysis_temperatures, parse_figures  # noqa: E402
+from held import SAR_OUTPUTS, held_cells, held_levels  # noqa: E402
+from measure import (asymmetry_pct, logic_level, read_wrdata, residual_parts, sar_code, settle_time,  # noqa: E402
+                     signed_steps, steps_text, trial_codes, worst_drift)
+from probes import (ANALOG_CELLS, check_heating, extracted_cells, extraction_text, heater, logical_lines,  # noqa: E402
+                    netlist_text, schematic_cells)
+from searches import CORNER_PLAN, SAMPLE_PLAN, mode_suffix, power_up, searched_codes  # noqa: E402
 
 
 def test_parse_figures_reads_names_and_numbers():
     text = "Circuit: x\nsens_mv_per_c = 84.2\nv(vout) = 1.65\nnote = 3e-3\n"
-    assert hb.parse_figures(text) == {"sens_mv_per_c": 84.2, "note": 3e-3}
+    assert parse_figures(text) == {"sens_mv_per_c": 84.2, "note": 3e-3}
 
 
 def test_parse_figures_refuses_garbled_number():
-    with pytest.raises(hb.BenchError):
-        hb.parse_figures("sens_mv_per_c = 84.2.1\n")
+    with pytest.raises(BenchError):
+        parse_figures("sens_mv_per_c = 84.2.1\n")
 
 
 def test_heating_at_kit_slope_passes():
-    assert hb.check_heating(-3.56, 2.0) == pytest.approx(-1.78)
+    assert check_heating(-3.56, 2.0) == pytest.approx(-1.78)
 
 
 @pytest.mark.parametrize("moved", [0.0, -1.78, 3.56, -7.12, float("nan")])
 def test_heating_that_missed_fails(moved):
     # no move, half the move, wrong sign, twice the move, unparsed
-    with pytest.raises(hb.BenchError):
-        hb.check_heating(moved, 2.0)
+    with pytest.raises(BenchError):
+        check_heating(moved, 2.0)
 
 
 def test_asymmetry_in_both_orders():
-    assert hb.asymmetry_pct(90.0, 100.0) == pytest.approx(100 * 10 / 95)
-    assert hb.asymmetry_pct(100.0, 90.0) == pytest.approx(100 * 10 / 95)
+    assert asymmetry_pct(90.0, 100.0) == pytest.approx(100 * 10 / 95)
+    assert asymmetry_pct(100.0, 90.0) == pytest.approx(100 * 10 / 95)
 
 
 def test_asymmetry_refuses_opposite_signs():
-    with pytest.raises(hb.BenchError):
-        hb.asymmetry_pct(-80.0, -82.0)
+    with pytest.raises(BenchError):
+        asymmetry_pct(-80.0, -82.0)
 
 
 def test_worst_drift_picks_largest_in_either_order():
     cold_worst = {27.0: 0.10, -40.0: 0.10 + 0.67 * 2, 125.0: 0.10 - 0.98}
     hot_worst = {27.0: 0.10, -40.0: 0.10 - 0.67, 125.0: 0.10 + 0.98 * 3}
-    assert hb.worst_drift(cold_worst) == pytest.approx(0.02)
-    assert hb.worst_drift(hot_worst) == pytest.approx(0.03)
+    assert worst_drift(cold_worst) == pytest.approx(0.02)
+    assert worst_drift(hot_worst) == pytest.approx(0.03)
 
 
 def test_worst_drift_needs_reference_and_another_point():
-    with pytest.raises(hb.BenchError):
-        hb.worst_drift({-40.0: 0.1, 125.0: 0.2})
-    with pytest.raises(hb.BenchError):
-        hb.worst_drift({27.0: 0.1})
+    with pytest.raises(BenchError):
+        worst_drift({-40.0: 0.1, 125.0: 0.2})
+    with pytest.raises(BenchError):
+        worst_drift({27.0: 0.1})
 
 
 def test_logic_level():
-    assert hb.logic_level(0.05, 1.8) == 0
-    assert hb.logic_level(1.75, 1.8) == 1
-    with pytest.raises(hb.BenchError):
-        hb.logic_level(0.9, 1.8)
+    assert logic_level(0.05, 1.8) == 0
+    assert logic_level(1.75, 1.8) == 1
+    with pytest.raises(BenchError):
+        logic_level(0.9, 1.8)
 
 
 def ideal_comparator(offset_steps):
@@ -71,7 +78,7 @@ def ideal_comparator(offset_steps):
 @pytest.mark.parametrize("offset, code", [(3.6, (1, 3)), (-0.2, (0, 0)), (-17.3, (0, 17)),
                                           (31.9, (1, 31)), (-5.5, (0, 5))])
 def test_sar_code_brackets_offset(offset, code):
-    sign, magnitude = hb.sar_code(ideal_comparator(offset))
+    sign, magnitude = sar_code(ideal_comparator(offset))
     assert (sign, magnitude) == code
     half = -0.5 if sign else 0.5
     correction = (-magnitude if sign else magnitude) + half
@@ -79,19 +86,19 @@ def test_sar_code_brackets_offset(offset, code):
 
 
 def test_code_sources_sets_each_magnitude_bit():
-    levels = hb.code_sources(1, 0b10110, 1, 1.8)
+    levels = code_sources(1, 0b10110, 1, 1.8)
     assert levels == {"sign": 1.8, "half": 1.8, "mag4": 1.8, "mag3": 0.0,
                       "mag2": 1.8, "mag1": 1.8, "mag0": 0.0}
 
 
 def test_heater_names_inner_bjt():
-    assert hb.heater("xafe.xcore.xqa") == \
+    assert heater("xafe.xcore.xqa") == \
         "@q.xafe.xcore.xqa.qsky130_fd_pr__pnp_05v5_w3p40l3p40[dtemp]"
 
 
 def test_corner_needs_signoff_environment():
-    with pytest.raises(hb.BenchError):
-        hb.Corner({"SIGNOFF_HEADER": "h"})
+    with pytest.raises(BenchError):
+        Corner({"SIGNOFF_HEADER": "h"})
 
 
 def pin_volts(code5, magnitude, half, done, supply=1.8):
@@ -101,81 +108,81 @@ def pin_volts(code5, magnitude, half, done, supply=1.8):
 
 
 def test_read_code_from_pins():
-    assert hb.read_code(pin_volts(1, 0b01101, 1, 1), 1.8, "_pin") == (1, 13, 1, 1)
-    assert hb.read_code(pin_volts(0, 0b10000, 0, 0), 1.8, "_pin") == (0, 16, 0, 0)
+    assert read_code(pin_volts(1, 0b01101, 1, 1), 1.8, "_pin") == (1, 13, 1, 1)
+    assert read_code(pin_volts(0, 0b10000, 0, 0), 1.8, "_pin") == (0, 16, 0, 0)
 
 
 def test_read_code_refuses_a_pin_between_levels():
     volts = pin_volts(0, 3, 1, 1)
     volts["code1_pin"] = 0.85
-    with pytest.raises(hb.BenchError):
-        hb.read_code(volts, 1.8, "_pin")
+    with pytest.raises(BenchError):
+        read_code(volts, 1.8, "_pin")
 
 
 def test_read_code_refuses_a_missing_pin():
     volts = pin_volts(0, 3, 1, 1)
     del volts["done_pin"]
     with pytest.raises(KeyError):
-        hb.read_code(volts, 1.8, "_pin")
+        read_code(volts, 1.8, "_pin")
 
 
 def test_cycles_to_done():
     # done a few ns after the 11th edge, which comes 10.5 us after the supplies were final
-    assert hb.cycles_to_done(11.504e-6, 1e-6) == 11
-    assert hb.cycles_to_done(20.504e-6, 10e-6) == 11
-    assert hb.cycles_to_done(17.6e-6, 1e-6) == 17
+    assert cycles_to_done(11.504e-6, 1e-6) == 11
+    assert cycles_to_done(20.504e-6, 10e-6) == 11
+    assert cycles_to_done(17.6e-6, 1e-6) == 17
 
 
 @pytest.mark.parametrize("t_done", [0.5e-6, float("nan"), float("inf")])
 def test_cycles_to_done_refuses_done_before_supply_or_never(t_done):
-    with pytest.raises(hb.BenchError):
-        hb.cycles_to_done(t_done, 1e-6)
+    with pytest.raises(BenchError):
+        cycles_to_done(t_done, 1e-6)
 
 
 def test_analysis_temperatures():
     log = ("Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
            "junk\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n")
-    assert hb.analysis_temperatures(log) == [-40.0, 125.0]
-    assert hb.analysis_temperatures("no analysis here") == []
+    assert analysis_temperatures(log) == [-40.0, 125.0]
+    assert analysis_temperatures("no analysis here") == []
 
 
 @pytest.mark.parametrize("code, steps", [((0, 0, 1), 0.5), ((1, 0, 1), -0.5), ((0, 0, 0), 0.0),
                                          ((1, 0, 0), -0.0), ((0, 26, 1), 26.5), ((1, 26, 0), -26.0),
                                          ((1, 31, 1), -31.5), ((0, 1, 0), 1.0)])
 def test_signed_steps(code, steps):
-    assert hb.signed_steps(*code) == steps
+    assert signed_steps(*code) == steps
 
 
 def test_steps_text_keeps_the_sign_at_zero():
-    assert hb.steps_text((1, 0, 1)) == "-0.5"
-    assert hb.steps_text((0, 0, 1)) == "+0.5"
-    assert hb.steps_text((1, 0, 0)) == "-0.0"
-    assert hb.steps_text((0, 0, 0)) == "+0.0"
-    assert hb.steps_text((0, 26, 1)) == "+26.5"
-    assert hb.parse_figures(f"cal_steps = {hb.steps_text((1, 26, 1))}") == {"cal_steps": -26.5}
+    assert steps_text((1, 0, 1)) == "-0.5"
+    assert steps_text((0, 0, 1)) == "+0.5"
+    assert steps_text((1, 0, 0)) == "-0.0"
+    assert steps_text((0, 0, 0)) == "+0.0"
+    assert steps_text((0, 26, 1)) == "+26.5"
+    assert parse_figures(f"cal_steps = {steps_text((1, 26, 1))}") == {"cal_steps": -26.5}
 
 
 @pytest.mark.parametrize("code", [(2, 0, 1), (0, 32, 0), (0, -1, 1), (1, 3, 2)])
 def test_signed_steps_refuses_a_code_out_of_range(code):
-    with pytest.raises(hb.BenchError):
-        hb.signed_steps(*code)
+    with pytest.raises(BenchError):
+        signed_steps(*code)
 
 
 @pytest.mark.parametrize("magnitude, trials", [
     (0, [16, 8, 4, 2, 1]), (5, [16, 8, 4, 6, 5]), (6, [16, 8, 4, 6, 7]), (31, [16, 24, 28, 30, 31])])
 def test_trial_codes_follow_the_search(magnitude, trials):
-    assert hb.trial_codes(magnitude) == trials
+    assert trial_codes(magnitude) == trials
 
 
 @pytest.mark.parametrize("magnitude", range(31))
 def test_both_ends_of_the_interval_were_tried(magnitude):
-    tried = set(hb.trial_codes(magnitude)) | {0}
+    tried = set(trial_codes(magnitude)) | {0}
     assert magnitude in tried and magnitude + 1 in tried
 
 
 def test_residual_parts_inside_the_interval():
     # zero a quarter of the way up a 24 mV interval, half unit 1 mV past the centre
-    parts = hb.residual_parts(7.0, -6.0, 18.0, -6.5, 18.2, 80.0)
+    parts = residual_parts(7.0, -6.0, 18.0, -6.5, 18.2, 80.0)
     assert parts["half_step_c"] == pytest.approx(12.0 / 80)
     assert parts["rounding_c"] == pytest.approx(6.0 / 80)
     assert parts["decision_c"] == 0
@@ -186,7 +193,7 @@ def test_residual_parts_inside_the_interval():
 @pytest.mark.parametrize("low, high", [(4.0, 28.0), (28.0, 4.0)])
 def test_residual_parts_outside_the_interval_in_either_order(low, high):
     # the search stopped one interval late: zero lies 4 mV below its lower end
-    parts = hb.residual_parts(16.0, low, high, low, high, 80.0)
+    parts = residual_parts(16.0, low, high, low, high, 80.0)
     assert parts["rounding_c"] == pytest.approx(12.0 / 80)
     assert parts["decision_c"] == pytest.approx(4.0 / 80)
     assert parts["dac_c"] == 0
@@ -198,8 +205,8 @@ def test_residual_parts_outside_the_interval_in_either_order(low, high):
     (1.0, 2.0, 2.0, 2.0, 2.0, 80.0), (1.0, -6.0, 18.0, -6.0, 18.0, 0.0),
     (float("nan"), -6.0, 18.0, -6.0, 18.0, 80.0)])
 def test_residual_parts_refuse_garbled_input(values):
-    with pytest.raises(hb.BenchError):
-        hb.residual_parts(*values)
+    with pytest.raises(BenchError):
+        residual_parts(*values)
 
 
 def test_schematic_cells_fill_in_what_the_netlist_lacks(tmp_path):
@@ -210,9 +217,9 @@ def test_schematic_cells_fill_in_what_the_netlist_lacks(tmp_path):
     class Run:
         pass
     Run.netlist = str(netlist)
-    names = [pathlib.Path(path).stem for path in hb.schematic_cells(Run())]
+    names = [pathlib.Path(path).stem for path in schematic_cells(Run())]
     assert names == ["hv_bias", "hv_core", "hv_cmpsel", "hv_lsdn", "hv_outsw"]
-    assert ".subckt hv_core" in hb.netlist_text(Run())
+    assert ".subckt hv_core" in netlist_text(Run())
 
 
 def test_schematic_cells_of_a_block_with_no_schematic_fail(tmp_path):
@@ -222,16 +229,16 @@ def test_schematic_cells_of_a_block_with_no_schematic_fail(tmp_path):
     class Run:
         pass
     Run.netlist = str(netlist)
-    with pytest.raises(hb.BenchError):
-        hb.schematic_cells(Run(), needed=("hv_missing",))
+    with pytest.raises(BenchError):
+        schematic_cells(Run(), needed=("hv_missing",))
 
 
 def test_extracted_cells_read_from_the_netlist_comments():
     text = ("* The cells of bench model\n* hv_bias, extracted by Magic\n.subckt hv_bias vdda vss\n.ends\n"
             "* hv_comp, extracted by Magic\n.subckt hv_comp a b\n.ends\n.subckt hv_lsup a b\n.ends\n")
-    assert hb.extracted_cells(text) == ["hv_bias", "hv_comp"]
-    assert hb.extraction_text(text) == "hv_bias, hv_comp extracted, the other blocks as schematics"
-    assert hb.extraction_text(".subckt hv_core a b\n.ends\n") == "every block as schematic"
+    assert extracted_cells(text) == ["hv_bias", "hv_comp"]
+    assert extraction_text(text) == "hv_bias, hv_comp extracted, the other blocks as schematics"
+    assert extraction_text(".subckt hv_core a b\n.ends\n") == "every block as schematic"
 
 
 def signoff_environment(**extra):
@@ -242,14 +249,14 @@ def signoff_environment(**extra):
 
 
 def test_corner_knows_a_mismatch_sample_by_its_seed():
-    assert hb.Corner(signoff_environment()).sample is None
-    assert hb.Corner(signoff_environment(SIGNOFF_SEED="")).sample is None
-    assert hb.Corner(signoff_environment(SIGNOFF_SEED="7")).sample == "7"
+    assert Corner(signoff_environment()).sample is None
+    assert Corner(signoff_environment(SIGNOFF_SEED="")).sample is None
+    assert Corner(signoff_environment(SIGNOFF_SEED="7")).sample == "7"
 
 
 def test_request_pulses_are_two_periods_wide():
-    assert hb.pulses((), hb.REQUEST_WIDTH, 1.8) == "0"
-    source = hb.pulses((13.75e-6,), hb.REQUEST_WIDTH, 1.8)
+    assert pulses((), REQUEST_WIDTH, 1.8) == "0"
+    source = pulses((13.75e-6,), REQUEST_WIDTH, 1.8)
     assert source == "pwl(0 0 1.375e-05 0 1.3751e-05 1.8 1.575e-05 1.8 1.5751e-05 0)"
 
 
@@ -267,18 +274,18 @@ def plan_run(plan, ramp=1e-6, **changes):
 
 
 def test_every_search_read_from_its_own_pins():
-    corner = hb.Corner(signoff_environment())
-    for plan in (hb.power_up(), hb.SAMPLE_PLAN, hb.CORNER_PLAN):
-        assert hb.searched_codes(corner, plan_run(plan), 1e-6, plan, "calib") == \
+    corner = Corner(signoff_environment())
+    for plan in (power_up(), SAMPLE_PLAN, CORNER_PLAN):
+        assert searched_codes(corner, plan_run(plan), 1e-6, plan, "calib") == \
             {label: (1, 5, 1) for label in plan.searches}
 
 
 def test_plans_search_each_mode_and_pair_once():
-    assert {(s.fd, s.pair) for s in hb.CORNER_PLAN.searches.values()} == {(0, 0), (1, 0), (0, 1), (1, 1)}
-    assert set(hb.SAMPLE_PLAN.searches) == {"se", "fd", "pair1"}
-    assert [hb.mode_suffix(label) for label in hb.CORNER_PLAN.searches] == ["_fd", "", "_pair1", "_fd_pair1"]
+    assert {(s.fd, s.pair) for s in CORNER_PLAN.searches.values()} == {(0, 0), (1, 0), (0, 1), (1, 1)}
+    assert set(SAMPLE_PLAN.searches) == {"se", "fd", "pair1"}
+    assert [mode_suffix(label) for label in CORNER_PLAN.searches] == ["_fd", "", "_pair1", "_fd_pair1"]
     # each read comes well after its search is done and before done moves again
-    for plan in (hb.SAMPLE_PLAN, hb.CORNER_PLAN):
+    for plan in (SAMPLE_PLAN, CORNER_PLAN):
         for search in plan.searches.values():
             assert search.strobe < search.done < search.done + 2.5 < search.read < plan.end
             assert not any(search.done < time < search.read for time, _ in plan.done)
@@ -296,75 +303,75 @@ def test_plans_search_each_mode_and_pair_once():
     {"half_fd": 0.0},
 ])
 def test_search_out_of_step_fails(changes):
-    corner = hb.Corner(signoff_environment())
-    with pytest.raises(hb.BenchError):
-        hb.searched_codes(corner, plan_run(hb.SAMPLE_PLAN, **changes), 1e-6, hb.SAMPLE_PLAN, "calib")
+    corner = Corner(signoff_environment())
+    with pytest.raises(BenchError):
+        searched_codes(corner, plan_run(SAMPLE_PLAN, **changes), 1e-6, SAMPLE_PLAN, "calib")
 
 
 def test_pair_applied_on_the_third_rising_edge_after_the_pin():
     # rising edges fall on every half microsecond after the release on a whole microsecond
-    for plan in (hb.SAMPLE_PLAN, hb.CORNER_PLAN):
+    for plan in (SAMPLE_PLAN, CORNER_PLAN):
         edge = plan.pair[1][0]
         assert plan.pair_applied == math.ceil(edge - 0.5) + 0.5 + 2
         assert plan.searches["se"].read < plan.pair_applied < plan.searches["pair1"].read
 
 
 def test_pin_source_ramps_then_steps():
-    assert hb.pin_source([(0, 1)], 1e-6, 1.8) == "pwl(0 0 1e-06 1.8)"
-    assert hb.pin_source([(0, 0), (5e-6, 1), (9e-6, 0)], 1e-6, 1.8) == \
+    assert pin_source([(0, 1)], 1e-6, 1.8) == "pwl(0 0 1e-06 1.8)"
+    assert pin_source([(0, 0), (5e-6, 1), (9e-6, 0)], 1e-6, 1.8) == \
         "pwl(0 0 1e-06 0 5e-06 0 5.001e-06 1.8 9e-06 1.8 9.001e-06 0)"
     for edges in ([(1e-6, 1)], [(0, 0), (5e-6, 1), (4e-6, 0)]):
-        with pytest.raises(hb.BenchError):
-            hb.pin_source(edges, 1e-6, 1.8)
+        with pytest.raises(BenchError):
+            pin_source(edges, 1e-6, 1.8)
 
 
 def test_settle_time_is_the_last_exit_from_the_band():
     samples = [(t * 1e-9, 0.0) for t in range(0, 100)] + [(100e-9, 0.02), (150e-9, 0.005), (200e-9, 0.0015)]
     samples += [(t * 1e-9, 0.0002) for t in range(250, 1001, 50)]
-    assert hb.settle_time(samples, 50e-9, 1000e-9, 1e-3) == pytest.approx(150e-9)
-    assert hb.settle_time(samples, 250e-9, 1000e-9, 1e-3) == 0.0
+    assert settle_time(samples, 50e-9, 1000e-9, 1e-3) == pytest.approx(150e-9)
+    assert settle_time(samples, 250e-9, 1000e-9, 1e-3) == 0.0
     # a band ten times wider is left only at the 20 mV point
-    assert hb.settle_time(samples, 50e-9, 1000e-9, 1e-2) == pytest.approx(50e-9)
+    assert settle_time(samples, 50e-9, 1000e-9, 1e-2) == pytest.approx(50e-9)
     for start, end in ((0, 2e-6), (2e-6, 3e-6)):
-        with pytest.raises(hb.BenchError):
-            hb.settle_time(samples, start, end, 1e-3)
+        with pytest.raises(BenchError):
+            settle_time(samples, start, end, 1e-3)
 
 
 def test_wrdata_read_back_and_garbled(tmp_path):
     good = tmp_path / "vout.txt"
     good.write_text(" 0.000000e+00  1.65e+00\n 1.0e-08  1.66e+00\n")
-    assert hb.read_wrdata(good) == [(0.0, 1.65), (1e-8, 1.66)]
+    assert read_wrdata(good) == [(0.0, 1.65), (1e-8, 1.66)]
     for text in (" 0 1.65\n 1e-8\n", " 1e-8 1.6\n 0 1.65\n", " 0 x\n"):
         bad = tmp_path / "bad.txt"
         bad.write_text(text)
-        with pytest.raises(hb.BenchError):
-            hb.read_wrdata(bad)
-    with pytest.raises(hb.BenchError):
-        hb.read_wrdata(tmp_path / "missing.txt")
+        with pytest.raises(BenchError):
+            read_wrdata(bad)
+    with pytest.raises(BenchError):
+        read_wrdata(tmp_path / "missing.txt")
 
 
 def test_held_copy_keeps_every_element_but_the_sar(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in hb.ANALOG_CELLS))
-    corner = hb.Corner(signoff_environment(SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path)))
-    cells = hb.held_cells(corner)
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in ANALOG_CELLS))
+    corner = Corner(signoff_environment(SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path)))
+    cells = held_cells(corner)
     held = pathlib.Path(cells[-1]).read_text()
-    original = (hb.CELLS / "hunvelt.spice").read_text()
+    original = (CELLS / "hunvelt.spice").read_text()
 
     def elements(text, prefix):
-        return [name for _, line in hb.logical_lines(text) for name in [line.split()[0].lower()]
+        return [name for _, line in logical_lines(text) for name in [line.split()[0].lower()]
                 if name.startswith(prefix)]
 
     assert elements(held, "x") == elements(original, "x")
     assert elements(held, "a") == []
     assert "d_cosim" not in held and "adc_bridge" not in held
-    assert sorted(elements(held, "vheld_")) == sorted(f"vheld_{net}" for net in hb.SAR_OUTPUTS)
+    assert sorted(elements(held, "vheld_")) == sorted(f"vheld_{net}" for net in SAR_OUTPUTS)
 
 
 def test_held_levels_are_the_searched_code_with_done():
-    levels = hb.held_levels((1, 0b10110, 1), True, 1.8)
+    levels = held_levels((1, 0b10110, 1), True, 1.8)
     assert [levels[f"sar_code{bit}"] for bit in (5, 4, 3, 2, 1, 0)] == [1.8, 1.8, 0, 1.8, 1.8, 0]
     assert (levels["sar_half"], levels["sar_done"], levels["sar_strobe"], levels["sar_fd_sel"]) == (1.8, 1.8, 0, 1.8)
-    assert hb.held_levels((0, 0, 1), False, 1.8)["sar_fd_sel"] == 0
-    assert hb.held_levels((0, 0, 1), False, 1.8)["sar_pair_sel"] == 0
-    assert hb.held_levels((0, 0, 1), True, 1.8, pair=1)["sar_pair_sel"] == 1.8
+    assert held_levels((0, 0, 1), False, 1.8)["sar_fd_sel"] == 0
+    assert held_levels((0, 0, 1), False, 1.8)["sar_pair_sel"] == 0
+    assert held_levels((0, 0, 1), True, 1.8, pair=1)["sar_pair_sel"] == 1.8

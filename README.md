@@ -221,7 +221,7 @@ The project also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Magi
 | rtl/ | hv_sar.sv |
 | flow/ | the OpenROAD flow's configuration, constraints and script for hv_sar |
 | model/ | the Python model of errors and noise, and its records |
-| benches/ | ngspice decks and the Python command benches, with their shared `hvbench.py`; crossings.toml adds the corners of the crossings run |
+| benches/ | ngspice decks and the Python command benches, with the modules that they share (`deck.py` for the runs, `probes.py` for netlist reading and device probes, `measure.py`, `circuits.py` for the pin drivers of hv_afe and hunvelt, `searches.py` for the calibration plans and `held.py` for the held codes); crossings.toml adds the corners of the crossings run |
 | signoff/ | copies of the locked limits (.limits.toml of hunvelt, hv_core, hv_comp and hv_bias, and of hv_afe, hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw, which are not drawn yet), hunvelt.toml, hv_core.toml, hv_comp.toml, hv_bias.toml, pending |
 | tests/ | unit tests, the SAR testbenches (`tests/rtl`), fault patches (`tests/faults`) and project-written inputs (`tests/cases`) |
 | doc/ | datasheet.rst and its plots (made by plots.py), floorplan.rst, design_review.rst, design_notes.rst |
