@@ -17,9 +17,6 @@ def code_sources(sign, magnitude, half, level):
     return {pin: level * value for pin, value in pins.items()}
 
 
-AFE_PINS = ("sign", "mag4", "mag3", "mag2", "mag1", "mag0", "half")
-
-
 def afe_circuit(corner, sign, magnitude, half, done, strobe_at=None, load="10p", fd=0, pair=0):
     """hv_afe with its code, mode and pair from pins through 1 kohm, the outputs loaded as the user may load them."""
     levels = code_sources(sign, magnitude, half, corner.vdig)
