@@ -1,4 +1,4 @@
-"""The whole circuit at held codes: sensitivities, planted offsets and the carry residuals."""
+"""The circuit at held codes, with its sensitivities, planted offsets and carry residuals."""
 import re
 
 from circuits import (AFE_OF_HUNVELT, CODE_PINS, CORE_OF_HUNVELT, OUTPUT_LOAD, STD_CELLS, afe_circuit,
