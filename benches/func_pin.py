@@ -4,7 +4,12 @@ import pathlib
 import re
 import sys
 
-import hvbench as hb
+from circuits import AFE_OF_HUNVELT, CODE_PINS, pin_prints, read_code
+from deck import BenchError, Corner, run_deck
+from held import CORE, HEATED, held_cells, held_circuit, held_levels
+from measure import sar_code, steps_text
+from probes import check_heating, core_node, netlist_text, transducer_heater
+from searches import core_expression
 
 STEP_C = 2.0
 ENABLE = 0.5e-6
@@ -21,13 +26,13 @@ ENABLES = ("sar_done", "sar_connect")
 def converged(corner, name):
     log = (corner.dir / f"{name}.log").read_text()
     if re.search(r"transient op|no convergence|gmin stepping failed|source stepping failed", log, re.I):
-        raise hb.BenchError(f"{name}: an operating point did not converge on its own (see {name}.log)")
+        raise BenchError(f"{name}: an operating point did not converge on its own (see {name}.log)")
 
 
 def search_lines(corner):
     """.control lines that run the single-ended search on held codes, as the SAR would, and leave
     the code with its half step applied. Each trial prints its magnitude and the comparator's input."""
-    core = hb.core_expression(False, hb.AFE_OF_HUNVELT)
+    core = core_expression(False, AFE_OF_HUNVELT)
     high = corner.vdig
     lines = ["let sign = 0", "let magnitude = 0", "op", f"let input_0 = {core}",
              "if input_0 > 0", "let sign = 1", "end", f"let sign_level = sign * {high}",
@@ -53,26 +58,26 @@ def searched_code(figures, name):
     def decide(sign, magnitude):
         index = next(trials)
         if figures[f"trial_{index}"] != magnitude:
-            raise hb.BenchError(f"{name}: trial {index} was magnitude {figures[f'trial_{index}']:g}, not {magnitude}")
+            raise BenchError(f"{name}: trial {index} was magnitude {figures[f'trial_{index}']:g}, not {magnitude}")
         return int(figures[f"input_{index}"] > 0)
 
-    sign, magnitude = hb.sar_code(decide)
+    sign, magnitude = sar_code(decide)
     if (figures["searched_sign"], figures["searched_magnitude"]) != (sign, magnitude):
-        raise hb.BenchError(f"{name}: the deck's search ended at {figures['searched_sign']:g}, "
+        raise BenchError(f"{name}: the deck's search ended at {figures['searched_sign']:g}, "
                             f"{figures['searched_magnitude']:g}, not {sign}, {magnitude}")
     return sign, magnitude, 1
 
 
 def switched_cells(corner):
     """The held circuit with done and connect rising at ENABLE instead of held."""
-    cells = hb.held_cells(corner)
+    cells = held_cells(corner)
     held = pathlib.Path(cells[-1])
     text = held.read_text()
     rise = f"pwl(0 0 {ENABLE:.9g} 0 {ENABLE + 1e-9:.9g} {corner.vdig})"
     for net in ENABLES:
         line = f"vheld_{net} {net} vss 0"
         if held.name != "hunvelt_held.spice" or text.count(line) != 1:
-            raise hb.BenchError(f"no single {line!r} in {held}")
+            raise BenchError(f"no single {line!r} in {held}")
         text = text.replace(line, f"vheld_{net} {net} vss {rise}")
     copy = corner.dir / "hunvelt_switched.spice"
     copy.write_text(text)
@@ -83,15 +88,16 @@ def pin_step(corner):
     """The search, then vout and the heated emitter at the read, without heating and with xqa
     STEP_C hotter, in one session. Returns the code and the figures."""
     name = "func_pin_step"
-    heater = hb.transducer_heater(hb.netlist_text(corner), hb.CORE, hb.HEATED[0])
-    emitter = f"v({hb.CORE}.{hb.HEATED[0]})"
+    netlist = netlist_text(corner)
+    heater = transducer_heater(netlist, CORE, HEATED[0])
+    emitter = f"v({core_node(netlist, CORE, HEATED[0])})"
     read = ENABLE + READ_AFTER
-    levels = hb.held_levels((0, 0, 0), False, corner.vdig)
+    levels = held_levels((0, 0, 0), False, corner.vdig)
     lines = [f".ic v(vout)={PIN_START}", ".control", "set num_threads=1"]
     lines += [f"alter v.xdut.vheld_{net} dc = {level}" for net, level in levels.items() if net not in ENABLES]
     search, expect = search_lines(corner)
     lines += search
-    lines += [f"save v(vout) {emitter} " + " ".join(f"v({pin})" for pin in hb.CODE_PINS)]
+    lines += [f"save v(vout) {emitter} " + " ".join(f"v({pin})" for pin in CODE_PINS)]
     for state, dtemp in (("base", 0.0), ("heated", STEP_C)):
         lines += [f"alter {heater} = {dtemp}", f"tran 5n {read + 0.1e-6:.9g}",
                   f"meas tran {state}_start find v(vout) at={ENABLE:.9g}",
@@ -99,27 +105,27 @@ def pin_step(corner):
                   f"meas tran {state}_emitter find {emitter} at={read:.9g}"]
         lines += [f'echo "{state}_{figure} = $&{state}_{figure}"' for figure in ("start", "v", "emitter")]
         expect += [f"{state}_{figure}" for figure in ("start", "v", "emitter")]
-        lines += hb.pin_prints(read, f"_{state}")
-        expect += [pin + f"_{state}" for pin in hb.CODE_PINS]
-    body = hb.held_circuit(corner) + "\n" + "\n".join(lines + [".endc"])
-    figures = hb.run_deck(corner, name, body, expect, cells=switched_cells(corner))
+        lines += pin_prints(read, f"_{state}")
+        expect += [pin + f"_{state}" for pin in CODE_PINS]
+    body = held_circuit(corner) + "\n" + "\n".join(lines + [".endc"])
+    figures = run_deck(corner, name, body, expect, cells=switched_cells(corner))
     converged(corner, name)
     code = searched_code(figures, name)
     for state in ("base", "heated"):
-        applied = hb.read_code(figures, corner.vdig, f"_{state}")
+        applied = read_code(figures, corner.vdig, f"_{state}")
         if applied != code + (1,):
-            raise hb.BenchError(f"{name}: the pins read {applied}, not {code} with done, in the {state} run")
+            raise BenchError(f"{name}: the pins read {applied}, not {code} with done, in the {state} run")
         if abs(figures[f"{state}_start"] - PIN_START) > 0.05:
-            raise hb.BenchError(f"{name}: the pin was at {figures[f'{state}_start']:.4g} V when the switch closed")
-    hb.check_heating(1000 * (figures["heated_emitter"] - figures["base_emitter"]), STEP_C)
+            raise BenchError(f"{name}: the pin was at {figures[f'{state}_start']:.4g} V when the switch closed")
+    check_heating(1000 * (figures["heated_emitter"] - figures["base_emitter"]), STEP_C)
     return code, figures
 
 
 def main():
-    corner = hb.Corner()
+    corner = Corner()
     code, figures = pin_step(corner)
     step = 1000 * (figures["heated_v"] - figures["base_v"]) / STEP_C
-    print(f"null_steps = {hb.steps_text(code)}")
+    print(f"null_steps = {steps_text(code)}")
     print(f"pin_base_mv = {1000 * figures['base_v']:.5g}")
     print(f"pin_heated_mv = {1000 * figures['heated_v']:.5g}")
     print(f"step_mv_per_c = {step:.5g}")
@@ -128,6 +134,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except hb.BenchError as error:
+    except BenchError as error:
         print(f"func bench failed: {error}", file=sys.stderr)
         sys.exit(1)
