@@ -35,7 +35,8 @@ def main():
         expect += [f"supply{mode}_a", f"fd_mode{mode}"]
         expect += [p + mode + s for p in CODE_PINS for s in ("_from", "_to")]
     body += "\n" + "\n".join(lines + [".endc"])
-    run = run_deck(corner, "idd_cosim", body, expect, cells=hunvelt_cells(corner))
+    # reset is held until the ramp ends, so a retried step there cannot change a decision
+    run = run_deck(corner, "idd_cosim", body, expect, cells=hunvelt_cells(corner), quiet_before=RAMP)
 
     for mode in windows:
         if logic_level(run[f"fd_mode{mode}"], corner.vdig) != int(mode == "_fd"):

@@ -79,7 +79,8 @@ def main():
     lines += [f'echo "{name} = $&{name}"' for name in measured]
     lines += [".endc"]
     expect += measured
-    run = run_deck(corner, "sleep_cosim", body + "\n" + "\n".join(lines), expect,
+    # reset is held until the ramp ends, so a retried step there cannot change a decision
+    run = run_deck(corner, "sleep_cosim", body + "\n" + "\n".join(lines), expect, quiet_before=RAMP,
                    cells=hunvelt_cells(corner))
     offset.check(run, "sleep_cosim")
 

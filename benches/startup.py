@@ -26,7 +26,8 @@ def asleep_power_up(corner, awake_code):
              'echo "done_high = $&done_high"',
              *pin_prints(end - 0.5e-6, "_asleep"), ".endc"]
     expect = ["t_sleep", "done_high"] + [pin + "_asleep" for pin in CODE_PINS]
-    run = run_deck(corner, "startup_cosim_asleep", body + "\n" + "\n".join(lines), expect,
+    # reset is held until the ramp ends, so a retried step there cannot change a decision
+    run = run_deck(corner, "startup_cosim_asleep", body + "\n" + "\n".join(lines), expect, quiet_before=RAMP,
                    cells=hunvelt_cells(corner))
     if logic_level(run["done_high"], corner.vdig):
         raise BenchError("done rose during a power-up with ena low")

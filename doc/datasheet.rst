@@ -101,7 +101,7 @@ With the half step on, the correction lies in the middle of the interval that th
 Characteristics
 ---------------
 
-Every analog figure below comes from benches that simulate the extracted netlists of hv_core, hv_comp and hv_bias ("three extracted" below), with hv_cmpsel, the level shifters and the output switches as schematics and the SAR in Icarus where the bench needs it. They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit bebb181. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+Every whole-circuit figure below comes from benches that simulate hv_afe extracted flat from its layout, every leaf and every wire between the blocks as drawn ("extracted top level" below), with the SAR in Icarus where the bench needs it. The gain bench simulates hv_bias, hv_core, hv_cmpsel and hv_comp, each extracted alone, with the drawn wires' loads ("four leaves extracted"). They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit bebb181. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -118,85 +118,85 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 82.72
      - 78.36
      - 89.09
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
      - 0.005
      - 0.005
      - 0.019
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
      - 0.40
      - 0.39
      - 0.61
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, code -31 (%)
      - ≤ 5
      - 0.65
      - 0.65
      - 0.85
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
      - 0.041
      - 0.041
      - 0.133
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
      - 0.005
      - 0.229
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - offset before trim (°C)
      - printed
      - 0.196
      - 0.048
      - 0.314
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
      - -3.10
      - 2.95
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02 (stretch 0.005)
      - 0.00050
      - 0.00037
      - 0.00072
-     - three extracted, drift bench
+     - extracted top level, drift bench
    * - ambient drift, 16 mismatch samples at tt (°C/°C)
      - ≤ 0.02
      -
      - 0.00032
      - 0.00249
-     - three extracted, drift bench
+     - extracted top level, drift bench
    * - bias start-up and calibration (cycles of 1 MHz)
      - ≤ 16
      - 13
      - 13
      - 13
-     - three extracted, startup bench
+     - extracted top level, startup bench
    * - input-referred noise, 1 Hz to 10 kHz (°C rms)
      - ≤ 0.02
      - 0.0065
      -
      -
-     - three extracted, .noise at tt
+     - extracted top level, .noise at tt
    * - analog supply current at 3.3 V after calibration (µA)
      - ≤ 170
      - 110.1
      -
      -
-     - three extracted, idd bench
+     - extracted top level, idd bench
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
      - 82.73
      - 78.37
      - 89.11
-     - three extracted, func bench
+     - extracted top level, func bench
    * - bias settling after a 1 µs ramp (µs)
      - ≤ 16, and ≤ 3 before the first strobe (project row)
      - 2.74
@@ -208,7 +208,7 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 0.0067
      - 0.0067
      - 0.0448
-     - model and three extracted, model bench
+     - model and extracted top level, model bench
    * - output against its best-fit line over ±3 °C (%)
      - ≤ 3 (stretch)
      - 0.0063
@@ -220,19 +220,19 @@ Every analog figure below comes from benches that simulate the extracted netlist
      - 0.498 to 0.501
      - 0.494
      - 0.502
-     - model, DAC levels from three extracted
+     - model, DAC levels from seven leaves extracted
    * - DAC step (°C)
      - printed
      - 0.306
      - 0.296
      - 0.315
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - DAC range, 31.5 steps (°C)
      - ≥ 8
      - 9.64
      - 8.36 (ss, 125 °C)
      - 9.93
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - logic testbench failures (644 cases), outputs unknown after reset
      - 0, 0
      - 0, 0
@@ -272,85 +272,85 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
      - 77.31
      - 73.46
      - 83.14
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
      - 0.0004
      - 0.0003
      - 0.0005
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
      - 0.025
      - 0.019
      - 0.036
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, code -31 (%)
      - ≤ 5
      - 0.025
      - 0.019
      - 0.036
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
      - 0.155
      - 0.149
      - 0.160
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
      - 0.001
      - 0.207
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
      - -3.27
      - 2.63
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - output common mode (vout + voutn)/2 - vmid after calibration (mV)
      - printed
      - 23.7
      - 4.5
      - 41.7
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - output common mode, 30 mismatch samples at tt (mV)
      - printed
      -
      - -8.8
      - 76.6
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
      - 0.00016
      - 0.00013
      - 0.00017
-     - three extracted, drift bench
+     - extracted top level, drift bench
    * - input-referred noise, 1 Hz to 10 kHz (°C rms)
      - ≤ 0.02
      - 0.0064
      -
      -
-     - three extracted, .noise of vo - von at tt
+     - extracted top level, .noise of vo - von at tt
    * - analog supply current at 3.3 V after calibration (µA)
      - ≤ 170
      - 150.6
      -
      -
-     - three extracted, idd bench
+     - extracted top level, idd bench
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
      - 77.33
      - 73.49
      - 83.15
-     - three extracted, func bench
+     - extracted top level, func bench
    * - DAC step (°C)
      - printed
      - 0.308
      - 0.297
      - 0.317
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
 
 The figures come from the same CI run as the table above, each from the differential search's own code on the first pair. The calibration and drift benches hold every search in one transient: the power-up search in differential mode, then ``fd`` low and a ``cal_req`` that searches both pairs single-ended, a change of pair, and at the corners ``fd`` high and a second ``cal_req``. On the nominal die the differential offset before trim is within 0.001 °C of zero at every corner, so the search ends at +0.5 steps and leaves half a step, the largest residual that the rounding allows.
 
@@ -400,103 +400,103 @@ The figures below come from the CI run of commit bebb181, each from the second p
      - 82.72
      - 78.36
      - 89.09
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, calibrated code (%)
      - ≤ 5
      - 0.005
      - 0.005
      - 0.019
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
      - 0.40
      - 0.39
      - 0.61
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - gain asymmetry, code -31 (%)
      - ≤ 5
      - 0.65
      - 0.65
      - 0.85
-     - three extracted, gain bench
+     - four leaves extracted, gain bench
    * - residual offset after calibration (°C)
      - ≤ 0.3
      - 0.041
      - 0.041
      - 0.133
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
      - 0.002
      - 0.175
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C); the first pair's are -1.99 and 2.21
      - printed
      -
      - -2.06
      - 2.28
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
      - 0.00050
      - 0.00037
      - 0.00072
-     - three extracted, drift bench
+     - extracted top level, drift bench
    * - input-referred noise, 1 Hz to 10 kHz (°C rms)
      - ≤ 0.02
      - 0.0065
      -
      -
-     - three extracted, .noise at tt
+     - extracted top level, .noise at tt
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
      - 82.73
      - 78.37
      - 89.11
-     - three extracted, func bench
+     - extracted top level, func bench
    * - residual offset after calibration, differential mode (°C)
      - ≤ 0.3
      - 0.154
      - 0.149
      - 0.159
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - 2 °C step through the whole circuit, differential mode (mV/°C)
      - 60 to 120
      - 77.33
      - 73.49
      - 83.15
-     - three extracted, func bench
+     - extracted top level, func bench
    * - bias start-up and calibration with ``pair`` high (cycles of 1 MHz)
      - ≤ 16
      - 13
      - 13
      - 13
-     - three extracted, startup bench
+     - extracted top level, startup bench
    * - output step at a change of pair, nominal die (mV)
      - printed
      - 0.17
      - 0.13
      - 0.22
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - output step at a change of pair, 30 mismatch samples at tt (mV)
      - printed
      -
      - 1.38
      - 27.5
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - from the ``pair`` edge until ``vout`` stays within 1 mV of its final value, nominal die (µs)
      - printed
      - 2.75
      - 2.75
      - 2.75
-     - three extracted, calib bench
+     - extracted top level, calib bench
    * - the same, 30 mismatch samples at tt (µs)
      - printed
      -
      - 2.86
      - 4.13
-     - three extracted, calib bench
+     - extracted top level, calib bench
 
 Power-down
 ----------
@@ -542,7 +542,7 @@ The figures below come from the CI run of commit bebb181. The sleep bench runs o
      - 0.066
      - 0.054
      - 0.131
-     - three extracted, sleep bench
+     - extracted top level, sleep bench
    * - logic supply current with ``ena`` low (µA)
      - printed
      - 0.012
@@ -554,13 +554,13 @@ The figures below come from the CI run of commit bebb181. The sleep bench runs o
      - 9
      - 9
      - 9
-     - three extracted, SAR in Icarus, sleep bench
+     - extracted top level, SAR in Icarus, sleep bench
    * - output at ``done`` after a wake against before sleep, code -30.5, pin preset near vdda (°C), project row wake_shift
      - ≤ 0.05
      - 0.0003
      - 0.0007
      - 0.0002
-     - three extracted, sleep bench
+     - extracted top level, sleep bench
    * - sleep current of hv_bias alone (nA)
      - printed
      - 0.14
@@ -637,7 +637,7 @@ The plots are made by ``doc/plots.py`` from the bench logs of the runs named in 
 Layout
 ------
 
-Three analog blocks are drawn, each by one Magic script that places the kit's device generators and wires them by hand, and every bench simulates their extracted netlists (Magic, capacitance only). doc/floorplan.rst describes the arrays and their matching, and each block's own sign-off.
+Every analog block is drawn, each by one Magic script that places the kit's device generators and wires them by hand, and the top level hv_afe places the drawn leaves and wires them together. Every whole-circuit bench simulates hv_afe extracted flat from its layout (Magic, capacitance only), leaves and wires together. doc/floorplan.rst describes the arrays and their matching, the wires between the blocks, and each block's own sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -649,13 +649,78 @@ Three analog blocks are drawn, each by one Magic script that places the kit's de
      - 283.9 × 460.8
      - one transducer of each pair at each end, the two pairs side by side, input pair, both stages' mirrors and loads common-centroid with dummies in shared arrays, DAC units in a symmetric 8 × 8 array, divider and both R_L from identical segments
    * - hv_comp
-     - 56.0 × 157.8
+     - 56.2 × 158.0
      - preamp pair A B B A with dummies in its isolated p-well, StrongARM and SR latch mirrored about one axis, loads interleaved, MIM capacitors side by side
    * - hv_bias
-     - 244.3 × 359.0
+     - 244.3 × 359.1
      - reference device between the two rows of degenerated units, R_B inside the R_D segments with dummies, follower pair side by side, 51 vbd units about one centre
+   * - hv_cmpsel
+     - 15.5 × 36.5
+     - the two transmission gates mirrored about ``inn``, which runs on the axis between them
+   * - hv_outsw
+     - 11.5 × 36.5
+     - one cell for both outputs
+   * - hv_lsup, hv_lsdn
+     - 18.4 × 11.1, 11.2 × 11.1
+     - one rail frame, so a row abuts; hv_lsup's cross-coupled pair and pull-downs mirrored about one axis
+   * - hv_afe
+     - 653.2 × 509.9
+     - shifter row at the vdig edge, code lines shielded from the comparator's inputs by the vss and vdda tracks, transducer ends of hv_core 460 µm apart
 
-hv_cmpsel, the level shifters, the output switches and the top level are not drawn, so the wire loads between blocks are estimates.
+Each block exists in these views. The schematic is the hand-written SPICE subcircuit in ``cells/``; the layout is ``build/layout/BLOCK.gds``, written by ``make layout`` from ``layout/BLOCK.tcl``; the extracted netlist is the one that signoff writes into ``build/signoff/CONFIG/netlists/`` (Magic, capacitance only); the model is ``model/hunvelt_model.py``, whose parameters come from decks of the extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - schematic
+     - layout
+     - extracted netlist, simulated by
+     - model
+   * - hv_core
+     - cells/hv_core.spice
+     - layout/hv_core.tcl
+     - flat in hv_afe for every whole-circuit bench; alone for the gain and model benches and hv_core.toml
+     - gain, DAC levels and half unit, from decks of the extracted leaves
+   * - hv_comp
+     - cells/hv_comp.spice
+     - layout/hv_comp.tcl
+     - flat in hv_afe; alone for the gain, model and comp benches and hv_comp.toml
+     - trip point, from a bisection on the extracted comparator
+   * - hv_bias
+     - cells/hv_bias.spice
+     - layout/hv_bias.tcl
+     - flat in hv_afe; alone for the bias, gain and model benches and hv_bias.toml
+     - none of its own; it biases the decks of the other terms
+   * - hv_cmpsel
+     - cells/hv_cmpsel.spice
+     - layout/hv_cmpsel.tcl
+     - flat in hv_afe; alone for the gain bench and hv_cmpsel.toml
+     - none of its own
+   * - hv_outsw
+     - cells/hv_outsw.spice
+     - layout/hv_outsw.tcl
+     - flat in hv_afe; alone for hv_outsw.toml
+     - none of its own
+   * - hv_lsup, hv_lsdn
+     - cells/hv_lsup.spice, cells/hv_lsdn.spice
+     - layout/hv_lsup.tcl, layout/hv_lsdn.tcl
+     - flat in hv_afe; alone for the model's comparator deck, the shift bench, hv_lsup.toml and hv_lsdn.toml
+     - none of their own
+   * - hv_afe
+     - cells/hv_afe.spice
+     - layout/hv_afe.tcl
+     - flat, for func, noise, calib, sleep, startup, idd and drift, and hv_afe.toml
+     - output noise spectrum, from .noise on hv_afe's schematic over the extracted leaves and the drawn wires
+   * - hv_sar
+     - rtl/hv_sar.sv
+     - routed by the OpenROAD flow (flow/)
+     - simulated as RTL in Icarus through d_cosim
+     - the search's decisions
+
+.. figure:: hv_afe_layout.png
+
+   hv_afe as drawn by ``layout/hv_afe.tcl``: the shifter row along the bottom, the channel of tracks, and hv_bias, hv_comp, hv_cmpsel with the output switches, and hv_core along it.
 
 .. figure:: hv_core_layout.png
 

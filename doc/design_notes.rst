@@ -576,3 +576,15 @@ CI past its CPU budget with power-down
 --------------------------------------
 The CI run of commit bebb181 took 2187 s of wall time and 10225 s of CPU time, 170 minutes against the plan's 150, where commit 2d20b74 before this issue took 127. The 30 calibration samples took about 65 CPU-minutes, each search now two cycles longer. The corners' calibration runs grew from about 3.5 to 7 minutes each with the strobe comparison and the four carry searches, and ``make sim`` runs one of them again. The sleep bench adds 8 minutes and the startup bench's two new power-ups about 4. The budget is not met, and the item stays in signoff/pending. The cheapest cuts not yet made are a ``make sim`` that skips the carry searches, and carry searches that end 2 µs sooner; neither reaches 20 minutes on its own.
 
+
+Metal 3 to metal 4 contacts with no cut
+---------------------------------------
+The first hv_afe whose small cells (hv_cmpsel and the two hv_outsw) were reached from metal 4 failed LVS with those pins open. The via3 contacts had been painted smaller than the 0.32 µm square that Magic's sky130 tech file takes as a via3 contact, and Magic then wrote the metal pads but no cut into the GDS, so no via was there for DRC to check either. Every via3 in layout/hv_afe.tcl is now painted 0.32 µm square, and LVS matches all 20 ports and 420 devices.
+
+A d_cosim time reversal with the extracted hv_cmpsel
+----------------------------------------------------
+With hv_cmpsel extracted, the calibration bench of its own configuration stopped at ss_cold on "Error: time reversal (5.44108e-07->5.432198842e-07) in Icarus Shim VPI", which ngspice prints when it retries a time step after Icarus has already moved past it. It came during the supply ramp, while the SAR is held in reset and its outputs cannot change. The calibration searches then ignored a time reversal whose two times both lie before the end of the ramp, where reset is released, and still failed on every later one and on every other error line (three unit tests in tests/test_bench_modules.py hold both sides). The first sign-off run with hv_afe extracted flat met the same reversal at ss_cold in the sleep bench (5.4614e-07 to 5.4574e-07 s, inside its 1 µs ramp), which builds its own deck; the sleep, startup and idd decks now take the same rule, and the sleep bench at ss_cold then met its three rows with that one reversal in its log.
+
+Wire loads under the estimates
+------------------------------
+The 18 estimated wire capacitors of cells/hv_afe.spice came from a 300 µm × 200 µm floorplan. The drawn hv_afe is 653.2 µm × 509.9 µm, because the blocks as drawn are larger than that plan (hv_core alone is 283.9 µm × 460.8 µm), and the shifter row at the vdig edge lies under the whole channel, so every code line runs from its shifter along the channel to hv_core's far side. Extracted (layout/wire_loads.py, the leaves taken out), the code lines carry 53 to 83 fF against the 10 to 15 fF estimated, ena_sel_h 103 fF against 15, vbd 74 fF against 30 and vo 32 fF against 20; inn is 10 fF as estimated. The figures that moved with the drawn wires are listed in doc/floorplan.rst.

@@ -127,7 +127,7 @@ The core bench heats the first pair only. The gain bench of hunvelt.toml heats x
 hv_comp
 -------
 
-hv_comp is drawn by ``layout/hv_comp.tcl``. The cell is 56.03 µm wide and 157.81 µm tall (8,882 µm²). From the bottom up: the preamp pair in its isolated p-well, the tails and cascodes, the StrongARM latch with its buffers and the SR latch in two arrays (NMOS, then PMOS), and at the top the two load resistors with the two MIM capacitors over them.
+hv_comp is drawn by ``layout/hv_comp.tcl``. The cell is 56.22 µm wide and 158.00 µm tall (8,882 µm²). From the bottom up: the preamp pair in its isolated p-well, the tails and cascodes, the StrongARM latch with its buffers and the SR latch in two arrays (NMOS, then PMOS), and at the top the two load resistors with the two MIM capacitors over them.
 
 .. figure:: hv_comp_layout.png
 
@@ -202,7 +202,7 @@ The offset of the drawn comparator is under 0.5 mV, or 0.006 °C at the core's g
 hv_bias
 -------
 
-hv_bias is drawn by ``layout/hv_bias.tcl``. The cell is 244.32 µm wide and 358.96 µm tall (87,746 µm² by signoff's count). From the bottom up: the resistor array, the DAC's reference PNP, the beta multiplier, the small PMOS and NMOS arrays (the vbp diode, the start-up, the vbn family, the follower pair and the slew-boost sense), the boost pull-down, and the vbd diode block.
+hv_bias is drawn by ``layout/hv_bias.tcl``. The cell is 244.32 µm wide and 359.14 µm tall (87,746 µm²). From the bottom up: the resistor array, the DAC's reference PNP, the beta multiplier, the small PMOS and NMOS arrays (the vbp diode, the start-up, the vbn family, the follower pair and the slew-boost sense), the boost pull-down, and the vbd diode block.
 
 The sleep switches stay out of the matched arrays. The four PMOS pull-ups and the PMOS of the ena_sel inverter sit in the boost array's row beside the boost pull-down, and the NMOS of the inverter and the pull-downs of vbn and follow at the end of the boost-sense row. The injector's gate switch XSTARTGATE sits between the injector and the sense device. The ena_sel and ena_b trunks run at the far left edge, away from the boost trunk, because beside it they added 4.9 fF to the boost node, which only about 0.1 uA moves.
 
@@ -254,3 +254,93 @@ The ``signoff run signoff/hv_bias.toml`` in the CI run of commit bebb181 gave:
      - 3.25 (tt), 2.60 (ss_cold), 3.15 (ff_hot)
 
 The same bias bench runs in hunvelt.toml, where the project's own row bias_settle_search holds the settling to 3 µs, so that the bias has settled well before the first strobe of the power-up search, 4.5 µs after the supplies are final in the worst clock phase (design review, row 25). The design notes record how the drawn bias first settled in 8.5 µs and what brought it under 3 µs.
+
+The small leaves
+----------------
+
+hv_cmpsel, hv_outsw, hv_lsup and hv_lsdn are drawn by ``layout/hv_cmpsel.tcl``, ``hv_outsw.tcl``, ``hv_lsup.tcl`` and ``hv_lsdn.tcl`` on the same primitives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (µm)
+     - arrangement and matching
+   * - hv_cmpsel
+     - 15.52 × 36.54
+     - The two transmission gates mirror each other about one vertical axis, and ``inn`` runs on that axis between them, so it carries the same wiring and overlap whichever gate is closed and both comparator inputs see the same switch. The select inverter sits on the axis below and above the gates. ``fd_sel_b`` runs nearer the gates in the lower channel and ``fd_sel`` in the upper one, so that ``inn`` couples to both selects alike (0.500 and 0.501 fF extracted).
+   * - hv_outsw
+     - 11.52 × 36.54
+     - One column: the inverter below and above the transmission gate, ``in`` on the left strips and ``out`` on the right ones. One cell serves both outputs (xosw on vo, xoswn on von).
+   * - hv_lsup
+     - 18.41 × 11.10
+     - The cross-coupled pair and its pull-downs are mirror images about one axis, the vdig inverter under the vss rail, the output stage at the left edge with its PMOS gate 0.15 µm in from the side so that two cells abut mirrored.
+   * - hv_lsdn
+     - 11.22 × 11.10
+     - Input at the top edge, where it comes down from hv_comp, output at the bottom edge towards the SAR; the thick-oxide inverter in the left column, the core inverter in the right.
+
+Both shifters are 11.1 µm high with their vdig, vss and vdda rails at the same heights (the rail frame in ``primitives.tcl``), so a row of them joins its rails and wells by abutment. Each leaf has its own configuration: hv_lsup.toml and hv_lsdn.toml run the calibration bench in the single-ended mode only, hv_cmpsel.toml in the differential mode only, and hv_outsw.toml reads the 2 °C step at the pin in a transient, 2 pF from 0 V, 2 µs after the switch closes, with the SAR held at the code of a held search (design review, row 33). Each bench simulates the leaf extracted and the other blocks as schematics, inside hv_afe's schematic loaded with the drawn top level's wires (below). hv_cmpsel carries the layout fault: the von path's PMOS gate drawn on ``fd_sel`` instead of ``fd_sel_b``, caught by LVS.
+
+hv_afe
+------
+
+hv_afe is drawn by ``layout/hv_afe.tcl``, which reads the leaves' GDS as their own scripts wrote them, places them, and draws every wire between them by hand as a straight segment or an L between named pins and tracks. The cell is 653.24 µm wide and 509.86 µm tall (333,061 µm²).
+
+.. figure:: hv_afe_layout.png
+
+   hv_afe as drawn: the shifter row along the bottom (vdig) edge, the channel of tracks above it, and along the channel from the left hv_bias (mirrored), hv_comp, hv_cmpsel with the two hv_outsw, and hv_core.
+
+- The shifter row lies at the bottom edge, where the SAR's vdig signals arrive: hv_lsdn for ``cmp`` at the left end, then the thirteen hv_lsup cells, abutted so that their rails and wells join. Each shifter output rises on metal 2 to its track, and each logic input is a port on a metal 2 stub at the bottom edge.
+- Above the row runs a channel of metal 3 tracks, one a net. The code lines, which toggle during every search, stay at the bottom under a 2 µm vss track; the bias lines (vbd, vbp, vbn) run between vss and a 2 µm vdda track; the comparator's inputs (inn, von, vo), vmid and the outputs run above vdda, away from the code lines. Metal 2 runs only vertically from a pin to its track, as inside the blocks.
+- hv_bias sits at the left end, mirrored so that its trunks face the lines that it feeds; hv_comp next to it; hv_cmpsel and the two output switches right of the comparator, beside the core's output; hv_core at the right end, with its two transducer ends at its bottom and top, 460 µm apart and away from the other blocks. The small cells' pins lie inside them, so they are reached by a via2 and via3 stack and a metal 4 drop to the track. hv_comp's ``vbn`` leaves on metal 4 at the comparator's axis.
+- Every port is labelled on a shape of hv_afe itself: the supplies, vmid and the outputs on their tracks, run on to the cell's left edge, and the logic ports on the shifters' pin stubs.
+
+``signoff run signoff/hv_afe.toml`` signs the assembly off: DRC in KLayout and Magic, LVS against hv_afe's schematic with its leaves' files (420 devices and 20 ports match), extraction (13,630 fF of wiring, leaves included), and the function row from ``benches/func_pin.py`` on the flat extraction alone.
+
+Wires between the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/wire_loads.py`` extracts hv_afe with its leaves taken out, so that only hv_afe's own wires are counted, sums each net's capacitance (coupling counted as load to ground) and writes ``benches/wire_loads.csv``. The whole-circuit benches do not use it: they simulate the flat extraction, wires included. The leaf configurations, which simulate hv_afe from its schematic around their own extracted leaf, add one capacitor a net from that table, and the gain bench and the model's comparator deck take their ``vo``, ``von`` and ``inn`` loads from it. ``make wire-loads-check`` (part of ``make test``) regenerates the table from the layout and fails if the committed one differs, and a unit test holds its nets to hv_afe's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - estimate before this layout (fF)
+     - extracted (fF)
+   * - vo
+     - 20
+     - 32.1
+   * - von
+     - 20
+     - 24.0
+   * - inn
+     - 10
+     - 10.1
+   * - vbp
+     - 30
+     - 41.0
+   * - vbn
+     - 20
+     - 23.7
+   * - vbd
+     - 30
+     - 73.7
+   * - strobe_h
+     - 15
+     - 11.7
+   * - sign_h, mag4_h to mag0_h, half_h
+     - 10 each
+     - 72.5, 70.7, 68.1, 65.6, 63.0, 60.2, 53.2
+   * - connect_h, connect_fd_h
+     - 10 each
+     - 26.1, 21.9
+   * - fd_sel_h, pair_sel_h, ena_sel_h
+     - 15 each
+     - 82.5, 82.5, 103.3
+   * - cmp_h
+     - 10
+     - 33.9
+   * - vmid, vout, voutn (no estimate)
+     - none
+     - 43.0, 48.0, 48.4
