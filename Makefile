@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim sim-fresh test unit signoff drift-mismatch drift-fullscale residual-parts carry mode-change lock clean
+.PHONY: all rtl layout wire-loads wire-loads-check sim sim-fresh test unit signoff drift-mismatch drift-fullscale residual-parts carry mode-change lock clean
 
 all: rtl
 
@@ -27,6 +27,20 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@grep -q "^$* size" build/layout/$*.log || (tail -20 build/layout/$*.log; rm -f $@; exit 1)
+
+# the top level reads its leaves' GDS as they were written
+build/layout/hv_afe.gds: $(filter-out build/layout/hv_afe.gds,$(LAYOUTS))
+
+# The leaf configurations load hv_afe's schematic with the wires of the drawn top level; the
+# committed table must be the one that the current layout gives (layout/wire_loads.py writes it)
+wire-loads: build/layout/hv_afe.gds
+	$(PYTHON) layout/wire_loads.py
+
+wire-loads-check: build/layout/hv_afe.gds
+	mkdir -p build
+	$(PYTHON) layout/wire_loads.py --out build/wire_loads.csv
+	@cmp build/wire_loads.csv benches/wire_loads.csv || \
+		(echo "benches/wire_loads.csv is not the drawn hv_afe's: run make wire-loads"; exit 1)
 
 # whole circuit at typical: the calibration, then the 2 C step from pins
 # benches/sim.toml holds the corner, cells and benches of signoff/hunvelt.toml and no row, so that
@@ -124,10 +138,23 @@ mode-change: rtl layout
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
+# hunvelt.toml takes most of the time, so the blocks' own configurations run beside it, one at
+# a time, on cores of their own; each lane's report is printed when both have ended
+WHOLE := signoff/hunvelt.toml
+BLOCK_CONFIGS := $(filter-out $(WHOLE),$(SIGNED))
+WHOLE_CORES ?= 6
+BLOCK_CORES ?= 2
+
+# (make test puts make sim-fresh at the head of the blocks' lane, through BESIDE)
 signoff: rtl layout
-	@status=0; for config in $(SIGNED); do \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build
+	@status=0; \
+	signoff run -j $(WHOLE_CORES) $(WHOLE) > build/signoff-whole.log 2>&1 & whole=$$!; \
+	{ $(if $(BESIDE),$(MAKE) --no-print-directory $(BESIDE) || status=1;) \
+	  for config in $(BLOCK_CONFIGS); do signoff run -j $(BLOCK_CORES) $$config || status=1; done; \
+	} > build/signoff-blocks.log 2>&1; \
+	wait $$whole || status=1; \
+	cat build/signoff-blocks.log build/signoff-whole.log; exit $$status
 
 # the README's first command on a fresh copy of the sources, with no build folder
 FRESH := build/fresh
@@ -137,7 +164,8 @@ sim-fresh:
 	git ls-files -co --exclude-standard -z | xargs -0 cp --parents -t $(FRESH)
 	$(MAKE) -C $(FRESH) --no-print-directory sim
 
-test: unit sim-fresh signoff
+test: unit wire-loads-check
+	$(MAKE) --no-print-directory signoff BESIDE=sim-fresh
 
 lock:
 	signoff lock

@@ -33,21 +33,28 @@ def test_sim_cells_and_benches_are_those_of_the_project():
         assert bench == benches[bench["name"]]
 
 
-# benches that simulate part of the circuit on purpose; every other bench runs the whole of it
-PARTIAL = {"bias": "hv_bias", "gain": ["hv_bias", "hv_core", "hv_cmpsel", "hv_comp"]}
+# benches that simulate leaves on purpose (the model's parameters come from decks of leaves);
+# every other bench runs the whole analog side, drawn
+LEAVES = ["hv_bias", "hv_core", "hv_cmpsel", "hv_comp", "hv_lsup", "hv_lsdn", "hv_outsw"]
+PARTIAL = {"bias": "hv_bias", "gain": ["hv_bias", "hv_core", "hv_cmpsel", "hv_comp"], "model": LEAVES}
 
 
-def test_every_whole_circuit_bench_lists_the_library_cells():
-    project = read("signoff/hunvelt.toml")
-    cells = project["library"]["cells"]
+def test_every_whole_circuit_bench_lists_the_drawn_top_level():
     for path in ("signoff/hunvelt.toml", "benches/sim.toml", "benches/crossings.toml"):
         for bench in read(path)["bench"]:
             if "cell" in bench:
-                assert bench["cell"] == PARTIAL.get(bench["name"], cells), (path, bench["name"])
+                assert bench["cell"] == PARTIAL.get(bench["name"], "hv_afe"), (path, bench["name"])
 
 
-def test_deck_builder_includes_the_library_cells():
+def test_library_is_the_leaves_of_the_deck_builder_and_their_parent():
     import sys
     sys.path.insert(0, str(ROOT / "benches"))
-    import hvbench
-    assert list(hvbench.ANALOG_CELLS) == read("signoff/hunvelt.toml")["library"]["cells"]
+    from probes import ANALOG_CELLS
+    assert list(ANALOG_CELLS) + ["hv_afe"] == read("signoff/hunvelt.toml")["library"]["cells"]
+
+
+def test_every_block_is_simulated_from_its_layout():
+    project = read("signoff/hunvelt.toml")
+    keyed = {cell["name"]: cell.get("layout") for cell in project["cell"]}
+    for name in project["library"]["cells"]:
+        assert keyed.get(name) == f"build/layout/{name}.gds", name
