@@ -139,11 +139,12 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 
 # hunvelt.toml takes most of the time, so the blocks' own configurations run beside it, one at
-# a time, on cores of their own; each lane's report is printed when both have ended
+# a time on one core, while hunvelt.toml keeps all eight; each lane's report is printed when
+# both have ended
 WHOLE := signoff/hunvelt.toml
 BLOCK_CONFIGS := $(filter-out $(WHOLE),$(SIGNED))
-WHOLE_CORES ?= 6
-BLOCK_CORES ?= 2
+WHOLE_CORES ?= 8
+BLOCK_CORES ?= 1
 
 # (make test puts make sim-fresh at the head of the blocks' lane, through BESIDE)
 signoff: rtl layout
