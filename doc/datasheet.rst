@@ -208,7 +208,7 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
      - 0.0067
      - 0.0067
      - 0.0448
-     - model and extracted top level, model bench
+     - model and seven leaves extracted, model bench
    * - output against its best-fit line over ±3 °C (%)
      - ≤ 3 (stretch)
      - 0.0063

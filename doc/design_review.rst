@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27, and a review of the differential mode and of the plan for power-down added cases 28 to 30 and 32 (31 and 33 belong to the drawing of every leaf). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27, and a review of the differential mode and of the plan for power-down added cases 28 to 30 and 32 (31 and 33 came with the drawing of every leaf). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +161,19 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - ``done`` would rise before ``vout`` is valid after a wake. A 28.5-step code applied on the edge that raises ``done`` leaves vout 0.72 V off there, and at 125 °C the floating pin drifts toward vdda while asleep, so closing the switch at ``done`` moves the core node by about 1.6 V.
      - moderate
      - At a wake the kept code is applied and both output switches close at once (``connect``), and ``done`` rises six cycles after ``ena_sel``, two more than the plan because four left the output at done 0.050 °C from its value before sleep on the extracted circuit at tt.
-     - Sleep bench (exists): project rows wake_shift (0.05 °C, code of 28 steps or more, pin preset near vdda through 100 kohm), wake_cycles and standby_current at every corner; planted fault of a start-up left ungated in sleep, caught by standby_current.
+     - Sleep bench (exists): project rows wake_shift (0.05 °C, code of 28 steps or more, pin preset near vdda through 100 kohm), wake_cycles and standby_current at every corner; planted fault of a start-up left ungated in sleep, caught by the project row bias_standby_current on the bias bench of hv_bias alone (1 µA; 0.3 mA with the fault), which takes seconds a corner where the sleep bench takes minutes.
+   * - 31
+     - hv_afe's schematic held 18 ideal wire-load capacitors, which LVS refuses; deleting them would leave the leaf configurations that simulate hv_afe from its schematic with no load between blocks.
+     - moderate
+     - ``cells/hv_afe.spice`` holds no ideal element. The whole-circuit benches simulate hv_afe extracted flat, wires included, and the leaf configurations load hv_afe's schematic net by net with the drawn top level's extracted wire capacitance (``benches/wire_loads.csv``, written by ``layout/wire_loads.py``).
+     - hv_afe.toml LVS against hv_afe's schematic and its leaves (exists); unit tests that the table's nets are hv_afe's and that every net between blocks has its wire, and ``make wire-loads-check`` in ``make test`` (exist).
    * - 32
      - CI time was not budgeted for the power-down and layout work, which would take it past the plan's 150 CPU-minutes.
      - moderate
      - The sleep figures share one transient a corner, the carry residual adds four short power-up transients a corner, and further cases are make targets.
      - CI prints its wall and CPU time (the README records each run). Missed: CI of commit bebb181 took 170 CPU-minutes, and the item stays open in signoff/pending.
+   * - 33
+     - hv_outsw's row read the step from two operating points, which pass no current through the switch, so any layout that matches reads the same, and the drawn switch's capacitance, charge injection and hot leakage are never seen.
+     - minor
+     - The step is read in a transient at the pin with its 2 pF, starting from 0 V, 2 µs after ``done`` and ``connect`` close the switch, with the SAR held at the code of a held search.
+     - hv_outsw.toml, row function, on the extracted hv_outsw (exists, ``benches/func_pin.py``); hv_afe.toml runs the same bench on the extracted top level.

@@ -170,7 +170,12 @@ On the nominal die the two pairs are drawn alike and have no mismatch, so at the
 |---|---|---|---|---|---|
 | hv_core | 283.9 × 460.8 | no violation | 161 devices, 16 ports match | 7459 fF | a pair finger on the wrong side, caught by LVS |
 | hv_comp | 56.2 × 158.0 | no violation | 35 devices, 7 ports match | 769 fF | a latch device drawn with the other half's nets, caught by LVS |
-| hv_bias | 244.3 × 359.1 | no violation | 102 devices, 6 ports match | 4015 fF | none; the start-up left ungated in sleep is planted in hunvelt.toml and caught by standby_current |
+| hv_bias | 244.3 × 359.1 | no violation | 102 devices, 6 ports match | 4015 fF | none; the start-up left ungated in sleep is planted in hunvelt.toml and caught by bias_standby_current, on hv_bias alone |
+| hv_cmpsel | 15.5 × 36.5 | no violation | 6 devices, 6 ports match | 58.7 fF | the von path's PMOS gate drawn on `fd_sel`, caught by LVS |
+| hv_outsw | 11.5 × 36.5 | no violation | 4 devices, 5 ports match | 41.2 fF | none |
+| hv_lsup | 18.4 × 11.1 | no violation | 8 devices, 5 ports match | 29.1 fF | none |
+| hv_lsdn | 11.2 × 11.1 | no violation | 4 devices, 5 ports match | 14.5 fF | none |
+| hv_afe | 653.2 × 509.9 | no violation | 420 devices, 20 ports match | 13,630 fF, leaves included | none of its own; the faults of hunvelt.toml planted in hv_core.s and hv_bias.s scripts reach their rows through it |
 
 CI of commit bebb181: `make test` took 2187 s of wall time and 10225 s (170 min) of CPU time on this 8-core machine, against 127 CPU-minutes for commit 2d20b74 before this issue. The growth is the new work: at each corner the calibration run now also holds the strobe comparison and four power-up searches with planted offsets (3.5 min a corner, and once more in `make sim`), the sleep bench adds 8 min over the three corners and the startup bench two more power-ups a corner (9 min in all), and every search is two cycles longer, which lengthens the 30 calibration samples (80 min of calibration in all) and the 16 drift samples. That is past the plan's 150 CPU-minutes, and `signoff/pending` keeps it open (design review, row 32). Earlier runs of unchanged benches varied by a third on this machine (96 to 127 CPU-minutes).
 
@@ -196,7 +201,8 @@ Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain -
 
 | target | what it runs |
 |---|---|
-| `make layout` | the three Magic scripts, writing build/layout/hv_core.gds, hv_comp.gds and hv_bias.gds |
+| `make layout` | the Magic scripts of the seven leaves and then hv_afe, writing build/layout/BLOCK.gds |
+| `make wire-loads` | benches/wire_loads.csv from the drawn hv_afe's own wires (layout/wire_loads.py); `make wire-loads-check`, part of `make test`, fails if the committed table differs |
 | `make logic` | the SAR's self-checking testbench and reset test in Icarus |
 | `make flow` | hv_sar through the stock OpenROAD flow on sky130hd in build/flow, then its routed slack at the slow and fast corners |
 | `make sim-fresh` | `make sim` on a copy of the checkout's files in build/fresh, as a fresh clone would run it (part of `make test`) |
@@ -211,7 +217,7 @@ Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain -
 
 The last nine are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst.
 
-`make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on the extracted hv_core, hv_comp and hv_bias), hv_core.toml (DRC, LVS and the sensitivity of the extracted hv_core alone), hv_comp.toml (DRC, LVS and the residual of the whole circuit with the extracted hv_comp) and hv_bias.toml (DRC, LVS and the bias start-up of the extracted hv_bias). `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+`make test` runs the unit tests with pytest, checks benches/wire_loads.csv against the layout, and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on hv_afe extracted flat), on eight cores, and beside it, one after the other on one core, `make sim-fresh` and the blocks' own configurations: hv_afe.toml (DRC, LVS and the 2 °C step at the pin of the extracted top level), hv_core.toml (the sensitivity of the extracted hv_core alone), hv_comp.toml, hv_lsup.toml and hv_lsdn.toml (the single-ended residual of the whole circuit with that block extracted), hv_cmpsel.toml (the differential residual with the extracted hv_cmpsel), hv_outsw.toml (the 2 °C step read at the pin through the extracted switch) and hv_bias.toml (the bias start-up), each with its DRC, LVS and extraction. The reports of both lanes are printed when both have ended. `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 The project also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Magic, OpenROAD with Yosys and KLayout, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3 with pytest and numpy (matplotlib for doc/plots.py, and KLayout's Python module for layout/plot_layout.py). `.ci/run` installs the Python packages and Debian's `make` and `patch`, and stops with an error if a tool that no registry serves is missing.
 
@@ -220,11 +226,11 @@ The project also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Magi
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
-| layout/ | hv_core.tcl, hv_comp.tcl and hv_bias.tcl (the Magic scripts that draw the three blocks), primitives.tcl (the drawing helpers that they share) and plot_layout.py (their pictures) |
+| layout/ | one Magic script a drawn block (hv_core, hv_comp, hv_bias, hv_cmpsel, hv_outsw, hv_lsup, hv_lsdn and the top level hv_afe), primitives.tcl (the drawing helpers that they share), plot_layout.py (their pictures) and wire_loads.py (the drawn top level's wire loads for the leaf configurations) |
 | rtl/ | hv_sar.sv |
 | flow/ | the OpenROAD flow's configuration, constraints and script for hv_sar |
 | model/ | the Python model of errors and noise, and its records |
-| benches/ | ngspice decks and the Python command benches, with the modules that they share (`deck.py` for the runs, `probes.py` for netlist reading and device probes, `measure.py`, `circuits.py` for the pin drivers of hv_afe and hunvelt, `searches.py` for the calibration plans and `held.py` for the held codes); crossings.toml adds the corners of the crossings run |
-| signoff/ | copies of the locked limits (.limits.toml of hunvelt, hv_core, hv_comp and hv_bias, and of hv_afe, hv_cmpsel, hv_lsup, hv_lsdn and hv_outsw, which are not drawn yet), hunvelt.toml, hv_core.toml, hv_comp.toml, hv_bias.toml, pending |
+| benches/ | ngspice decks and the Python command benches, with the modules that they share (`deck.py` for the runs, `probes.py` for netlist reading and device probes, `measure.py`, `circuits.py` for the pin drivers of hv_afe and hunvelt, `searches.py` for the calibration plans and `held.py` for the held codes), wire_loads.csv (generated by layout/wire_loads.py); crossings.toml adds the corners of the crossings run |
+| signoff/ | copies of the locked limits (.limits.toml of hunvelt and of each drawn block), hunvelt.toml, one configuration a drawn block (hv_afe, hv_core, hv_comp, hv_bias, hv_cmpsel, hv_outsw, hv_lsup, hv_lsdn), pending |
 | tests/ | unit tests, the SAR testbenches (`tests/rtl`), fault patches (`tests/faults`) and project-written inputs (`tests/cases`) |
 | doc/ | datasheet.rst and its plots (made by plots.py), floorplan.rst, design_review.rst, design_notes.rst |
