@@ -139,12 +139,12 @@ unit: rtl
 	$(PYTHON) -m pytest -q tests
 
 # hunvelt.toml takes most of the time, so the blocks' own configurations run beside it, one at
-# a time on one core, while hunvelt.toml keeps all eight; each lane's report is printed when
-# both have ended
+# a time on two cores, while hunvelt.toml keeps all eight (with one core the blocks' lane
+# became the longer one); each lane's report is printed when both have ended
 WHOLE := signoff/hunvelt.toml
 BLOCK_CONFIGS := $(filter-out $(WHOLE),$(SIGNED))
 WHOLE_CORES ?= 8
-BLOCK_CORES ?= 1
+BLOCK_CORES ?= 2
 
 # (make test puts make sim-fresh at the head of the blocks' lane, through BESIDE)
 signoff: rtl layout

@@ -87,31 +87,34 @@ Every whole-circuit bench (func, noise, calib, sleep, startup, idd and drift) li
 | gain asymmetry, calibrated code (%) | ≤ 5 | 0.005 | 0.016 | 0.019 | gain | four leaves extracted |
 | gain asymmetry, code +31 (%) | ≤ 5 | 0.40 | 0.39 | 0.61 | gain | four leaves extracted |
 | gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.85 | 0.73 | gain | four leaves extracted |
-| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.05 / 3.37 / 2.72 | gain | four leaves extracted |
+| gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.05 / 3.37 / 2.71 | gain | four leaves extracted |
 | DAC step (°C), printed | | 0.306 | 0.315 | 0.296 | gain | four leaves extracted |
 | DAC range (°C), project row | ≥ 8 | 9.64 | 9.93 | 9.30 | gain | four leaves extracted |
 | DAC range at 125 °C (°C), project rows | ≥ 8 | 8.80 | 8.36 | 9.17 (3.0 V) | gain | four leaves extracted |
 | residual offset (°C) | ≤ 0.3 | 0.041 | 0.112 | 0.133 | calib | extracted top level |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.229 | | | calib | extracted top level |
-| residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.041 | 0.113 | 0.134 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.202 | | | calib | extracted top level |
+| residual offset with the drawn comparator alone (°C) | ≤ 0.3 | 0.041 | 0.113 | 0.134 | calib (hv_comp.toml) | extracted comparator, other blocks as schematics with the drawn wires |
+| residual offset with the drawn hv_lsup, and with the drawn hv_lsdn (°C) | ≤ 0.3 | 0.041 | 0.113 | 0.134 | calib (hv_lsup.toml, hv_lsdn.toml) | that shifter extracted, other blocks as schematics with the drawn wires |
+| 2 °C step read at the pin, 2 pF, 2 µs after the switch closes (mV/°C) | 60 to 120 | 82.25 | 77.79 | 88.63 | func_pin (hv_outsw.toml) | extracted hv_outsw, other blocks as schematics with the drawn wires |
+| 2 °C step read at the pin, as above (mV/°C) | 60 to 120 | 82.54 | 78.04 | 88.97 | func_pin (hv_afe.toml) | extracted top level |
 | residual with offsets planted at ±15.7 steps, both modes (°C), project row | ≤ 0.3 | 0.062 | 0.065 | 0.060 | calib | extracted top level |
-| strobe error, every trial of four searches (steps), project row | ≤ 0.1 | 0.032 | 0.012 | 0.063 | calib | extracted top level |
+| strobe error, every trial of four searches (steps), project row | ≤ 0.1 | 0.030 | 0.011 | 0.060 | calib | extracted top level |
 | offset before trim (°C), printed | | 0.196 | 0.048 | 0.314 | calib | extracted top level |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -3.10 / 2.95 | | | calib | extracted top level |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.48 / 3.25 | | | calib | extracted top level |
 | ambient drift (°C/°C) | ≤ 0.02 (stretch 0.005) | 0.00050 | 0.00072 | 0.00037 | drift | extracted top level |
-| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0025 | | | drift | extracted top level |
+| ambient drift, 16 samples, worst (°C/°C), project row | ≤ 0.02 | 0.0033 | | | drift | extracted top level |
 | calibration cycles, power-up on either pair, in differential mode and with `ena` low | ≤ 16 | 13 | 13 | 13 | startup | extracted top level |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | extracted top level |
 | analog supply current (µA) | ≤ 170 | 110.1 | | | idd | extracted top level |
-| analog supply current with `ena` low (µA), project row | ≤ 1 | 0.066 | 0.054 | 0.131 | sleep | extracted top level |
+| analog supply current with `ena` low (µA), project row | ≤ 1 | 0.066 | 0.054 | 0.130 | sleep | extracted top level |
 | logic supply current with `ena` low (µA), printed | | 0.012 | 0.010 | 0.079 | sleep | extracted top level, SAR in Icarus (level shifters and pin buffers only) |
 | cycles from the `ena` edge to `done` at a wake, project row | ≤ 16 | 9 | 9 | 9 | sleep | extracted top level |
-| output at `done` after a wake against before sleep, code -30.5 (°C), project row | ≤ 0.05 | 0.0003 | 0.0007 | 0.0002 | sleep | extracted top level |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.73 | 78.37 | 89.11 | func | extracted top level |
+| output at `done` after a wake against before sleep, code -30.5 (°C), project row | ≤ 0.05 | 0.0003 | 0.0008 | 0.0004 | sleep | extracted top level |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.74 | 78.37 | 89.12 | func | extracted top level |
 | bias settling, 1 µs / 100 µs ramp (µs) | ≤ 16 | 2.74 / 0 | 2.30 / 0 | 2.64 / 0 | bias (hunvelt.toml and hv_bias.toml) | extracted bias |
 | bias settling before the first strobe, 1 µs / 100 µs ramp (µs), project row | ≤ 3 | 2.74 / 0 | 2.30 / 0 | 2.64 / 0 | bias | extracted bias |
 | model against transistors, ±2 °C step (%) | ≤ 5 | 0.0067 | 0.0089 | 0.045 | model | model and seven leaves extracted |
-| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0082 | 0.0060 | model | model |
+| linearity over ±3 °C (%), stretch | ≤ 3 | 0.0063 | 0.0082 | 0.0059 | model | model |
 | worst residual over ±8 °C of offset (°C), project row | ≤ 0.3 | 0.159 | 0.163 | 0.155 | model | model |
 | half unit, smallest / largest (steps), project rows | 0.4 to 0.6 | 0.498 / 0.501 | 0.497 / 0.502 | 0.494 / 0.502 | model | model, DAC levels from seven leaves extracted |
 | logic testbench failures (644 cases) | 0 | 0 | | | logic | RTL, Icarus |
@@ -120,29 +123,30 @@ Every whole-circuit bench (func, noise, calib, sleep, startup, idd and drift) li
 | setup / hold slack, slow corner (ns) | ≥ 0 | 8.51 / 0.24 | | | flow | routed layout |
 | setup / hold slack, fast corner (ns) | ≥ 0 | 9.60 / 0.08 | | | flow | routed layout |
 
-The strobe error is the largest gap, over the sign and the five trials of the nominal die's four searches at a corner (two in each output mode), between the comparator's input 5 ns before a strobe and its settled value at that trial code. At ff_hot with 3.0 V, outside CI, it is 0.071 steps, and `make carry` leaves at most 0.065 °C with offsets planted at ±7.7 and ±23.7 steps (doc/design_notes.rst, "Search trials short at their strobe").
+The strobe error is the largest gap, over the sign and the five trials of the nominal die's four searches at a corner (two in each output mode), between the comparator's input 5 ns before a strobe and its settled value at that trial code. At ff_hot with 3.0 V, outside CI and before the top level was drawn (hv_core, hv_comp and hv_bias extracted, the other blocks as schematics), it was 0.071 steps, and `make carry` left at most 0.065 °C with offsets planted at ±7.7 and ±23.7 steps (doc/design_notes.rst, "Search trials short at their strobe").
 
 The differential mode (`fd` high) on the first pair, each figure from that mode's own search:
 
 | row | limit | tt | ss_cold | ff_hot | bench | from |
 |---|---|---|---|---|---|---|
 | sensitivity, vout - voutn (mV/°C) | 60 to 120 | 77.31 | 73.46 | 83.14 | gain | four leaves extracted |
-| gain asymmetry, calibrated code (%) | ≤ 5 | 0.0004 | 0.0003 | 0.0005 | gain | four leaves extracted |
+| gain asymmetry, calibrated code (%) | ≤ 5 | 0.0004 | 0.0003 | 0.0004 | gain | four leaves extracted |
 | gain asymmetry, code +31 (%) | ≤ 5 | 0.025 | 0.019 | 0.036 | gain | four leaves extracted |
 | gain asymmetry, code -31 (%) | ≤ 5 | 0.025 | 0.019 | 0.036 | gain | four leaves extracted |
 | gain asymmetry at 3.0 V, cal / +31 / -31 (%), project rows | ≤ 5 | | | 0.0008 / 0.074 / 0.073 | gain | four leaves extracted |
 | DAC step (°C), printed | | 0.308 | 0.317 | 0.297 | gain | four leaves extracted |
 | residual offset (°C) | ≤ 0.3 | 0.155 | 0.160 | 0.149 | calib | extracted top level |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.207 | | | calib | extracted top level |
-| offset before trim, 30 samples, 3σ bounds (°C), printed | | -3.27 / 2.63 | | | calib | extracted top level |
-| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 23.7 | 4.5 | 41.7 | calib | extracted top level |
-| output common mode, 30 samples, min / max (mV), printed | | -8.8 / 76.6 | | | calib | extracted top level |
+| residual offset with the drawn hv_cmpsel alone (°C) | ≤ 0.3 | 0.155 | 0.159 | 0.149 | calib (hv_cmpsel.toml) | extracted hv_cmpsel, other blocks as schematics with the drawn wires |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.217 | | | calib | extracted top level |
+| offset before trim, 30 samples, 3σ bounds (°C), printed | | -2.67 / 3.07 | | | calib | extracted top level |
+| output common mode (vout + voutn)/2 - vmid after calibration (mV), printed | | 23.6 | 4.4 | 41.7 | calib | extracted top level |
+| output common mode, 30 samples, min / max (mV), printed | | -3.4 / 53.7 | | | calib | extracted top level |
 | ambient drift (°C/°C) | ≤ 0.02 | 0.00016 | 0.00017 | 0.00013 | drift | extracted top level |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0064 | | | noise | extracted top level |
 | analog supply current (µA) | ≤ 170 | 150.6 | | | idd | extracted top level |
 | 2 °C step, whole circuit (mV/°C) | 60 to 120 | 77.33 | 73.49 | 83.15 | func | extracted top level |
 
-At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.079 °C in the differential mode and 0.095 °C in the single-ended one.
+At all three corners the differential offset before trim on the nominal die is within 0.001 °C of zero, so the search ends at +0.5 steps and the residual is half a step. That is the largest residual that the rounding leaves. The mismatch samples, whose offsets are spread across the steps, leave a mean residual of 0.090 °C in the differential mode and 0.094 °C in the single-ended one.
 
 The second pair (`pair` high, xqc and xqd), each figure from that pair's own search in its mode:
 
@@ -153,18 +157,18 @@ The second pair (`pair` high, xqc and xqd), each figure from that pair's own sea
 | gain asymmetry, code +31 (%) | ≤ 5 | 0.40 | 0.39 | 0.61 | gain | four leaves extracted |
 | gain asymmetry, code -31 (%) | ≤ 5 | 0.65 | 0.85 | 0.73 | gain | four leaves extracted |
 | residual offset (°C) | ≤ 0.3 | 0.041 | 0.112 | 0.133 | calib | extracted top level |
-| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.176 | | | calib | extracted top level |
-| offset before trim, 30 samples, 3σ bounds (°C), printed beside the first pair's -3.10 / 2.95 | | -3.34 / 3.03 | | | calib | extracted top level |
+| residual offset, 30 samples, worst (°C) | ≤ 0.3 | 0.166 | | | calib | extracted top level |
+| offset before trim, 30 samples, 3σ bounds (°C), printed beside the first pair's -2.48 / 3.25 | | -2.53 / 3.06 | | | calib | extracted top level |
 | ambient drift (°C/°C) | ≤ 0.02 | 0.00050 | 0.00072 | 0.00037 | drift | extracted top level |
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | extracted top level |
-| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.73 | 78.37 | 89.11 | func | extracted top level |
+| 2 °C step, whole circuit (mV/°C) | 60 to 120 | 82.74 | 78.37 | 89.12 | func | extracted top level |
 | residual offset, differential mode (°C) | ≤ 0.3 | 0.154 | 0.159 | 0.149 | calib | extracted top level |
 | 2 °C step, whole circuit, differential mode (mV/°C) | 60 to 120 | 77.33 | 73.49 | 83.15 | func | extracted top level |
 | calibration cycles, power-up with `pair` high | ≤ 16 | 13 | 13 | 13 | startup | extracted top level |
-| output step at a change of pair, single-ended (mV), printed | | 0.17 | 0.13 | 0.22 | calib | extracted top level |
+| output step at a change of pair, single-ended (mV), printed | | 0.36 | 0.30 | 0.44 | calib | extracted top level |
 | from the `pair` edge until vout stays within 1 mV of its final value (µs), printed | | 2.75 | 2.75 | 2.75 | calib | extracted top level |
 
-On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each pair-1 figure equals the pair-0 figure to the printed digit, and a change of pair moves the output by a fraction of a mV: the time from the pin is the synchroniser's 2.75 µs, after which the new code is applied and the output never leaves the 1 mV band. In the 30 mismatch samples each pair's transducers, feeds and switches are their own draw, so the two pairs' codes differ; the output then steps by up to 27.5 mV and is within 1 mV of its final value at most 1.38 µs after the applying edge, 4.13 µs after the pin edge. The first pair's drift samples (16) are the only drift samples; the second pair's drift row is judged at the corners.
+On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each pair-1 figure equals the pair-0 figure to the printed digit, and a change of pair moves the output by a fraction of a mV: the time from the pin is the synchroniser's 2.75 µs, after which the new code is applied and the output never leaves the 1 mV band. In the 30 mismatch samples each pair's transducers, feeds and switches are their own draw, so the two pairs' codes differ; the output then steps by up to 35.5 mV and is within 1 mV of its final value at most 1.54 µs after the applying edge, 4.29 µs after the pin edge. The first pair's drift samples (16) are the only drift samples; the second pair's drift row is judged at the corners.
 
 | drawn block | size (µm) | DRC (KLayout and Magic) | LVS | wiring | layout fault |
 |---|---|---|---|---|---|
@@ -215,9 +219,9 @@ Each bench also runs alone, for example `signoff sim signoff/hunvelt.toml gain -
 | `make mode-change` | the calibration bench's own sequence at the three corners, printed without its rows: power-up in differential mode, a `cal_req` in single-ended mode, then back (build/mode-change) |
 | `make model-records-corners` | the model's records at tt, ss_cold and ff_hot: output over ±8 °C, residual over 2001 untrimmed offsets, noise spectrum (build/model) |
 
-The last nine are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst.
+The last eight are outside CI, and their results are recorded in doc/design_notes.rst and doc/datasheet.rst. Those records were made before the top level was drawn, on hv_core, hv_comp and hv_bias extracted and the other blocks as schematics; none of the eight was run again on the drawn top level.
 
-`make test` runs the unit tests with pytest, checks benches/wire_loads.csv against the layout, and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on hv_afe extracted flat), on eight cores, and beside it, one after the other on one core, `make sim-fresh` and the blocks' own configurations: hv_afe.toml (DRC, LVS and the 2 °C step at the pin of the extracted top level), hv_core.toml (the sensitivity of the extracted hv_core alone), hv_comp.toml, hv_lsup.toml and hv_lsdn.toml (the single-ended residual of the whole circuit with that block extracted), hv_cmpsel.toml (the differential residual with the extracted hv_cmpsel), hv_outsw.toml (the 2 °C step read at the pin through the extracted switch) and hv_bias.toml (the bias start-up), each with its DRC, LVS and extraction. The reports of both lanes are printed when both have ended. `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
+`make test` runs the unit tests with pytest, checks benches/wire_loads.csv against the layout, and then `signoff run` on each configuration in `signoff/`: hunvelt.toml (every row of the specification, on hv_afe extracted flat), on eight cores, and beside it, one after the other on two cores, `make sim-fresh` and the blocks' own configurations: hv_afe.toml (DRC, LVS and the 2 °C step at the pin of the extracted top level), hv_core.toml (the sensitivity of the extracted hv_core alone), hv_comp.toml, hv_lsup.toml and hv_lsdn.toml (the single-ended residual of the whole circuit with that block extracted), hv_cmpsel.toml (the differential residual with the extracted hv_cmpsel), hv_outsw.toml (the 2 °C step read at the pin through the extracted switch) and hv_bias.toml (the bias start-up), each with its DRC, LVS and extraction. The reports of both lanes are printed when both have ended. `signoff` is a tool that the project needs and does not carry: the project's sign-off command, installed on the machine. Only `SIGNOFF PASS` on its last line means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
 The project also needs ngspice 45 with XSPICE `d_cosim`, Icarus Verilog 13, Magic, OpenROAD with Yosys and KLayout, OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python 3 with pytest and numpy (matplotlib for doc/plots.py, and KLayout's Python module for layout/plot_layout.py). `.ci/run` installs the Python packages and Debian's `make` and `patch`, and stops with an error if a tool that no registry serves is missing.
 
