@@ -101,7 +101,7 @@ With the half step on, the correction lies in the middle of the interval that th
 Characteristics
 ---------------
 
-Every whole-circuit figure below comes from benches that simulate hv_afe extracted flat from its layout, every leaf and every wire between the blocks as drawn ("extracted top level" below), with the SAR in Icarus where the bench needs it. The gain bench simulates hv_bias, hv_core, hv_cmpsel and hv_comp, each extracted alone, with the drawn wires' loads ("four leaves extracted"). They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit bebb181. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
+Every whole-circuit figure below comes from benches that simulate hv_afe extracted flat from its layout, every leaf and every wire between the blocks as drawn ("extracted top level" below), with the SAR in Icarus where the bench needs it. The gain bench simulates hv_bias, hv_core, hv_cmpsel and hv_comp, each extracted alone, with the drawn wires' loads ("four leaves extracted"). They were printed by ``signoff run`` in the CI run (``.ci/run`` on a clean clone) of commit 0003d76. The table holds the single-ended mode on the first sensing pair, and the differential mode and the second pair have their own sections below. The model covers the single-ended mode only. The corners are tt (3.3 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 3.0 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 3.6 V, 125 °C). Min and max are over the three corners, or over the samples where the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +146,8 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.005
-     - 0.229
+     - 0.015
+     - 0.202
      - extracted top level, calib bench
    * - offset before trim (°C)
      - printed
@@ -158,8 +158,8 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -3.10
-     - 2.95
+     - -2.48
+     - 3.25
      - extracted top level, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02 (stretch 0.005)
@@ -170,8 +170,8 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
    * - ambient drift, 16 mismatch samples at tt (°C/°C)
      - ≤ 0.02
      -
-     - 0.00032
-     - 0.00249
+     - 0.00028
+     - 0.00327
      - extracted top level, drift bench
    * - bias start-up and calibration (cycles of 1 MHz)
      - ≤ 16
@@ -193,9 +193,9 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
      - extracted top level, idd bench
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
-     - 82.73
+     - 82.74
      - 78.37
-     - 89.11
+     - 89.12
      - extracted top level, func bench
    * - bias settling after a 1 µs ramp (µs)
      - ≤ 16, and ≤ 3 before the first strobe (project row)
@@ -212,7 +212,7 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
    * - output against its best-fit line over ±3 °C (%)
      - ≤ 3 (stretch)
      - 0.0063
-     - 0.0060
+     - 0.0059
      - 0.0082
      - model, model bench
    * - half unit (steps), project rows
@@ -246,7 +246,7 @@ Every whole-circuit figure below comes from benches that simulate hv_afe extract
      -
      - routed layout, flow bench
 
-The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 %. In the CI run of commit bebb181 it was 0.0042 % at tt in the single-ended mode and 0.0043 % in the differential one, against about 1e-12 % before the pair switches, which are such devices in series with the OTA gates.
+The noise figure is an estimate from ``.noise`` at a mid code with the comparator idle, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's fully-on 5 V NMOS devices make negative thermal noise in ``.noise``, and the noise bench checks that their share of the total stays under 1 %. In the CI run of commit 0003d76 it was 0.0042 % at tt in the single-ended mode and 0.0043 % in the differential one, against about 1e-12 % before the pair switches, which are such devices in series with the OTA gates.
 
 Differential output
 -------------------
@@ -277,7 +277,7 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
      - ≤ 5
      - 0.0004
      - 0.0003
-     - 0.0005
+     - 0.0004
      - four leaves extracted, gain bench
    * - gain asymmetry, code +31 (%)
      - ≤ 5
@@ -300,26 +300,26 @@ The SAR takes ``fd`` when reset is released and when it accepts a ``cal_req``, a
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.001
-     - 0.207
+     - 0.005
+     - 0.217
      - extracted top level, calib bench
    * - offset before trim, 30 samples, 3σ bounds (°C)
      - printed
      -
-     - -3.27
-     - 2.63
+     - -2.67
+     - 3.07
      - extracted top level, calib bench
    * - output common mode (vout + voutn)/2 - vmid after calibration (mV)
      - printed
-     - 23.7
-     - 4.5
+     - 23.6
+     - 4.4
      - 41.7
      - extracted top level, calib bench
    * - output common mode, 30 mismatch samples at tt (mV)
      - printed
      -
-     - -8.8
-     - 76.6
+     - -3.4
+     - 53.7
      - extracted top level, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
@@ -383,7 +383,7 @@ The pin ``pair`` selects the pair, 0 for xqa and xqb and 1 for xqc and xqd. The 
      - the search goes on
      - the change is applied at the search's end, as above
 
-The figures below come from the CI run of commit bebb181, each from the second pair's own search. At each corner the calibration transient holds a power-up search in differential mode on pair 0, a ``cal_req`` that searches both pairs single-ended, a change of pair, and a ``cal_req`` that searches both pairs differentially; a mismatch sample runs the first three. On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each figure equals the first pair's to the printed digit, and a change of pair moves the output by a fraction of a mV. The time from the ``pair`` edge is then the synchroniser's 2.75 µs, after which the output never leaves the 1 mV band. In the mismatch samples each pair's transducers, feeds and switches are their own draw and the two codes differ; the output steps by up to 27.5 mV and is within 1 mV of its final value at most 1.38 µs after the edge that applies the new code. The drift of the second pair is judged at the corners; the 16 drift samples run the first pair.
+The figures below come from the CI run of commit 0003d76, each from the second pair's own search. At each corner the calibration transient holds a power-up search in differential mode on pair 0, a ``cal_req`` that searches both pairs single-ended, a change of pair, and a ``cal_req`` that searches both pairs differentially; a mismatch sample runs the first three. On the nominal die the two pairs are drawn alike and have no mismatch, so at the corners each figure equals the first pair's to the printed digit, and a change of pair moves the output by a fraction of a mV. The time from the ``pair`` edge is then the synchroniser's 2.75 µs, after which the output never leaves the 1 mV band. In the mismatch samples each pair's transducers, feeds and switches are their own draw and the two codes differ; the output steps by up to 35.5 mV and is within 1 mV of its final value at most 1.54 µs after the edge that applies the new code. The drift of the second pair is judged at the corners; the 16 drift samples run the first pair.
 
 .. list-table::
    :header-rows: 1
@@ -428,14 +428,14 @@ The figures below come from the CI run of commit bebb181, each from the second p
    * - residual offset, 30 mismatch samples at tt (°C)
      - ≤ 0.3
      -
-     - 0.002
-     - 0.175
+     - 0.007
+     - 0.166
      - extracted top level, calib bench
-   * - offset before trim, 30 samples, 3σ bounds (°C); the first pair's are -1.99 and 2.21
+   * - offset before trim, 30 samples, 3σ bounds (°C); the first pair's are -2.48 and 3.25
      - printed
      -
-     - -2.06
-     - 2.28
+     - -2.53
+     - 3.06
      - extracted top level, calib bench
    * - ambient drift after calibration at 27 °C (°C/°C)
      - ≤ 0.02
@@ -451,9 +451,9 @@ The figures below come from the CI run of commit bebb181, each from the second p
      - extracted top level, .noise at tt
    * - 2 °C step through the whole circuit (mV/°C)
      - 60 to 120
-     - 82.73
+     - 82.74
      - 78.37
-     - 89.11
+     - 89.12
      - extracted top level, func bench
    * - residual offset after calibration, differential mode (°C)
      - ≤ 0.3
@@ -475,15 +475,15 @@ The figures below come from the CI run of commit bebb181, each from the second p
      - extracted top level, startup bench
    * - output step at a change of pair, nominal die (mV)
      - printed
-     - 0.17
-     - 0.13
-     - 0.22
+     - 0.36
+     - 0.30
+     - 0.44
      - extracted top level, calib bench
    * - output step at a change of pair, 30 mismatch samples at tt (mV)
      - printed
      -
-     - 1.38
-     - 27.5
+     - 0.70
+     - 35.5
      - extracted top level, calib bench
    * - from the ``pair`` edge until ``vout`` stays within 1 mV of its final value, nominal die (µs)
      - printed
@@ -494,8 +494,8 @@ The figures below come from the CI run of commit bebb181, each from the second p
    * - the same, 30 mismatch samples at tt (µs)
      - printed
      -
-     - 2.86
-     - 4.13
+     - 2.75
+     - 4.29
      - extracted top level, calib bench
 
 Power-down
@@ -525,7 +525,7 @@ A few cases follow from these rules. A ``cal_req`` raised during the wait after 
    * - ``clk``
      - must keep running for the wake to be seen
 
-The figures below come from the CI run of commit bebb181. The sleep bench runs one transient a corner: the power-up search with an input offset planted for a code of -30.5 steps, sleep, the pin pulled to 0.95 vdda through 100 kohm, a wake, then a second sleep that cuts a ``cal_req`` search short and a wake that must show the kept code. The supply currents are averaged from 12 to 22 µs after ``ena`` falls, while the last of the discharge still decays; the bias bench gives hv_bias alone after 16 to 20 µs.
+The figures below come from the CI run of commit 0003d76. The sleep bench runs one transient a corner: the power-up search with an input offset planted for a code of -30.5 steps, sleep, the pin pulled to 0.95 vdda through 100 kohm, a wake, then a second sleep that cuts a ``cal_req`` search short and a wake that must show the kept code. The supply currents are averaged from 12 to 22 µs after ``ena`` falls, while the last of the discharge still decays; the bias bench gives hv_bias alone after 16 to 20 µs.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +541,7 @@ The figures below come from the CI run of commit bebb181. The sleep bench runs o
      - ≤ 1
      - 0.066
      - 0.054
-     - 0.131
+     - 0.130
      - extracted top level, sleep bench
    * - logic supply current with ``ena`` low (µA)
      - printed
@@ -558,11 +558,11 @@ The figures below come from the CI run of commit bebb181. The sleep bench runs o
    * - output at ``done`` after a wake against before sleep, code -30.5, pin preset near vdda (°C), project row wake_shift
      - ≤ 0.05
      - 0.0003
-     - 0.0007
-     - 0.0002
+     - 0.0008
+     - 0.0004
      - extracted top level, sleep bench
-   * - sleep current of hv_bias alone (nA)
-     - printed
+   * - sleep current of hv_bias alone (nA), project row bias_standby_current
+     - ≤ 1000
      - 0.14
      - 0.13
      - 1.70
@@ -665,7 +665,7 @@ Every analog block is drawn, each by one Magic script that places the kit's devi
      - one rail frame, so a row abuts; hv_lsup's cross-coupled pair and pull-downs mirrored about one axis
    * - hv_afe
      - 653.2 × 509.9
-     - shifter row at the vdig edge, code lines shielded from the comparator's inputs by the vss and vdda tracks, transducer ends of hv_core 460 µm apart
+     - shifter row at the vdig edge, code lines kept apart from the comparator's inputs in the channel, with the vss and vdda tracks between them, transducer ends at the bottom and top of hv_core
 
 Each block exists in these views. The schematic is the hand-written SPICE subcircuit in ``cells/``; the layout is ``build/layout/BLOCK.gds``, written by ``make layout`` from ``layout/BLOCK.tcl``; the extracted netlist is the one that signoff writes into ``build/signoff/CONFIG/netlists/`` (Magic, capacitance only); the model is ``model/hunvelt_model.py``, whose parameters come from decks of the extracted leaves.
 

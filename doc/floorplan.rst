@@ -253,7 +253,7 @@ The ``signoff run signoff/hv_bias.toml`` in the CI run of commit bebb181 gave:
    * - wake, DAC current within 0.5 % after ena_sel rises (µs), printed
      - 3.25 (tt), 2.60 (ss_cold), 3.15 (ff_hot)
 
-The same bias bench runs in hunvelt.toml, where the project's own row bias_settle_search holds the settling to 3 µs, so that the bias has settled well before the first strobe of the power-up search, 4.5 µs after the supplies are final in the worst clock phase (design review, row 25). The design notes record how the drawn bias first settled in 8.5 µs and what brought it under 3 µs.
+The same bias bench runs in hunvelt.toml, where the project's own row bias_standby_current holds hv_bias's sleep current to 1 µA (the ungated start-up planted there draws 0.3 mA), and the project's own row bias_settle_search holds the settling to 3 µs, so that the bias has settled well before the first strobe of the power-up search, 4.5 µs after the supplies are final in the worst clock phase (design review, row 25). The design notes record how the drawn bias first settled in 8.5 µs and what brought it under 3 µs.
 
 The small leaves
 ----------------
@@ -292,7 +292,7 @@ hv_afe is drawn by ``layout/hv_afe.tcl``, which reads the leaves' GDS as their o
 
 - The shifter row lies at the bottom edge, where the SAR's vdig signals arrive: hv_lsdn for ``cmp`` at the left end, then the thirteen hv_lsup cells, abutted so that their rails and wells join. Each shifter output rises on metal 2 to its track, and each logic input is a port on a metal 2 stub at the bottom edge.
 - Above the row runs a channel of metal 3 tracks, one a net. The code lines, which toggle during every search, stay at the bottom under a 2 µm vss track; the bias lines (vbd, vbp, vbn) run between vss and a 2 µm vdda track; the comparator's inputs (inn, von, vo), vmid and the outputs run above vdda, away from the code lines. Metal 2 runs only vertically from a pin to its track, as inside the blocks.
-- hv_bias sits at the left end, mirrored so that its trunks face the lines that it feeds; hv_comp next to it; hv_cmpsel and the two output switches right of the comparator, beside the core's output; hv_core at the right end, with its two transducer ends at its bottom and top, 460 µm apart and away from the other blocks. The small cells' pins lie inside them, so they are reached by a via2 and via3 stack and a metal 4 drop to the track. hv_comp's ``vbn`` leaves on metal 4 at the comparator's axis.
+- hv_bias sits at the left end, mirrored so that its trunks face the lines that it feeds; hv_comp next to it; hv_cmpsel and the two output switches right of the comparator, beside the core's output; hv_core at the right end, with its two transducer ends at the bottom and top of its 460.8 µm height, away from the other blocks. The small cells' pins lie inside them, so they are reached by a via2 and via3 stack and a metal 4 drop to the track. hv_comp's ``vbn`` leaves on metal 4 at the comparator's axis.
 - Every port is labelled on a shape of hv_afe itself: the supplies, vmid and the outputs on their tracks, run on to the cell's left edge, and the logic ports on the shifters' pin stubs.
 
 ``signoff run signoff/hv_afe.toml`` signs the assembly off: DRC in KLayout and Magic, LVS against hv_afe's schematic with its leaves' files (420 devices and 20 ports match), extraction (13,630 fF of wiring, leaves included), and the function row from ``benches/func_pin.py`` on the flat extraction alone.
@@ -344,3 +344,19 @@ Wires between the blocks
    * - vmid, vout, voutn (no estimate)
      - none
      - 43.0, 48.0, 48.4
+
+Figures that moved with the drawn top level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run before this layout is the CI run of commit 94c77ea (hv_core, hv_comp and hv_bias extracted, the other blocks as schematics, the estimated wire loads). The run with it is the CI run of commit 0003d76 (hv_afe extracted flat). Every row is met in both. At the corners the figures moved little:
+
+- strobe error (search_settling): 0.0322, 0.0119 and 0.0627 steps at tt, ss_cold and ff_hot, now 0.0303, 0.0115 and 0.0602;
+- 2 °C step through the whole circuit: 82.73 and 89.115 mV/°C at tt and ff_hot, now 82.735 and 89.12;
+- residual offset, carry residual and ambient drift: within 0.3 % of their values before, for example the carry residual 0.0621, 0.0651 and 0.0600 °C, now 0.0622, 0.0653 and 0.0599;
+- wake shift: 0.0003, 0.0007 and 0.0002 °C, now 0.0003, 0.0008 and 0.0004, against the 0.05 °C limit;
+- output step at a change of pair on the nominal die: 0.17, 0.13 and 0.22 mV, now 0.36, 0.30 and 0.44 mV; the extracted top level adds to the small difference between the two pairs' paths, which was not run down further, and the step stays a fraction of the 1 mV band.
+
+The gain bench, which simulates the leaves alone and reads operating points, gave the same sensitivity and asymmetry as before, except the differential asymmetry at the calibrated code at ff_hot (0.00048 %, now 0.00036 %).
+
+The mismatch samples moved more, but not because the circuit changed: ngspice draws a sample's mismatch in the order of the netlist's devices, and the flat extraction of hv_afe orders them differently, so each seed now gives another die. The worst of the 30 calibration samples is 0.202 °C single-ended (0.229 before), 0.217 °C differential (0.207) and 0.166 °C on the second pair (0.176), the 3σ bounds of the offset before trim are -2.48 and 3.25 °C (-3.10 and 2.95), and the worst of the 16 drift samples is 0.0033 °C/°C (0.0025).
+

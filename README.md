@@ -76,7 +76,7 @@ Asleep, the bias lines are parked at the rails, the divider that sets the output
 
 ## Results
 
-Every whole-circuit bench (func, noise, calib, sleep, startup, idd and drift) lists hv_afe, so it simulates hv_afe extracted flat from its GDS by Magic (capacitance only): every leaf as drawn and every wire between the blocks, with no estimated load. The gain bench simulates hv_bias, hv_core, hv_cmpsel and hv_comp, each extracted alone, with the drawn wires' loads on vo, von and inn; the bias bench the extracted hv_bias; the model's parameters come from decks of the seven extracted leaves. The SAR runs in Icarus where a bench needs it. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit @@RUN@@ and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_afe and the leaves as extracted by Magic. The model rows come from the Python model with parameters from block runs at the same corner, and the logic and flow rows from Icarus and the OpenROAD flow. Each drawn block has its own configuration, signoff/BLOCK.toml, which signs it off alone (DRC, LVS, extraction and its own row), and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs, and the project's rows on search settling and power-down. `signoff/pending` lists the CI budget of the design review's case 32. doc/datasheet.rst has the curves.
+Every whole-circuit bench (func, noise, calib, sleep, startup, idd and drift) lists hv_afe, so it simulates hv_afe extracted flat from its GDS by Magic (capacitance only): every leaf as drawn and every wire between the blocks, with no estimated load. The gain bench simulates hv_bias, hv_core, hv_cmpsel and hv_comp, each extracted alone, with the drawn wires' loads on vo, von and inn; the bias bench the extracted hv_bias; the model's parameters come from decks of the seven extracted leaves. The SAR runs in Icarus where a bench needs it. The figures were printed by `signoff run` in the CI run (`.ci/run` on a clean clone) of commit 0003d76 and are read from its `build/signoff/*/spec` reports. The mismatch figures are from fixed-seed samples at tt (30 for calib, 16 for drift). signoff's table calls the rows of hunvelt.toml "on the schematic" or "configured", although its netlists folder holds hv_afe and the leaves as extracted by Magic. The model rows come from the Python model with parameters from block runs at the same corner, and the logic and flow rows from Icarus and the OpenROAD flow. Each drawn block has its own configuration, signoff/BLOCK.toml, which signs it off alone (DRC, LVS, extraction and its own row), and hunvelt.toml signs off every row of the specification, in both output modes and for both sensing pairs, and the project's rows on search settling and power-down. `signoff/pending` lists the CI budget of the design review's case 32. doc/datasheet.rst has the curves.
 
 "extracted top level" below means hv_afe extracted flat, leaves and wires together; "four leaves extracted" means the gain bench's hv_bias, hv_core, hv_cmpsel and hv_comp, each extracted alone. The first table holds the single-ended mode on the first pair (xqa and xqb). The model and its rows cover that mode and pair only.
 
@@ -107,6 +107,7 @@ Every whole-circuit bench (func, noise, calib, sleep, startup, idd and drift) li
 | noise, 1 Hz to 10 kHz (°C rms), estimate from .noise | ≤ 0.02 | 0.0065 | | | noise | extracted top level |
 | analog supply current (µA) | ≤ 170 | 110.1 | | | idd | extracted top level |
 | analog supply current with `ena` low (µA), project row | ≤ 1 | 0.066 | 0.054 | 0.130 | sleep | extracted top level |
+| hv_bias alone, vdda current 16 to 20 µs after `ena_sel` falls (nA), project row | ≤ 1000 | 0.14 | 0.13 | 1.70 | bias | extracted bias |
 | logic supply current with `ena` low (µA), printed | | 0.012 | 0.010 | 0.079 | sleep | extracted top level, SAR in Icarus (level shifters and pin buffers only) |
 | cycles from the `ena` edge to `done` at a wake, project row | ≤ 16 | 9 | 9 | 9 | sleep | extracted top level |
 | output at `done` after a wake against before sleep, code -30.5 (°C), project row | ≤ 0.05 | 0.0003 | 0.0008 | 0.0004 | sleep | extracted top level |
@@ -179,11 +180,20 @@ On the nominal die the two pairs are drawn alike and have no mismatch, so at the
 | hv_outsw | 11.5 × 36.5 | no violation | 4 devices, 5 ports match | 41.2 fF | none |
 | hv_lsup | 18.4 × 11.1 | no violation | 8 devices, 5 ports match | 29.1 fF | none |
 | hv_lsdn | 11.2 × 11.1 | no violation | 4 devices, 5 ports match | 14.5 fF | none |
-| hv_afe | 653.2 × 509.9 | no violation | 420 devices, 20 ports match | 13,630 fF, leaves included | none of its own; the faults of hunvelt.toml planted in hv_core.s and hv_bias.s scripts reach their rows through it |
+| hv_afe | 653.2 × 509.9 | no violation | 420 devices, 20 ports match | 13,630 fF, leaves included | none of its own; the faults of hunvelt.toml planted in hv_core's and hv_bias's scripts reach their rows through it |
 
-CI of commit bebb181: `make test` took 2187 s of wall time and 10225 s (170 min) of CPU time on this 8-core machine, against 127 CPU-minutes for commit 2d20b74 before this issue. The growth is the new work: at each corner the calibration run now also holds the strobe comparison and four power-up searches with planted offsets (3.5 min a corner, and once more in `make sim`), the sleep bench adds 8 min over the three corners and the startup bench two more power-ups a corner (9 min in all), and every search is two cycles longer, which lengthens the 30 calibration samples (80 min of calibration in all) and the 16 drift samples. That is past the plan's 150 CPU-minutes, and `signoff/pending` keeps it open (design review, row 32). Earlier runs of unchanged benches varied by a third on this machine (96 to 127 CPU-minutes).
+CI time. `.ci/run` prints the wall and CPU time of `make test`. The plan's budget is 150 CPU-minutes (design review, row 32), and the issue that drew every block asks for a wall time under 30 minutes on this 8-core machine. Runs on a clean clone, each ending in exit 0 unless said:
 
-CI of commit 94c77ea, which holds the renewed patch and these records (`.ci/run` on a clean clone, exit 0): every configuration ended in `SIGNOFF PASS`. Its rows of sensitivity, residual (corners and the 30 samples), strobe error, carry residual, standby current, wake shift, noise, supply current, model agreement, logic failures and slow setup slack were compared with the tables above and read the same to the digits printed; the other rows were not compared. `make test` took 4439 s of wall time and 16411 s (274 min) of CPU time, because another sign-off run of the next issue's tree ran on the same machine for most of its length; neither time is a measure of this commit, and the budget of case 32 stays open with the 170 CPU-minutes of bebb181.
+| commit | what changed | wall time (s) | CPU time (min) |
+|---|---|---|---|
+| bebb181 | power-down and search settling, three blocks drawn, configurations one after another | 2187 | 170 |
+| 94c77ea | records only; another sign-off run shared the machine, so neither time measures the commit | 4439 | 274 |
+| 193911f | the bench library split by concern, on 94c77ea; values.csv of every configuration byte for byte that of 94c77ea | 2486 | 187 |
+| d220bb6 | every block drawn, whole-circuit benches on hv_afe extracted flat; hunvelt.toml on six cores beside the blocks' lane on two | 2226 | 201 |
+| 0b3b607 | hunvelt.toml on eight cores, the blocks' lane on one, the ungated start-up caught on hv_bias alone; stopped after 21 minutes with three of the eight block configurations done, the blocks' lane starved | | |
+| 0003d76 | the blocks' lane on two cores | 1926 | 220 |
+
+The CPU time of the first and the third run, on the same benches, differs by 10 %, and earlier runs of unchanged benches varied by a third (96 to 127 CPU-minutes). Where the time goes, from the run of d220bb6: hunvelt.toml's benches took 158 minutes of runs (calib 81, of which the 30 mismatch samples about 60 and the three corners, each with its strobe comparison and four carry searches, 20; drift 27; startup 13; func 10; sleep 9; gain 8; model, idd, flow, bias and noise 12), its faults about 25 (the ungated start-up's reruns of the sleep transient 15 of them), and the rest (the unit tests, the layouts, `make sim-fresh` and the eight block configurations) about 18. The budget of 150 CPU-minutes is not met, and `signoff/pending` keeps it open. Nor is the wall time of 30 minutes: the best of the three attempts, 0003d76, took 1926 s (32.1 min). There hunvelt.toml's spec took 1620 s and its faults 254 s, while the blocks' lane (`make sim-fresh` for 14 minutes, then the eight configurations for 12) shared the machine for 26 minutes; ten processes on eight cores also raised the CPU time to 220 minutes. The work before the faults is about 185 minutes of single-process runs, so eight cores cannot end it much under 23 minutes, and the faults and the set-up add 5 more. Less work is what would meet both budgets: the startup bench's four power-up transients a corner could share one transient with resets between them, and `make sim`'s calibration could leave out the carry searches, which no row of benches/sim.toml reads; neither was done in this issue.
 
 The DAC step is about 0.30 °C at 27 °C rather than 0.25 °C. The step in °C follows the transducer slope, so it is smallest at 125 °C on slow devices (0.266 °C), and 31.5 steps must still reach 8 °C there. A step of exactly 0.25 °C would reach only 7.875 °C anywhere. The range limit is the specification's and has no locked row, so the project holds it with rows of its own.
 
