@@ -591,4 +591,4 @@ The 18 estimated wire capacitors of cells/hv_afe.spice came from a 300 µm × 20
 
 CI over 30 minutes of wall time with every block drawn
 ------------------------------------------------------
-The first CI run with every block drawn (commit d220bb6, green) took 2226 s of wall time and 12050 s (201 min) of CPU time. hunvelt.toml ran on six cores beside the blocks' lane on two. Its spec took 1624 s and its faults 554 s, and the faults were the tail: the ungated start-up fault reran the whole circuit's sleep transient, about 6 minutes a corner on the flat hv_afe, at the three corners, two at a time, while the other faults had ended. The blocks' lane, with ``make sim-fresh`` and the eight block configurations, ended after about 17 minutes and left its two cores idle. Two changes followed. hunvelt.toml now runs on all eight cores, and the blocks' lane on one. The ungated start-up is now caught by a project row on hv_bias alone, bias_standby_current (at most 1 µA, 0.14 nA at tt, 315,627 nA with the fault at tt), whose bench takes seconds; the whole circuit's standby_current row is unchanged. The next run (0b3b607) was stopped after 21 minutes: with one core beside hunvelt.toml's eight, the blocks' lane had finished three of its eight configurations and had become the longer lane. With two cores (0003d76) the run took 1926 s of wall time and 220 CPU-minutes, green: hunvelt.toml's spec 1620 s, its faults 254 s, the blocks' lane 26 minutes beside it. That is still over 30 minutes, and after three attempts the wall time stays open in signoff/pending with the CPU budget. The work before the faults is about 185 minutes of single-process runs, which eight cores cannot end much under 23 minutes; only less work would meet it.
+The first CI run with every block drawn (commit d220bb6, green) took 2226 s of wall time and 12050 s (201 min) of CPU time. hunvelt.toml ran on six cores beside the blocks' lane on two. Its spec took 1624 s and its faults 554 s, and the faults were the tail: the ungated start-up fault reran the whole circuit's sleep transient, about 6 minutes a corner on the flat hv_afe, at the three corners, two at a time, while the other faults had ended. The blocks' lane, with ``make sim-fresh`` and the eight block configurations, ended after about 17 minutes and left its two cores idle. Two changes followed. hunvelt.toml now runs on all eight cores, and the blocks' lane on one. The ungated start-up is now caught by a project row on hv_bias alone, bias_standby_current (at most 1 µA, 0.14 nA at tt, 315,627 nA with the fault at tt), whose bench takes seconds; the whole circuit's standby_current row is unchanged. The next run (0b3b607) was stopped after 21 minutes: with one core beside hunvelt.toml's eight, the blocks' lane had finished three of its eight configurations and had become the longer lane. With two cores (0003d76) the run took 1926 s of wall time and 220 CPU-minutes, green: hunvelt.toml's spec 1620 s, its faults 254 s, the blocks' lane 26 minutes beside it. That is still over 30 minutes. The next run, of ae93054, which changed records only, took 1585 s and 179 CPU-minutes with the same figures, so the wall time is met there but with no margin for the way this machine's speed varies, and the CPU budget is missed in every run; both stay open in signoff/pending. The work before the faults is about 185 minutes of single-process runs, which eight cores cannot end much under 23 minutes; only less work would give a margin.

@@ -171,7 +171,7 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - CI time was not budgeted for the power-down and layout work, which would take it past the plan's 150 CPU-minutes.
      - moderate
      - The sleep figures share one transient a corner, the carry residual adds four short power-up transients a corner, and further cases are make targets.
-     - CI prints its wall and CPU time (the README records each run). Missed: CI of commit bebb181 took 170 CPU-minutes, and with every block drawn CI of commit 0003d76 took 220 CPU-minutes and 1926 s of wall time, over the 30 minutes that the issue drawing every block asks for after three attempts; the item stays open in signoff/pending.
+     - CI prints its wall and CPU time (the README records each run). Missed: CI of commit bebb181 took 170 CPU-minutes, and with every block drawn CI took 220 CPU-minutes and 1926 s of wall time for commit 0003d76 and 179 CPU-minutes and 1585 s for commit ae93054 with the same benches, so the 30 minutes of wall time that the issue drawing every block asks for is met without margin; the item stays open in signoff/pending.
    * - 33
      - hv_outsw's row read the step from two operating points, which pass no current through the switch, so any layout that matches reads the same, and the drawn switch's capacitance, charge injection and hot leakage are never seen.
      - minor
