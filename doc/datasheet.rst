@@ -54,10 +54,10 @@ Pins
      - mid-supply reference for the comparator
    * - vout
      - out
-     - sensor output, connected while ``done`` is high and in the wait after a wake
+     - sensor output, connected while ``done`` is high and in the wait after a wake; valid 4 µs after ``done`` rises at power-up and after a request
    * - voutn
      - out
-     - second output of the differential mode, connected as ``vout`` is in that mode, open in the single-ended mode
+     - second output of the differential mode, connected as ``vout`` is in that mode, open in the single-ended mode; in the differential mode valid 4 µs after ``done`` rises at power-up and after a request
    * - done, code5..0, half
      - out
      - the selected pair has a code and no search runs, and the code applied (``code5`` is the sign)
@@ -94,7 +94,7 @@ Operating conditions
 Sequence
 --------
 
-``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle and takes the sign at code 0 in cycle 5. It resolves the five magnitude bits MSB first: the 16-step trial is applied in cycle 6 and strobed in cycle 7, the 8-step trial applied in 8 and strobed in 9, and the trials of 4, 2 and 1 steps strobed in cycles 10 to 12. In cycle 13 it applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, or 1.5 µs for the two largest trials, and it is never strobed after ``done``. The first trial moves the output by about 400 mV, and with one window it was still more than half a step short at its strobe on the extracted circuit. ``vout`` is connected once ``done`` is high. At power-up only the pair that ``pair`` selects when reset is released is searched. A ``cal_req`` after ``done`` searches both pairs without the wait, because the bias is already up, and ``done`` rises 17 cycles after the edge that accepts it. The second sensing pair and power-down have their own sections below.
+``rst_n`` is released once both supplies are final. The SAR then waits four cycles while the bias and the OTA settle and takes the sign at code 0 in cycle 5. It resolves the five magnitude bits MSB first: the 16-step trial is applied in cycle 6 and strobed in cycle 7, the 8-step trial applied in 8 and strobed in 9, and the trials of 4, 2 and 1 steps strobed in cycles 10 to 12. In cycle 13 it applies the final code with the half step on and asserts ``done``. The comparator is strobed while the clock is low, so each decision sees an output that has settled for 500 ns, or 1.5 µs for the two largest trials, and it is never strobed after ``done``. The first trial moves the output by about 400 mV, and with one window it was still more than half a step short at its strobe on the extracted circuit. ``vout`` is connected once ``done`` is high. The pin then settles from wherever it floated while the switch was open, so read ``vout`` no earlier than 4 µs after ``done`` rises. At power-up only the pair that ``pair`` selects when reset is released is searched. A ``cal_req`` after ``done`` searches both pairs without the wait, because the bias is already up, and ``done`` rises 17 cycles after the edge that accepts it. The second sensing pair and power-down have their own sections below.
 
 With the half step on, the correction lies in the middle of the interval that the search found, so the quantisation residual is at most half a step. For example, an offset of +1.0 °C at a step of 0.30 °C gives a code of sign 1, magnitude 3, and a correction of -3.5 steps (-1.05 °C), leaving -0.05 °C.
 

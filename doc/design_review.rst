@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27, and a review of the differential mode and of the plan for power-down added cases 28 to 30 and 32 (31 and 33 came with the drawing of every leaf). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
+The plan was reviewed before design work by hand calculation from the kit's model files, without simulation. A second reading of the plan added cases 12 to 16. The first cut was then run at crossings that the three corners do not reach, which added cases 17 to 21, the extracted core added case 22, a review of the plan for the drawn comparator and bias and the two modes added cases 23 to 27, and a review of the differential mode and of the plan for power-down added cases 28 to 30 and 32 (31 and 33 came with the drawing of every leaf, 34 with the documents' read time). Each row gives the failing case, its severity, the fix, and the test or run that covers it, with whether that test exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,8 @@ The plan was reviewed before design work by hand calculation from the kit's mode
      - minor
      - The step is read in a transient at the pin with its 2 pF, starting from 0 V, 2 µs after ``done`` and ``connect`` close the switch, with the SAR held at the code of a held search.
      - hv_outsw.toml, row function, on the extracted hv_outsw (exists, ``benches/func_pin.py``); hv_afe.toml runs the same bench on the extracted top level.
+   * - 34
+     - ``vout`` connects as ``done`` rises after power-up or a request, about 8 °C off 0.2 µs later at ff_hot.
+     - moderate
+     - Documents: read no earlier than 4 µs after ``done``.
+     - Calib bench reads power-up 4 µs after ``done`` (exists).

@@ -50,8 +50,8 @@ Offset is cancelled by injecting a binary-weighted current into the diode load o
 | pair | in | sensing pair, 0 for xqa and xqb, 1 for xqc and xqd; taken after its two-flop synchroniser, and during a search at the search's end |
 | ena | in | level: low puts the analog side to sleep once the power-up search has ended, with `done` low and both outputs open; high wakes it with the kept code and no search |
 | vmid | in | mid-supply reference for the comparator |
-| vout | out | sensor output, connected while `done` is high and during the wait after a wake; at most 2 pF of external load |
-| voutn | out | second output of the differential mode, connected as `vout` is in that mode and left open in the single-ended mode; at most 2 pF of external load |
+| vout | out | sensor output, connected while `done` is high and during the wait after a wake; valid 4 µs after `done` rises at power-up and after a request; at most 2 pF of external load |
+| voutn | out | second output of the differential mode, connected as `vout` is in that mode and left open in the single-ended mode; in the differential mode valid 4 µs after `done` rises at power-up and after a request; at most 2 pF of external load |
 | done, code5..0, half | out | the applied pair has a code and no search runs, and the code applied |
 
 The search takes cycle 5 for the sign. The two largest magnitude trials get a second cycle to settle, because one 500 ns window was not enough for the first one (16 steps, about 400 mV at the output): the 16-step trial is applied in cycle 6 and strobed in cycle 7, the 8-step trial applied in cycle 8 and strobed in cycle 9, and the trials of 4, 2 and 1 steps are strobed in cycles 10 to 12. `done` rises at cycle 13 with the half step on. At power-up only the pair that `pair` selects when reset is released is searched, so calibration still ends at cycle 13. A `cal_req` searches both pairs, pair 0 first, with one wait cycle between them, and then applies the code of the pair that `pair` selects. The SAR keeps each pair's code, and a change of `pair` applies the other pair's code and `pair_sel` on one clock edge, the third after the pin moves, with `done` staying high. A change to a pair that has had no search since reset holds `done` low, and the output switches open, until the next `cal_req`.
